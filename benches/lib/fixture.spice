@@ -1,0 +1,32 @@
+* macro under test in its bench surroundings; the deck supplies vdd, pd_src and vtune_src
+
+xdut vdd 0 pd vtune vref vvar ibias outp outn rhoca
+
+* pd from a logic driver through 1 kohm
+rpd pd_src pd 1k
+
+* vref and vvar references with their source impedance
+vref_src vref_ideal 0 0.55
+rref vref_ideal vref 2k
+vvar_src vvar_ideal 0 1.3
+rvar vvar_ideal vvar 1k
+cvar vvar 0 20p
+
+* loop filter impedance on vtune
+rloop vtune_src vtune 1k
+cloop vtune 0 5p
+
+* ibias from a pmos mirror on its own supply, metered into the pin
+vib_sup vdd_ib 0 {vdd}
+iref_ib ib_diode 0 110u
+xib_diode ib_diode ib_diode vdd_ib vdd_ib sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xib_out ib_out ib_diode vdd_ib vdd_ib sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+vib_meter ib_out ibias 0
+
+* divide-by-2 load on its own supply
+vdiv_sup vdd_div 0 {vdd}
+vdiv_rst div_rst 0 pwl(0 {vdd} 1n {vdd} 1.2n 0)
+xdiv outp outn div_rst div vdd_div 0 rhoca_div2
+
+* tank thermal noise for start-up, about 1.7 uA rms over 50 GHz, seeded
+inoise_tank xdut.dp xdut.dn dc 0 trrandom(2 10p 0 1.7u 0)

@@ -1,0 +1,27 @@
+tank: differential resistance of the passive tank at resonance, mid tune, class-c bias
+.include ../spice/rhoca_core.spice
+.include ../spice/rhoca_ind.spice
+
+vsup vdd 0 {vdd}
+xind dp dn vdd rhoca_ind
+xcore dp dn vbias vtail vtune vvar 0 rhoca_core
+vbias vbias 0 0.55
+vtail vtail 0 0
+vtune vtune 0 0.9
+vvar vvar 0 1.3
+itest dn dp dc 0 ac 1
+
+.control
+set num_threads=1
+ac lin 1201 1.8g 3.6g
+let z = mag(v(dp) - v(dn))
+let r_tank_ohm = vecmax(z)
+let z_edge = r_tank_ohm*0.99
+meas ac f_below when z=z_edge rise=1
+meas ac f_above when z=z_edge fall=1
+let f_res_ghz = (f_below + f_above)/2e9
+meas ac z_2g5 find z at=2.5g
+let r_tank_2g5_ohm = z_2g5
+print r_tank_ohm f_res_ghz r_tank_2g5_ohm
+.endc
+.end

@@ -1,0 +1,22 @@
+import os
+
+# sign-off runs many of these at once and nothing here needs a threaded blas
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+from .benches import measure_osc, measure_pd, measure_push, measure_tune, measure_wake
+from .measures import (
+    cmos_frequency,
+    crossings,
+    edges,
+    envelope,
+    envelope_mean,
+    first_reach,
+    frequency,
+    frequency_pushing,
+    settle_time,
+    settled_amplitude,
+    tank_frequency,
+    time_average,
+    window_minimum,
+)
+from .waveform import MeasureError, Record, read_wrdata

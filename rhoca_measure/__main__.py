@@ -1,0 +1,110 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .benches import measure_osc, measure_pd, measure_pn, measure_push, measure_tune, measure_wake
+from .waveform import MeasureError
+
+BENCHES = ("osc", "tune", "wake", "push", "pd", "pn")
+
+
+def parse_windows(text):
+    windows = []
+    for item in text.split(","):
+        try:
+            start, stop = (float(bound) for bound in item.split(":"))
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"window '{item}' is not START:STOP in ns")
+        if not stop > start:
+            raise argparse.ArgumentTypeError(f"window '{item}' does not end after it starts")
+        windows.append((start * 1e-9, stop * 1e-9))
+    if len(windows) < 2:
+        raise argparse.ArgumentTypeError("at least two windows are needed")
+    return windows
+
+
+def format_figure(name, value):
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    # the added zero turns -0.0 into 0.0
+    return np.format_float_positional(
+        float(value) + 0.0, precision=7, unique=False, fractional=False, trim="-")
+
+
+def _supply(option, environment):
+    if option is not None:
+        vdd = option
+    else:
+        text = environment.get("SIGNOFF_VDD")
+        if text is None:
+            raise MeasureError("SIGNOFF_VDD is not set and --vdd was not given")
+        try:
+            vdd = float(text)
+        except ValueError:
+            raise MeasureError(f"SIGNOFF_VDD '{text}' is not a number")
+    if not vdd > 0:
+        raise MeasureError(f"supply {vdd} V is not positive")
+    return vdd
+
+
+def measure(bench, directory, vdd=None, windows=None):
+    if bench == "osc":
+        return measure_osc(directory, vdd)
+    if bench == "tune":
+        return measure_tune(directory, windows)
+    if bench == "wake":
+        return measure_wake(directory, vdd)
+    if bench == "push":
+        return measure_push(directory)
+    if bench == "pn":
+        return measure_pn(directory)
+    return measure_pd(directory)
+
+
+def main(argv=None, environment=None):
+    environment = os.environ if environment is None else environment
+    parser = argparse.ArgumentParser(
+        prog="python3 -m rhoca_measure",
+        description="Print the sign-off figures of one RHOCA testbench run "
+        "from its ngspice wrdata files.")
+    parser.add_argument("bench", choices=BENCHES)
+    parser.add_argument(
+        "--windows", type=parse_windows,
+        help="tune windows in ns, for example 20:60,80:120,140:180 (tune only)")
+    parser.add_argument("--dir", type=Path, help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument(
+        "--vdd", type=float, help="supply for the vdd/2 thresholds (default $SIGNOFF_VDD)")
+    args = parser.parse_args(argv)
+    if (args.bench == "tune") != (args.windows is not None):
+        parser.error("--windows is required for tune and accepted for tune only")
+
+    label = f"rhoca_measure {args.bench}"
+    if environment.get("SIGNOFF_CORNER"):
+        label += f" ({environment['SIGNOFF_CORNER']})"
+
+    try:
+        directory = args.dir
+        if directory is None:
+            if not environment.get("SIGNOFF_DIR"):
+                raise MeasureError("SIGNOFF_DIR is not set and --dir was not given")
+            directory = Path(environment["SIGNOFF_DIR"])
+        if not directory.is_dir():
+            raise MeasureError(f"run folder {directory} does not exist")
+        vdd = _supply(args.vdd, environment) if args.bench in ("osc", "wake") else None
+
+        figures = measure(args.bench, directory, vdd, args.windows)
+        lines = [f"{name} = {format_figure(name, value)}" for name, value in figures.items()]
+    except MeasureError as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

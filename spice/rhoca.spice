@@ -1,0 +1,23 @@
+* rhoca top level, not a leaf: benches include it, signoff lists the blocks below
+
+.subckt rhoca vdd vss pd vtune vref vvar ibias outp outn
+
+* tank and core
+xind dp dn vdd rhoca_ind
+xcore dp dn vbias vtail vtune vvar vss rhoca_core
+
+* adaptive bias
+xdelay pd done done_b vdd vss rhoca_delaygen
+xbias ibias vtail vbias vref pd done vdd vss rhoca_bias
+
+* one buffer per drain
+xbufp dp outp pd vdd vss rhoca_buf
+xbufn dn outn pd vdd vss rhoca_buf
+
+* wire load estimates between blocks
+cwdp dp vss 15f
+cwdn dn vss 15f
+cwvbias vbias vss 30f
+cwvtail vtail vss 30f
+cwdone done vss 10f
+.ends rhoca

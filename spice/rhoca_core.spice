@@ -1,0 +1,125 @@
+* class-c core: cross-coupled pair, tail, gate feed, varactors
+* flat leaf of kit devices, the block that is drawn
+
+.subckt rhoca_core dp dn vbias vtail vtune vvar vss
+
+* cross-coupled pair
+* 240/0.15 keeps the class-c current peaks near 0.1 V of overdrive, so the tail keeps its headroom at ss, -40 C
+xm1 dp gp tail vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5
+xm2 dn gn tail vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5
+
+* tail source, 40 units of the 13/0.3 mirror diode in rhoca_bias (4.4 mA)
+* l=0.3 keeps vdsat near 0.15 V at 3.3 mA, ss, 85 C, with usable output resistance
+xmt tail vtail vss vss sky130_fd_pr__nfet_01v8 w=520 l=0.3 nf=80 ad=75.4 as=77.28 pd=543.2 ps=556.8
+
+* tail capacitor, mim because the tail sits below threshold
+xct1 tail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xct2 tail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xct3 tail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xct4 tail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* gate feed
+* 3 pF against ~0.25 pF of gate keeps ~92 % of the drain swing at the current peak, 3 kohm gives tau ~9 ns
+xcgp dn gp sky130_fd_pr__cap_mim_m3_1 w=38.5 l=39
+xcgn dp gn sky130_fd_pr__cap_mim_m3_1 w=38.5 l=39
+xrgp vbias gp vss sky130_fd_pr__res_high_po w=0.5 l=3.4
+xrgn vbias gn vss sky130_fd_pr__res_high_po w=0.5 l=3.4
+
+* varactors, source drain and well on vtune
+* split into 10/0.5 units because the model's body resistance is per instance, a wide device has q near 1
+xvp1 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp2 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp3 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp4 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp5 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp6 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp7 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp8 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp9 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp10 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp11 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp12 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp13 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp14 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp15 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp16 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp17 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp18 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp19 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp20 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp21 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp22 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp23 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp24 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp25 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp26 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp27 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp28 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp29 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp30 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp31 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp32 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp33 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp34 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp35 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp36 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn1 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn2 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn3 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn4 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn5 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn6 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn7 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn8 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn9 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn10 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn11 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn12 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn13 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn14 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn15 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn16 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn17 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn18 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn19 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn20 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn21 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn22 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn23 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn24 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn25 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn26 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn27 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn28 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn29 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn30 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn31 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn32 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn33 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn34 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn35 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn36 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* varactor coupling, ~4 pF holds the varactor swing near 0.5 V
+xccp1 dp varp sky130_fd_pr__cap_mim_m3_1 w=31 l=32
+xccp2 dp varp sky130_fd_pr__cap_mim_m3_1 w=31 l=32
+xccn1 dn varn sky130_fd_pr__cap_mim_m3_1 w=31 l=32
+xccn2 dn varn sky130_fd_pr__cap_mim_m3_1 w=31 l=32
+
+* varactor gate bias from vvar, ~3 kohm keeps its noise through kvco small
+xrvp vvar varp vss sky130_fd_pr__res_high_po w=0.5 l=3.4
+xrvn vvar varn vss sky130_fd_pr__res_high_po w=0.5 l=3.4
+
+* fixed tank trim
+xcfp dp vss sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
+xcfn dn vss sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
+
+* wire load estimates, replaced by extraction once drawn
+cwdp dp vss 25f
+cwdn dn vss 25f
+cwgp gp vss 5f
+cwgn gn vss 5f
+cwvp varp vss 10f
+cwvn varn vss 10f
+cwtail tail vss 20f
+.ends rhoca_core
