@@ -21,9 +21,10 @@ vpd pd 0 0
 vrst rst 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 
 * tank stand-in
-* Each drain has an inductor tuned to fdrive across its 1.6 pF. Without it the
-* 285 ohm source and the capacitor would divide the drive down about sevenfold,
-* while the tank still shorts the harmonics of the buffer input current.
+* An inductor tuned to fdrive is placed across each 1.6 pF, so the drain swings by
+* vpeak. Without it the 285 ohm source and the capacitor would divide the drive
+* down about sevenfold. The capacitor still shorts the harmonics of the buffer
+* input current.
 vdrivep sourcep 0 sin({vdd} {vpeak} {fdrive} 0 0 0)
 vdriven sourcen 0 sin({vdd} {vpeak} {fdrive} 0 0 180)
 rtankp sourcep drainp {rtank}
@@ -46,7 +47,7 @@ set num_threads=1
 set rndseed=1
 run
 
-* The run must reach tstop, or every figure below would be taken over a short record.
+* stop if the run ended early, because every figure below assumes the full record
 let tend = vecmax(time)
 if tend lt tstop*0.999999
   echo "error: transient stopped at $&tend s"

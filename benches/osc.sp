@@ -10,7 +10,7 @@ vtune vtune_src 0 0.9
 * replica of the tail device at the tail's own bias, for its vdsat
 erep_g rep_g 0 xdut.vtail 0 1
 erep_d rep_d 0 xdut.xcore.tail 0 1
-xrep rep_d rep_g 0 0 sky130_fd_pr__nfet_01v8 w=520 l=0.3 nf=80 ad=75.4 as=77.28 pd=543.2 ps=556.8
+xrep rep_d rep_g 0 0 sky130_fd_pr__nfet_01v8 w=468 l=0.3 nf=72 ad=67.86 as=69.74 pd=488.9 ps=502.5
 
 .control
 set num_threads=1

@@ -4,19 +4,18 @@
 .subckt rhoca_core dp dn vbias vtail vtune vvar vss
 
 * cross-coupled pair
-* 240/0.15 keeps the class-c current peaks near 0.1 V of overdrive, so the tail keeps its headroom at ss, -40 C
-xm1 dp gp tail vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5
-xm2 dn gn tail vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5
+* 320/0.15 keeps the class-c current peaks near 0.1 V of overdrive, so the tail keeps its headroom at ss, -40 C
+xm1 dp gp tail vss sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.85 pd=338.6 ps=349.1
+xm2 dn gn tail vss sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.85 pd=338.6 ps=349.1
 
-* tail source, 40 units of the 13/0.3 mirror diode in rhoca_bias (4.4 mA)
-* l=0.3 keeps vdsat near 0.15 V at 3.3 mA, ss, 85 C, with usable output resistance
-xmt tail vtail vss vss sky130_fd_pr__nfet_01v8 w=520 l=0.3 nf=80 ad=75.4 as=77.28 pd=543.2 ps=556.8
+* tail source, 36 units of the 13/0.3 mirror diode in rhoca_bias (4.0 mA)
+* l=0.3 keeps vdsat near 0.1 V with usable output resistance
+xmt tail vtail vss vss sky130_fd_pr__nfet_01v8 w=468 l=0.3 nf=72 ad=67.86 as=69.74 pd=488.9 ps=502.5
 
 * tail capacitor, mim because the tail sits below threshold
+* held to 3.6 pF, because 7.2 pF and more let the class-c envelope squegg and die at ss, -40 C
 xct1 tail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xct2 tail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xct3 tail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xct4 tail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * gate feed
 * 3 pF against ~0.25 pF of gate keeps ~92 % of the drain swing at the current peak, 3 kohm gives tau ~9 ns
@@ -111,8 +110,8 @@ xrvp vvar varp vss sky130_fd_pr__res_high_po w=0.5 l=3.4
 xrvn vvar varn vss sky130_fd_pr__res_high_po w=0.5 l=3.4
 
 * fixed tank trim
-xcfp dp vss sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-xcfn dn vss sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
+xcfp dp vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xcfn dn vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 
 * wire load estimates, replaced by extraction once drawn
 cwdp dp vss 25f
