@@ -1,14 +1,14 @@
 varactor: large-signal capacitance of the passive core against vtune, 0.1 V steps
 .include ../spice/rhoca_core.spice
 
-.csparam swing=0.75
+.csparam swing=0.85
 
 * pair held off, both drains driven in antiphase at 2.5 GHz around vdd
-vdp dp 0 dc {vdd} sin({vdd} 0.75 2.5g)
-vdn dn 0 dc {vdd} sin({vdd} -0.75 2.5g)
+vdp dp 0 dc {vdd} sin({vdd} 0.85 2.5g)
+vdn dn 0 dc {vdd} sin({vdd} -0.85 2.5g)
 vbias vbias 0 0
 vtail vtail 0 0
-vvar vvar 0 1.3
+vvar vvar 0 1.45
 vtune vtune 0 0
 xcore dp dn vbias vtail vtune vvar 0 rhoca_core
 

@@ -62,6 +62,14 @@ xvp33 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=
 xvp34 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xvp35 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xvp36 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp37 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp38 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp39 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp40 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp41 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp42 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp43 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp44 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xvn1 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xvn2 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xvn3 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
@@ -98,20 +106,24 @@ xvn33 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=
 xvn34 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xvn35 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xvn36 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn37 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn38 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn39 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn40 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn41 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn42 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn43 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn44 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
-* varactor coupling, ~4 pF holds the varactor swing near 0.5 V
-xccp1 dp varp sky130_fd_pr__cap_mim_m3_1 w=31 l=32
-xccp2 dp varp sky130_fd_pr__cap_mim_m3_1 w=31 l=32
-xccn1 dn varn sky130_fd_pr__cap_mim_m3_1 w=31 l=32
-xccn2 dn varn sky130_fd_pr__cap_mim_m3_1 w=31 l=32
+* varactor coupling, 2.6 pF against up to 1.85 pF of varactor holds its swing near 0.5 V
+xccp1 dp varp sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
+xccp2 dp varp sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
+xccn1 dn varn sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
+xccn2 dn varn sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
 
 * varactor gate bias from vvar, ~3 kohm keeps its noise through kvco small
 xrvp vvar varp vss sky130_fd_pr__res_high_po w=0.5 l=3.4
 xrvn vvar varn vss sky130_fd_pr__res_high_po w=0.5 l=3.4
-
-* fixed tank trim
-xcfp dp vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-xcfn dn vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 
 * wire load estimates, replaced by extraction once drawn
 cwdp dp vss 25f

@@ -8,7 +8,7 @@ rpd pd_src pd 1k
 * vref and vvar references with their source impedance
 vref_src vref_ideal 0 0.55
 rref vref_ideal vref 2k
-vvar_src vvar_ideal 0 1.3
+vvar_src vvar_ideal 0 1.45
 rvar vvar_ideal vvar 1k
 cvar vvar 0 20p
 
