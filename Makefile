@@ -31,6 +31,8 @@ blocks:
 ramps:
 	$(SIGNOFF) sim $(MAIN) ramp_pd_high --corner tt
 	$(SIGNOFF) sim $(MAIN) ramp_pd_low --corner tt
+	$(SIGNOFF) sim $(MAIN) ramp_pd_high --corner ss
+	$(SIGNOFF) sim $(MAIN) ramp_pd_low --corner ss
 
 ind:
 	cd benches && ngspice -b ind.sp
