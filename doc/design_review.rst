@@ -53,7 +53,8 @@ signoff run of ``signoff/rhoca.toml`` (``make check``) unless another run is nam
      - serious
      - pd is held high while vdd ramps and until the references are valid; no circuit change.
      - ``make ramps`` at tt and ss, -40 C, pd held high and pd low.
-     - Recorded in the README.
+     - Both ramps woke normally at tt and at ss, -40 C (amplitude 0.94 and 0.76 V at the end,
+       done high). The pd-high rule stays.
    * - 6
      - A transmission gate can't pass the 0.9 V start-up level at ss, -40 C, 1.62 V.
      - moderate

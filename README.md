@@ -78,8 +78,10 @@ with 0.6 V of drive and loads its drain with 5.4 fF, and the varactor's peak gat
 most 1.96 V. The large-signal varactor capacitance still turns up by 6 fF between vtune 1.7 and
 1.8 V at 85 C, which is pending.
 
-Supply ramps over 1 us (`make ramps`, schematic): at tt the VCO woke normally both with pd held
-high during the ramp and with pd low (amplitude 0.94 V and done high at the end of each run).
+Supply ramps over 1 us (`make ramps`, schematic): at tt and at ss, -40 C the VCO woke normally
+both with pd held high during the ramp and with pd low, with done high and an amplitude of
+0.94 V (tt) and 0.76 V (ss) at 1.4 us. The port table still requires pd high during the ramp,
+because the pd-low case was run at these two corners only.
 
 ## Use
 
