@@ -61,3 +61,13 @@ pfet_01v8_lvt has no model below l = 0.35, so the self-biased stage uses l = 0.3
 first divider failed at 2.8 GHz at ss, -40 C with ideal clocks, and a 31 to 35 % buffer duty
 cycle let it race. The reset moved into a NAND in the master, the divider nfets became lvt, and a
 replica header in the buffer's second stage brought the duty cycle to 47 to 54 %.
+
+Class-C swing no larger than the start-up swing
+-----------------------------------------------
+At every corner the swing after the hand-over is 7 to 13 % below the start-up swing (wake runs
+of the signoff run), where the technique should make it larger. Raising the start-up bias from
+0.85 to 1.3 V in core runs with ideal bench bias left the start-up swing within 5 %, so the
+start-up phase is not voltage-limited at this tail current. With an ideal 4.4 mA tail the swing
+after the hand-over was 4 % above the start-up swing, which puts the cause on the tail device:
+its current falls 11 % as its drain drops from 0.6 V in start-up to 0.25 V in class C. A tail at
+l = 0.5 still lost 8 %. This is not fixed and stands in the pending list.
