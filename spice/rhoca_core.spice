@@ -4,7 +4,7 @@
 .subckt rhoca_core dp dn vbias vtail vtune vvar vss
 
 * cross-coupled pair
-* 320/0.15 keeps the class-c current peaks near 0.1 V of overdrive, so the tail keeps its headroom at ss, -40 C
+* 320/0.15 keeps the overdrive small at the class-c current peaks, so the tail keeps its headroom at ss, -40 C
 xm1 dp gp tail vss sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.85 pd=338.6 ps=349.1
 xm2 dn gn tail vss sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.85 pd=338.6 ps=349.1
 
@@ -18,7 +18,7 @@ xct1 tail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xct2 tail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * gate feed
-* 3 pF against ~0.25 pF of gate keeps ~92 % of the drain swing at the current peak, 3 kohm gives tau ~9 ns
+* 3 pF against about 0.35 pF of gate keeps about 90 % of the drain swing, 3 kohm gives tau near 9 ns
 xcgp dn gp sky130_fd_pr__cap_mim_m3_1 w=38.5 l=39
 xcgn dp gn sky130_fd_pr__cap_mim_m3_1 w=38.5 l=39
 xrgp vbias gp vss sky130_fd_pr__res_high_po w=0.5 l=3.4

@@ -83,6 +83,18 @@ both with pd held high during the ramp and with pd low, with done high and an am
 0.94 V (tt) and 0.76 V (ss) at 1.4 us. The port table still requires pd high during the ramp,
 because the pd-low case was run at these two corners only.
 
+## Testbenches
+
+The whole-circuit benches share benches/lib/fixture.spice. pd is driven through 1 kohm with
+200 ps edges, vtune through a 1 kohm, 5 pF loop-filter stand-in, vref through 2 kohm and vvar
+through 1 kohm with 20 pF. ibias comes from a pmos mirror on its own supply, metered into the
+pin, and outp and outn clock a transistor-level divide-by-2 on its own supply. The oscillation
+starts from a seeded random current between the drains, about the tank's thermal noise (1.7 uA
+rms in 10 ps steps), because a noiseless transient of a symmetric core never leaves its balance
+point. Frequency, envelope, wake-up, pushing and phase-noise figures are computed by
+rhoca_measure from the waveforms that each deck writes. osc, push, pn and wake refuse a figure
+when the amplitude has not settled in the window that they measure.
+
 ## Use
 
 Two commands do all the set-up and the work on a machine with the tools below:
