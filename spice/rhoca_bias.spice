@@ -13,8 +13,8 @@ xin startup_b startup vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 
 * ibias input, open in power-down
 * a pmos, because an nmos switch can't pass the 0.78 V diode level from a 1.62 V gate at ss, -40 C
-* 10/0.18 stays in triode at 110 uA with the pin about 0.1 V above vtail
-xsw_in vtail pd ibias vdd sky130_fd_pr__pfet_01v8 w=10 l=0.18 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* its gate sits at vss, so the pin rises to about 1.17 V at ss, -40 C; 40/0.18 keeps that low and leaks little in power-down
+xsw_in vtail pd ibias vdd sky130_fd_pr__pfet_01v8 w=40 l=0.18 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 * mirror unit, l=0.3 like the tail
 xmd vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.3 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
 * holds the tail gate at vss in power-down
