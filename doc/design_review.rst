@@ -23,7 +23,8 @@ signoff run of ``signoff/rhoca.toml`` (``make check``) unless another run is nam
      - vref 0.55 V nominal. Pair 320/0.15, tail 4.0 mA with vdsat near 0.1 V, gate coupling
        3 pF, tail capacitor 3.6 pF (see the squegging entry in the failures).
      - osc prints tail_margin_v at every corner; row amplitude at ss, -40 and 85 C, 4 samples.
-     - Met. The tail margin is positive at every corner but thin at ss (0.03 to 0.06 V).
+     - Met. The tail margin is positive at every corner but thin at ss (0.065 to 0.11 V over
+       the samples at -40 and 85 C).
    * - 2
      - With the varactor gate at vref or vss the C-V minimum falls inside the tune range and the
        tuning curve folds.
@@ -38,15 +39,15 @@ signoff run of ``signoff/rhoca.toml`` (``make check``) unless another run is nam
      - serious
      - One start-up serves several figures; the fault aims at the short handover bench.
      - .ci/run prints its wall time; the CPU time of each bench is in the README.
-     - The whole signoff run takes about 9 minutes on 8 cores. The extracted osc run at ss is
-       not timed yet, because the core is not drawn.
+     - .ci/run took 515 s on 8 cores on a clean clone. The extracted osc run at ss is not timed
+       yet, because the core is not drawn.
    * - 4
      - Gate-feed and varactor-bias resistors load the tank, and the swing at ss falls below the
        limit.
      - serious
      - The tank budget carries the resistors; tail current set from the loaded tank.
      - tank bench (row tank_resistance, at least 500 ohm) and row amplitude at ss.
-     - Met: 632 to 684 ohm at resonance, amplitude at least 0.727 V at ss.
+     - Met: 632 to 684 ohm at resonance, amplitude at least 0.755 V at ss.
    * - 5
      - A supply ramp with pd low can hand over before the core swings, leaving the VCO dead
        until pd is pulsed.
@@ -61,7 +62,7 @@ signoff run of ``signoff/rhoca.toml`` (``make check``) unless another run is nam
      - The replica stays wired to vbias and its current is cut at the hand-over; the
        transmission gate sits on the vref side only.
      - wake prints vbias_handover_v at every corner.
-     - Met: vbias is 0.91 to 1.02 V just before the hand-over, and the core swings 21 to 51 ns
+     - Met: vbias is 0.91 to 1.03 V just before the hand-over, and the core swings 21 to 52 ns
        before it.
    * - 7
      - The self-biased buffer has almost no overdrive at ss, -40 C, 1.62 V and can miss cycles.
@@ -94,8 +95,8 @@ signoff run of ``signoff/rhoca.toml`` (``make check``) unless another run is nam
      - moderate
      - vref source impedance 2 kohm or less; hold capacitor on vbias.
      - Every whole-circuit bench drives vref through 2 kohm; wake at every corner.
-     - Met: row wake on 6 samples at tt (at most 48.9 ns) and row rewake at every corner (at
-       most 93.6 ns, at ss).
+     - Met: row wake on 6 samples at tt (at most 30.8 ns) and row rewake at every corner (at
+       most 78.5 ns, at ss).
    * - 12
      - The rows that need the extracted core (frequency coverage and amplitude) can pass on its
        schematic, and 0.15 pF of layout wiring per side would use up the corner allowance.

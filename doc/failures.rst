@@ -38,7 +38,11 @@ ibias switch that could not pass the mirror level
 An nfet in series with the ibias pin, gated by pd_b, could not pass the 0.78 V diode level from
 a 1.62 V gate at ss, -40 C. The pin rose to its compliance, the mirror got half its current and
 the start-up replica starved. The switch is now a pfet with its gate on pd, and the pmos mirror
-of the start-up current was widened (80/0.5 and 160/0.5) so its diode stays near 0.9 V.
+of the start-up current was widened (80/0.5 and 160/0.5) so its diode stays near 0.9 V. With
+its gate at vss the pfet needs about 1.1 V on the pin at ss, -40 C, which left the bench's pmos
+source near its compliance: a 10/0.18 switch let the pin current fall to 94 uA and the class-C
+swing at ss to 0.65 V. The switch is 40/0.18, with the pin near 1.17 V and 102 uA from the
+bench source at that corner.
 
 Tuning curve folding at the top of the range
 --------------------------------------------
@@ -64,7 +68,7 @@ replica header in the buffer's second stage brought the duty cycle to 47 to 54 %
 
 Class-C swing no larger than the start-up swing
 -----------------------------------------------
-At every corner the swing after the hand-over is 7 to 13 % below the start-up swing (wake runs
+At every corner the swing after the hand-over is 7 to 10 % below the start-up swing (wake runs
 of the signoff run), where the technique should make it larger. Raising the start-up bias from
 0.85 to 1.3 V in core runs with ideal bench bias left the start-up swing within 5 %, so the
 start-up phase is not voltage-limited at this tail current. With an ideal 4.4 mA tail the swing

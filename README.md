@@ -31,7 +31,7 @@ no current. Every power-down resets the delay generator, so each wake-up repeats
 | vtune | input | 0 to 1.8 V from the loop filter, frequency rises with vtune |
 | vref | input | class-C gate bias, 0.55 V, source impedance 2 kohm or less |
 | vvar | input | varactor gate reference, 1.45 V, fixed and not derived from vdd, no DC current |
-| ibias | input | 110 uA into the pin, open in power-down |
+| ibias | input | 110 uA into the pin, open in power-down; the pin sits near 1.17 V at ss, -40 C, 1.62 V |
 | outp, outn | output | CMOS clocks at the tank frequency, each loaded by a divider input |
 
 ## Results
@@ -43,18 +43,18 @@ and over the mismatch samples where the row has them.
 
 | Row | Limit | tt | ss | ff | Worst |
 |---|---|---|---|---|---|
-| frequency at mid tune (GHz) | 2.45 to 2.55 at tt | 2.481 | 2.396 | 2.565 | 2.481 |
+| frequency at mid tune (GHz) | 2.45 to 2.55 at tt | 2.481 | 2.399 | 2.565 | 2.481 |
 | divider ratio | 0.995 to 1.005 | 1.000 | 1.000 | 1.000 | 1.000 |
-| lowest frequency over tune (GHz) | at most 2.45 | 2.383 | 2.336 | 2.436 | 2.436 |
-| highest frequency over tune (GHz) | at least 2.55 | 2.834 | 2.823 | 2.890 | 2.823 |
-| amplitude (V), row at ss, -40 and 85 C, 4 samples each | at least 0.6 | 0.935 | 0.768 | 0.997 | 0.727 |
-| wake-up (ns), row on 6 samples at tt | at most 150 | 26.4 | 94.2 | 21.4 | 48.9 |
-| wake-up after a 20 ns power-down (ns) | at most 150 | 25.4 | 93.6 | 20.9 | 93.6 |
-| start-up margin before the hand-over (ns), row on 6 samples at tt | at least 0 | 31.0 | 50.9 | 21.2 | 31.2 |
+| lowest frequency over tune (GHz) | at most 2.45 | 2.383 | 2.337 | 2.436 | 2.436 |
+| highest frequency over tune (GHz) | at least 2.55 | 2.833 | 2.811 | 2.890 | 2.811 |
+| amplitude (V), row at ss, -40 and 85 C, 4 samples each | at least 0.6 | 0.939 | 0.810 | 0.997 | 0.755 |
+| wake-up (ns), row on 6 samples at tt | at most 150 | 26.1 | 78.7 | 21.2 | 30.8 |
+| wake-up after a 20 ns power-down (ns) | at most 150 | 25.2 | 78.5 | 20.7 | 78.5 |
+| start-up margin before the hand-over (ns), row on 6 samples at tt | at least 0 | 31.3 | 51.6 | 21.4 | 31.0 |
 | hand-over time (ns) | 10 to 120 | 51.5 | 78.1 | 37.7 | 37.7 to 78.1 |
-| static supply pushing (MHz/V) | at most 40 | 23.2 | 11.7 | 33.8 | 33.8 |
-| power at tt (mW) | at most 12 | 6.95 | | | 6.95 |
-| power-down current at ff (uA) | at most 2 | | | 0.46 | 0.46 |
+| static supply pushing (MHz/V) | at most 40 | 23.1 | 11.8 | 33.7 | 33.7 |
+| power at tt (mW) | at most 12 | 6.98 | | | 6.98 |
+| power-down current at ff (uA) | at most 2 | | | 0.016 | 0.016 |
 | model frequency error (%) | at most 1 | | | | not built |
 | phase noise at 1 MHz, estimate (dBc/Hz) | -112, stretch | -122.8 | | | -122.8 |
 
@@ -65,10 +65,10 @@ is an estimate from .noise at the class-C bias and the tank's Q (tank term -128.
 an assumed device noise factor of 2), plus the varactor bias resistors through a small-signal
 KVCO of 155 MHz/V (-124.1 dBc/Hz). ngspice has no periodic noise analysis.
 
-The adaptive bias works as intended at every corner: the start-up bias reaches 0.91 to 1.02 V
-at the hand-over, the core swings 21 to 51 ns before the bias drops to vref, and no ring edge
-follows the hand-over. The class-C swing after the hand-over is not larger than the start-up
-swing, though (tt 0.94 V after against 1.00 V before, wake run). Both phases are
+The adaptive bias works as intended at every corner: the start-up bias reaches 0.91 to 1.03 V
+at the hand-over, the core swings 21 to 52 ns before the bias drops to vref, and no ring edge
+follows the hand-over (handover bench). The class-C swing after the hand-over is not larger than
+the start-up swing, though (tt 0.94 V after against 1.01 V before, wake run). Both phases are
 current-limited, and the tail current falls as the tail node drops from about 0.6 V to 0.2 V.
 This is open in signoff/pending.
 
@@ -124,7 +124,7 @@ decks of the signoff run with ngspice under `time`:
 | tank | passive tank, AC | 1 |
 | buf | two buffers and a divider | 12 |
 
-The whole signoff run took 10.5 minutes on 8 cores (68 CPU minutes).
+The whole `.ci/run` took 515 s on 8 cores on a clean clone, of which the spec check took 487 s.
 
 ## Layout of the repository
 
