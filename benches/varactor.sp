@@ -1,11 +1,12 @@
 varactor: large-signal capacitance of the passive core against vtune, 0.1 V steps
 .include ../spice/rhoca_core.spice
 
-.csparam swing=0.85
+.param swing=0.85
+.csparam swing={swing}
 
 * pair held off, both drains driven in antiphase at 2.5 GHz around vdd
-vdp dp 0 dc {vdd} sin({vdd} 0.85 2.5g)
-vdn dn 0 dc {vdd} sin({vdd} -0.85 2.5g)
+vdp dp 0 dc {vdd} sin({vdd} {swing} 2.5g)
+vdn dn 0 dc {vdd} sin({vdd} {-swing} 2.5g)
 vbias vbias 0 0
 vtail vtail 0 0
 vvar vvar 0 1.45
