@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/rhoca.toml
 
-.PHONY: sim check test signoff blocks ramps ind clean
+.PHONY: sim check test signoff blocks ramps ind layout layout-png clean
 
 # whole circuit at tt: one wake-up with its steady state, then the wake-up sequence
 sim:
@@ -36,6 +36,12 @@ ramps:
 
 ind:
 	cd benches && ngspice -b ind.sp
+
+layout:
+	$(PYTHON_EXE) layout/rhoca_core.py build/gds/rhoca_core.gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/rhoca_core.gds doc/rhoca_core_layout.png
 
 clean:
 	rm -rf build spec

@@ -1,0 +1,35 @@
+core: drawn core and its inductor at mid tune, class-c bias after a start-up at the above-threshold level
+.include ../spice/rhoca_core.spice
+
+vsup vdd 0 {vdd}
+xind dp dn vdd rhoca_ind
+xcore dp dn vbias vtail vtune vvar 0 rhoca_core
+
+* gate bias: start-up level for 60 ns, then vref
+vbias_src vbias_ideal 0 pwl(0 1.0 60n 1.0 60.5n 0.55)
+rbias vbias_ideal vbias 2k
+
+* tail mirror diode, 4.0 mA in the tail
+iref vdd vtail 110u
+xmirror vtail vtail 0 0 sky130_fd_pr__nfet_01v8 w=13 l=0.3 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
+
+* loop filter stand-in on vtune, varactor reference on vvar
+vtune_src vtune_ideal 0 0.9
+rloop vtune_ideal vtune 1k
+cloop vtune 0 5p
+vvar_src vvar_ideal 0 1.45
+rvar vvar_ideal vvar 1k
+cvar vvar 0 20p
+
+* tank thermal noise for start-up, about 1.7 uA rms over 50 GHz, seeded
+inoise_tank dp dn dc 0 trrandom(2 10p 0 1.7u 0)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save dp dn
+tran 5p 300n 0 4p
+wrdata core.dat dp dn
+.endc
+.end

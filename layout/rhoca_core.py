@@ -1,0 +1,425 @@
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# device sizes, as in spice/rhoca_core.spice
+PAIR_W = 320.0
+PAIR_L = 0.15
+PAIR_NF = 64
+TAIL_W = 468.0
+TAIL_L = 0.3
+TAIL_NF = 72
+TAIL_CAP_W = 30.0
+TAIL_CAP_L = 30.0
+TAIL_CAPS = 2
+FEED_CAP_W = 38.5
+FEED_CAP_L = 39.0
+FEED_RES_W = 0.5
+FEED_RES_L = 3.4
+VAR_W = 10.0
+VAR_L = 0.5
+VAR_NF = 2
+VAR_UNITS = 44
+VAR_CAP_W = 25.5
+VAR_CAP_L = 25.5
+VAR_CAPS = 2
+VAR_RES_W = 0.5
+VAR_RES_L = 3.4
+
+# arrangement
+PAIR_GROUP = "ABBA"
+PAIR_DUMMIES = 2
+CENTRE_SOURCE = 5.0
+VAR_COLUMNS = 11
+VAR_PITCH_X = 2.4
+VAR_PITCH_Y = 8.0
+SPINE_X = 8.0
+SPINE_WIDTH = 4.0
+TOP = 80.0
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
+    "met5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "capm": (89, 44),
+    "rpm": (86, 20), "polyres": (66, 13), "boundary": (235, 4),
+}
+TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
+
+# cut size, spacing and the metal margin around a cut array
+CUTS = {
+    "licon": (0.17, 0.17, 0.0), "mcon": (0.17, 0.19, 0.06), "via1": (0.15, 0.17, 0.085),
+    "via2": (0.2, 0.2, 0.085), "via3": (0.2, 0.2, 0.09), "via4": (0.8, 0.8, 0.31),
+}
+METALS = ["met1", "met2", "met3", "met4", "met5"]
+SD = 0.33
+GRID = 0.005
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*pair) for key, pair in LAYERS.items()}
+        self.text_index = {key: self.layout.layer(*pair) for key, pair in TEXT.items()}
+        self.mirror = 1
+
+    def box(self, layer, x1, y1, x2, y2):
+        xa, xb = sorted((snap(self.mirror * x1), snap(self.mirror * x2)))
+        ya, yb = sorted((snap(y1), snap(y2)))
+        self.cell.shapes(self.index[layer]).insert(db.DBox(xa, ya, xb, yb))
+
+    def label(self, layer, x, y, name):
+        self.cell.shapes(self.text_index[layer]).insert(db.DText(name, db.DTrans(db.DVector(snap(self.mirror * x), snap(y)))))
+
+    def cuts(self, layer, x1, y1, x2, y2, space=None):
+        size, gap, _ = CUTS[layer]
+        gap = space or gap
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        columns = max(1, int((x2 - x1 + gap + 1e-9) // (size + gap)))
+        rows = max(1, int((y2 - y1 + gap + 1e-9) // (size + gap)))
+        x0 = snap((x1 + x2 - columns * size - (columns - 1) * gap) / 2)
+        y0 = snap((y1 + y2 - rows * size - (rows - 1) * gap) / 2)
+        for i in range(columns):
+            for j in range(rows):
+                x = x0 + i * (size + gap)
+                y = y0 + j * (size + gap)
+                self.box(layer, x, y, x + size, y + size)
+
+    def stack(self, bottom, top, x1, y1, x2, y2):
+        """metal from bottom to top over the box, with cut arrays between"""
+        low, high = METALS.index(bottom), METALS.index(top)
+        for metal in METALS[low:high + 1]:
+            self.box(metal, x1, y1, x2, y2)
+        for level in range(low, high):
+            via = f"via{level + 1}"
+            margin = CUTS[via][2]
+            self.cuts(via, x1 + margin, y1 + margin, x2 - margin, y2 - margin)
+
+
+def mos_row(d, x0, y0, width, length, regions, gates, kind, hats=True):
+    """one diffusion with fingers; regions are sd widths, gates the finger owners (None for all one net)"""
+    xs = []
+    x = x0
+    for index, sd in enumerate(regions):
+        xs.append((x, x + sd))
+        x += sd
+        if index < len(gates):
+            x += length
+    right = x
+    d.box("diff", x0, y0, right, y0 + width)
+    implant = "nsdm" if kind == "n" else "psdm"
+    d.box(implant, x0 - 0.125, y0 - 0.125, right + 0.125, y0 + width + 0.125)
+
+    # fingers, contacts on every sd region
+    gate_x = [xs[i][1] for i in range(len(gates))]
+    for gx in gate_x:
+        d.box("poly", gx, y0 - 0.13, gx + length, y0 + width + 0.13)
+    rows = int((width - 0.12 + 0.17) // 0.34)
+    span = rows * 0.17 + (rows - 1) * 0.17
+    for left, rightx in xs:
+        for column in contact_columns(left, rightx):
+            d.cuts("licon", column - 0.085, y0 + (width - span) / 2, column + 0.085, y0 + (width + span) / 2)
+            d.box("li", column - 0.085, y0 + (width - span) / 2 - 0.08, column + 0.085, y0 + (width + span) / 2 + 0.08)
+            d.cuts("mcon", column - 0.085, y0 + 0.2, column + 0.085, y0 + width - 0.2)
+
+    # gate hats below each drain, joining its two fingers
+    pads = []
+    if hats:
+        for index in range(1, len(regions) - 1, 2):
+            left = gate_x[index - 1]
+            rightx = gate_x[index] + length
+            centre = (left + rightx) / 2
+            d.box("poly", left, y0 - 0.5, rightx, y0 - 0.13)
+            d.box("licon", centre - 0.085, y0 - 0.42, centre + 0.085, y0 - 0.25)
+            d.box("li", centre - 0.165, y0 - 0.44, centre + 0.165, y0 - 0.25)
+            d.box("mcon", centre - 0.085, y0 - 0.43, centre + 0.085, y0 - 0.26)
+            d.box("met1", centre - 0.145, y0 - 0.53, centre + 0.145, y0 - 0.16)
+            pads.append(centre)
+        d.box("npc", gate_x[0] - 0.2, y0 - 0.52, gate_x[-1] + length + 0.2, y0 - 0.15)
+    return xs, gate_x, pads
+
+
+def contact_columns(left, right):
+    if right - left < 0.6:
+        return [(left + right) / 2]
+    return [left + 0.165, right - 0.165]
+
+
+def sd_strip(d, left, right, y1, y2):
+    for column in contact_columns(left, right):
+        d.box("met1", column - 0.115, y1, column + 0.115, y2)
+
+
+def mim(d, x, y, width, length):
+    """cap_mim_m3_1 with its lower left capm corner at x, y; returns the met3 and met4 plate boxes"""
+    d.box("capm", x, y, x + width, y + length)
+    d.box("met3", x - 0.3, y - 0.3, x + width + 0.3, y + length + 0.3)
+    d.box("met4", x + 0.2, y + 0.2, x + width - 0.2, y + length - 0.2)
+    d.cuts("via3", x + 0.35, y + 0.35, x + width - 0.35, y + length - 0.35, space=0.6)
+
+
+def resistor(d, xc, yc, width, length):
+    """res_high_po along y centred on xc, yc; returns the y of the two met1 heads"""
+    head = 2.08
+    half = length / 2
+    d.box("poly", xc - width / 2, yc - half - head, xc + width / 2, yc + half + head)
+    d.box("polyres", xc - width / 2, yc - half, xc + width / 2, yc + half)
+    d.box("rpm", xc - width / 2 - 0.46, yc - half - head - 0.2, xc + width / 2 + 0.46, yc + half + head + 0.2)
+    d.box("psdm", xc - width / 2 - 0.46, yc - half - head - 0.2, xc + width / 2 + 0.46, yc + half + head + 0.2)
+    d.box("npc", xc - width / 2 - 0.095, yc - half - head - 0.095, xc + width / 2 + 0.095, yc + half + head + 0.095)
+    for sign in (1, -1):
+        inner, outer = yc + sign * half, yc + sign * (half + 2.0)
+        d.box("licon", xc - 0.095, inner, xc + 0.095, outer)
+        d.box("li", xc - 0.175, yc + sign * (half - 0.08), xc + 0.175, yc + sign * (half + head))
+        d.cuts("mcon", xc - 0.085, min(inner, outer) + 0.01, xc + 0.085, max(inner, outer) - 0.01, space=0.19)
+        d.box("met1", xc - 0.145, yc + sign * (half - 0.055), xc + 0.145, yc + sign * (half + head - 0.03))
+    return yc + half + head / 2, yc - half - head / 2
+
+
+def ptap(d, x1, y1, x2, y2):
+    d.box("tap", x1, y1, x2, y2)
+    d.box("psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    d.cuts("licon", x1 + 0.06, y1 + 0.06, x2 - 0.06, y2 - 0.06)
+    d.box("li", x1, y1, x2, y2)
+    d.cuts("mcon", x1 + 0.03, y1 + 0.03, x2 - 0.03, y2 - 0.03)
+
+
+def draw_pair(d):
+    units = PAIR_NF // 2
+    half = [PAIR_GROUP[i % len(PAIR_GROUP)] for i in range(units)]
+    swap = {"A": "B", "B": "A"}
+    owners = half + [swap[o] for o in reversed(half)]
+    finger_w = PAIR_W / PAIR_NF
+    regions = [SD] * (2 * len(owners) + 1)
+    regions[len(owners)] = CENTRE_SOURCE
+    width = sum(regions) + PAIR_L * 2 * len(owners)
+    x0 = -width / 2
+    xs, gate_x, pads = mos_row(d, x0, 0.0, finger_w, PAIR_L, regions, [None] * (2 * len(owners)), "n")
+
+    # sources down to the tail bar, drains up to their half-bus
+    for k in range(0, len(regions), 2):
+        sd_strip(d, xs[k][0], xs[k][1], -7.2, finger_w - 0.15)
+    upper, lower = (8.6, 9.4), (6.5, 7.3)
+    for j, owner in enumerate(owners):
+        left, right = xs[2 * j + 1]
+        centre = (left + right) / 2
+        sd_strip(d, left, right, 0.15, finger_w + 0.7)
+        d.box("met1", centre - 0.145, finger_w + 0.3, centre + 0.145, finger_w + 0.7)
+        d.cuts("via1", centre - 0.075, finger_w + 0.425, centre + 0.075, finger_w + 0.575)
+        side = -1 if centre < 0 else 1
+        bus = upper if (owner == "A") == (side < 0) else lower
+        d.box("met2", centre - 0.15, finger_w + 0.34, centre + 0.15, bus[1] - 0.05)
+        d.cuts("via2", centre - 0.1, bus[0] + 0.3, centre + 0.1, bus[0] + 0.5)
+
+    # gates down to their half-bus
+    g_upper, g_lower = (-2.0, -1.2), (-4.1, -3.3)
+    for j, owner in enumerate(owners):
+        centre = pads[j]
+        d.cuts("via1", centre - 0.075, -0.42, centre + 0.075, -0.27)
+        side = -1 if centre < 0 else 1
+        bus = g_upper if (owner == "A") == (side < 0) else g_lower
+        d.box("met2", centre - 0.15, bus[0] + 0.05, centre + 0.15, -0.16)
+        d.cuts("via2", centre - 0.1, bus[0] + 0.3, centre + 0.1, bus[0] + 0.5)
+
+    left_end, right_end = x0 + 0.3, -x0 - 0.3
+    inner = CENTRE_SOURCE / 2
+
+    # half-buses and the crossings on the axis: a on met3, b through met4
+    for top, bottom in ((upper, lower), (g_upper, g_lower)):
+        if top == upper:
+            a_left, a_right, b_left, b_right = top, bottom, bottom, top
+        else:
+            a_left, a_right, b_left, b_right = top, bottom, bottom, top
+        d.box("met3", left_end, a_left[0], 0.4, a_left[1])
+        d.box("met3", -0.4, min(a_left[0], a_right[0]), 0.4, max(a_left[1], a_right[1]))
+        d.box("met3", -0.4, a_right[0], right_end, a_right[1])
+        d.box("met3", left_end, b_left[0], -1.6, b_left[1])
+        d.box("met3", 1.6, b_right[0], right_end, b_right[1])
+        d.stack("met3", "met4", -2.4, b_left[0], -1.6, b_left[1])
+        d.stack("met3", "met4", 1.6, b_right[0], 2.4, b_right[1])
+        d.box("met4", -2.4, min(b_left[0], b_right[0]), -1.6, max(b_left[1], b_right[1]))
+        d.box("met4", -2.4, b_right[0], 2.4, b_right[1])
+
+    # tail bar
+    d.box("met1", x0, -7.2, -x0, -5.7)
+
+    # dummies and substrate taps at both ends
+    for side in (-1, 1):
+        d.mirror = side
+        edge = x0 - 0.27
+        dummy_regions = [SD] * (PAIR_DUMMIES + 1)
+        dummy_width = sum(dummy_regions) + PAIR_L * PAIR_DUMMIES
+        dx0 = edge - dummy_width
+        dxs, dgx, dpads = mos_row(d, dx0, 0.0, finger_w, PAIR_L, dummy_regions, [None] * PAIR_DUMMIES, "n")
+        for left, right in dxs:
+            sd_strip(d, left, right, -1.2, finger_w - 0.15)
+        d.box("met1", dx0, -1.2, edge, -0.8)
+        ptap(d, dx0 - 0.27 - 0.4, 0.0, dx0 - 0.27, finger_w)
+        d.box("psdm", dx0 - 0.795, -0.125, dx0 - 0.125, finger_w + 0.125)
+        d.box("met1", dx0 - 0.64, 0.0, dx0 - 0.3, finger_w)
+        d.box("met1", dx0 - 0.64, -16.9, dx0 + 0.1, 6.35)
+        d.box("met1", dx0 - 0.64, -1.2, dx0 + 0.3, -0.8)
+        d.mirror = 1
+    d.box("nsdm", dx0 - 0.125, -0.125, -dx0 + 0.125, finger_w + 0.125)
+
+    # substrate tap row between the pair and its drain buses
+    ptap(d, dx0, finger_w + 0.95, -dx0, finger_w + 1.3)
+    d.box("met1", dx0 - 0.64, finger_w + 0.95, -dx0 + 0.64, finger_w + 1.35)
+    return x0
+
+
+def draw_tail(d, pair_x0):
+    finger_w = TAIL_W / TAIL_NF
+    regions = [SD] * (TAIL_NF + 1)
+    width = sum(regions) + TAIL_L * TAIL_NF
+    x0 = -width / 2
+    y0 = -8.0 - finger_w
+    xs, gate_x, pads = mos_row(d, x0, y0, finger_w, TAIL_L, regions, [None] * TAIL_NF, "n")
+    for k, (left, right) in enumerate(xs):
+        if k % 2:
+            sd_strip(d, left, right, y0 + 0.15, -7.2)
+        else:
+            sd_strip(d, left, right, -16.9, y0 + finger_w - 0.15)
+    for centre in pads:
+        d.cuts("via1", centre - 0.075, y0 - 0.42, centre + 0.075, y0 - 0.27)
+    d.box("met2", pads[0] - 0.2, y0 - 0.53, pads[-1] + 0.2, y0 - 0.16)
+
+    # vtail to the bottom edge
+    d.box("met2", -0.5, -52.0, 0.5, y0 - 0.16)
+    d.label("met2", 0.0, -51.5, "vtail")
+
+    # vss bar over a substrate tap row
+    bar = pair_x0 - 0.8
+    ptap(d, bar, -16.7, -bar, -16.1)
+    d.box("met1", bar, -17.1, -bar, -15.7)
+    d.label("met1", 5.0, -16.4, "vss")
+    return y0
+
+
+def draw_side(d, side, pair_x0):
+    """the half of the core on one side of the axis; side -1 is the dp side"""
+    d.mirror = side
+
+    # tail capacitor beside the tail, plate to the tail bar, bottom to the vss bar
+    d.stack("met1", "met4", 27.0, -7.2, 31.0, -5.7)
+    cap_x = 30.0
+    mim(d, cap_x, -50.0, TAIL_CAP_W, TAIL_CAP_L)
+    d.box("met4", 28.5, -20.2, 31.0, -5.7)
+    d.box("met4", 28.5, -20.2, 31.5, -20.2 + 1.0)
+    d.stack("met1", "met3", 32.0, -17.1, 35.0, -15.7)
+    d.box("met1", pair_x0 * -1 + 0.8, -17.1, 35.0, -15.7)
+    d.box("met3", 32.0, -19.7, 35.0, -15.7)
+
+    # gate-feed capacitor beside the pair, bottom plate on the far half-bus
+    feed_x = 40.0
+    mim(d, feed_x, -15.5, FEED_CAP_W, FEED_CAP_L)
+    d.box("met3", -pair_x0 - 0.3, -4.1, feed_x, -3.3)
+
+    # gate-feed resistor below it, vbias along the bottom edge
+    res_x = feed_x + 30.0
+    top_head, bottom_head = resistor(d, res_x, -26.0, FEED_RES_W, FEED_RES_L)
+    d.stack("met1", "met3", res_x - 0.6, top_head - 0.6, res_x + 0.6, top_head + 0.6)
+    d.box("met3", res_x - 0.6, top_head, res_x + 0.6, -15.5)
+    d.box("met1", res_x - 0.4, -51.0, res_x + 0.4, bottom_head)
+    d.box("met1", 0.0, -51.0, res_x + 0.4, -50.2)
+
+    # drain spine on met4 and met5 from the upper half-bus to the top edge
+    s1, s2 = SPINE_X - SPINE_WIDTH / 2, SPINE_X + SPINE_WIDTH / 2
+    d.stack("met3", "met4", s1, 8.6, s2, 9.4)
+    d.stack("met4", "met5", s1, 9.4, s2, TOP)
+    d.box("met4", s1, 8.6, s2, TOP)
+
+    # coupling capacitors stacked beside the spine, top plates strapped to it
+    couple_x = s2 + 1.2
+    for index in range(VAR_CAPS):
+        y = 12.5 + index * (VAR_CAP_L + 2.0)
+        mim(d, couple_x, y, VAR_CAP_W, VAR_CAP_L)
+        d.box("met4", s2, y + 2.0, couple_x + 1.0, y + 6.0)
+    d.box("met3", couple_x - 0.3, 12.2, couple_x + 0.3, 12.5 + VAR_CAPS * (VAR_CAP_L + 2.0))
+
+    # strap from the coupling capacitor to the gate-feed capacitor plate
+    d.box("met4", couple_x + VAR_CAP_W - 1.0, 14.5, feed_x + 1.0, 18.5)
+
+    # varactor array
+    array_x = couple_x + VAR_CAP_W + 4.5
+    array_y = 27.0
+    vtune_x = draw_varactors(d, array_x, array_y, couple_x + VAR_CAP_W)
+
+    # varactor bias resistor above the coupling capacitors, vvar and vtune along the top edge
+    bias_x = couple_x + 3.0
+    top_head, bottom_head = resistor(d, bias_x, 71.0, VAR_RES_W, VAR_RES_L)
+    d.stack("met1", "met3", bias_x - 0.6, bottom_head - 0.6, bias_x + 0.6, bottom_head + 0.6)
+    d.box("met3", bias_x - 0.6, 12.5 + VAR_CAPS * (VAR_CAP_L + 2.0) - 2.0, bias_x + 0.6, bottom_head)
+    d.box("met1", bias_x - 0.4, top_head, bias_x + 0.4, TOP - 3.6)
+    d.stack("met1", "met2", bias_x - 0.4, TOP - 4.4, bias_x + 0.4, TOP - 3.6)
+    d.box("met2", 0.0, TOP - 4.4, bias_x + 0.4, TOP - 3.6)
+    d.stack("met1", "met2", vtune_x[0], TOP - 2.4, vtune_x[1], TOP - 1.6)
+    d.box("met2", 0.0, TOP - 2.4, vtune_x[1], TOP - 1.6)
+
+    d.mirror = 1
+
+
+def draw_varactors(d, x0, y0, plate_edge):
+    finger_w = VAR_W / VAR_NF
+    rows = -(-VAR_UNITS // VAR_COLUMNS)
+    regions = [SD] * (VAR_NF + 1)
+    unit_width = sum(regions) + VAR_L * VAR_NF
+    for row in range(rows):
+        y = y0 + row * VAR_PITCH_Y
+        count = min(VAR_COLUMNS, VAR_UNITS - row * VAR_COLUMNS)
+        for column in range(count):
+            x = x0 + column * VAR_PITCH_X
+            xs, gate_x, pads = mos_row(d, x, y, finger_w, VAR_L, regions, [None] * VAR_NF, "p")
+            for left, right in xs:
+                sd_strip(d, left, right, y + 0.15, y + finger_w + 1.2)
+            d.cuts("via1", pads[0] - 0.075, y - 0.42, pads[0] + 0.075, y - 0.27)
+        right_end = x0 + (count - 1) * VAR_PITCH_X + unit_width
+
+        d.box("psdm", x0 - 0.125, y - 0.125, right_end + 0.125, y + finger_w + 0.125)
+
+        # gate bus on met2, vtune bar on met1 over the well tap
+        d.box("met2", x0 - 1.5, y - 0.53, right_end, y - 0.16)
+        d.stack("met2", "met3", x0 - 2.2, y - 0.8, x0 - 1.4, y + 0.1)
+        tap_y = y + finger_w + 0.4
+        d.box("tap", x0, tap_y, right_end, tap_y + 0.4)
+        d.box("nsdm", x0 - 0.125, tap_y - 0.125, right_end + 0.125, tap_y + 0.525)
+        d.cuts("licon", x0 + 0.06, tap_y + 0.06, right_end - 0.06, tap_y + 0.34)
+        d.box("li", x0, tap_y, right_end, tap_y + 0.4)
+        d.cuts("mcon", x0 + 0.06, tap_y + 0.06, right_end - 0.06, tap_y + 0.34)
+        d.box("met1", x0, y + finger_w + 0.3, right_end + 1.0, y + finger_w + 1.2)
+        d.box("met1", right_end + 0.2, y + finger_w + 0.3, right_end + 1.0, TOP - 1.6)
+    d.box("nwell", x0 - 1.0, y0 - 1.0, x0 + VAR_COLUMNS * VAR_PITCH_X + 1.0, y0 + rows * VAR_PITCH_Y)
+
+    # varp spine on met3 into the coupling capacitors' bottom plate
+    d.box("met3", x0 - 2.2, y0 - 0.8, x0 - 1.4, y0 + (rows - 1) * VAR_PITCH_Y + 0.1)
+    d.box("met3", plate_edge, y0 - 0.8, x0 - 1.4, y0)
+    return right_end + 0.2, right_end + 1.0
+
+
+def main(path):
+    d = Drawing("rhoca_core")
+    pair_x0 = draw_pair(d)
+    draw_tail(d, pair_x0)
+    for side in (-1, 1):
+        draw_side(d, side, pair_x0)
+
+    # ports
+    d.label("met5", -SPINE_X, TOP - 1.0, "dp")
+    d.label("met5", SPINE_X, TOP - 1.0, "dn")
+    d.label("met1", 0.0, -50.6, "vbias")
+    d.label("met2", 0.0, TOP - 4.0, "vvar")
+    d.label("met2", 0.0, TOP - 2.0, "vtune")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    d.layout.write(path)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds/rhoca_core.gds")
