@@ -1,4 +1,4 @@
-pd: supply current in power-down, the ibias pin included
+pd: current of every pin in power-down, output levels and the divider's supply
 .include ../spice/rhoca.spice
 .include lib/rhoca_div2.spice
 .include lib/fixture.spice
@@ -11,9 +11,13 @@ vtune vtune_src 0 0.9
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vsup#branch vib_meter#branch
+save vsup#branch vib_meter#branch vref_meter#branch vvar_meter#branch vdiv_sup#branch outp outn
 tran 20p 200n
-let ivdd = -i(vsup) + i(vib_meter)
-wrdata pd.dat ivdd
+let ivdd = -i(vsup)
+let iibias = i(vib_meter)
+let ivref = i(vref_meter)
+let ivvar = i(vvar_meter)
+let idiv = -i(vdiv_sup)
+wrdata pd.dat ivdd iibias ivref ivvar idiv outp outn
 .endc
 .end

@@ -12,20 +12,22 @@ vtune vtune_src 0 0.9
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vdd xdut.dp xdut.dn
+save vdd xdut.dp xdut.dn xdut.xcore.tail
 tran 5p 200n 0 4p
 let dp = v(xdut.dp)
 let dn = v(xdut.dn)
 let vsup = v(vdd)
-wrdata push_lo.dat dp dn vsup
+let tail = v(xdut.xcore.tail)
+wrdata push_lo.dat dp dn vsup tail
 
 alterparam vpush=1.98
 reset
-save vdd xdut.dp xdut.dn
+save vdd xdut.dp xdut.dn xdut.xcore.tail
 tran 5p 200n 0 4p
 let dp = v(xdut.dp)
 let dn = v(xdut.dn)
 let vsup = v(vdd)
-wrdata push_hi.dat dp dn vsup
+let tail = v(xdut.xcore.tail)
+wrdata push_hi.dat dp dn vsup tail
 .endc
 .end

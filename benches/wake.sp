@@ -12,11 +12,19 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save xdut.dp xdut.dn pd xdut.done xdut.vbias
+save xdut.xcore.gp xdut.xcore.gn xdut.xcore.tail xdut.vtail xdut.xcore.varp vtune vref vref_ideal
 tran 5p 500n 0 4p
 let dp = v(xdut.dp)
 let dn = v(xdut.dn)
 let done = v(xdut.done)
 let vbias = v(xdut.vbias)
-wrdata wake.dat dp dn pd done vbias
+let gp = v(xdut.xcore.gp)
+let gn = v(xdut.xcore.gn)
+let tail = v(xdut.xcore.tail)
+let vtail = v(xdut.vtail)
+let varp = v(xdut.xcore.varp)
+let vref_pin = v(vref)
+let vref_source = v(vref_ideal)
+wrdata wake.dat dp dn pd done vbias gp gn tail vtail varp vtune vref_pin vref_source
 .endc
 .end

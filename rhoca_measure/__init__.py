@@ -3,18 +3,32 @@ import os
 # sign-off runs many of these at once and nothing here needs a threaded blas
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
-from .benches import measure_osc, measure_pd, measure_push, measure_tune, measure_wake
+from .benches import (
+    measure_core,
+    measure_osc,
+    measure_pd,
+    measure_push,
+    measure_restart,
+    measure_tune,
+    measure_wake,
+)
 from .measures import (
     cmos_frequency,
     crossings,
+    cycle_means,
     edges,
     envelope,
     envelope_mean,
     first_reach,
     frequency,
     frequency_pushing,
+    level_settle_time,
+    peak_magnitude,
     settle_time,
     settled_amplitude,
+    settled_frequency,
+    settled_level,
+    share_above,
     tank_frequency,
     time_average,
     window_minimum,

@@ -6,10 +6,20 @@ from pathlib import Path
 
 import numpy as np
 
-from .benches import measure_osc, measure_pd, measure_pn, measure_push, measure_tune, measure_wake
+from .benches import (
+    measure_core,
+    measure_osc,
+    measure_pd,
+    measure_pn,
+    measure_push,
+    measure_restart,
+    measure_tune,
+    measure_wake,
+)
 from .waveform import MeasureError
 
-BENCHES = ("osc", "tune", "wake", "push", "pd", "pn")
+BENCHES = ("osc", "tune", "wake", "push", "pd", "pn", "restart", "core")
+SUPPLIED = ("osc", "wake", "pd", "restart")
 
 
 def parse_windows(text):
@@ -62,7 +72,11 @@ def measure(bench, directory, vdd=None, windows=None):
         return measure_push(directory)
     if bench == "pn":
         return measure_pn(directory)
-    return measure_pd(directory)
+    if bench == "pd":
+        return measure_pd(directory, vdd)
+    if bench == "restart":
+        return measure_restart(directory, vdd)
+    return measure_core(directory)
 
 
 def main(argv=None, environment=None):
@@ -94,7 +108,7 @@ def main(argv=None, environment=None):
             directory = Path(environment["SIGNOFF_DIR"])
         if not directory.is_dir():
             raise MeasureError(f"run folder {directory} does not exist")
-        vdd = _supply(args.vdd, environment) if args.bench in ("osc", "wake") else None
+        vdd = _supply(args.vdd, environment) if args.bench in SUPPLIED else None
 
         figures = measure(args.bench, directory, vdd, args.windows)
         lines = [f"{name} = {format_figure(name, value)}" for name, value in figures.items()]

@@ -160,6 +160,73 @@ def window_minimum(time, value, start, stop):
     return float(np.min(_window_samples(time, value, start, stop)[1]))
 
 
+def peak_magnitude(time, value, start, stop):
+    return float(np.max(np.abs(_window_samples(time, value, start, stop)[1])))
+
+
+def share_above(time, values, level, start, stop, resolution=0.5e-12):
+    # a fine uniform grid, because the union over several signals has no closed form
+    check_window(time, start, stop)
+    count = max(int(np.ceil((stop - start) / resolution)), 1)
+    grid = start + (np.arange(count) + 0.5) * (stop - start) / count
+    above = np.zeros(count, dtype=bool)
+    for value in values:
+        above |= np.abs(np.interp(grid, time, value)) > level
+    return float(np.mean(above))
+
+
+def settled_level(time, value, stop, bound, stretch=10e-9):
+    last = time_average(time, value, stop - stretch, stop)
+    previous = time_average(time, value, stop - 2 * stretch, stop - stretch)
+    if abs(last - previous) > bound:
+        raise MeasureError(
+            f"level not settled before {stop * 1e9:.3f} ns "
+            f"({previous:.4f} V, then {last:.4f} V over the last two "
+            f"{stretch * 1e9:.0f} ns stretches, bound {bound * 1e3:g} mV)")
+    return last
+
+
+def settled_frequency(time, differential, stop, bound, stretch=10e-9):
+    last = tank_frequency(time, differential, stop - stretch, stop)
+    previous = tank_frequency(time, differential, stop - 2 * stretch, stop - stretch)
+    if abs(last - previous) > bound:
+        raise MeasureError(
+            f"frequency not settled before {stop * 1e9:.3f} ns "
+            f"({previous * 1e-9:.5f} GHz, then {last * 1e-9:.5f} GHz over the last two "
+            f"{stretch * 1e9:.0f} ns stretches, bound {bound * 1e-6:g} MHz)")
+    return last
+
+
+def cycle_means(time, value, differential, start, stop):
+    check_window(time, start, stop)
+    zero = crossings(time, differential, 0.0, "rising", DIFFERENTIAL_HYSTERESIS)
+    zero = zero[(zero >= start) & (zero <= stop)]
+    if zero.size < 2:
+        raise MeasureError(
+            f"no full oscillation cycle in {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    means = np.array([time_average(time, value, a, b) for a, b in zip(zero[:-1], zero[1:])])
+    return (zero[:-1] + zero[1:]) / 2, means
+
+
+def level_settle_time(times, values, final, step, reference, band=0.03):
+    if step == 0:
+        raise MeasureError("zero step, no settling time")
+    if times.size == 0:
+        raise MeasureError("no sample, no settling time")
+    width = band * abs(step)
+    outside = np.flatnonzero(np.abs(values - final) > width)
+    if outside.size == 0:
+        return times[0] - reference
+    k = outside[-1]
+    if k == len(values) - 1:
+        raise MeasureError(
+            f"level ends outside +/-{band:.0%} of its {abs(step) * 1e3:.1f} mV step")
+
+    level = final + width if values[k] > final else final - width
+    fraction = (level - values[k]) / (values[k + 1] - values[k])
+    return times[k] + fraction * (times[k + 1] - times[k]) - reference
+
+
 def frequency_pushing(frequency_a, supply_a, frequency_b, supply_b, min_step=0.1):
     step = abs(supply_b - supply_a)
     if step < min_step:

@@ -5,12 +5,14 @@ xdut vdd 0 pd vtune vref vvar ibias outp outn rhoca
 * pd from a logic driver through 1 kohm
 rpd pd_src pd 1k
 
-* vref and vvar references with their source impedance
+* vref and vvar references with their source impedance, metered into the pins
 vref_src vref_ideal 0 0.55
-rref vref_ideal vref 2k
+rref vref_ideal vref_out 2k
+vref_meter vref_out vref 0
 vvar_src vvar_ideal 0 1.45
-rvar vvar_ideal vvar 1k
-cvar vvar 0 20p
+rvar vvar_ideal vvar_out 1k
+cvar vvar_out 0 20p
+vvar_meter vvar_out vvar 0
 
 * loop filter impedance on vtune
 rloop vtune_src vtune 1k
