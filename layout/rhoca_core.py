@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -7,9 +8,9 @@ import klayout.db as db
 PAIR_W = 320.0
 PAIR_L = 0.15
 PAIR_NF = 64
-TAIL_W = 468.0
-TAIL_L = 0.3
-TAIL_NF = 72
+TAIL_W = 780.0
+TAIL_L = 0.6
+TAIL_NF = 60
 TAIL_CAP_W = 30.0
 TAIL_CAP_L = 30.0
 TAIL_CAPS = 2
@@ -55,6 +56,9 @@ CUTS = {
 METALS = ["met1", "met2", "met3", "met4", "met5"]
 SD = 0.33
 GRID = 0.005
+
+# bottom of the vss bar under the tail
+BAR = -8.0 - TAIL_W / TAIL_NF - 2.6
 
 
 def snap(value):
@@ -104,14 +108,14 @@ class Drawing:
             self.cuts(via, x1 + margin, y1 + margin, x2 - margin, y2 - margin)
 
 
-def mos_row(d, x0, y0, width, length, regions, gates, kind, hats=True):
-    """one diffusion with fingers; regions are sd widths, gates the finger owners (None for all one net)"""
+def mos_row(d, x0, y0, width, length, regions, kind):
+    """one diffusion, a finger between each two sd regions and a gate hat below each drain"""
     xs = []
     x = x0
     for index, sd in enumerate(regions):
         xs.append((x, x + sd))
         x += sd
-        if index < len(gates):
+        if index < len(regions) - 1:
             x += length
     right = x
     d.box("diff", x0, y0, right, y0 + width)
@@ -119,7 +123,7 @@ def mos_row(d, x0, y0, width, length, regions, gates, kind, hats=True):
     d.box(implant, x0 - 0.125, y0 - 0.125, right + 0.125, y0 + width + 0.125)
 
     # fingers, contacts on every sd region
-    gate_x = [xs[i][1] for i in range(len(gates))]
+    gate_x = [left_right[1] for left_right in xs[:-1]]
     for gx in gate_x:
         d.box("poly", gx, y0 - 0.13, gx + length, y0 + width + 0.13)
     rows = int((width - 0.12 + 0.17) // 0.34)
@@ -132,19 +136,18 @@ def mos_row(d, x0, y0, width, length, regions, gates, kind, hats=True):
 
     # gate hats below each drain, joining its two fingers
     pads = []
-    if hats:
-        for index in range(1, len(regions) - 1, 2):
-            left = gate_x[index - 1]
-            rightx = gate_x[index] + length
-            centre = (left + rightx) / 2
-            d.box("poly", left, y0 - 0.5, rightx, y0 - 0.13)
-            d.box("licon", centre - 0.085, y0 - 0.42, centre + 0.085, y0 - 0.25)
-            d.box("li", centre - 0.165, y0 - 0.44, centre + 0.165, y0 - 0.25)
-            d.box("mcon", centre - 0.085, y0 - 0.43, centre + 0.085, y0 - 0.26)
-            d.box("met1", centre - 0.145, y0 - 0.53, centre + 0.145, y0 - 0.16)
-            pads.append(centre)
-        d.box("npc", gate_x[0] - 0.2, y0 - 0.52, gate_x[-1] + length + 0.2, y0 - 0.15)
-    return xs, gate_x, pads
+    for index in range(1, len(regions) - 1, 2):
+        left = gate_x[index - 1]
+        rightx = gate_x[index] + length
+        centre = (left + rightx) / 2
+        d.box("poly", left, y0 - 0.5, rightx, y0 - 0.13)
+        d.box("licon", centre - 0.085, y0 - 0.42, centre + 0.085, y0 - 0.25)
+        d.box("li", centre - 0.165, y0 - 0.44, centre + 0.165, y0 - 0.25)
+        d.box("mcon", centre - 0.085, y0 - 0.43, centre + 0.085, y0 - 0.26)
+        d.box("met1", centre - 0.145, y0 - 0.53, centre + 0.145, y0 - 0.16)
+        pads.append(centre)
+    d.box("npc", gate_x[0] - 0.2, y0 - 0.52, gate_x[-1] + length + 0.2, y0 - 0.15)
+    return xs, pads
 
 
 def contact_columns(left, right):
@@ -202,7 +205,7 @@ def draw_pair(d):
     regions[len(owners)] = CENTRE_SOURCE
     width = sum(regions) + PAIR_L * 2 * len(owners)
     x0 = -width / 2
-    xs, gate_x, pads = mos_row(d, x0, 0.0, finger_w, PAIR_L, regions, [None] * (2 * len(owners)), "n")
+    xs, pads = mos_row(d, x0, 0.0, finger_w, PAIR_L, regions, "n")
 
     # sources down to the tail bar, drains up to their half-bus
     for k in range(0, len(regions), 2):
@@ -230,14 +233,10 @@ def draw_pair(d):
         d.cuts("via2", centre - 0.1, bus[0] + 0.3, centre + 0.1, bus[0] + 0.5)
 
     left_end, right_end = x0 + 0.3, -x0 - 0.3
-    inner = CENTRE_SOURCE / 2
 
     # half-buses and the crossings on the axis: a on met3, b through met4
     for top, bottom in ((upper, lower), (g_upper, g_lower)):
-        if top == upper:
-            a_left, a_right, b_left, b_right = top, bottom, bottom, top
-        else:
-            a_left, a_right, b_left, b_right = top, bottom, bottom, top
+        a_left, a_right, b_left, b_right = top, bottom, bottom, top
         d.box("met3", left_end, a_left[0], 0.4, a_left[1])
         d.box("met3", -0.4, min(a_left[0], a_right[0]), 0.4, max(a_left[1], a_right[1]))
         d.box("met3", -0.4, a_right[0], right_end, a_right[1])
@@ -258,14 +257,14 @@ def draw_pair(d):
         dummy_regions = [SD] * (PAIR_DUMMIES + 1)
         dummy_width = sum(dummy_regions) + PAIR_L * PAIR_DUMMIES
         dx0 = edge - dummy_width
-        dxs, dgx, dpads = mos_row(d, dx0, 0.0, finger_w, PAIR_L, dummy_regions, [None] * PAIR_DUMMIES, "n")
-        for left, right in dxs:
+        dummy_xs, _ = mos_row(d, dx0, 0.0, finger_w, PAIR_L, dummy_regions, "n")
+        for left, right in dummy_xs:
             sd_strip(d, left, right, -1.2, finger_w - 0.15)
         d.box("met1", dx0, -1.2, edge, -0.8)
         ptap(d, dx0 - 0.27 - 0.4, 0.0, dx0 - 0.27, finger_w)
         d.box("psdm", dx0 - 0.795, -0.125, dx0 - 0.125, finger_w + 0.125)
         d.box("met1", dx0 - 0.64, 0.0, dx0 - 0.3, finger_w)
-        d.box("met1", dx0 - 0.64, -16.9, dx0 + 0.1, 6.35)
+        d.box("met1", dx0 - 0.64, BAR + 0.2, dx0 + 0.1, 6.35)
         d.box("met1", dx0 - 0.64, -1.2, dx0 + 0.3, -0.8)
         d.mirror = 1
     d.box("nsdm", dx0 - 0.125, -0.125, -dx0 + 0.125, finger_w + 0.125)
@@ -282,25 +281,25 @@ def draw_tail(d, pair_x0):
     width = sum(regions) + TAIL_L * TAIL_NF
     x0 = -width / 2
     y0 = -8.0 - finger_w
-    xs, gate_x, pads = mos_row(d, x0, y0, finger_w, TAIL_L, regions, [None] * TAIL_NF, "n")
+    xs, pads = mos_row(d, x0, y0, finger_w, TAIL_L, regions, "n")
     for k, (left, right) in enumerate(xs):
         if k % 2:
             sd_strip(d, left, right, y0 + 0.15, -7.2)
         else:
-            sd_strip(d, left, right, -16.9, y0 + finger_w - 0.15)
+            sd_strip(d, left, right, BAR + 0.2, y0 + finger_w - 0.15)
     for centre in pads:
         d.cuts("via1", centre - 0.075, y0 - 0.42, centre + 0.075, y0 - 0.27)
     d.box("met2", pads[0] - 0.2, y0 - 0.53, pads[-1] + 0.2, y0 - 0.16)
 
     # vtail to the bottom edge
-    d.box("met2", -0.5, -52.0, 0.5, y0 - 0.16)
-    d.label("met2", 0.0, -51.5, "vtail")
+    d.box("met2", -0.5, BAR - 34.9, 0.5, y0 - 0.16)
+    d.label("met2", 0.0, BAR - 34.4, "vtail")
 
     # vss bar over a substrate tap row
     bar = pair_x0 - 0.8
-    ptap(d, bar, -16.7, -bar, -16.1)
-    d.box("met1", bar, -17.1, -bar, -15.7)
-    d.label("met1", 5.0, -16.4, "vss")
+    ptap(d, bar, BAR + 0.4, -bar, BAR + 1.0)
+    d.box("met1", bar, BAR, -bar, BAR + 1.4)
+    d.label("met1", 5.0, BAR + 0.7, "vss")
     return y0
 
 
@@ -311,12 +310,12 @@ def draw_side(d, side, pair_x0):
     # tail capacitor beside the tail, plate to the tail bar, bottom to the vss bar
     d.stack("met1", "met4", 27.0, -7.2, 31.0, -5.7)
     cap_x = 30.0
-    mim(d, cap_x, -50.0, TAIL_CAP_W, TAIL_CAP_L)
-    d.box("met4", 28.5, -20.2, 31.0, -5.7)
-    d.box("met4", 28.5, -20.2, 31.5, -20.2 + 1.0)
-    d.stack("met1", "met3", 32.0, -17.1, 35.0, -15.7)
-    d.box("met1", pair_x0 * -1 + 0.8, -17.1, 35.0, -15.7)
-    d.box("met3", 32.0, -19.7, 35.0, -15.7)
+    mim(d, cap_x, BAR - 2.9 - TAIL_CAP_L, TAIL_CAP_W, TAIL_CAP_L)
+    d.box("met4", 28.5, BAR - 3.1, 31.0, -5.7)
+    d.box("met4", 28.5, BAR - 3.1, 31.5, BAR - 2.1)
+    d.stack("met1", "met3", 32.0, BAR, 35.0, BAR + 1.4)
+    d.box("met1", -pair_x0 + 0.8, BAR, 35.0, BAR + 1.4)
+    d.box("met3", 32.0, BAR - 2.6, 35.0, BAR + 1.4)
 
     # gate-feed capacitor beside the pair, bottom plate on the far half-bus
     feed_x = 40.0
@@ -328,8 +327,8 @@ def draw_side(d, side, pair_x0):
     top_head, bottom_head = resistor(d, res_x, -26.0, FEED_RES_W, FEED_RES_L)
     d.stack("met1", "met3", res_x - 0.6, top_head - 0.6, res_x + 0.6, top_head + 0.6)
     d.box("met3", res_x - 0.6, top_head, res_x + 0.6, -15.5)
-    d.box("met1", res_x - 0.4, -51.0, res_x + 0.4, bottom_head)
-    d.box("met1", 0.0, -51.0, res_x + 0.4, -50.2)
+    d.box("met1", res_x - 0.4, BAR - 33.9, res_x + 0.4, bottom_head)
+    d.box("met1", 0.0, BAR - 33.9, res_x + 0.4, BAR - 33.1)
 
     # drain spine on met4 and met5 from the upper half-bus to the top edge
     s1, s2 = SPINE_X - SPINE_WIDTH / 2, SPINE_X + SPINE_WIDTH / 2
@@ -377,7 +376,7 @@ def draw_varactors(d, x0, y0, plate_edge):
         count = min(VAR_COLUMNS, VAR_UNITS - row * VAR_COLUMNS)
         for column in range(count):
             x = x0 + column * VAR_PITCH_X
-            xs, gate_x, pads = mos_row(d, x, y, finger_w, VAR_L, regions, [None] * VAR_NF, "p")
+            xs, pads = mos_row(d, x, y, finger_w, VAR_L, regions, "p")
             for left, right in xs:
                 sd_strip(d, left, right, y + 0.15, y + finger_w + 1.2)
             d.cuts("via1", pads[0] - 0.075, y - 0.42, pads[0] + 0.075, y - 0.27)
@@ -404,7 +403,44 @@ def draw_varactors(d, x0, y0, plate_edge):
     return right_end + 0.2, right_end + 1.0
 
 
+def check_schematic(path):
+    """stop when a size or count here differs from the schematic"""
+    devices = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.lower().split()
+        if words and words[0].startswith("x") and "=" in line:
+            devices[words[0]] = {k: float(v) for k, v in (w.split("=") for w in words if "=" in w)}
+
+    def size(name, **expected):
+        for key, value in expected.items():
+            if abs(devices[name][key] - value) > 1e-6:
+                sys.exit(f"{name} {key}={devices[name][key]:g} in {path}, {value:g} here")
+
+    for name in ("xm1", "xm2"):
+        size(name, w=PAIR_W, l=PAIR_L, nf=PAIR_NF)
+    size("xmt", w=TAIL_W, l=TAIL_L, nf=TAIL_NF)
+    for name in ("xcgp", "xcgn"):
+        size(name, w=FEED_CAP_W, l=FEED_CAP_L)
+    for name in ("xrgp", "xrgn"):
+        size(name, w=FEED_RES_W, l=FEED_RES_L)
+    for name in ("xrvp", "xrvn"):
+        size(name, w=VAR_RES_W, l=VAR_RES_L)
+    counts = {"xct": TAIL_CAPS, "xccp": VAR_CAPS, "xccn": VAR_CAPS, "xvp": VAR_UNITS, "xvn": VAR_UNITS}
+    for prefix, count in counts.items():
+        found = [name for name in devices if re.fullmatch(prefix + r"\d+", name)]
+        if len(found) != count:
+            sys.exit(f"{len(found)} {prefix} devices in {path}, {count} here")
+        for name in found:
+            if prefix == "xct":
+                size(name, w=TAIL_CAP_W, l=TAIL_CAP_L)
+            elif prefix.startswith("xcc"):
+                size(name, w=VAR_CAP_W, l=VAR_CAP_L)
+            else:
+                size(name, w=VAR_W, l=VAR_L, nf=VAR_NF)
+
+
 def main(path):
+    check_schematic(Path(__file__).resolve().parent.parent / "spice" / "rhoca_core.spice")
     d = Drawing("rhoca_core")
     pair_x0 = draw_pair(d)
     draw_tail(d, pair_x0)
@@ -414,7 +450,7 @@ def main(path):
     # ports
     d.label("met5", -SPINE_X, TOP - 1.0, "dp")
     d.label("met5", SPINE_X, TOP - 1.0, "dn")
-    d.label("met1", 0.0, -50.6, "vbias")
+    d.label("met1", 0.0, BAR - 33.5, "vbias")
     d.label("met2", 0.0, TOP - 4.0, "vvar")
     d.label("met2", 0.0, TOP - 2.0, "vtune")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
