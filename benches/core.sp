@@ -9,9 +9,9 @@ xcore dp dn vbias vtail vtune vvar 0 rhoca_core
 vbias_src vbias_ideal 0 pwl(0 1.0 60n 1.0 60.5n 0.55)
 rbias vbias_ideal vbias 2k
 
-* tail mirror diode, 4.0 mA in the tail
+* the bias block's mirror diode, so the tail carries the macro's current
 iref vdd vtail 110u
-xmirror vtail vtail 0 0 sky130_fd_pr__nfet_01v8 w=13 l=0.3 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
+xmirror vtail vtail 0 0 sky130_fd_pr__nfet_01v8 w=39 l=0.6 nf=3 ad=7.54 as=7.54 pd=53.16 ps=53.16
 
 * loop filter stand-in on vtune, varactor reference on vvar
 vtune_src vtune_ideal 0 0.9

@@ -8,9 +8,9 @@ import klayout.db as db
 PAIR_W = 320.0
 PAIR_L = 0.15
 PAIR_NF = 64
-TAIL_W = 780.0
+TAIL_W = 1170.0
 TAIL_L = 0.6
-TAIL_NF = 60
+TAIL_NF = 90
 TAIL_CAP_W = 30.0
 TAIL_CAP_L = 30.0
 TAIL_CAPS = 2
@@ -44,7 +44,7 @@ LAYERS = {
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
     "met5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "capm": (89, 44),
-    "rpm": (86, 20), "polyres": (66, 13), "boundary": (235, 4),
+    "rpm": (86, 20), "polyres": (66, 13),
 }
 TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
 
@@ -57,8 +57,9 @@ METALS = ["met1", "met2", "met3", "met4", "met5"]
 SD = 0.33
 GRID = 0.005
 
-# bottom of the vss bar under the tail
+# bottom of the vss bar under the tail, and the tail's half width
 BAR = -8.0 - TAIL_W / TAIL_NF - 2.6
+TAIL_HALF = ((TAIL_NF + 1) * SD + TAIL_NF * TAIL_L) / 2
 
 
 def snap(value):
@@ -162,7 +163,7 @@ def sd_strip(d, left, right, y1, y2):
 
 
 def mim(d, x, y, width, length):
-    """cap_mim_m3_1 with its lower left capm corner at x, y; returns the met3 and met4 plate boxes"""
+    """cap_mim_m3_1 with its lower left capm corner at x, y"""
     d.box("capm", x, y, x + width, y + length)
     d.box("met3", x - 0.3, y - 0.3, x + width + 0.3, y + length + 0.3)
     d.box("met4", x + 0.2, y + 0.2, x + width - 0.2, y + length - 0.2)
@@ -247,16 +248,17 @@ def draw_pair(d):
         d.box("met4", -2.4, min(b_left[0], b_right[0]), -1.6, max(b_left[1], b_right[1]))
         d.box("met4", -2.4, b_right[0], 2.4, b_right[1])
 
-    # tail bar
-    d.box("met1", x0, -7.2, -x0, -5.7)
+    # tail bar over the wider of the pair and the tail
+    span = max(-x0, TAIL_HALF)
+    d.box("met1", -span, -7.2, span, -5.7)
 
-    # dummies and substrate taps at both ends
+    # dummies and substrate taps at both ends, tied to vss outside the tail
+    edge = x0 - 0.27
+    dummy_regions = [SD] * (PAIR_DUMMIES + 1)
+    dx0 = edge - sum(dummy_regions) - PAIR_L * PAIR_DUMMIES
+    outer = max(-dx0 + 0.64, span + 1.0)
     for side in (-1, 1):
         d.mirror = side
-        edge = x0 - 0.27
-        dummy_regions = [SD] * (PAIR_DUMMIES + 1)
-        dummy_width = sum(dummy_regions) + PAIR_L * PAIR_DUMMIES
-        dx0 = edge - dummy_width
         dummy_xs, _ = mos_row(d, dx0, 0.0, finger_w, PAIR_L, dummy_regions, "n")
         for left, right in dummy_xs:
             sd_strip(d, left, right, -1.2, finger_w - 0.15)
@@ -264,18 +266,19 @@ def draw_pair(d):
         ptap(d, dx0 - 0.27 - 0.4, 0.0, dx0 - 0.27, finger_w)
         d.box("psdm", dx0 - 0.795, -0.125, dx0 - 0.125, finger_w + 0.125)
         d.box("met1", dx0 - 0.64, 0.0, dx0 - 0.3, finger_w)
-        d.box("met1", dx0 - 0.64, BAR + 0.2, dx0 + 0.1, 6.35)
-        d.box("met1", dx0 - 0.64, -1.2, dx0 + 0.3, -0.8)
+        d.box("met1", dx0 - 0.64, -1.2, dx0 + 0.1, 6.35)
+        d.box("met1", -outer - 0.7, -1.2, dx0 + 0.3, -0.8)
+        d.box("met1", -outer - 0.7, BAR + 0.2, -outer, -0.8)
         d.mirror = 1
     d.box("nsdm", dx0 - 0.125, -0.125, -dx0 + 0.125, finger_w + 0.125)
 
     # substrate tap row between the pair and its drain buses
     ptap(d, dx0, finger_w + 0.95, -dx0, finger_w + 1.3)
     d.box("met1", dx0 - 0.64, finger_w + 0.95, -dx0 + 0.64, finger_w + 1.35)
-    return x0
+    return outer
 
 
-def draw_tail(d, pair_x0):
+def draw_tail(d, outer):
     finger_w = TAIL_W / TAIL_NF
     regions = [SD] * (TAIL_NF + 1)
     width = sum(regions) + TAIL_L * TAIL_NF
@@ -296,14 +299,14 @@ def draw_tail(d, pair_x0):
     d.label("met2", 0.0, BAR - 34.4, "vtail")
 
     # vss bar over a substrate tap row
-    bar = pair_x0 - 0.8
-    ptap(d, bar, BAR + 0.4, -bar, BAR + 1.0)
-    d.box("met1", bar, BAR, -bar, BAR + 1.4)
+    bar = outer + 0.7
+    ptap(d, -bar, BAR + 0.4, bar, BAR + 1.0)
+    d.box("met1", -bar, BAR, bar, BAR + 1.4)
     d.label("met1", 5.0, BAR + 0.7, "vss")
     return y0
 
 
-def draw_side(d, side, pair_x0):
+def draw_side(d, side, outer):
     """the half of the core on one side of the axis; side -1 is the dp side"""
     d.mirror = side
 
@@ -314,13 +317,13 @@ def draw_side(d, side, pair_x0):
     d.box("met4", 28.5, BAR - 3.1, 31.0, -5.7)
     d.box("met4", 28.5, BAR - 3.1, 31.5, BAR - 2.1)
     d.stack("met1", "met3", 32.0, BAR, 35.0, BAR + 1.4)
-    d.box("met1", -pair_x0 + 0.8, BAR, 35.0, BAR + 1.4)
+    d.box("met1", outer, BAR, 35.0, BAR + 1.4)
     d.box("met3", 32.0, BAR - 2.6, 35.0, BAR + 1.4)
 
     # gate-feed capacitor beside the pair, bottom plate on the far half-bus
-    feed_x = 40.0
+    feed_x = max(40.0, TAIL_HALF + 3.0)
     mim(d, feed_x, -15.5, FEED_CAP_W, FEED_CAP_L)
-    d.box("met3", -pair_x0 - 0.3, -4.1, feed_x, -3.3)
+    d.box("met3", 30.0, -4.1, feed_x, -3.3)
 
     # gate-feed resistor below it, vbias along the bottom edge
     res_x = feed_x + 30.0
@@ -442,10 +445,10 @@ def check_schematic(path):
 def main(path):
     check_schematic(Path(__file__).resolve().parent.parent / "spice" / "rhoca_core.spice")
     d = Drawing("rhoca_core")
-    pair_x0 = draw_pair(d)
-    draw_tail(d, pair_x0)
+    outer = draw_pair(d)
+    draw_tail(d, outer)
     for side in (-1, 1):
-        draw_side(d, side, pair_x0)
+        draw_side(d, side, outer)
 
     # ports
     d.label("met5", -SPINE_X, TOP - 1.0, "dp")
