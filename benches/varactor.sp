@@ -1,7 +1,8 @@
 varactor: large-signal capacitance of the passive core against vtune, 0.1 V steps
 .include ../spice/rhoca_core.spice
 
-.param swing=0.85
+* drain swing of each corner's class-c run, told apart by the supply (osc bench, schematic)
+.param swing={vdd < 1.7 ? 0.70 : (vdd > 1.9 ? 0.87 : 0.82)}
 .csparam swing={swing}
 
 * pair held off, both drains driven in antiphase at 2.5 GHz around vdd

@@ -4,13 +4,14 @@
 .subckt rhoca_core dp dn vbias vtail vtune vvar vss
 
 * cross-coupled pair
-* 320/0.15 keeps the overdrive small at the class-c current peaks, so the tail keeps its headroom at ss, -40 C
-xm1 dp gp tail vss sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.85 pd=338.6 ps=349.1
-xm2 dn gn tail vss sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.85 pd=338.6 ps=349.1
+* 256/0.15 keeps the overdrive small at the class-c current peaks at ss, -40 C; a wider pair
+* adds drain capacitance that the extracted wiring leaves no room for
+xm1 dp gp tail vss sky130_fd_pr__nfet_01v8 w=256 l=0.15 nf=64 ad=37.12 as=38.28 pd=274.6 ps=283.1
+xm2 dn gn tail vss sky130_fd_pr__nfet_01v8 w=256 l=0.15 nf=64 ad=37.12 as=38.28 pd=274.6 ps=283.1
 
-* tail source, 36 units of the 13/0.3 mirror diode in rhoca_bias (4.0 mA)
-* l=0.3 keeps vdsat near 0.1 V with usable output resistance
-xmt tail vtail vss vss sky130_fd_pr__nfet_01v8 w=468 l=0.3 nf=72 ad=67.86 as=69.74 pd=488.9 ps=502.5
+* tail source, 30 units of the 39/0.6 mirror diode in rhoca_bias (3.3 mA)
+* l=0.6 holds the current as the tail node falls from about 0.9 V in start-up to 0.2 V in class c
+xmt tail vtail vss vss sky130_fd_pr__nfet_01v8 w=1170 l=0.6 nf=90 ad=169.7 as=171.6 pd=1205.9 ps=1219.5
 
 * tail capacitor, mim because the tail sits below threshold
 * held to 3.6 pF, because 7.2 pF and more let the class-c envelope squegg and die at ss, -40 C
