@@ -36,8 +36,8 @@ ltankn drainn tap {ltank}
 
 * device under test and load
 vsense drainp inp 0
-xbufp inp outp pd vbuf 0 rhoca_buf
-xbufn drainn outn pd vbuf 0 rhoca_buf
+xbufp inp outp pd 0 vbuf 0 rhoca_buf
+xbufn drainn outn pd pd vbuf 0 rhoca_buf
 xdiv outp outn rst q vdiv 0 rhoca_div2
 
 .tran 1p {tstop}

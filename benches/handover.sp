@@ -13,7 +13,7 @@ vpd pd_src 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 250n 0 250.2n {vdd} 270.2n {vdd} 270.
 rpd pd_src pd 1k
 
 * the blocks as the top level wires them, drains held at vdd
-xdelay pd done done_b vdd_delay 0 rhoca_delaygen
+xdelay pd 0 done done_b vdd_delay 0 rhoca_delaygen
 xbias ibias vtail vbias vref pd done vdd 0 rhoca_bias
 xcore vdd vdd vbias vtail vtune vvar 0 rhoca_core
 

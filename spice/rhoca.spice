@@ -7,12 +7,15 @@ xind dp dn vdd rhoca_ind
 xcore dp dn vbias vtail vtune vvar vss rhoca_core
 
 * adaptive bias
-xdelay pd done done_b vdd vss rhoca_delaygen
+xdelay pd restart done done_b vdd vss rhoca_delaygen
 xbias ibias vtail vbias vref pd done vdd vss rhoca_bias
 
 * one buffer per drain
-xbufp dp outp pd vdd vss rhoca_buf
-xbufn dn outn pd vdd vss rhoca_buf
+xbufp dp outp pd vss vdd vss rhoca_buf
+xbufn dn outn pd pd vdd vss rhoca_buf
+
+* loss of oscillation, re-arms the delay generator
+xrestart outp done_b restart vdd vss rhoca_restart
 
 * wire load estimates between blocks
 cwdp dp vss 15f
@@ -20,4 +23,5 @@ cwdn dn vss 15f
 cwvbias vbias vss 30f
 cwvtail vtail vss 30f
 cwdone done vss 10f
+cwrestart restart vss 10f
 .ends rhoca

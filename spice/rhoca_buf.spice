@@ -1,4 +1,4 @@
-.subckt rhoca_buf in out pd vdd vss
+.subckt rhoca_buf in out pd hold vdd vss
 
 * input coupling
 xcouple gate in sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ met3 bottom plate (c1) on the tank side
@@ -28,10 +28,17 @@ xn2 stage2 amp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as
 * output chain
 xp3 stage3 stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=0.18 because it is off with full vds in power-down
 xn3 stage3 stage2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small first step of the taper
-xp4 stage4 stage3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper of two, on in power-down
+xp4 stage4 stage3 head4 vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ taper of two, 2.4 rather than 2 makes up for the series header and keeps the duty cycle
 xn4 stage4 stage3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taper of two
 xp5 out stage4 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ l=0.18 because it is off with full vds in power-down, width for equal edges
-xn5 out stage4 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the divider input and wire, holds out low in power-down
+xn5 out stage4 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the divider input and wire
 cwire_out out vss 4f $ wire estimate, buffer to divider
+
+* power-down level
+* hold high cuts the pull-up of stage4 and pulls stage4 low, which holds out high
+* the top level ties hold to vss in one buffer and to pd in the other, because
+* equal levels on outp and outn leave both latches of the divider transparent
+xhead4 head4 hold vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.18 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ wide to add little series resistance, l=0.18 because it is off with full vds in power-down
+xhold stage4 hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds a static level only
 
 .ends rhoca_buf

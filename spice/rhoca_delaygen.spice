@@ -1,4 +1,4 @@
-.subckt rhoca_delaygen pd done done_b vdd vss
+.subckt rhoca_delaygen pd restart done done_b vdd vss
 
 * gated ring
 xnor_pa stack1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series, wide to match the nmos
@@ -20,6 +20,7 @@ xcrect rect vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * reset and keeper
 xreset rect pd vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ overrides the keeper within a few hundred ps
+xrestart rect restart vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same as xreset, the restart block re-arms the ring as pd does
 xkeep rect trig_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong, lifts rect fast to close the snap loop
 
 * schmitt trigger
