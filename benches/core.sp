@@ -2,6 +2,7 @@ core: drawn core and its inductor at mid tune, class-c bias after a start-up at 
 .include ../spice/rhoca_core.spice
 
 vsup vdd 0 {vdd}
+* rhoca_ind is not drawn and comes from the configuration's spice.include
 xind dp dn vdd rhoca_ind
 xcore dp dn vbias vtail vtune vvar 0 rhoca_core
 

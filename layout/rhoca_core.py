@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 # device sizes, as in spice/rhoca_core.spice
-PAIR_W = 320.0
+PAIR_W = 256.0
 PAIR_L = 0.15
 PAIR_NF = 64
 TAIL_W = 1170.0
