@@ -6,8 +6,8 @@ vsup vdd 0 {vdd}
 xind dp dn vdd rhoca_ind
 xcore dp dn vbias vtail vtune vvar 0 rhoca_core
 
-* gate bias: start-up level for 60 ns, then vref
-vbias_src vbias_ideal 0 pwl(0 1.0 60n 1.0 60.5n 0.55)
+* gate bias: vdd for 60 ns, as the bias block starts the core, then vref
+vbias_src vbias_ideal 0 pwl(0 {vdd} 60n {vdd} 60.5n 0.55)
 rbias vbias_ideal vbias 2k
 
 * the bias block's mirror diode, so the tail carries the macro's current

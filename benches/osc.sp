@@ -10,7 +10,7 @@ vtune vtune_src 0 0.9
 * replica of the tail device at the tail's own bias, for its vdsat
 erep_g rep_g 0 xdut.vtail 0 1
 erep_d rep_d 0 xdut.xcore.tail 0 1
-xrep rep_d rep_g 0 0 sky130_fd_pr__nfet_01v8 w=468 l=0.3 nf=72 ad=67.86 as=69.74 pd=488.9 ps=502.5
+xrep rep_d rep_g 0 0 sky130_fd_pr__nfet_01v8 w=1170 l=0.6 nf=90 ad=169.7 as=171.6 pd=1205.9 ps=1219.5
 
 .control
 set num_threads=1
@@ -18,7 +18,7 @@ set wr_singlescale
 set wr_vecnames
 save vdd xdut.dp xdut.dn div xdut.xcore.tail vsup#branch vib_meter#branch @m.xrep.msky130_fd_pr__nfet_01v8[vdsat]
 save xdut.xcore.gp xdut.xcore.gn xdut.vtail xdut.xcore.varp vtune ibias
-tran 5p 200n 0 4p
+tran 5p 250n 0 4p
 let dp = v(xdut.dp)
 let dn = v(xdut.dn)
 let tail = v(xdut.xcore.tail)

@@ -13,7 +13,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdd xdut.dp xdut.dn xdut.xcore.tail
-tran 5p 200n 0 4p
+tran 5p 250n 0 4p
 let dp = v(xdut.dp)
 let dn = v(xdut.dn)
 let vsup = v(vdd)
@@ -23,7 +23,7 @@ wrdata push_lo.dat dp dn vsup tail
 alterparam vpush=1.98
 reset
 save vdd xdut.dp xdut.dn xdut.xcore.tail
-tran 5p 200n 0 4p
+tran 5p 250n 0 4p
 let dp = v(xdut.dp)
 let dn = v(xdut.dn)
 let vsup = v(vdd)

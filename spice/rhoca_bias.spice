@@ -13,8 +13,9 @@ xin startup_b startup vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 
 * ibias input, open in power-down
 * a pmos, because an nmos switch can't pass the diode level from a 1.62 V gate at ss, -40 C
-* its gate sits at vss, so the pin rises to about 1.2 V at ss, -40 C; 40/0.18 keeps that low and leaks little in power-down
-xsw_in vtail pd ibias vdd sky130_fd_pr__pfet_01v8 w=40 l=0.18 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* its gate sits at vss, so the pin sits a pmos threshold above vss, about 1.1 V at ss, -40 C;
+* 120/0.18 keeps the overdrive small, and l=0.18 keeps its power-down leakage in the nA
+xsw_in vtail pd ibias vdd sky130_fd_pr__pfet_01v8 w=120 l=0.18 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
 * mirror unit, l=0.6 like the tail, whose output resistance holds the current at the class-c tail level
 * 39 um keeps the tail's vdsat near 0.15 V at ss, -40 C, where the class-c tail node sits near 0.2 V
 xmd vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=39 l=0.6 nf=3 ad=7.54 as=7.54 pd=53.16 ps=53.16

@@ -116,22 +116,15 @@ xvn42 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=
 xvn43 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xvn44 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
-* varactor coupling, 2.6 pF against up to 1.85 pF of varactor holds its swing near 0.5 V
-xccp1 dp varp sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
-xccp2 dp varp sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
-xccn1 dn varn sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
-xccn2 dn varn sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
+* varactor coupling, 2.1 pF drawn plus about 0.1 pF of wiring between the plates
+* sets the centre frequency on the extracted core and holds the varactor swing under 0.5 V
+xccp1 dp varp sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xccp2 dp varp sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xccn1 dn varn sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xccn2 dn varn sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 
 * varactor gate bias from vvar, ~3 kohm keeps its noise through kvco small
 xrvp vvar varp vss sky130_fd_pr__res_high_po w=0.5 l=3.4
 xrvn vvar varn vss sky130_fd_pr__res_high_po w=0.5 l=3.4
 
-* wire load estimates, replaced by extraction once drawn
-cwdp dp vss 25f
-cwdn dn vss 25f
-cwgp gp vss 5f
-cwgn gn vss 5f
-cwvp varp vss 10f
-cwvn varn vss 10f
-cwtail tail vss 20f
 .ends rhoca_core
