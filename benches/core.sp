@@ -18,7 +18,7 @@ xmirror vtail vtail 0 0 sky130_fd_pr__nfet_01v8 w=39 l=0.6 nf=3 ad=7.54 as=7.54 
 vtune_src vtune_ideal 0 0.9
 rloop vtune_ideal vtune 1k
 cloop vtune 0 5p
-vvar_src vvar_ideal 0 1.45
+vvar_src vvar_ideal 0 1.52
 rvar vvar_ideal vvar 1k
 cvar vvar 0 20p
 

@@ -19,7 +19,7 @@ xcore vdd vdd vbias vtail vtune vvar 0 rhoca_core
 
 vref_src vref_ideal 0 0.55
 rref vref_ideal vref 2k
-vvar vvar 0 1.45
+vvar vvar 0 1.52
 vtune vtune 0 0.9
 vib_sup vdd_ib 0 {vdd}
 iref_ib ib_diode 0 110u

@@ -11,7 +11,7 @@ rbias vbias_ideal vbias 2k
 iref vdd vtail 110u
 xmirror vtail vtail 0 0 sky130_fd_pr__nfet_01v8 w=13 l=0.3 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
 vtune vtune 0 0.9
-vvar_src vvar_ideal 0 1.45
+vvar_src vvar_ideal 0 1.52
 rvar vvar_ideal vvar 1k
 cvar vvar 0 20p
 inoise_tank dp dn dc 0 trrandom(2 10p 0 1.7u 0)

@@ -25,7 +25,7 @@ vdiv_rst div_rst 0 pwl(0 1.62 1n 1.62 1.2n 0)
 iref_ib ibias 0 {-ibias_set}
 vref_src vref_ideal 0 0.55
 rref vref_ideal vref 2k
-vvar_src vvar_ideal 0 1.45
+vvar_src vvar_ideal 0 1.52
 rvar vvar_ideal vvar 1k
 cvar vvar 0 20p
 vtune_src vtune_ideal 0 0.9

@@ -8,7 +8,7 @@ xcore dp dn vbias vtail vtune vvar 0 rhoca_core
 vbias vbias 0 0.55
 vtail vtail 0 0
 vtune vtune 0 0.9
-vvar vvar 0 1.45
+vvar vvar 0 1.52
 itest dn dp dc 0 ac 1
 
 .control

@@ -2,7 +2,7 @@ varactor: large-signal capacitance of the passive core against vtune, 0.1 V step
 .include ../spice/rhoca_core.spice
 
 * drain swing of each corner's class-c run, told apart by the supply (osc bench, schematic)
-.param swing={vdd < 1.7 ? 0.70 : (vdd > 1.9 ? 0.87 : 0.82)}
+.param swing={vdd < 1.7 ? 0.74 : (vdd > 1.9 ? 0.87 : 0.84)}
 .csparam swing={swing}
 
 * pair held off, both drains driven in antiphase at 2.5 GHz around vdd
@@ -10,7 +10,7 @@ vdp dp 0 dc {vdd} sin({vdd} {swing} 2.5g)
 vdn dn 0 dc {vdd} sin({vdd} {-swing} 2.5g)
 vbias vbias 0 0
 vtail vtail 0 0
-vvar vvar 0 1.45
+vvar vvar 0 1.52
 vtune vtune 0 0
 xcore dp dn vbias vtail vtune vvar 0 rhoca_core
 

@@ -68,10 +68,65 @@ replica header in the buffer's second stage brought the duty cycle to 47 to 54 %
 
 Class-C swing no larger than the start-up swing
 -----------------------------------------------
-At every corner the swing after the hand-over is 7 to 10 % below the start-up swing (wake runs
-of the signoff run), where the technique should make it larger. Raising the start-up bias from
-0.85 to 1.3 V in core runs with ideal bench bias left the start-up swing within 5 %, so the
-start-up phase is not voltage-limited at this tail current. With an ideal 4.4 mA tail the swing
-after the hand-over was 4 % above the start-up swing, which puts the cause on the tail device:
-its current falls 11 % as its drain drops from 0.6 V in start-up to 0.25 V in class C. A tail at
-l = 0.5 still lost 8 %. This is not fixed and stands in the pending list.
+With the start-up replica near 1.0 V the swing after the hand-over was 7 to 10 % below the
+start-up swing at every corner, where the technique should make it larger. With a tail
+capacitor the pair runs close to class C in both phases, so the gate bias only decides whether
+the pair reaches triode at the drain trough and where the tail node sits. The 13/0.3 tail unit
+also lost 11 % of its current as its drain fell from 0.6 V in start-up to 0.25 V in class C.
+Core runs with bench bias at tt, ss and ff then showed the two levers. A tail at l = 0.6 keeps
+its current as the tail node falls, and a start-up bias at vdd puts the pair in triode at the
+trough, so the start-up swing is set by the supply while the class-C swing is set by the
+current. The replica was replaced by a pull-up of vbias to vdd during start-up, the tail became
+30 units of a 39/0.6 mirror (3.3 mA), and the swing after the hand-over is now 8 to 22 % larger
+than before it (wake runs, extracted core).
+
+vref loaded through the start-up replica
+----------------------------------------
+The replica diode stayed on vbias after the hand-over and in power-down, so the vref pin
+carried 20 uA at ff in power-down and vbias sat 45 mV below vref in class C. Removing the
+replica with the change above leaves vbias with no DC path. The power-down figure now counts
+every pin, and the vref pin reads about 4 pA at ff.
+
+Slow hand-over at ss, -40 C
+---------------------------
+With vbias starting from vdd, the standard-threshold transmission gate went weak at ss, -40 C,
+1.62 V while vbias passed 0.7 to 0.9 V, where neither device has overdrive, and vbias settled
+with a 40 ns time constant. The gate is now lvt (20/0.15 and 20/0.35), which only leaks in
+start-up with vdd across it.
+
+lvt ibias switch leaking in power-down
+--------------------------------------
+An lvt pfet in series with the ibias pin lowered the pin to 0.9 V at ss, -40 C, but leaked
+5.7 uA from the pin at ff, 85 C in power-down (pd bench), over the 2 uA row. The switch is a
+standard 120/0.18 pfet, which holds the pin near 1.1 V at ss, -40 C and leaks about 10 nA.
+
+Frequency of the drawn core
+---------------------------
+The first extracted core ran 6 % below its schematic at tt (2.41 against 2.56 GHz at mid
+tune). Magic's wiring adds about 90 fF per drain to ground and to the tail, and about 110 fF
+between the plates of each coupling capacitor pair. The coupling capacitors were cut from
+25.5 to 23 um on a side, which put mid tune at 2.47 GHz at tt. The lowest frequency at ff then
+sits just under 2.45 GHz, so the tt centre can't reach 2.50 GHz without losing the bottom of
+the band at ff.
+
+Slow settling of the class-C tail node at ss
+--------------------------------------------
+With the extracted core at ss, -40 C the tail node still fell 10 mV in the last 10 ns of the
+200 ns osc run, because vbias settles from vdd with a time constant near 30 ns after a
+hand-over at 80 ns. osc and push refused the figure, as they should. Both benches now run to
+250 ns.
+
+Extracted core too slow to simulate
+-----------------------------------
+Magic writes every finger as its own device, about 400 MOS instances, and the whole-circuit
+transients ran 2.5 to 3 times slower than on the schematic. layout/merge_fingers.py regroups
+the nfet fingers that share their nets into one device and the varactor fingers two at a time
+into the schematic's units, keeping every extracted capacitor. osc at tt gave the same frequency
+within 0.1 % and 2.6 % less amplitude, in less than half the time.
+
+Tuning curve fold at 85 C
+-------------------------
+With vvar at 1.45 V the large-signal capacitance rose again by a few fF between vtune 1.7 and
+1.8 V at 85 C at every process. With the smaller coupling capacitor the varactor swing dropped,
+which left room to raise vvar: at 1.52 V the fold is gone at tt, ss and ff at both temperature
+ends, and the peak gate voltage is 1.95 V (varactor bench, extracted core).

@@ -118,10 +118,10 @@ xvn44 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=
 
 * varactor coupling, 2.1 pF drawn plus about 0.1 pF of wiring between the plates
 * sets the centre frequency on the extracted core and holds the varactor swing under 0.5 V
-xccp1 dp varp sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-xccp2 dp varp sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-xccn1 dn varn sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-xccn2 dn varn sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xccp1 dp varp sky130_fd_pr__cap_mim_m3_1 w=22.95 l=22.95
+xccp2 dp varp sky130_fd_pr__cap_mim_m3_1 w=22.95 l=22.95
+xccn1 dn varn sky130_fd_pr__cap_mim_m3_1 w=22.95 l=22.95
+xccn2 dn varn sky130_fd_pr__cap_mim_m3_1 w=22.95 l=22.95
 
 * varactor gate bias from vvar, ~3 kohm keeps its noise through kvco small
 xrvp vvar varp vss sky130_fd_pr__res_high_po w=0.5 l=3.4
