@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work, and a second review of the plan added one case.
+The plan was reviewed before any circuit work, a second review of the plan added one case, and a
+review of the first landed circuit added findings 13 to 24.
 Each finding below gives the failing case as found, its severity, the fix or the reason for none,
 the test or run that covers it, and its outcome so far. Figures are from the schematic, from the
-signoff run of ``signoff/rhoca.toml`` (``make check``) unless another run is named.
+signoff runs named in the README (extracted core from finding 12 on) unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -29,18 +30,18 @@ signoff run of ``signoff/rhoca.toml`` (``make check``) unless another run is nam
      - With the varactor gate at vref or vss the C-V minimum falls inside the tune range and the
        tuning curve folds.
      - serious
-     - vvar pin at 1.45 V, varactor swing held near 0.5 V by 2.6 pF of coupling against 44 units.
+     - vvar pin at 1.52 V, varactor swing held under 0.5 V by 2.1 pF of coupling against 44 units.
      - varactor bench, 0.1 V steps at every corner and both temperature ends: rows varactor_fold
        (slope sign changes) and varactor_gate (peak gate voltage, at most 1.98 V).
-     - Gate peak met (1.96 V). One slope sign change remains at 85 C between 1.7 and 1.8 V; the
-       row is pending.
+     - Met on the extracted core: no slope sign change at any corner or temperature end, and a
+       gate peak of 1.96 V.
    * - 3
      - The locked rows implied more whole-circuit start-ups than CI can run in 30 minutes.
      - serious
      - One start-up serves several figures; the fault aims at the short handover bench.
      - .ci/run prints its wall time; the CPU time of each bench is in the README.
-     - .ci/run took 515 s on 8 cores on a clean clone. The extracted osc run at ss is not timed
-       yet, because the core is not drawn.
+     - The extracted runs are timed in the README. Magic's per-finger netlist ran 2.5 to 3 times
+       slower than the schematic, so the whole-circuit benches use it with its fingers regrouped.
    * - 4
      - Gate-feed and varactor-bias resistors load the tank, and the swing at ss falls below the
        limit.
@@ -59,11 +60,11 @@ signoff run of ``signoff/rhoca.toml`` (``make check``) unless another run is nam
    * - 6
      - A transmission gate can't pass the 0.9 V start-up level at ss, -40 C, 1.62 V.
      - moderate
-     - The replica stays wired to vbias and its current is cut at the hand-over; the
-       transmission gate sits on the vref side only.
+     - The start-up bias is now a pfet pull-up of vbias to vdd, which needs no transmission gate;
+       the lvt transmission gate sits on the vref side only.
      - wake prints vbias_handover_v at every corner.
-     - Met: vbias is 0.91 to 1.03 V just before the hand-over, and the core swings 21 to 52 ns
-       before it.
+     - Met: vbias is at vdd just before the hand-over, and the core swings 17.5 to 54 ns before
+       it.
    * - 7
      - The self-biased buffer has almost no overdrive at ss, -40 C, 1.62 V and can miss cycles.
      - moderate
@@ -103,5 +104,79 @@ signoff run of ``signoff/rhoca.toml`` (``make check``) unless another run is nam
      - serious
      - A configuration of kind analog for rhoca_core with DRC, LVS and extraction, and osc and
        tune run on its extracted netlist, failing when it is missing.
-     - Comes with the drawn core.
-     - Not built yet (pending). osc and tune run the schematic with estimated wire loads today.
+     - signoff/rhoca_core.toml; rhoca.toml gives the core its layout key.
+     - Built. The wiring estimates are gone from the core, and osc, tune, wake, push, pd, pn,
+       restart and varactor simulate the extracted core. The extracted core was 6 % slower than its
+       schematic and was recentred with the coupling capacitors.
+   * - 13
+     - The thin-oxide pair is overstressed: about 3.2 V drain to gate at ff, 1.98 V in class C and 3.55 V in a start-up overshoot of 1.30 times the final swing.
+     - serious
+     - The pair stays thin-oxide. The start-up swing is now limited by the supply, the overshoot is gone and the class-C swing is 0.71 to 0.89 V.
+     - osc and wake print the peak voltages of the pair, tail and a varactor and the share of the period above 1.98 V.
+     - Reported, not removable with the centre tap at vdd: pair Vdg 2.37 to 3.01 V, 26 to 41 % of the period above 1.98 V, overshoot 1.00 to 1.09 (README).
+   * - 14
+     - The replica diode loads vref: 20 uA from the pin at ff in power-down, and vbias 45 mV low in class C.
+     - serious
+     - The replica is removed. vbias has no DC path, and every pin is metered.
+     - pd prints each pin's current and their sum (row pd_current); wake prints vbias_offset_mv.
+     - Met: 0.027 uA in all at ff, the vref pin 4 pA; vbias within 0.1 to 2.9 mV of vref.
+   * - 15
+     - Once the class-C swing grows after the hand-over, wake-up waits for vbias to settle, about 160 ns at ss.
+     - serious
+     - The swing reaches 90 % of its final value once vbias is below about 1.1 V, well before it settles, and an lvt transmission gate removed a 40 ns time constant at ss.
+     - Row wake at every corner; wake prints vbias_settle_ns.
+     - Met: wake-up 26 to 60 ns. vbias settles in 68 to 91 ns after the hand-over.
+   * - 16
+     - At ss the steady window opened while the tail node and frequency were still moving, and squegging was not excluded.
+     - serious
+     - The settle check judges the tail node (5 mV) and the frequency (0.5 MHz) too; osc and push run to 250 ns.
+     - osc, push and wake refuse unsettled figures; ``make long`` runs 600 ns at ss, -40 C on 4 samples.
+     - The checks are in and refused the 200 ns osc run at ss on the extracted core. The long run is not recorded yet (pending).
+   * - 17
+     - Both buffers pull their outputs low in power-down, so both divider latches are transparent.
+     - serious
+     - A hold input in rhoca_buf holds outn high and outp low in power-down.
+     - pd prints the output levels and the divider supply current (row pd_outputs).
+     - Met: outp 0 V, outn 1.98 V, divider supply 0.19 uA at ff (107 uA before).
+   * - 18
+     - The technique bought no swing: the class-C swing was 7 to 10 % below the start-up swing.
+     - serious
+     - Start-up bias pulled to vdd, tail at l = 0.6 and 3.3 mA, pair 256/0.15.
+     - wake prints amp_before_v, amp_after_v and technique_gain at every corner (own stretch row, at least 1.15).
+     - The swing grows at every corner: 1.17 at tt, 1.05 at ss and 1.22 at ff. ss misses the stretch row.
+   * - 19
+     - wake and startup were judged only at tt, on the mismatch samples.
+     - serious
+     - The lock judges them at every corner and on 6 samples at tt.
+     - The locked rows.
+     - Met at every corner on the nominal runs; the samples are judged in CI.
+   * - 20
+     - Pushing was 33.7 MHz/V at ff, where the pair is in triode for 18 % of the period at 1.62 V.
+     - serious
+     - Lower tail current (3.3 mA), l = 0.6 tail and a 256 um pair.
+     - Row pushing at every corner; ``make push-terms`` separates the terms.
+     - Met with the 20 MHz/V target: 15.6, 12.4 and 19.8 MHz/V. The terms are in the README, from the run before the last trims.
+   * - 21
+     - The varactor bench drove a fixed 0.85 V, and the whole circuit put 2.14 V on a varactor gate.
+     - moderate
+     - The varactor bench drives each corner's class-C swing; the whole-circuit peak is printed.
+     - Rows varactor_gate (bench, every tune step) and varactor_gate_wake (whole circuit, mid tune).
+     - Met: 1.96 V on the bench and 1.04 V in the whole circuit.
+   * - 22
+     - At the hand-over the gate-feed charge kicks the vref pin up for tens of ns.
+     - moderate
+     - Stated in the port table, because the start-up bias at vdd makes the kick larger; no local discharge is built.
+     - wake prints vref_kick_mv.
+     - 0.87 to 1.17 V of kick (stated). vref must be a private reference.
+   * - 23
+     - The bench's ibias source was out of compliance at ss, -40 C, with the pin at 1.17 V.
+     - moderate
+     - A wider 120/0.18 switch; an lvt switch leaked 5.7 uA in power-down and was dropped.
+     - osc prints ibias_ua and ibias_pin_v.
+     - The pin sits at 1.11 V and takes 103 uA at ss, -40 C; the compliance is in the port table.
+   * - 24
+     - In class C nothing restarts a stopped oscillation.
+     - serious
+     - rhoca_restart: a missing-edge detector on outp that re-arms the delay generator after done.
+     - Own bench restart at every corner with rows restart (at most 150 ns) and restart_rearmed.
+     - Met: 40 to 61 ns, the start-up sequence repeated at every corner. done stayed high through the wake runs at every corner.

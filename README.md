@@ -3,11 +3,14 @@
 RHOCA is a 2.5 GHz class-C LC VCO hard macro in SKY130 for the clock-multiplier PLL of a
 network SerDes. A cross-coupled nfet_01v8 pair drives a 5.0 nH centre-tapped inductor, and
 pfet_01v8 varactors, coupled to the tank through MIM capacitors and biased from the vvar pin,
-tune it. The gate bias of the pair is adaptive. When pd falls, a delay generator holds the gates
-on a replica bias above threshold, so the core starts as a conventional cross-coupled
-oscillator. About 50 ns later a transmission gate hands the bias to the vref pin, below
-threshold, the core runs in class C, and the delay generator's ring oscillator stops and draws
-no current. Every power-down resets the delay generator, so each wake-up repeats the sequence.
+tune it. The gate bias of the pair is adaptive. When pd falls, the bias block pulls the gates
+to vdd, far above threshold, so the core starts as a conventional cross-coupled oscillator whose
+swing is limited by the pair reaching triode at the drain trough. About 50 ns later the delay
+generator's done rises, a transmission gate hands the bias to the vref pin, below threshold, and
+the core runs in class C with a swing set by the tail current, 8 to 22 % larger than the
+start-up swing. The delay generator's ring oscillator then stops and draws no current. Every
+power-down resets the delay generator, so each wake-up repeats the sequence, and a
+loss-of-oscillation detector re-arms it when the oscillation stops in class C.
 
 ```
                       vdd (centre tap)
@@ -15,11 +18,16 @@ no current. Every power-down resets the delay generator, so each wake-up repeats
                    rhoca_ind  5.0 nH, Q 10
                     dp |        | dn
  vtune, vvar ---> rhoca_core  pair, tail, tail cap, gate feed, varactors ---> rhoca_buf x2 ---> outp, outn
-                     ^ vbias      ^ vtail
- vref, ibias ---> rhoca_bias  tail mirror, start-up replica, hand-over switch
-                     ^ done
- pd ------------> rhoca_delaygen  gated 3-stage ring, RC rectifier, Schmitt trigger, inverters, keeper
+                     ^ vbias      ^ vtail                                                      |
+ vref, ibias ---> rhoca_bias  tail mirror, start-up pull-up, hand-over switch                  |
+                     ^ done                                                                    |
+ pd ------------> rhoca_delaygen  gated 3-stage ring, RC rectifier, Schmitt trigger <-- rhoca_restart
 ```
+
+The core is drawn by layout/rhoca_core.py (167.6 by 138.5 um) and every
+whole-circuit bench simulates its extracted netlist.
+
+![rhoca_core layout](doc/rhoca_core_layout.png)
 
 ## Ports
 
@@ -29,110 +37,133 @@ no current. Every power-down resets the delay generator, so each wake-up repeats
 | vss | ground | |
 | pd | input | power-down, active high; hold it high while vdd ramps and until ibias, vref and vvar are valid |
 | vtune | input | 0 to 1.8 V from the loop filter, frequency rises with vtune |
-| vref | input | class-C gate bias, 0.55 V, source impedance 2 kohm or less |
-| vvar | input | varactor gate reference, 1.45 V, fixed and not derived from vdd, no DC current |
-| ibias | input | 110 uA into the pin, open in power-down; the pin sits near 1.17 V at ss, -40 C, 1.62 V |
-| outp, outn | output | CMOS clocks at the tank frequency, each loaded by a divider input |
+| vref | input | class-C gate bias, 0.55 V, source impedance 2 kohm or less, no DC current in any state. At the hand-over vbias is discharged into the pin, which is kicked up by 0.87 to 1.17 V and settles in 70 to 90 ns (wake bench), so vref must be a private reference |
+| vvar | input | varactor gate reference, 1.52 V, fixed and not derived from vdd, no DC current |
+| ibias | input | 110 uA into the pin, open in power-down. The pin sits at 0.89 V (ff), 0.99 V (tt) and 1.11 V (ss, -40 C, 1.62 V), so the source needs at least 0.5 V of compliance below a 1.62 V supply |
+| outp, outn | output | CMOS clocks at the tank frequency, each loaded by a divider input; in power-down outp is low and outn high |
 
 ## Results
 
-All figures are from the schematic with estimated wire loads (the core is not drawn yet), from
-`signoff run signoff/rhoca.toml`, which ended SIGNOFF OPEN. Worst is over the corners tt
-(1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 85 C, res and cap low),
-and over the mismatch samples where the row has them.
+The figures are from `signoff sim signoff/rhoca.toml osc tune wake push pd pn restart varactor
+tank buf handover -j 7 --samples 0` on the extracted core (the nominal run of each corner), except
+osc at tt and tune at ff, which were rerun after the last trim of the coupling capacitors. Worst
+is over the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 85 C,
+res and cap low). The mismatch rows (amplitude on 4 samples at ss, wake-up and start-up margin on
+6 samples at tt) are judged by the signoff run in CI.
 
 | Row | Limit | tt | ss | ff | Worst |
 |---|---|---|---|---|---|
-| frequency at mid tune (GHz) | 2.45 to 2.55 at tt | 2.481 | 2.399 | 2.565 | 2.481 |
+| frequency at mid tune (GHz) | 2.45 to 2.55 at tt | 2.452 | 2.387 | 2.526 | 2.452 |
 | divider ratio | 0.995 to 1.005 | 1.000 | 1.000 | 1.000 | 1.000 |
-| lowest frequency over tune (GHz) | at most 2.45 | 2.383 | 2.337 | 2.436 | 2.436 |
-| highest frequency over tune (GHz) | at least 2.55 | 2.833 | 2.811 | 2.890 | 2.811 |
-| amplitude (V), row at ss, -40 and 85 C, 4 samples each | at least 0.6 | 0.939 | 0.810 | 0.997 | 0.755 |
-| wake-up (ns), row on 6 samples at tt | at most 150 | 26.1 | 78.7 | 21.2 | 30.8 |
-| wake-up after a 20 ns power-down (ns) | at most 150 | 25.2 | 78.5 | 20.7 | 78.5 |
-| start-up margin before the hand-over (ns), row on 6 samples at tt | at least 0 | 31.3 | 51.6 | 21.4 | 31.0 |
-| hand-over time (ns) | 10 to 120 | 51.5 | 78.1 | 37.7 | 37.7 to 78.1 |
-| static supply pushing (MHz/V) | at most 40 | 23.1 | 11.8 | 33.7 | 33.7 |
-| power at tt (mW) | at most 12 | 6.98 | | | 6.98 |
-| power-down current at ff (uA) | at most 2 | | | 0.016 | 0.016 |
+| lowest frequency over tune (GHz) | at most 2.45 | 2.394 | 2.348 | 2.448 | 2.448 |
+| highest frequency over tune (GHz) | at least 2.55 | 2.806 | 2.759 | 2.855 | 2.759 |
+| amplitude (V), row at ss, -40 and 85 C | at least 0.6 | 0.823 | 0.714 | 0.888 | 0.714 |
+| wake-up (ns) | at most 150 | 60.1 | 26.2 | 47.9 | 60.1 |
+| wake-up after a 20 ns power-down (ns) | at most 150 | 60.1 | 24.5 | 47.9 | 60.1 |
+| start-up margin before the hand-over (ns) | at least 0 | 29.3 | 54.2 | 17.5 | 17.5 |
+| hand-over time (ns) | 10 to 120 | 52.5 | 79.6 | 38.4 | 38.4 to 79.6 |
+| static supply pushing (MHz/V) | at most 40 | 15.6 | 12.4 | 19.8 | 19.8 |
+| power at tt (mW) | at most 12 | 6.21 | | | 6.21 |
+| power-down current at ff, every pin (uA) | at most 2 | | | 0.027 | 0.027 |
+| restart after a stopped oscillation (ns), own row | at most 150 | 61.3 | 40.0 | 42.9 | 61.3 |
 | model frequency error (%) | at most 1 | | | | not built |
-| phase noise at 1 MHz, estimate (dBc/Hz) | -112, stretch | -122.8 | | | -122.8 |
+| phase noise at 1 MHz, estimate (dBc/Hz) | -112, stretch | -126.1 | | | -126.1 |
 
-The tt, ss and ff columns are the nominal run of each corner (amplitude: the osc run, the
-smaller drain). The worst column is what the row judges, which for wake-up and start-up margin
-is the 6 mismatch samples at tt, and for amplitude the 8 samples at ss. The phase-noise figure
-is an estimate from .noise at the class-C bias and the tank's Q (tank term -128.6 dBc/Hz with
-an assumed device noise factor of 2), plus the varactor bias resistors through a small-signal
-KVCO of 155 MHz/V (-124.1 dBc/Hz). ngspice has no periodic noise analysis.
+Margin targets at the worst corner: the tt centre is 2.452 GHz, 1.9 % under 2.50 GHz, and the
+lowest frequency at ff is 2.448 GHz, over the 2.425 GHz target. Both sit inside a window of 0.2 %,
+because the tuning curve has only 3 % of range below mid tune at ff, so these two targets are
+missed. The highest frequency at ss (2.759 GHz), the wake-up (60 ns), the power-down current and
+pushing (19.8 MHz/V at ff, against 20) meet their targets, and the amplitude at ss is 0.714 V
+against the 0.7 V target.
 
-The adaptive bias works as intended at every corner: the start-up bias reaches 0.91 to 1.03 V
-at the hand-over, the core swings 21 to 52 ns before the bias drops to vref, and no ring edge
-follows the hand-over (handover bench). The class-C swing after the hand-over is not larger than
-the start-up swing, though (tt 0.94 V after against 1.01 V before, wake run). Both phases are
-current-limited, and the tail current falls as the tail node drops from about 0.6 V to 0.2 V.
-This is open in signoff/pending.
+### Adaptive bias
 
-The project's own rows hold the block benches at every corner: the tank's differential
-resistance at resonance is 632 to 684 ohm, the buffer clocks its divider at ss, -40 C, 1.62 V
-with 0.6 V of drive and loads its drain with 5.4 fF, and the varactor's peak gate voltage is at
-most 1.96 V. The large-signal varactor capacitance still turns up by 6 fF between vtune 1.7 and
-1.8 V at 85 C, which is pending.
+| Corner | Amplitude before the hand-over (V) | After (V) | Gain | vbias settling (ns) | vref kick (mV) |
+|---|---|---|---|---|---|
+| tt | 0.704 | 0.823 | 1.17 | 78 | 1021 |
+| ss | 0.676 | 0.712 | 1.05 | 91 | 870 |
+| ff | 0.726 | 0.888 | 1.22 | 68 | 1165 |
 
-Supply ramps over 1 us (`make ramps`, schematic): at tt and at ss, -40 C the VCO woke normally
-both with pd held high during the ramp and with pd low, with done high and an amplitude of
-0.94 V (tt) and 0.76 V (ss) at 1.4 us. The port table still requires pd high during the ramp,
-because the pd-low case was run at these two corners only.
+The start-up swing is limited by the supply and the class-C swing by the current. At ss the
+class-C swing is the smallest, because the tail node sits near 0.18 V and the tail leaves
+saturation at the current peaks, so the gain misses the 1.15 stretch row there.
+
+### Pushing terms
+
+`make push-terms` runs the core, bias and delay generator on one supply and the buffers and
+divider on another, and moves each from 1.62 to 1.98 V in turn (benches/push_terms.sp, ideal
+110 uA ibias). On the design before the last trims (320 um pair, schematic core) it gave 30.4
+MHz/V at ff, of which 28.5 came from the core supply at constant amplitude, 2.0 from the
+amplitude change and 0 from the buffer supply; at tt 22.1, 20.4, 2.3 and -0.6. The core-supply
+term is not the drain junctions: shrinking their areas to 1 % changed the figure by 1 MHz/V.
+It was not rerun on the extracted core.
+
+### Device voltages
+
+The centre tap at vdd puts the pair's drain far above its gate. Peak magnitudes in the steady
+window of osc (V), and the share of the period in which any voltage of a pair device is above
+1.98 V:
+
+| Corner | Pair Vdg | Pair Vds | Pair Vgs | Tail Vds | Varactor gate to body | Pair above 1.98 V |
+|---|---|---|---|---|---|---|
+| tt | 2.74 | 2.22 | 0.90 | 0.29 | 1.01 | 36 % |
+| ss | 2.37 | 2.05 | 0.93 | 0.18 | 0.97 | 26 % |
+| ff | 3.01 | 2.38 | 0.85 | 0.39 | 1.04 | 41 % |
+
+The start-up overshoot is 1.00 to 1.09 times the final swing (wake). Over the whole tune range
+the varactor's gate reaches 1.96 V against its body (varactor bench, row varactor_gate).
 
 ## Testbenches
 
 The whole-circuit benches share benches/lib/fixture.spice. pd is driven through 1 kohm with
 200 ps edges, vtune through a 1 kohm, 5 pF loop-filter stand-in, vref through 2 kohm and vvar
-through 1 kohm with 20 pF. ibias comes from a pmos mirror on its own supply, metered into the
-pin, and outp and outn clock a transistor-level divide-by-2 on its own supply. The oscillation
-starts from a seeded random current between the drains, about the tank's thermal noise (1.7 uA
-rms in 10 ps steps), because a noiseless transient of a symmetric core never leaves its balance
-point. Frequency, envelope, wake-up, pushing and phase-noise figures are computed by
-rhoca_measure from the waveforms that each deck writes. osc, push, pn and wake refuse a figure
-when the amplitude has not settled in the window that they measure.
+through 1 kohm with 20 pF, each metered into its pin. ibias comes from a pmos mirror on its own
+supply, metered into the pin, and outp and outn clock a transistor-level divide-by-2 on its own
+supply, reset only at 1 ns. The oscillation starts from a seeded random current between the
+drains, about the tank's thermal noise (1.7 uA rms in 10 ps steps), because a noiseless
+transient of a symmetric core never leaves its balance point. Frequency, envelope, wake-up,
+pushing, restart, stress and phase-noise figures are computed by rhoca_measure from the waveforms
+that each deck writes. osc, push and wake refuse a figure when the amplitude, the tail node
+(5 mV) or the tank frequency (0.5 MHz) still moves between the last two 10 ns stretches.
+
+The restart bench shorts the drains through a bench switch for 15 ns at 150 ns, in class C, and
+times the restart from the end of the short. Without the restart block the oscillation stayed
+dead to the end of the 450 ns run.
+
+The drawn core is judged alone by signoff/rhoca_core.toml (DRC in KLayout and Magic, LVS,
+extraction, rows core_amplitude and core_symmetry). The whole-circuit configuration reads the
+same layout through `make extract`, which runs `signoff extract` and regroups Magic's fingers
+into the schematic's devices (layout/merge_fingers.py), keeping every extracted capacitor.
 
 ## Use
 
 Two commands do all the set-up and the work on a machine with the tools below:
 
-    make sim      # the whole circuit at tt: one wake-up with its steady state, then the wake sequence
-    make check    # unit tests, then signoff run on every configuration in signoff/
+    make sim      # the whole circuit at tt, nominal runs: one wake-up with its steady state, then the wake sequence
+    make check    # unit tests, the layout and its extraction, then signoff run on every configuration in signoff/
 
-`make blocks` runs the varactor, tank and buffer benches at every corner, and `make ramps` the
-supply ramps. The project needs ngspice 45, the SKY130 PDK under $PDK_ROOT, Python 3 with numpy
-and pytest, and `signoff`, the sign-off command installed on the machine. Only the verdict
-SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that every
-failing item stands in signoff/pending, which lists what is not met or not built yet.
+`make blocks` runs the varactor, tank and buffer benches at every corner, `make ramps` the supply
+ramps, and `make crossings`, `make long` and `make push-terms` the records of
+records/records.toml, outside CI. `make layout-png` redraws doc/rhoca_core_layout.png. The
+project needs ngspice 45, the SKY130 PDK under $PDK_ROOT, Magic, KLayout's Python module, Python
+3 with numpy and pytest, and `signoff`, the sign-off command installed on the machine. Only the
+verdict SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that
+every failing item stands in signoff/pending, which lists what is not met or not built yet.
 
-CPU time of one run of each bench at tt on one thread (ff for pd), measured by rerunning the
-decks of the signoff run with ngspice under `time`:
-
-| Bench | What it runs | CPU time (s) |
-|---|---|---|
-| osc | whole circuit, one wake-up, 200 ns | 73 |
-| tune | whole circuit, vtune stepped 0, 0.9, 1.8 V, 400 ns | 143 |
-| wake | whole circuit, two wake-ups, 500 ns | 175 |
-| handover | delay generator, bias block and core without tank, 450 ns | 24 |
-| push | whole circuit at 1.62 and 1.98 V, 2 x 200 ns | 143 |
-| pd | whole circuit in power-down, 200 ns | 67 |
-| pn | core and tank, transient, AC and noise | 31 |
-| varactor | passive core, 19 driven transients | 47 |
-| tank | passive tank, AC | 1 |
-| buf | two buffers and a divider | 12 |
-
-The whole `.ci/run` took 515 s on 8 cores on a clean clone, of which the spec check took 487 s.
+CPU time of the extracted runs, from the run folders of the signoff sim above (several runs
+shared the machine, so these are upper bounds): osc at tt 119 s with the regrouped netlist and
+274 s with Magic's per-finger netlist; tune 441 s, wake 507 s per finger. The core bench of
+rhoca_core.toml took 183 s at tt on one thread.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block, and the top level rhoca.spice |
+| layout/ | the klayout.db script of the core, its plot and the finger regrouping |
 | benches/ | ngspice decks; benches/lib holds the bench surroundings and the divide-by-2 load |
-| rhoca_measure/ | frequency, envelope, wake-up, pushing and phase-noise measurements used by the benches |
-| signoff/ | the configuration, the locked limits and the pending list |
+| rhoca_measure/ | frequency, envelope, wake-up, restart, stress, pushing and phase-noise measurements used by the benches |
+| signoff/ | the configurations, the locked limits and the pending list |
+| records/ | the configuration of the records run outside CI |
 | tests/ | unit tests, test cases and planted faults |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures and the layout plot |
