@@ -84,9 +84,9 @@ Each block's shortest bench and osc ran at the seven crossings below, nominal ru
 Every block worked at every crossing. The divider was clocked on every cycle, the ring made no
 edge after done, the restart repeated the start-up sequence, and the varactor curve had no slope
 sign change. One figure misses a project row: the varactor gate peak is 2.00 V against 1.98 V at
-ss, -40 C, 1.98 V and at ff transistors with high passives. The varactor bench takes its drive
-swing from the supply (0.87 V at 1.98 V), which at the ss crossing is larger than the class-C
-swing there (0.88 V from osc is close, so the miss stands). It is listed in signoff/pending.
+ss, -40 C, 1.98 V and at ff transistors with high passives. The varactor bench drives 0.87 V
+at 1.98 V, close to the class-C swing that osc measured there (0.88 and 0.95 V), so the miss is
+real. It is listed in signoff/pending.
 
 Long run at ss, -40 C
 ---------------------

@@ -131,7 +131,7 @@ signoff runs named in the README (extracted core from finding 12 on) unless anot
      - serious
      - The settle check judges the tail node (5 mV) and the frequency (0.5 MHz) too; osc and push run to 250 ns.
      - osc, push and wake refuse unsettled figures; ``make long`` runs 600 ns at ss, -40 C on 4 samples.
-     - The checks are in and refused the 200 ns osc run at ss on the extracted core. The long run is not recorded yet (pending).
+     - The checks are in and refused the 200 ns osc run at ss on the extracted core. The long run (schematic core, 4 samples) showed a 0.28 to 0.36 % envelope spread over 400 ns and no squegging (doc/crossings.rst).
    * - 17
      - Both buffers pull their outputs low in power-down, so both divider latches are transparent.
      - serious
@@ -179,4 +179,4 @@ signoff runs named in the README (extracted core from finding 12 on) unless anot
      - serious
      - rhoca_restart: a missing-edge detector on outp that re-arms the delay generator after done.
      - Own bench restart at every corner with rows restart (at most 150 ns) and restart_rearmed.
-     - Met: 40 to 61 ns, the start-up sequence repeated at every corner. done stayed high through the wake runs at every corner.
+     - Met: 40 to 61 ns, the start-up sequence repeated at every corner. done stayed high through the wake runs at every corner and the long run at ss.

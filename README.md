@@ -153,7 +153,9 @@ every failing item stands in signoff/pending, which lists what is not met or not
 CPU time of the extracted runs, from the run folders of the signoff sim above (several runs
 shared the machine, so these are upper bounds): osc at tt 119 s with the regrouped netlist and
 274 s with Magic's per-finger netlist; tune 441 s, wake 507 s per finger. The core bench of
-rhoca_core.toml took 183 s at tt on one thread.
+rhoca_core.toml took 183 s at tt on one thread. The whole `.ci/run` took 931 s on 8 cores on a
+clean clone, of which `signoff run signoff/rhoca.toml` took 531 s for its rows and ended SIGNOFF
+OPEN with only the model row failing, and `signoff run signoff/rhoca_core.toml` ended SIGNOFF PASS.
 
 ## Layout of the repository
 
