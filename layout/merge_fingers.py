@@ -112,7 +112,7 @@ def main(source, target):
     name = next(line.split()[1] for line in header if line.lower().startswith(".subckt"))
     out.append(f".ends {name}")
     Path(target).write_text("\n".join(out) + "\n")
-    print(f"{source}: {sum(1 for _ in devices)} MOS instances written to {target}")
+    print(f"{source}: {len(devices)} MOS instances written to {target}")
 
 
 if __name__ == "__main__":
