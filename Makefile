@@ -7,17 +7,24 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CROSSINGS := ss_hot ss_cold_high_supply ff_hot_low_supply ff_cold_low_supply ff_cold_high_supply ss_passives_low ff_passives_high
 CROSSING_BENCHES := handover tank varactor buf core restart osc
 
-.PHONY: sim check test signoff blocks ramps ind layout extract layout-png crossings long push-terms clean
+.PHONY: sim check test model-test signoff blocks ramps ind layout extract layout-png crossings long push-terms \
+	model-params model-records clean
 
 # whole circuit at tt: one wake-up with its steady state, then the wake-up sequence
 sim: extract
 	$(SIGNOFF) sim $(MAIN) osc --corner tt --samples 0
 	$(SIGNOFF) sim $(MAIN) wake --corner tt --samples 0
 
-check: test extract signoff
+check: test model-test extract signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# self-checking testbench of the model, with the committed tt parameters
+model-test:
+	@mkdir -p build/model
+	iverilog -g2012 -I model/corners/tt -o build/model/rhoca_tb.vvp model/rhoca.sv model/rhoca_tb.sv
+	vvp -n build/model/rhoca_tb.vvp
 
 signoff:
 	@for config in $(CONFIGS); do \
@@ -73,3 +80,34 @@ push-terms: extract
 
 clean:
 	rm -rf build spec
+
+# model parameters from the model bench's block runs at each corner and at both temperature
+# ends of each process corner; the copies in model/corners are committed
+MODEL_SETS := tt ss ff tt_cold tt_hot ss_hot ff_cold
+
+model-params: extract
+	@set -e; for entry in tt: ss: ff: tt_cold:-40 tt_hot:85 ss_hot:85 ff_cold:-40; do \
+		set_name=$${entry%%:*}; temp=$${entry#*:}; corner=$${set_name%%_*}; \
+		at=""; folder=$$corner; \
+		if [ -n "$$temp" ]; then at="--at temp=$$temp"; folder=$${corner}_temp_$$temp.0; fi; \
+		$(SIGNOFF) sim $(MAIN) model --corner $$corner --samples 0 $$at --out build/model/params.$$set_name; \
+		mkdir -p model/corners/$$set_name; \
+		cp build/model/params.$$set_name/spec/model/$$folder/rhoca_params.svh model/corners/$$set_name/; \
+	done
+
+# records on the model: tuning curve in 20 mV steps with kvco, and wake-up over pd pulse widths
+model-records: $(foreach set,$(MODEL_SETS),build/records/tuning/$(set).csv build/model/pdwidth.$(set).log)
+
+build/model/run.%.vvp: model/rhoca.sv model/rhoca_run_tb.sv model/corners/%/rhoca_params.svh
+	@mkdir -p build/model
+	iverilog -g2012 -I model/corners/$* -o $@ model/rhoca.sv model/rhoca_run_tb.sv
+
+build/records/tuning/%.csv: build/model/run.%.vvp
+	@mkdir -p build/records/tuning
+	vvp -n $< +mode=tune > build/model/tune.$*.log
+	awk '/^vtune_v f_ghz amp_v$$/ {print "vtune_v,f_ghz,amp_v"; rows = 1; next} \
+		rows && $$1 ~ /^[0-9.]+$$/ {print $$1 "," $$2 "," $$3}' build/model/tune.$*.log > $@.part
+	mv $@.part $@
+
+build/model/pdwidth.%.log: build/model/run.%.vvp
+	vvp -n $< +mode=pdwidth > $@.part && mv $@.part $@

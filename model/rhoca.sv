@@ -32,6 +32,7 @@ module rhoca (
   // times in s
   real t_envelope = 0.0;
   real t_sequence = 0.0;
+  real t_enable = 0.0;
   real t_done = 0.0;
   real t_last_edge = 0.0;
   real t_tick = 0.0;
@@ -55,15 +56,23 @@ module rhoca (
     checked = value;
   endfunction
 
-  function automatic real grid_amp(input integer index);
-    grid_amp = checked(p_amp(index), "p_amp", -1, index);
+  // amplitude grid of the class-c tables or of the start-up table
+  function automatic integer grid_size(input integer state);
+    grid_size = state == START_UP ? P_N_START : P_N_AMP;
+  endfunction
+
+  function automatic real grid_amp(input integer state, input integer index);
+    if (state == START_UP)
+      grid_amp = checked(p_start_amp(index), "p_start_amp", -1, index);
+    else
+      grid_amp = checked(p_amp(index), "p_amp", -1, index);
   endfunction
 
   // per drain capacitance, conductance and tank frequency at amplitude a
   task automatic tank(input integer state, input logic small_signal, input real a,
                       output real c, output real g, output real w);
     real supply, position, fraction, weight, c_low, c_high, g_low, g_high, w2;
-    integer i, k;
+    integer i, k, size;
 
     supply = vdd - vss;
     position = (vtune - vss) / P_TUNE_STEP;
@@ -73,44 +82,59 @@ module rhoca (
     if (i > P_N_TUNE - 2) i = P_N_TUNE - 2;
     fraction = position - i;
 
+    size = grid_size(state);
     k = 0;
     weight = 0.0;
-    if (a >= grid_amp(P_N_AMP - 1)) begin
-      k = P_N_AMP - 2;
+    if (a >= grid_amp(state, size - 1)) begin
+      k = size - 2;
       weight = 1.0;
-    end else if (a > grid_amp(0)) begin
-      while (a > grid_amp(k + 1)) k = k + 1;
-      weight = (a - grid_amp(k)) / (grid_amp(k + 1) - grid_amp(k));
+    end else if (a > grid_amp(state, 0)) begin
+      while (a > grid_amp(state, k + 1)) k = k + 1;
+      weight = (a - grid_amp(state, k)) / (grid_amp(state, k + 1) - grid_amp(state, k));
     end
 
-    // passive core, bilinear in tune and amplitude
-    if (small_signal) begin
-      c_low = (1.0 - fraction) * checked(p_c_core_small(i), "p_c_core_small", -1, i)
-            + fraction * checked(p_c_core_small(i + 1), "p_c_core_small", -1, i + 1);
-      c_high = c_low;
-    end else begin
-      c_low = (1.0 - fraction) * checked(p_c_core(i, k), "p_c_core", i, k)
-            + fraction * checked(p_c_core(i + 1, k), "p_c_core", i + 1, k);
-      c_high = (1.0 - fraction) * checked(p_c_core(i, k + 1), "p_c_core", i, k + 1)
-             + fraction * checked(p_c_core(i + 1, k + 1), "p_c_core", i + 1, k + 1);
-    end
+    // core in class c with its inductor, bilinear in tune and amplitude
+    c_low = (1.0 - fraction) * checked(p_c_core(i, k), "p_c_core", i, k)
+          + fraction * checked(p_c_core(i + 1, k), "p_c_core", i + 1, k);
+    c_high = (1.0 - fraction) * checked(p_c_core(i, k + 1), "p_c_core", i, k + 1)
+           + fraction * checked(p_c_core(i + 1, k + 1), "p_c_core", i + 1, k + 1);
     g_low = (1.0 - fraction) * checked(p_g_core(i, k), "p_g_core", i, k)
           + fraction * checked(p_g_core(i + 1, k), "p_g_core", i + 1, k);
     g_high = (1.0 - fraction) * checked(p_g_core(i, k + 1), "p_g_core", i, k + 1)
            + fraction * checked(p_g_core(i + 1, k + 1), "p_g_core", i + 1, k + 1);
-    c = (1.0 - weight) * c_low + weight * c_high + P_C_BUF + P_C_WIRE;
-    g = (1.0 - weight) * g_low + weight * g_high + P_G_BUF;
+    // below the grid the class-c core tends to its small-signal admittance at zero swing
+    if (a < grid_amp(state, 0)) begin
+      c_high = c_low;
+      g_high = g_low;
+      c_low = (1.0 - fraction) * checked(p_c_core_small(i), "p_c_core_small", -1, i)
+            + fraction * checked(p_c_core_small(i + 1), "p_c_core_small", -1, i + 1);
+      g_low = (1.0 - fraction) * checked(p_g_core_small(i), "p_g_core_small", -1, i)
+            + fraction * checked(p_g_core_small(i + 1), "p_g_core_small", -1, i + 1);
+      weight = a > 0.0 ? a / grid_amp(state, 0) : 0.0;
+    end
+    c = (1.0 - weight) * c_low + weight * c_high;
+    g = (1.0 - weight) * g_low + weight * g_high;
 
-    // pair, in class c or at the start-up bias
-    if (state == CLASS_C) begin
-      c = c + (1.0 - weight) * checked(p_c_pair(k), "p_c_pair", -1, k) + weight * checked(p_c_pair(k + 1), "p_c_pair", -1, k + 1);
-      g = g + (1.0 - weight) * checked(p_g_pair(k), "p_g_pair", -1, k) + weight * checked(p_g_pair(k + 1), "p_g_pair", -1, k + 1);
-    end else if (state == START_UP) begin
-      c = c + (1.0 - weight) * checked(p_c_start(k), "p_c_start", -1, k) + weight * checked(p_c_start(k + 1), "p_c_start", -1, k + 1);
-      g = g + (1.0 - weight) * checked(p_g_start(k), "p_g_start", -1, k) + weight * checked(p_g_start(k + 1), "p_g_start", -1, k + 1);
+    // start-up bias and power-down are taken at mid tune alone
+    if (state == START_UP) begin
+      c = (1.0 - weight) * checked(p_c_start(k), "p_c_start", -1, k)
+        + weight * checked(p_c_start(k + 1), "p_c_start", -1, k + 1);
+      g = (1.0 - weight) * checked(p_g_start(k), "p_g_start", -1, k)
+        + weight * checked(p_g_start(k + 1), "p_g_start", -1, k + 1);
+    end else if (state == POWER_DOWN) begin
+      c = P_C_OFF;
+      g = P_G_OFF;
     end
 
-    // power-down leaves out the supply slopes because they were taken with the pair running
+    // small-signal capacitance at the class-c operating point (design review, finding 9)
+    if (small_signal)
+      c = (1.0 - fraction) * checked(p_c_core_small(i), "p_c_core_small", -1, i)
+        + fraction * checked(p_c_core_small(i + 1), "p_c_core_small", -1, i + 1);
+
+    c = c + P_C_BUF + P_C_WIRE;
+    g = g + P_G_BUF;
+
+    // supply slopes, taken with the pair running
     if (state != POWER_DOWN) begin
       c = c + P_DC_DVDD * (supply - P_VDD);
       g = g + P_DG_DVDD * (supply - P_VDD);
@@ -127,20 +151,21 @@ module rhoca (
   // stable amplitude, where G rises through zero
   task automatic balance(input integer state, output logic found, output real a);
     real c, w, g_low, g_high;
-    integer k;
+    integer k, size;
 
+    size = grid_size(state);
     found = 1'b0;
     a = 0.0;
-    tank(state, 1'b0, grid_amp(P_N_AMP - 1), c, g_high, w);
+    tank(state, 1'b0, grid_amp(state, size - 1), c, g_high, w);
     if (g_high < 0.0) begin
       found = 1'b1;
-      a = grid_amp(P_N_AMP - 1);
+      a = grid_amp(state, size - 1);
     end
-    for (k = P_N_AMP - 2; k >= 0 && !found; k = k - 1) begin
-      tank(state, 1'b0, grid_amp(k), c, g_low, w);
+    for (k = size - 2; k >= 0 && !found; k = k - 1) begin
+      tank(state, 1'b0, grid_amp(state, k), c, g_low, w);
       if (g_low < 0.0) begin
         found = 1'b1;
-        a = grid_amp(k) + (grid_amp(k + 1) - grid_amp(k)) * g_low / (g_low - g_high);
+        a = grid_amp(state, k) + (grid_amp(state, k + 1) - grid_amp(state, k)) * g_low / (g_low - g_high);
       end
       g_high = g_low;
     end
@@ -153,42 +178,53 @@ module rhoca (
 
     dt = now_s() - t_envelope;
     t_envelope = now_s();
-    if (dt <= 0.0) return;
-    tank(START_UP, 1'b0, grid_amp(0), c, g, w);
-    floor = $sqrt(BOLTZMANN * (P_TEMP + 273.15) / c);
-    if (amplitude < floor) amplitude = floor;
+    if (dt > 0.0) begin
+      tank(START_UP, 1'b0, grid_amp(START_UP, 0), c, g, w);
+      floor = $sqrt(BOLTZMANN * (P_TEMP + 273.15) / c);
+      if (amplitude < floor) amplitude = floor;
 
-    case (mode)
-      POWER_DOWN: begin
-        tank(POWER_DOWN, 1'b0, amplitude, c, g, w);
-        amplitude = amplitude * $exp(-dt * g / (2.0 * c));
-      end
-
-      START_UP: begin
-        balance(START_UP, found, target);
-        tank(START_UP, 1'b0, grid_amp(0), c, g, w);
-        sigma = -g / (2.0 * c);
-        if (found && sigma > 0.0) begin
-          ratio = (target / amplitude) * (target / amplitude) - 1.0;
-          amplitude = target / $sqrt(1.0 + ratio * $exp(-2.0 * sigma * dt));
-        end else begin
-          tank(START_UP, 1'b0, amplitude, c, g, w);
+      case (mode)
+        POWER_DOWN: begin
+          tank(POWER_DOWN, 1'b0, amplitude, c, g, w);
           amplitude = amplitude * $exp(-dt * g / (2.0 * c));
         end
-      end
 
-      CLASS_C: begin
-        balance(CLASS_C, found, target);
-        tank(CLASS_C, 1'b0, amplitude, c, g, w);
-        // below the lower, unstable balance the tank loses more than the pair delivers and the swing collapses
-        if (!found || (amplitude < target && g > 0.0))
-          amplitude = amplitude * $exp(-dt * g / (2.0 * c));
-        else
-          amplitude = target + (amplitude - target) * $exp(-dt / P_TAU_BIAS);
-      end
-    endcase
+        START_UP: begin
+          // the tail mirror's gate charges from ibias after pd falls, so the core has no
+          // current and the tank rests until P_T_TAIL has passed
+          if (now_s() - dt < t_enable + P_T_TAIL) begin
+            tank(POWER_DOWN, 1'b0, amplitude, c, g, w);
+            amplitude = amplitude * $exp(-dt * g / (2.0 * c));
+            dt = now_s() - (t_enable + P_T_TAIL);
+          end
+          if (dt > 0.0) begin
+            if (amplitude < floor) amplitude = floor;
+            balance(START_UP, found, target);
+            tank(START_UP, 1'b0, grid_amp(START_UP, 0), c, g, w);
+            sigma = -g / (2.0 * c);
+            if (found && sigma > 0.0) begin
+              ratio = (target / amplitude) * (target / amplitude) - 1.0;
+              amplitude = target / $sqrt(1.0 + ratio * $exp(-2.0 * sigma * dt));
+            end else begin
+              tank(START_UP, 1'b0, amplitude, c, g, w);
+              amplitude = amplitude * $exp(-dt * g / (2.0 * c));
+            end
+          end
+        end
 
-    if (amplitude < floor) amplitude = floor;
+        CLASS_C: begin
+          balance(CLASS_C, found, target);
+          tank(CLASS_C, 1'b0, amplitude, c, g, w);
+          // below the lower, unstable balance the tank loses more than the pair delivers and the swing collapses
+          if (!found || (amplitude < target && g > 0.0))
+            amplitude = amplitude * $exp(-dt * g / (2.0 * c));
+          else
+            amplitude = target + (amplitude - target) * $exp(-dt / P_TAU_BIAS);
+        end
+      endcase
+
+      if (amplitude < floor) amplitude = floor;
+    end
   endtask
 
   task automatic hold_outputs();
@@ -247,6 +283,7 @@ module rhoca (
   initial forever begin
     if (pd === 1'b0) begin
       if (mode == POWER_DOWN) begin
+        t_enable = now_s();
         start_sequence();
         check_inputs();
       end

@@ -134,29 +134,9 @@ module rhoca_tb;
           $sformatf("%.6f GHz against the model's %.6f GHz", f_edges / 1e9, dut.frequency / 1e9));
   endtask
 
-  // highest supply, in 50 mV steps, at which class c has no balance
-  task automatic dip_level(output logic found, output real level);
-    real saved;
-    logic balanced;
-    real a;
-    integer step;
-    saved = vdd;
-    found = 1'b0;
-    level = 0.0;
-    for (step = 32; step >= 0 && !found; step = step - 1) begin
-      vdd = 0.05 * step;
-      dut.balance(dut.CLASS_C, balanced, a);
-      if (!balanced) begin
-        found = 1'b1;
-        level = vdd;
-      end
-    end
-    vdd = saved;
-  endtask
-
   initial begin : sequence_run
     real f_before, f_now, f_expected, f_after, w, c_before, c_after, supply_before;
-    real a_before, a_pulse, a_150, a_final, t_dip, level;
+    real a_before, a_pulse, a_150, a_final, t_short;
     integer restarts, edges_before;
     logic found;
 
@@ -225,36 +205,32 @@ module rhoca_tb;
     vtune = 0.9;
     #(300.0 * NS);
 
-    // supply dip that stops class c
-    dip_level(found, level);
-    if (found) check(1'b1, "dip level", $sformatf("class c has no balance at %.2f V", level));
-    else check(1'b0, "dip level", "class c keeps a balance at every supply down to 0 V");
-    if (found) begin
-      restarts = dut.restart_count;
-      t_restart = -1.0;
-      t_done_after_restart = -1.0;
-      t_dip = $realtime;
-      vdd = level;
-      #(300.0 * NS);
-      check(t_restart >= 0.0 && t_edge_before_restart > t_dip
-            && close(t_restart - t_edge_before_restart, dut.P_T_DETECT * 1e12, 1.0), "dip restart",
-            $sformatf("%0d restarts, the first %.4f ns after the last edge", dut.restart_count - restarts,
-            (t_restart - t_edge_before_restart) / NS));
-      check(t_done_after_restart >= 0.0 && close(t_done_after_restart - t_restart, dut.P_T_HANDOVER * 1e12, 1.0),
-            "dip hand-over after the restart",
-            $sformatf("done rises %.4f ns after the restart", (t_done_after_restart - t_restart) / NS));
+    // drains shorted for 15 ns outside the macro, as in the transistor restart bench;
+    // class c has no small-signal gain, so only the restart detector brings the swing back
+    restarts = dut.restart_count;
+    t_restart = -1.0;
+    t_done_after_restart = -1.0;
+    t_short = $realtime;
+    force dut.amplitude = 0.0;
+    #(15.0 * NS);
+    release dut.amplitude;
+    #(300.0 * NS);
+    check(t_restart >= 0.0 && t_edge_before_restart > t_short - 1.0 * NS
+          && close(t_restart - t_edge_before_restart, dut.P_T_DETECT * 1e12, 1.0), "short restart",
+          $sformatf("%0d restarts, the first %.4f ns after the last edge", dut.restart_count - restarts,
+          (t_restart - t_edge_before_restart) / NS));
+    check(t_done_after_restart >= 0.0 && close(t_done_after_restart - t_restart, dut.P_T_HANDOVER * 1e12, 1.0),
+          "short hand-over after the restart",
+          $sformatf("done rises %.4f ns after the restart", (t_done_after_restart - t_restart) / NS));
 
-      vdd = 1.8;
-      #(150.0 * NS);
-      a_150 = dut.amplitude;
-      restarts = dut.restart_count;
-      #(450.0 * NS);
-      a_final = dut.amplitude;
-      check(dut.done === 1'b1 && a_final > 0.0 && close(a_150, a_final, 0.1 * a_final), "dip recovery",
-            $sformatf("%.4f V 150 ns after the supply returns, %.4f V final", a_150, a_final));
-      check(dut.restart_count == restarts, "no restart in class c",
-            $sformatf("%0d restarts in the 450 ns after recovery", dut.restart_count - restarts));
-    end
+    restarts = dut.restart_count;
+    a_150 = dut.amplitude;
+    #(450.0 * NS);
+    a_final = dut.amplitude;
+    check(dut.done === 1'b1 && a_final > 0.0 && close(a_150, a_final, 0.1 * a_final), "short recovery",
+          $sformatf("%.4f V 300 ns after the short, %.4f V final", a_150, a_final));
+    check(dut.restart_count == restarts, "no restart in class c",
+          $sformatf("%0d restarts in the 450 ns after recovery", dut.restart_count - restarts));
 
     // monitors
     if (unknown_samples == 0) check(1'b1, "no unknown output or NaN", $sformatf("none in %0d samples", samples));

@@ -23,7 +23,7 @@ from .measures import (
     time_average,
     window_minimum,
 )
-from .phase_noise import bias_phase_noise, dbc, read_noise_file, tank_phase_noise
+from .phase_noise import bias_phase_noise, dbc, read_noise_file, tail_phase_noise, tank_phase_noise
 from .waveform import MeasureError, read_wrdata
 
 STEADY_WINDOW = 40e-9
@@ -309,10 +309,13 @@ def measure_pn(directory):
 
     tank_term = tank_phase_noise(noise["s_tank"], noise["f_res"], noise["q_tank"], sum(amplitudes))
     bias_term = bias_phase_noise(noise["kvco"], noise["s_gate"])
+    tail_term = tail_phase_noise(
+        noise["s_tail"], noise["r_tank"], noise["f_res"], noise["q_tank"], sum(amplitudes))
     return {
-        "pn_1mhz_dbc": dbc(tank_term + bias_term),
+        "pn_1mhz_dbc": dbc(tank_term + bias_term + tail_term),
         "pn_tank_dbc": dbc(tank_term),
         "pn_varbias_dbc": dbc(bias_term),
+        "pn_tail_dbc": dbc(tail_term),
         "kvco_mhz_per_v": noise["kvco"] * 1e-6,
         "q_tank": noise["q_tank"],
         "f_pn_ghz": tank * 1e-9,

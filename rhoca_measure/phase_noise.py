@@ -10,7 +10,7 @@ OFFSET = 1e6
 # it is carried as the usual 1 + gamma factor, with gamma = 1 for short channels
 DEVICE_NOISE_FACTOR = 2.0
 
-NOISE_KEYS = ("s_tank", "s_gate", "f_res", "kvco", "q_tank")
+NOISE_KEYS = ("s_tank", "s_gate", "f_res", "kvco", "q_tank", "r_tank", "s_tail")
 
 
 def read_noise_file(path):
@@ -34,7 +34,7 @@ def read_noise_file(path):
     missing = [key for key in NOISE_KEYS if key not in values]
     if missing:
         raise MeasureError(f"{path.name}: missing {', '.join(missing)}")
-    for key in ("s_tank", "s_gate", "f_res", "q_tank"):
+    for key in ("s_tank", "s_gate", "f_res", "q_tank", "r_tank", "s_tail"):
         if not values[key] > 0:
             raise MeasureError(f"{path.name}: {key} must be positive, got {values[key]}")
     return values
@@ -48,6 +48,15 @@ def tank_phase_noise(s_tank, f_res, q_tank, amplitude_diff, offset=OFFSET,
         raise MeasureError(f"amplitude {amplitude_diff} V is not positive")
     lift = (f_res / (2 * q_tank * offset)) ** 2
     return noise_factor * s_tank * lift / amplitude_diff ** 2
+
+
+def tail_phase_noise(s_tail, r_tank, f_res, q_tank, amplitude_diff, offset=OFFSET):
+    """Tail current noise near twice the resonance, commutated by the pair: each sideband
+    reaches the tank as a differential current of density s_tail / pi^2 (the first harmonic of
+    the pair's square-wave steering, 4 / pi, halved for the differential current and halved
+    again by the product). The tail capacitor's share of that current is not credited."""
+    tank_density = s_tail / math.pi ** 2 * r_tank ** 2
+    return tank_phase_noise(tank_density, f_res, q_tank, amplitude_diff, offset, noise_factor=1.0)
 
 
 def bias_phase_noise(kvco, s_gate, offset=OFFSET):

@@ -7,6 +7,7 @@ from rhoca_measure.phase_noise import (
     bias_phase_noise,
     dbc,
     read_noise_file,
+    tail_phase_noise,
     tank_phase_noise,
     thermal_gate_noise,
 )
@@ -49,7 +50,7 @@ def test_tank_term_refuses_no_swing():
 
 def test_noise_file_reads_and_refuses(tmp_path):
     good = tmp_path / "pn_noise.txt"
-    good.write_text("s_tank 1e-17\ns_gate 6e-17\nf_res 2.46e9\nkvco 4e8\nq_tank 7.9\n")
+    good.write_text("s_tank 1e-17\ns_gate 6e-17\nf_res 2.46e9\nkvco 4e8\nq_tank 7.9\nr_tank 650\ns_tail 1e-22\n")
     values = read_noise_file(good)
     assert values["kvco"] == pytest.approx(4e8)
 
@@ -63,11 +64,24 @@ def test_noise_file_reads_and_refuses(tmp_path):
         read_noise_file(short)
 
     garbled = tmp_path / "garbled.txt"
-    garbled.write_text("s_tank 1e-17\ns_gate \nf_res 2.46e9\nkvco 4e8\nq_tank 7.9\n")
+    garbled.write_text("s_tank 1e-17\ns_gate \nf_res 2.46e9\nkvco 4e8\nq_tank 7.9\nr_tank 650\ns_tail 1e-22\n")
     with pytest.raises(MeasureError, match="line 2"):
         read_noise_file(garbled)
 
     negative = tmp_path / "negative.txt"
-    negative.write_text("s_tank -1e-17\ns_gate 6e-17\nf_res 2.46e9\nkvco 4e8\nq_tank 7.9\n")
+    negative.write_text("s_tank -1e-17\ns_gate 6e-17\nf_res 2.46e9\nkvco 4e8\nq_tank 7.9\nr_tank 650\ns_tail 1e-22\n")
     with pytest.raises(MeasureError, match="positive"):
         read_noise_file(negative)
+
+
+def test_tail_term_known_answer():
+    # 1e-22 A^2/Hz of tail noise over pi^2, through 650 ohm, lifted by (f0 / 2 q df)^2
+    s_tail, r_tank, f_res, q_tank, swing = 1e-22, 650.0, 2.5e9, 8.0, 1.6
+    expected = s_tail / math.pi ** 2 * r_tank ** 2 * (f_res / (2 * q_tank * 1e6)) ** 2 / swing ** 2
+    assert tail_phase_noise(s_tail, r_tank, f_res, q_tank, swing) == pytest.approx(expected, rel=1e-9)
+    # four times the tail noise is 6 dB, twice the swing is -6 dB
+    base = dbc(tail_phase_noise(s_tail, r_tank, f_res, q_tank, swing))
+    assert dbc(tail_phase_noise(4 * s_tail, r_tank, f_res, q_tank, swing)) == pytest.approx(base + 6.02, abs=0.01)
+    assert dbc(tail_phase_noise(s_tail, r_tank, f_res, q_tank, 2 * swing)) == pytest.approx(base - 6.02, abs=0.01)
+    with pytest.raises(MeasureError):
+        tail_phase_noise(s_tail, r_tank, f_res, q_tank, 0.0)
