@@ -3,10 +3,9 @@ Crossings and long runs
 
 The crossings of the specification's ranges were run once with ``make -k -j3 crossings`` from
 records/records.toml, which simulates the extracted core (with Magic's fingers regrouped) and the
-other blocks from their schematics. The long slow-corner run was made earlier with
-``signoff sim records/records.toml long --corner ss --samples 4 -j 2`` (the ``make long`` target)
-while that configuration still simulated the core from its schematic, so its amplitudes are not
-those of the extracted core.
+other blocks from their schematics. The long slow-corner run was made with
+``signoff sim records/records.toml long --corner ss --samples 4 -j 2`` (the ``make long`` target),
+also on the extracted core.
 
 Crossings
 ---------
@@ -110,7 +109,8 @@ The miss is listed in signoff/pending.
 Long run at ss, -40 C
 ---------------------
 
-The whole circuit ran 600 ns at ss, -40 C, 1.62 V on 4 mismatch samples. From 200 to 600 ns the
-drain amplitude stayed between 0.808 and 0.840 V, its spread over the four 100 ns windows was
-0.28 to 0.36 % in every sample, the tail node settled at 0.20 to 0.22 V, and done stayed at
-1.62 V, so the restart path never fired. No squegging was seen.
+The whole circuit ran 600 ns at ss, -40 C, 1.62 V on 4 mismatch samples. In each of the four
+100 ns windows from 200 to 600 ns the drain amplitude (half the peak-to-peak of dp) stayed between
+0.697 and 0.717 V, its spread over the windows was 1.2 to 1.5 % in every sample, the tail node
+settled at 0.138 to 0.142 V, and done stayed at 1.62 V, so the restart path never fired. No
+squegging was seen.
