@@ -16,9 +16,10 @@ from .benches import (
     measure_tune,
     measure_wake,
 )
+from .ripple import measure_ripple
 from .waveform import MeasureError
 
-BENCHES = ("osc", "tune", "wake", "push", "pd", "pn", "restart", "core")
+BENCHES = ("osc", "tune", "wake", "push", "pd", "pn", "restart", "core", "ripple")
 SUPPLIED = ("osc", "wake", "pd", "restart")
 
 
@@ -61,7 +62,19 @@ def _supply(option, environment):
     return vdd
 
 
-def measure(bench, directory, vdd=None, windows=None):
+def _ripple_frequency(option, environment):
+    if option is not None:
+        return option
+    text = environment.get("SIGNOFF_FR")
+    if text is None:
+        raise MeasureError("SIGNOFF_FR is not set and --fr was not given")
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_FR '{text}' is not a number")
+
+
+def measure(bench, directory, vdd=None, windows=None, ripple=None):
     if bench == "osc":
         return measure_osc(directory, vdd)
     if bench == "tune":
@@ -76,6 +89,8 @@ def measure(bench, directory, vdd=None, windows=None):
         return measure_pd(directory, vdd)
     if bench == "restart":
         return measure_restart(directory, vdd)
+    if bench == "ripple":
+        return measure_ripple(directory, ripple)
     return measure_core(directory)
 
 
@@ -92,9 +107,13 @@ def main(argv=None, environment=None):
     parser.add_argument("--dir", type=Path, help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument(
         "--vdd", type=float, help="supply for the vdd/2 thresholds (default $SIGNOFF_VDD)")
+    parser.add_argument(
+        "--fr", type=float, help="supply ripple frequency in Hz (ripple only, default $SIGNOFF_FR)")
     args = parser.parse_args(argv)
     if (args.bench == "tune") != (args.windows is not None):
         parser.error("--windows is required for tune and accepted for tune only")
+    if args.fr is not None and args.bench != "ripple":
+        parser.error("--fr is accepted for ripple only")
 
     label = f"rhoca_measure {args.bench}"
     if environment.get("SIGNOFF_CORNER"):
@@ -109,8 +128,9 @@ def main(argv=None, environment=None):
         if not directory.is_dir():
             raise MeasureError(f"run folder {directory} does not exist")
         vdd = _supply(args.vdd, environment) if args.bench in SUPPLIED else None
+        ripple = _ripple_frequency(args.fr, environment) if args.bench == "ripple" else None
 
-        figures = measure(args.bench, directory, vdd, args.windows)
+        figures = measure(args.bench, directory, vdd, args.windows, ripple)
         lines = [f"{name} = {format_figure(name, value)}" for name, value in figures.items()]
     except MeasureError as error:
         print(f"{label}: {error}", file=sys.stderr)
