@@ -8,7 +8,7 @@ CROSSINGS := ss_hot ss_cold_high_supply ff_hot_low_supply ff_cold_low_supply ff_
 CROSSING_BENCHES := handover tank varactor buf core restart osc
 
 .PHONY: sim check test model-test signoff blocks ramps ind layout extract layout-png crossings long push-terms \
-	model-params model-records clean
+	model-params model-records ripple pushing plots clean
 
 # whole circuit at tt: one wake-up with its steady state, then the wake-up sequence
 sim: extract
@@ -111,3 +111,23 @@ build/records/tuning/%.csv: build/model/run.%.vvp
 
 build/model/pdwidth.%.log: build/model/run.%.vvp
 	vvp -n $< +mode=pdwidth > $@.part && mv $@.part $@
+
+# supply ripple at tt and static pushing curves on the transistors, outside CI
+RIPPLES := 1e6,3e6,10e6,30e6,100e6,200e6
+PUSH_SUPPLIES := 1.62,1.71,1.8,1.89,1.98
+
+ripple: extract
+	$(SIGNOFF) sim $(RECORDS) ripple --corner tt --samples 0 --at fr=$(RIPPLES) -j 2 --out build/records/ripple
+
+pushing: extract
+	$(SIGNOFF) sim $(RECORDS) osc --corner tt,ss,ff --samples 0 --at vdd=$(PUSH_SUPPLIES) -j 2 --out build/records/pushing
+
+build/records/wake.tt/spec/wake/tt/wake.dat: | extract
+	$(SIGNOFF) sim $(RECORDS) wake --corner tt --samples 0 --out build/records/wake.tt
+
+# the datasheet's curves, after make model-records, ripple and pushing
+plots: build/records/wake.tt/spec/wake/tt/wake.dat
+	$(PYTHON) doc/plots/tuning.py build/records/tuning --png doc/tuning.png
+	$(PYTHON) doc/plots/wake.py build/records/wake.tt --png doc/wake.png
+	$(PYTHON) doc/plots/pushing.py build/records/pushing --png doc/pushing.png
+	$(PYTHON) doc/plots/ripple.py build/records/ripple --pushing build/records/pushing --png doc/ripple.png

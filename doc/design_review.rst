@@ -76,15 +76,17 @@ signoff runs named in the README (extracted core from finding 12 on) unless anot
      - A MOS tail capacitor is depleted at the tail level.
      - moderate
      - MIM tail capacitor.
-     - Core netlist; the phase-noise estimate does not yet print a tail term.
-     - MIM in place, held to 3.6 pF by the squegging limit. The tail term of the estimate is not
-       built.
+     - Core netlist; the pn bench prints the tail term pn_tail_dbc, with a unit test.
+     - MIM in place, held to 3.6 pF by the squegging limit. The tail term is -122.0 dBc/Hz at
+       tt, an upper bound that gives the tail capacitor no credit.
    * - 9
      - A model fed with the small-signal varactor capacitance misses the frequency by about 5 %.
      - moderate
      - The model bench takes the varactor's large-signal capacitance from a driven run.
      - model bench and a unit test with a known C-V and swing.
-     - Not built yet (pending). The varactor bench already prints the large-signal capacitance.
+     - Met: the model bench drives the whole core with its inductor and prints both frequencies.
+       Large-signal error 0.02 to 0.21 %, small-signal error up to 1.3 % (ff). The step C-V
+       test passes.
    * - 10
      - Varactor bias resistor noise through KVCO is missed by a .noise run at the DC point.
      - moderate

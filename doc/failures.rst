@@ -130,3 +130,35 @@ With vvar at 1.45 V the large-signal capacitance rose again by a few fF between 
 1.8 V at 85 C at every process. With the smaller coupling capacitor the varactor swing dropped,
 which left room to raise vvar: at 1.52 V the fold is gone at tt, ss and ff at both temperature
 ends, and the peak gate voltage is 1.95 V (varactor bench, extracted core).
+
+Repeated transients keep the inductors' state
+---------------------------------------------
+In one ngspice run, a second tran of the driven core gave 1.702 pF per drain where the first gave
+1.649 pF at the same drive, and an operating point after a transient put the drains at -0.07 V
+with the inductor's centre tap at vdd. ngspice carries the inductors' transient state into the
+later analyses. The model bench's decks now reload the circuit (reset) before every further
+point, and the pn bench reloads it after its transient, which changed its estimate.
+
+Phase-noise bench on an old tail mirror
+---------------------------------------
+The pn bench still fed the tail from a 13/0.3 mirror diode of the first circuit, so its tail ran
+near 5 mA instead of the macro's 3.3 mA. It now uses the 39/0.6 diode of rhoca_bias, and its tank
+term reads -127.8 dBc/Hz at tt.
+
+Model capacitance with vtune at an ideal source
+-----------------------------------------------
+The first driven runs of the core held vtune at an ideal source and gave 1.597 pF per drain at tt
+and 0.8 V, which with the buffer and the wiring predicts 2.506 GHz against 2.452 GHz in the whole
+circuit. The whole circuit with its vtune pin tied to an ideal source ran at 2.493 GHz, so most
+of the gap is the loop-filter stand-in. In class C the tail's current pulses put a second
+harmonic common mode of about 0.18 V on the drains, which reaches the varactors and, through the
+5 pF on vtune, changes their fundamental capacitance by about 50 fF per drain. The model bench
+now drives the core with its inductor (common mode left free), its bias block and the bench's pin
+impedances, and reads 1.645 pF at 0.8 V. The datasheet states the vtune pin's requirement.
+
+Integration error of the fundamental
+------------------------------------
+With 5 ps steps, the fundamental current of the driven core read 1637 to 1654 fF over windows of
+five periods, a beat between the step and the period. With 1 ps steps it read 1645 fF within
+1 fF. The drive frequency is now a whole number of periods in a 10 ns window of 2000 steps, over
+which the beat cancels to 0.05 %.

@@ -1,5 +1,6 @@
 # generates doc/tuning.png from the tuning curves of the model that build/records/tuning holds,
-# one file <corner>_<temp>.csv with the columns vtune_v, f_ghz and amp_v for each corner
+# one file for each parameter set of model/corners (tt.csv, tt_cold.csv, ...) with the columns
+# vtune_v, f_ghz and amp_v, as make model-records writes them
 #   python3 doc/plots/tuning.py build/records/tuning --png doc/tuning.png
 import argparse
 import csv
@@ -10,10 +11,11 @@ import matplotlib.pyplot as plt
 
 from runs import PlotError, run_main, save
 
-LOCKED = ("tt_27", "ss_-40", "ff_85")
+LOCKED = ("tt", "ss", "ff")
+TEMPERATURES = {"tt": 27, "ss": -40, "ff": 85, "cold": -40, "hot": 85}
 COLUMNS = ("vtune_v", "f_ghz", "amp_v")
 COLOURS = {"tt": "tab:blue", "ss": "tab:orange", "ff": "tab:green"}
-NAME = re.compile(r"(tt|ss|ff)_(-40|27|85)")
+NAME = re.compile(r"(tt|ss|ff)(_cold|_hot)?")
 
 
 def read_curve(path):
@@ -37,7 +39,7 @@ def read_curve(path):
 
 def main():
     parser = argparse.ArgumentParser(description="Plot the model's tuning curves.")
-    parser.add_argument("folder", type=Path, help="folder of the <corner>_<temp>.csv files")
+    parser.add_argument("folder", type=Path, help="folder of the <set>.csv files")
     parser.add_argument("--png", default="doc/tuning.png")
     args = parser.parse_args()
 
@@ -49,7 +51,8 @@ def main():
     figure, (frequency, amplitude) = plt.subplots(2, 1, sharex=True, figsize=(8, 5), dpi=100,
                                                   gridspec_kw={"height_ratios": [2, 1]})
     for stem, curve in curves.items():
-        corner, temp = stem.split("_")
+        corner, _, end = stem.partition("_")
+        temp = TEMPERATURES[end or corner]
         style = {"color": COLOURS[corner], "linestyle": "-" if stem in LOCKED else ":",
                  "linewidth": 1.8 if stem in LOCKED else 1.0, "label": f"{corner}, {temp} C"}
         frequency.plot(curve["vtune_v"], curve["f_ghz"], **style)

@@ -1,0 +1,569 @@
+RHOCA datasheet
+===============
+
+RHOCA is a 2.5 GHz class-C LC VCO hard macro in SKY130 for the clock-multiplier PLL of a network
+SerDes. A cross-coupled nfet_01v8 pair drives a 5.0 nH centre-tapped inductor (Q of 10, outside
+the drawn core), and pfet_01v8 varactors, coupled to the tank through MIM capacitors and biased
+from the vvar pin, tune it from the vtune pin. Two buffers turn the drain swing into CMOS clocks
+on outp and outn for a divide-by-2.
+
+The pair's gate bias is adaptive. When pd falls, the bias block pulls the gates to vdd, far above
+threshold, and the core starts as a conventional cross-coupled oscillator. About 40 to 80 ns
+later the delay generator's done rises, a transmission gate hands the gate bias to vref, below
+threshold, and the core runs in class C with a swing set by the tail current. The delay
+generator's ring oscillator then stops and draws no current. Every power-down resets the delay
+generator, and a loss-of-oscillation detector re-arms it if the oscillation stops in class C.
+
+.. code-block:: text
+
+                         vdd (centre tap)
+                             |
+                      rhoca_ind  5.0 nH, Q 10
+                       dp |        | dn
+    vtune, vvar ---> rhoca_core  pair, tail, tail cap, gate feed, varactors ---> rhoca_buf x2 ---> outp, outn
+                        ^ vbias      ^ vtail                                                      |
+    vref, ibias ---> rhoca_bias  tail mirror, start-up pull-up, hand-over switch                  |
+                        ^ done                                                                    |
+    pd ------------> rhoca_delaygen  gated 3-stage ring, RC rectifier, Schmitt trigger <-- rhoca_restart
+
+Where each figure comes from
+----------------------------
+
+Every transistor figure below is from ngspice on the extracted core (Magic, capacitance only,
+fingers regrouped into the schematic's devices) with every other block from its schematic, and
+says which run made it. The CI run is ``signoff run signoff/rhoca.toml`` made on commit 62d1774
+(nominal runs at tt, ss and ff, mismatch samples where a row asks for them), which ended SIGNOFF
+PASS. The circuits and benches have not changed since, and .ci/run repeats that run. Records outside CI
+are make targets, named where they are used. Model figures come from model/rhoca.sv with the
+parameters committed under model/corners.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 80
+
+   * - Port
+     - Direction
+     - Levels, impedance and rules
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V, also the inductor's centre tap. In class C the macro draws 3.1 mA (ss),
+       3.5 mA (tt) and 3.7 mA (ff), the ibias current included (osc, CI run).
+   * - vss
+     - ground
+     -
+   * - pd
+     - input
+     - Power-down, active high, CMOS levels. Hold pd high while vdd ramps and until ibias, vref
+       and vvar are valid. A power-down pulse of 20 ns restarts the whole wake-up sequence on the
+       transistors (wake and handover benches). Shorter pulses were run on the model alone.
+   * - vtune
+     - input
+     - 0 to 1.8 V from the loop filter. The frequency rises with vtune. The varactor wells sit on
+       this pin and return a common-mode current at twice the oscillation frequency, so the
+       frequency depends on the pin's impedance at 5 GHz. Every figure here assumes the bench's
+       loop-filter stand-in, 1 kohm in series from the source with 5 pF at the pin (6 ohm at
+       5 GHz). With the pin tied to an ideal source the tt frequency at mid tune reads 2.493 GHz
+       against 2.452 GHz (one osc run at tt with the stand-in resistor set to 1 mohm, not a
+       committed bench), so the loop filter must put its capacitor at the pin.
+   * - vref
+     - input
+     - Class-C gate bias, 0.55 V, source impedance 2 kohm or less, no DC current in any state.
+       At the hand-over the gate-feed capacitors discharge into the pin, which is kicked up by
+       0.87 V (ss) to 1.17 V (ff) and settles again before the wake-up ends (wake bench), so vref must be a
+       private reference.
+   * - vvar
+     - input
+     - Varactor gate reference, 1.52 V, fixed and not derived from vdd, no DC current. The
+       benches feed it through 1 kohm with 20 pF.
+   * - ibias
+     - input
+     - 110 uA into the pin, open in power-down. The pin sits at 0.89 V (ff), 0.99 V (tt) and
+       1.11 V (ss, -40 C, 1.62 V), so the source needs at least 0.5 V of compliance below a
+       1.62 V supply.
+   * - outp, outn
+     - output
+     - CMOS clocks at the tank frequency, each loaded by one divider input and about 4 fF of
+       wire. In power-down outp is low and outn high, so a divider's latches are never both
+       transparent.
+
+Operating range
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supply vdd
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - vtune
+     - 0 to 1.8 V
+   * - vref
+     - 0.55 V from 2 kohm or less
+   * - vvar
+     - 1.52 V
+   * - ibias
+     - 110 uA
+
+Supply ramps
+~~~~~~~~~~~~
+
+Both ramps of vdd from 0 over 1 us were run with ``make ramps`` (the ramp_pd_high and
+ramp_pd_low benches of signoff/rhoca.toml, extracted core, nominal runs). With pd following the
+supply and held high for 0.1 us after it, and with pd low from the start, the macro woke normally
+at tt and at ss, -40 C. At the end of the 1.4 us run done was high and the drain amplitude was
+0.824 V at tt and 0.711 to 0.712 V at ss in both cases. The rule stays that pd is held high while
+vdd ramps, because a ramp with pd low starts the delay generator before the references are
+valid.
+
+Performance
+-----------
+
+Rows of signoff/rhoca.toml from the CI run, transistors. Min and max are over tt (1.8 V, 27 C),
+ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 85 C, res and cap low) and over the
+mismatch samples where the row has them. Typ is the nominal run at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 10 10 10 14
+
+   * - Row
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Frequency at mid tune, tt (osc_typ)
+     - 2.45 to 2.55
+     -
+     - 2.452
+     -
+     - GHz
+   * - Frequency at mid tune, every corner (osc bench)
+     -
+     - 2.388 (ss)
+     - 2.452
+     - 2.527 (ff)
+     - GHz
+   * - Divider ratio (osc_all)
+     - 0.995 to 1.005
+     - 1.000
+     - 1.000
+     - 1.000
+     -
+   * - Lowest frequency over tune 0 to 1.8 V (tune_low)
+     - at most 2.45
+     - 2.350 (ss)
+     - 2.396
+     - 2.448 (ff)
+     - GHz
+   * - Highest frequency over tune (tune_high)
+     - at least 2.55
+     - 2.760 (ss)
+     - 2.806
+     - 2.855 (ff)
+     - GHz
+   * - Amplitude at ss, -40 and 85 C, 4 samples each (amplitude)
+     - at least 0.6
+     - 0.701
+     -
+     - 0.792
+     - V
+   * - Wake-up (wake)
+     - at most 150
+     - 26.2 (ss)
+     - 60.2
+     - 60.2 (tt)
+     - ns
+   * - Wake-up, 6 samples at tt (wake_mismatch)
+     - at most 150
+     - 59.0
+     -
+     - 62.5
+     - ns
+   * - Wake-up after a 20 ns power-down (rewake)
+     - at most 150
+     - 24.5 (ss)
+     - 60.1
+     - 60.1 (tt)
+     - ns
+   * - Start-up margin before the hand-over (startup)
+     - at least 0
+     - 17.5 (ff)
+     - 29.3
+     - 54.2 (ss)
+     - ns
+   * - Start-up margin, 6 samples at tt (startup_mismatch)
+     - at least 0
+     - 29.8
+     -
+     - 32.7
+     - ns
+   * - Hand-over time (handover)
+     - 10 to 120
+     - 38.4 (ff)
+     - 52.5
+     - 79.6 (ss)
+     - ns
+   * - Static supply pushing, 1.62 to 1.98 V (pushing)
+     - at most 40
+     - 12.4 (ss)
+     - 15.6
+     - 19.8 (ff)
+     - MHz/V
+   * - Power at tt (power)
+     - at most 12
+     -
+     - 6.21
+     -
+     - mW
+   * - Power-down current at ff, every pin (pd_current)
+     - at most 2
+     -
+     -
+     - 0.027
+     - uA
+   * - Model frequency error at mid tune (model)
+     - at most 1
+     - 0.021 (ss)
+     - 0.164
+     - 0.210 (ff)
+     - %
+   * - Phase noise at 1 MHz, estimate, stretch (phase_noise)
+     - -112
+     -
+     - -120.0
+     -
+     - dBc/Hz
+   * - Amplitude gain of the hand-over, stretch (technique_gain)
+     - at least 1.15
+     - 1.055 (ss)
+     - 1.169
+     - 1.225 (ff)
+     -
+   * - Restart after a 15 ns drain short, own row (restart)
+     - at most 150
+     - 39.8 (ss)
+     - 61.3
+     - 61.3 (tt)
+     - ns
+   * - Varactor gate peak in the whole circuit (varactor_gate_wake)
+     - at most 1.98
+     - 1.028
+     - 1.028
+     - 1.039 (ff)
+     - V
+   * - Varactor gate peak over the tune range, -40 and 85 C (varactor_gate)
+     - at most 1.98
+     - 1.929
+     -
+     - 1.962 (tt, 85 C)
+     - V
+   * - Tank resistance at resonance (tank_resistance)
+     - at least 500
+     - 640 (ss)
+     - 663
+     - 688 (ff)
+     - ohm
+   * - Buffer input capacitance (buffer_load)
+     - at most 30
+     - 5.25
+     - 5.36
+     - 5.36
+     - fF
+
+Every row is met, and the technique gain misses its stretch row at ss (1.055 against 1.15),
+because there the tail node sits near 0.18 V and the tail leaves saturation at the class-C
+current peaks. The rows varactor_fold (no slope sign change of the varactor C-V at either
+temperature end), restart_rearmed, pd_outputs (outp 0 V and outn 1.98 V in power-down at ff)
+and buffer_cycles (the buffer clocks its divider on every cycle at 0.6 V and 2.55 GHz) are met
+at every corner they name. The tune range below mid tune is short at ff (2.448 GHz against
+2.45 GHz), where 3 % of the range lies under mid tune.
+
+Adaptive bias
+-------------
+
+The wake bench (CI run) measures the drain amplitude just before the hand-over, where the
+start-up swing is limited by the supply, and after it, where the class-C swing is set by the
+tail current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before the hand-over (V)
+     - After (V)
+     - Gain
+     - vbias settling after the hand-over (ns)
+     - vref kick (mV)
+   * - tt
+     - 0.704
+     - 0.824
+     - 1.17
+     - 78
+     - 1022
+   * - ss
+     - 0.676
+     - 0.713
+     - 1.06
+     - 91
+     - 871
+   * - ff
+     - 0.726
+     - 0.890
+     - 1.23
+     - 68
+     - 1165
+
+The class-C swing is 5 to 23 % larger than the start-up swing at the same tail current, which is
+what the technique buys. The start-up overshoot is at most 1.09 times the final swing (ss).
+
+Device voltages
+---------------
+
+The centre tap at vdd puts the pair's drains far above their gates. Peak magnitudes in the
+steady window of osc (CI run), and the share of the period in which any voltage of a pair device
+is above 1.98 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pair Vdg
+     - Pair Vds
+     - Pair Vgs
+     - Tail Vds
+     - Tail Vgs
+     - Varactor gate to body
+     - Pair above 1.98 V
+   * - tt
+     - 2.74
+     - 2.22
+     - 0.90
+     - 0.29
+     - 0.71
+     - 1.01
+     - 36 %
+   * - ss
+     - 2.37
+     - 2.05
+     - 0.93
+     - 0.19
+     - 0.76
+     - 0.97
+     - 26 %
+   * - ff
+     - 3.01
+     - 2.38
+     - 0.85
+     - 0.39
+     - 0.67
+     - 1.04
+     - 41 %
+
+The pair is thin-oxide and is stressed above the kit's 1.8 V rating for a third of the period
+(design review, finding 13). In the wake-up the pair's Vgs reaches 1.30 V (start-up bias) and
+the tail's Vds 1.32 V (ff) before the core swings. Over the whole tune range the varactor's
+gate reaches 1.96 V against its body (varactor bench).
+
+Model
+-----
+
+model/rhoca.sv is a timed real-number SystemVerilog model with the macro's ports, pd and the
+clocks as logic and the analog pins as real. Per drain, the tank's capacitance is the core's
+describing-function capacitance in class C as a function of vtune and amplitude, plus the buffer
+and the top-level wiring, and the frequency is the phase balance of the lossy inductor with it,
+:math:`\omega^2 = 2/(L C) - (R/L)^2`. The amplitude is where the per-drain conductance of the core,
+the buffer and the inductor, :math:`2R/(R^2 + \omega^2 L^2)`, sums to zero. Static pushing enters
+through the capacitance's and conductance's slopes with vdd. The wake-up sequence has a tail
+delay while the mirror gate charges, a start-up growth from the tank's thermal level at the
+start-up bias's conductance, the hand-over after the delay generator's time, a settling of the
+swing with the bias time constant, and the restart when no edge has come for the detector's time.
+
+The model bench (row model) makes every parameter at the corner it judges. It drives the
+extracted core with its inductor, bias block and the bench's pin impedances by a differential
+sinusoid at 0.55, 0.7, 0.85 and 1.0 V over vtune in 0.3 V steps, takes the fundamental current
+over a whole number of periods in 10 ns, and does the same at the start-up bias, in power-down
+and 50 mV off the supply. It also drives both buffers with their divider, measures the inductor,
+runs the delay generator, bias block and restart detector through a wake-up and a lost clock, and
+takes the power-down current. It then runs the model in Icarus and the whole circuit at mid tune.
+``make model-params`` repeats it at both temperature ends of each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter set
+     - Model (GHz)
+     - Transistors (GHz)
+     - Error (%)
+     - Small-signal model (GHz)
+     - Model amplitude (V)
+     - Transistor amplitude (V)
+   * - tt, 27 C (CI run)
+     - 2.4560
+     - 2.4520
+     - 0.16
+     - 2.4403
+     - 0.801
+     - 0.824
+   * - ss, -40 C (CI run)
+     - 2.3888
+     - 2.3883
+     - 0.02
+     - 2.4056
+     - 0.709
+     - 0.715
+   * - ff, 85 C (CI run)
+     - 2.5324
+     - 2.5271
+     - 0.21
+     - 2.4950
+     - 0.879
+     - 0.890
+   * - tt, -40 C
+     - 2.4342
+     - 2.4335
+     - 0.03
+     - 2.4426
+     - 0.800
+     - 0.789
+   * - tt, 85 C
+     - 2.4804
+     - 2.4764
+     - 0.16
+     - 2.4468
+     - 0.821
+     - 0.845
+   * - ss, 85 C
+     - 2.4350
+     - 2.4305
+     - 0.19
+     - 2.4062
+     - 0.786
+     - 0.793
+   * - ff, -40 C
+     - 2.4867
+     - 2.4845
+     - 0.09
+     - 2.4847
+     - 0.839
+     - 0.845
+
+The temperature ends are from ``make model-params``, the same bench with ``--at temp``. The
+transistor amplitude is the peak of the drain waveform, which carries a second-harmonic common
+mode, and the model's is the fundamental. Fed with the small-signal capacitance, the model would
+miss by up to 1.3 % (ff), over the 1 % row.
+
+On the model, over vtune 0 to 1.8 V in 20 mV steps (``make model-records``), the lowest and
+highest frequencies are 2.404 and 2.803 GHz at tt, 2.351 and 2.768 GHz at ss and 2.451 and
+2.840 GHz at ff, within 0.5 % of the tune bench's transistor figures. The steepest slope is 450
+to 573 MHz/V, near the top of the range, and the slope at mid tune 152 to 310 MHz/V over the
+seven parameter sets. The model interpolates the core's capacitance linearly between the 0.3 V
+steps of the block runs, so its slope is piecewise constant, and the AC estimate of the pn bench
+(109 MHz/V at tt) is the better small-signal figure at mid tune. The model's amplitude is held at
+the block runs' largest drive, 1.0 V, where the tune curve's upper end asks for more. Over pd
+pulse widths of 1 to 200 ns the model's wake-up stays at 29.3 to 29.4 ns at tt, because every
+pulse resets the delay generator and the tail mirror's gate, and the tail delay dominates.
+
+The small-signal column feeds the model the core's capacitance from an AC run at its class-C
+operating point instead of the driven one (design review, finding 9). The start-up swing of the
+model is 0.75 V at tt against 0.70 V measured before the hand-over in the transistors, because
+in start-up the pair reaches triode at the drain trough and flattens it, which a sinusoidal drive
+doesn't reproduce. The model's swing is then within 10 % of its class-C swing, so its wake-up
+(29 ns at tt) ends before the hand-over, while the transistors' (60 ns) ends after it.
+
+Curves
+------
+
+.. figure:: tuning.png
+
+   Tuning curves of the model at tt, ss and ff (``make model-records`` and ``make plots``), dotted at the other temperature end of each corner.
+
+.. figure:: wake.png
+
+   Wake-up, a 20 ns power-down and a second wake-up at tt, mid tune, transistors (wake bench of records/records.toml), with the hand-over marked.
+
+.. figure:: pushing.png
+
+   Static pushing at mid tune, transistors (``make pushing``: osc at five supplies, each with the ibias mirror and divider on the same supply).
+
+.. figure:: ripple.png
+
+   Frequency deviation per volt of supply ripple at tt, mid tune, transistors (``make ripple``: 20 mV on vdd from 200 ns, after the frequency has settled).
+
+Static pushing and supply ripple
+--------------------------------
+
+The row pushing (push bench) moves vdd alone, with the ibias source and the divider on a supply
+held at the corner's level, and reads 15.6, 12.4 and 19.8 MHz/V at tt, ss and ff. The curve of
+``make pushing`` moves every supply together, so the ibias source's current follows vdd (105.4 to
+108.1 uA at tt), and its end-to-end slopes are 19.0, 15.8 and 21.8 MHz/V. The frequency rises with
+vdd at every corner.
+
+Under a 20 mV sine on vdd at tt (``make ripple``) the frequency deviation is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ripple frequency (MHz)
+     - 1
+     - 3
+     - 10
+     - 30
+     - 100
+     - 200
+   * - Deviation (MHz/V)
+     - 16.9
+     - 23.4
+     - 35.9
+     - 50.7
+     - 201
+     - 272
+
+At 1 MHz (two ripple periods) the deviation is the static pushing. Above a few MHz it rises, and
+at 100 to 200 MHz it approaches the tuning slope near mid tune. A likely path is the varactor
+gates: the drains follow vdd through the centre tap, and above the corner of the coupling
+capacitors (2.1 pF) with the 3 kohm bias resistors and the varactor's own capacitance, near
+15 MHz, the coupling capacitors pass the ripple to the gates. This path was not separated by a
+run. At 200 MHz, 10 mV of ripple is then a deviation of 2.7 MHz, a phase deviation of 14 mrad
+and sidebands near -43 dBc, so the supply must be filtered above about 10 MHz.
+
+Phase noise
+-----------
+
+The phase noise at 1 MHz offset is an estimate, -120.0 dBc/Hz at tt (pn bench, CI run), because
+ngspice has no periodic noise analysis and its devices are silent in transient. It adds three
+terms in Leeson's form with the tank's Q (8.34 at tt from an AC run):
+
+- Tank, -127.8 dBc/Hz: the differential noise density at resonance from a .noise run at the
+  class-C operating point, over the measured swing, multiplied by a device noise factor of 2
+  (1 plus gamma, gamma taken as 1 for the 0.15 um pair). The pair is off at the class-C DC
+  point, so its channel noise is absent from the .noise run and is carried by that factor.
+- Varactor bias, -127.2 dBc/Hz: the noise at a varactor gate at 1 MHz converted through a KVCO
+  of 109 MHz/V.
+- Tail, -122.0 dBc/Hz: the tail node's noise current at twice the resonance, from a .noise run
+  with the tail current on and the gates at the start-up level, where the tail node sits at
+  0.264 V against its class-C average of 0.260 V. The pair's switching folds each sideband into
+  the tank as a differential current of density S/pi^2. The share of that current taken by the
+  3.6 pF tail capacitor is not credited, so the term is an upper bound.
+
+The loop filter's resistor on vtune is outside the macro and is not included.
+
+Layout
+------
+
+The core is drawn by layout/rhoca_core.py and measures 167.6 by 138.5 um. The pair is
+interdigitated in common centroid with dummies, the gate and drain wiring is mirrored about the
+core's axis, the tail and its capacitor sit under the pair, and the varactor arrays with their
+coupling capacitors and bias resistors are mirror images. The inductor's two ports are at the
+top edge. signoff/rhoca_core.toml signs the core off alone (DRC in KLayout and Magic, LVS,
+extraction and the rows core_amplitude and core_symmetry).
+
+.. figure:: rhoca_core_layout.png
+
+   rhoca_core, 167.6 by 138.5 um

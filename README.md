@@ -25,7 +25,8 @@ loss-of-oscillation detector re-arms it when the oscillation stops in class C.
 ```
 
 The core is drawn by layout/rhoca_core.py (167.6 by 138.5 um) and every
-whole-circuit bench simulates its extracted netlist.
+whole-circuit bench simulates its extracted netlist. model/rhoca.sv is the chip-level timed
+real-number SystemVerilog model, and doc/datasheet.rst is the datasheet.
 
 ![rhoca_core layout](doc/rhoca_core_layout.png)
 
@@ -36,7 +37,7 @@ whole-circuit bench simulates its extracted netlist.
 | vdd | supply | 1.62 to 1.98 V, also the inductor's centre tap |
 | vss | ground | |
 | pd | input | power-down, active high; hold it high while vdd ramps and until ibias, vref and vvar are valid |
-| vtune | input | 0 to 1.8 V from the loop filter, frequency rises with vtune |
+| vtune | input | 0 to 1.8 V from the loop filter, frequency rises with vtune. The varactor wells return a current at twice the oscillation frequency into this pin, so the loop filter's capacitor must sit at the pin; every figure assumes 5 pF there behind 1 kohm (see the datasheet) |
 | vref | input | class-C gate bias, 0.55 V, source impedance 2 kohm or less, no DC current in any state. At the hand-over vbias is discharged into the pin, which is kicked up by 0.87 to 1.17 V and settles in 70 to 90 ns (wake bench), so vref must be a private reference |
 | vvar | input | varactor gate reference, 1.52 V, fixed and not derived from vdd, no DC current |
 | ibias | input | 110 uA into the pin, open in power-down. The pin sits at 0.89 V (ff), 0.99 V (tt) and 1.11 V (ss, -40 C, 1.62 V), so the source needs at least 0.5 V of compliance below a 1.62 V supply |
@@ -44,20 +45,20 @@ whole-circuit bench simulates its extracted netlist.
 
 ## Results
 
-The figures are from `signoff sim signoff/rhoca.toml osc tune wake push pd pn restart varactor
-tank buf handover -j 7 --samples 0` on the extracted core (the nominal run of each corner), except
-osc at tt and tune at ff, which were rerun after the last trim of the coupling capacitors. Worst
-is over the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 85 C,
-res and cap low). The mismatch rows (amplitude on 4 samples at ss, wake-up and start-up margin on
-6 samples at tt) are judged by the signoff run in CI.
+The figures are from `signoff run signoff/rhoca.toml` on commit 62d1774 (SIGNOFF PASS), on the
+extracted core with every other block from its schematic, nominal runs of each corner. The
+circuits and benches have not changed since. Worst is over the corners tt (1.8 V, 27 C), ss
+(1.62 V, -40 C, res and cap high) and ff (1.98 V, 85 C, res and cap low). The mismatch rows
+(amplitude on 4 samples at ss, -40 and 85 C, wake-up and start-up margin on 6 samples at tt) are
+in the datasheet, which gives every row with its minimum, typical and maximum.
 
 | Row | Limit | tt | ss | ff | Worst |
 |---|---|---|---|---|---|
-| frequency at mid tune (GHz) | 2.45 to 2.55 at tt | 2.452 | 2.387 | 2.526 | 2.452 |
+| frequency at mid tune (GHz) | 2.45 to 2.55 at tt | 2.452 | 2.388 | 2.527 | 2.452 |
 | divider ratio | 0.995 to 1.005 | 1.000 | 1.000 | 1.000 | 1.000 |
-| lowest frequency over tune (GHz) | at most 2.45 | 2.394 | 2.348 | 2.448 | 2.448 |
-| highest frequency over tune (GHz) | at least 2.55 | 2.806 | 2.759 | 2.855 | 2.759 |
-| amplitude (V), row at ss, -40 and 85 C | at least 0.6 | 0.823 | 0.714 | 0.888 | 0.714 |
+| lowest frequency over tune (GHz) | at most 2.45 | 2.396 | 2.350 | 2.448 | 2.448 |
+| highest frequency over tune (GHz) | at least 2.55 | 2.806 | 2.760 | 2.855 | 2.760 |
+| amplitude (V), row at ss, -40 and 85 C | at least 0.6 | 0.824 | 0.715 | 0.890 | 0.701 (ss, -40 C, a mismatch sample) |
 | wake-up (ns) | at most 150 | 60.1 | 26.2 | 47.9 | 60.1 |
 | wake-up after a 20 ns power-down (ns) | at most 150 | 60.1 | 24.5 | 47.9 | 60.1 |
 | start-up margin before the hand-over (ns) | at least 0 | 29.3 | 54.2 | 17.5 | 17.5 |
@@ -65,24 +66,28 @@ res and cap low). The mismatch rows (amplitude on 4 samples at ss, wake-up and s
 | static supply pushing (MHz/V) | at most 40 | 15.6 | 12.4 | 19.8 | 19.8 |
 | power at tt (mW) | at most 12 | 6.21 | | | 6.21 |
 | power-down current at ff, every pin (uA) | at most 2 | | | 0.027 | 0.027 |
-| restart after a stopped oscillation (ns), own row | at most 150 | 61.3 | 40.0 | 42.9 | 61.3 |
-| model frequency error (%) | at most 1 | | | | not built |
-| phase noise at 1 MHz, estimate (dBc/Hz) | -112, stretch | -126.1 | | | -126.1 |
+| restart after a stopped oscillation (ns), own row | at most 150 | 61.3 | 39.8 | 43.5 | 61.3 |
+| model frequency error (%) | at most 1 | 0.164 | 0.021 | 0.210 | 0.210 |
+| phase noise at 1 MHz, estimate (dBc/Hz) | -112, stretch | -120.0 | | | -120.0 |
 
 Margin targets at the worst corner: the tt centre is 2.452 GHz, 1.9 % under 2.50 GHz, and the
 lowest frequency at ff is 2.448 GHz, over the 2.425 GHz target. Both sit inside a window of 0.2 %,
 because the tuning curve has only 3 % of range below mid tune at ff, so these two targets are
-missed. The highest frequency at ss (2.759 GHz), the wake-up (60 ns), the power-down current and
-pushing (19.8 MHz/V at ff, against 20) meet their targets, and the amplitude at ss is 0.714 V
-against the 0.7 V target.
+missed. The highest frequency at ss (2.760 GHz), the wake-up (60 ns), the power-down current and
+pushing (19.8 MHz/V at ff, against 20) meet their targets, and the amplitude at ss is 0.715 V
+(0.701 V on the worst mismatch sample) against the 0.7 V target.
+
+Under supply ripple the frequency deviation rises from the static 17 MHz/V at 1 MHz to
+272 MHz/V at 200 MHz at tt (`make ripple`), so the supply must be filtered above about 10 MHz.
+The datasheet gives the curve.
 
 ### Adaptive bias
 
 | Corner | Amplitude before the hand-over (V) | After (V) | Gain | vbias settling (ns) | vref kick (mV) |
 |---|---|---|---|---|---|
-| tt | 0.704 | 0.823 | 1.17 | 78 | 1021 |
-| ss | 0.676 | 0.712 | 1.05 | 91 | 870 |
-| ff | 0.726 | 0.888 | 1.22 | 68 | 1165 |
+| tt | 0.704 | 0.824 | 1.17 | 78 | 1022 |
+| ss | 0.676 | 0.713 | 1.06 | 91 | 871 |
+| ff | 0.726 | 0.890 | 1.23 | 68 | 1165 |
 
 The start-up swing is limited by the supply and the class-C swing by the current. At ss the
 class-C swing is the smallest, because the tail node sits near 0.18 V and the tail leaves
@@ -107,11 +112,40 @@ window of osc (V), and the share of the period in which any voltage of a pair de
 | Corner | Pair Vdg | Pair Vds | Pair Vgs | Tail Vds | Varactor gate to body | Pair above 1.98 V |
 |---|---|---|---|---|---|---|
 | tt | 2.74 | 2.22 | 0.90 | 0.29 | 1.01 | 36 % |
-| ss | 2.37 | 2.05 | 0.93 | 0.18 | 0.97 | 26 % |
+| ss | 2.37 | 2.05 | 0.93 | 0.19 | 0.97 | 26 % |
 | ff | 3.01 | 2.38 | 0.85 | 0.39 | 1.04 | 41 % |
 
 The start-up overshoot is 1.00 to 1.09 times the final swing (wake). Over the whole tune range
 the varactor's gate reaches 1.96 V against its body (varactor bench, row varactor_gate).
+
+### Model
+
+model/rhoca.sv computes the frequency from the phase balance of the lossy inductor with the
+capacitance per drain, and the amplitude from the balance of the conductances, both taken from
+driven runs of the extracted core with its inductor and bias block at the corner (describing
+functions over vtune and amplitude), with the buffer's load and the top-level wiring added. It
+reproduces the power-down state and current, the tail delay, the start-up growth, the hand-over,
+the bias settling and the restart. The model bench (row model, `python3 -m
+rhoca_measure.model_bench`) makes every parameter in its own run folder, writes them as
+rhoca_params.svh, runs the model in Icarus and then the whole circuit at mid tune. Fed with the
+small-signal capacitance instead, the model would miss by up to 1.3 % (design review, finding 9).
+The committed parameter files under model/corners were made by `make model-params` at tt, ss,
+ff and the other temperature end of each. model/rhoca_tb.sv is the self-checking testbench that
+`make check` runs in Icarus. It fails on any unknown output or NaN after the power-down reset,
+and checks power-down, the wake-up sequence, a short pd pulse, supply and tune steps and the
+restart after a drain short. The model fault (tests/faults/top_tune_vvar_swapped.patch) swaps
+vtune and vvar on the core in the top level, and the model row reads 14.7 % at tt under it.
+
+### Phase noise
+
+The phase noise is an estimate from .noise and the tank's Q (pn bench), because ngspice has no
+periodic noise analysis. It sums three terms at 1 MHz in Leeson's form: the tank's noise at
+resonance from a .noise run at the class-C DC point, times a device noise factor of 2 (1 plus
+gamma, gamma taken as 1 for the 0.15 um pair, whose channel noise is absent at that DC point
+because the pair is off there), -127.8 dBc/Hz; the varactor bias resistors through KVCO,
+-127.2 dBc/Hz; and the tail node's noise at twice the resonance folded by the pair's switching,
+-122.0 dBc/Hz, an upper bound that gives the tail capacitor no credit. The total is -120.0 dBc/Hz
+at tt. The loop filter's resistor on vtune is outside the macro and not included.
 
 ## Testbenches
 
@@ -140,22 +174,26 @@ into the schematic's devices (layout/merge_fingers.py), keeping every extracted 
 Two commands do all the set-up and the work on a machine with the tools below:
 
     make sim      # the whole circuit at tt, nominal runs: one wake-up with its steady state, then the wake sequence
-    make check    # unit tests, the layout and its extraction, then signoff run on every configuration in signoff/
+    make check    # unit tests, the model's testbench, the layout and its extraction, then signoff run on every configuration in signoff/
 
 `make blocks` runs the varactor, tank and buffer benches at every corner, `make ramps` the supply
-ramps, and `make crossings`, `make long` and `make push-terms` the records of
-records/records.toml, outside CI. `make layout-png` redraws doc/rhoca_core_layout.png. The
-project needs ngspice 45, the SKY130 PDK under $PDK_ROOT, Magic, KLayout's Python module, Python
-3 with numpy and pytest, and `signoff`, the sign-off command installed on the machine. Only the
+ramps, and `make crossings`, `make long`, `make push-terms`, `make ripple` and `make pushing` the
+records of records/records.toml, outside CI. `make model-params` remakes the committed model
+parameters, `make model-records` runs the model's tuning curves and pd pulse widths, and
+`make plots` redraws the datasheet's curves from those records with the scripts in doc/plots.
+`make layout-png` redraws doc/rhoca_core_layout.png. The project needs ngspice 45, Icarus
+Verilog 13 (iverilog and vvp), the SKY130 PDK under $PDK_ROOT, Magic, KLayout's Python module,
+Python 3 with numpy and pytest (and matplotlib for doc/plots alone), and `signoff`, the sign-off
+command installed on the machine. Only the
 verdict SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that
 every failing item stands in signoff/pending, which lists what is not met or not built yet.
 
-CPU time of the extracted runs, from the run folders of the signoff sim above (several runs
-shared the machine, so these are upper bounds): osc at tt 119 s with the regrouped netlist and
-274 s with Magic's per-finger netlist; tune 441 s, wake 507 s per finger. The core bench of
-rhoca_core.toml took 183 s at tt on one thread. The whole `.ci/run` took 931 s on 8 cores on a
-clean clone, of which `signoff run signoff/rhoca.toml` took 531 s for its rows and ended SIGNOFF
-OPEN with only the model row failing, and `signoff run signoff/rhoca_core.toml` ended SIGNOFF PASS.
+CPU time of the extracted runs, from earlier signoff sim runs that shared the machine (upper
+bounds): osc at tt 119 s with the regrouped netlist and 274 s with Magic's per-finger netlist;
+tune 441 s, wake 507 s per finger. The core bench of rhoca_core.toml took 183 s at tt on one
+thread. The model bench takes about 5.5 minutes of one core a corner, 3.6 for its block runs and
+1.4 for its whole-circuit run (tt, in the signoff run above). In that run the rows took 844 s and
+the two planted faults 305 s on 8 cores. CITIME
 
 ## Layout of the repository
 
@@ -163,9 +201,10 @@ OPEN with only the model row failing, and `signoff run signoff/rhoca_core.toml` 
 |---|---|
 | spice/ | one subcircuit a block, and the top level rhoca.spice |
 | layout/ | the klayout.db script of the core, its plot and the finger regrouping |
-| benches/ | ngspice decks; benches/lib holds the bench surroundings and the divide-by-2 load |
-| rhoca_measure/ | frequency, envelope, wake-up, restart, stress, pushing and phase-noise measurements used by the benches |
+| benches/ | ngspice decks; benches/lib holds the bench surroundings and the divide-by-2 load, benches/model the block decks of the model bench |
+| rhoca_measure/ | frequency, envelope, wake-up, restart, stress, pushing, ripple and phase-noise measurements used by the benches, and the model bench |
 | signoff/ | the configurations, the locked limits and the pending list |
 | records/ | the configuration of the records run outside CI |
+| model/ | the SystemVerilog model, its testbenches and the generated parameter files of each corner |
 | tests/ | unit tests, test cases and planted faults |
-| doc/ | design review, design failures and the layout plot |
+| doc/ | datasheet, design review, design failures, crossings, the plots and their scripts (doc/plots) |
