@@ -1,4 +1,3 @@
-import argparse
 import math
 import os
 import re
@@ -41,7 +40,6 @@ SEQUENCE_STOP = 170e-9
 
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 BENCH_DIR = Path("benches/model")
-BOLTZMANN = 1.380649e-23
 
 
 class BenchError(Exception):
@@ -329,13 +327,7 @@ def svh(parameters, tables, small, start, corner):
     return "\n".join(lines) + "\n"
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m rhoca_measure.model_bench")
-    parser.add_argument("--no-model", action="store_true",
-                        help="stop after the parameters (records of the model)")
-    parser.add_argument("--no-whole", action="store_true",
-                        help="skip the whole-circuit transient (records of the model)")
-    args = parser.parse_args(argv)
+def main():
 
     environment = os.environ
     try:
@@ -430,8 +422,6 @@ def main(argv=None):
             print(f"{name} = {value:.6g}")
         sys.stdout.flush()
 
-        if args.no_model:
-            return 0
         output = run_model(directory, runner.root, "point", vtune=MID_TUNE)
         f_model = printed(output, "f_model_ghz")
         print(f"f_model_ghz = {f_model:.6g}")
@@ -440,13 +430,12 @@ def main(argv=None):
         print(f"t_wake_model_ns = {printed(output, 't_wake_ns'):.6g}")
         sys.stdout.flush()
 
-        if not args.no_whole:
-            runner.run("osc", runner.localise("osc.sp"))
-            whole = measure_osc(directory, vdd)
-            f_transistor = whole["f_mid_ghz"]
-            print(f"f_transistor_ghz = {f_transistor:.6g}")
-            print(f"amp_transistor_v = {whole['amp_min_v']:.6g}")
-            print(f"f_err_pct = {abs(f_model / f_transistor - 1) * 100:.6g}")
+        runner.run("osc", runner.localise("osc.sp"))
+        whole = measure_osc(directory, vdd)
+        f_transistor = whole["f_mid_ghz"]
+        print(f"f_transistor_ghz = {f_transistor:.6g}")
+        print(f"amp_transistor_v = {whole['amp_min_v']:.6g}")
+        print(f"f_err_pct = {abs(f_model / f_transistor - 1) * 100:.6g}")
     except (BenchError, MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
