@@ -45,9 +45,10 @@ real-number SystemVerilog model, and doc/datasheet.rst is the datasheet.
 
 ## Results
 
-The figures are from `signoff run signoff/rhoca.toml` on commit 62d1774 (SIGNOFF PASS), on the
-extracted core with every other block from its schematic, nominal runs of each corner. The
-circuits and benches have not changed since. Worst is over the corners tt (1.8 V, 27 C), ss
+The figures are from `signoff run signoff/rhoca.toml` on commit 62d1774 (SIGNOFF PASS), repeated
+with the same figures by .ci/run on commit 0841c4c, on the extracted core with every other block
+from its schematic, nominal runs of each corner. The circuits and benches have not changed since.
+Worst is over the corners tt (1.8 V, 27 C), ss
 (1.62 V, -40 C, res and cap high) and ff (1.98 V, 85 C, res and cap low). The mismatch rows
 (amplitude on 4 samples at ss, -40 and 85 C, wake-up and start-up margin on 6 samples at tt) are
 in the datasheet, which gives every row with its minimum, typical and maximum.
@@ -193,7 +194,10 @@ bounds): osc at tt 119 s with the regrouped netlist and 274 s with Magic's per-f
 tune 441 s, wake 507 s per finger. The core bench of rhoca_core.toml took 183 s at tt on one
 thread. The model bench takes about 5.5 minutes of one core a corner, 3.6 for its block runs and
 1.4 for its whole-circuit run (tt, in the signoff run above). In that run the rows took 844 s and
-the two planted faults 305 s on 8 cores. CITIME
+the two planted faults 305 s on 8 cores. The whole `.ci/run` took 1431 s on 8 cores on a clean
+clone of commit 0841c4c with an empty HOME. There `signoff run signoff/rhoca.toml` took 645 s for
+its rows and 294 s for its two faults and ended SIGNOFF PASS, and `signoff run
+signoff/rhoca_core.toml` ended SIGNOFF PASS.
 
 ## Layout of the repository
 
