@@ -137,7 +137,9 @@ In one ngspice run, a second tran of the driven core gave 1.702 pF per drain whe
 1.649 pF at the same drive, and an operating point after a transient put the drains at -0.07 V
 with the inductor's centre tap at vdd. ngspice carries the inductors' transient state into the
 later analyses. The model bench's decks now reload the circuit (reset) before every further
-point, and the pn bench reloads it after its transient, which changed its estimate.
+point, and the pn bench reloads it after its transient, which changed its estimate. The varactor
+bench loops its transients over a core with no inductor, and gave the same capacitances with and
+without the reload (tt, 85 C, one run each). The push bench already reloads between its supplies.
 
 Phase-noise bench on an old tail mirror
 ---------------------------------------
