@@ -93,28 +93,6 @@ module rhoca (
       weight = (a - grid_amp(state, k)) / (grid_amp(state, k + 1) - grid_amp(state, k));
     end
 
-    // core in class c with its inductor, bilinear in tune and amplitude
-    c_low = (1.0 - fraction) * checked(p_c_core(i, k), "p_c_core", i, k)
-          + fraction * checked(p_c_core(i + 1, k), "p_c_core", i + 1, k);
-    c_high = (1.0 - fraction) * checked(p_c_core(i, k + 1), "p_c_core", i, k + 1)
-           + fraction * checked(p_c_core(i + 1, k + 1), "p_c_core", i + 1, k + 1);
-    g_low = (1.0 - fraction) * checked(p_g_core(i, k), "p_g_core", i, k)
-          + fraction * checked(p_g_core(i + 1, k), "p_g_core", i + 1, k);
-    g_high = (1.0 - fraction) * checked(p_g_core(i, k + 1), "p_g_core", i, k + 1)
-           + fraction * checked(p_g_core(i + 1, k + 1), "p_g_core", i + 1, k + 1);
-    // below the grid the class-c core tends to its small-signal admittance at zero swing
-    if (a < grid_amp(state, 0)) begin
-      c_high = c_low;
-      g_high = g_low;
-      c_low = (1.0 - fraction) * checked(p_c_core_small(i), "p_c_core_small", -1, i)
-            + fraction * checked(p_c_core_small(i + 1), "p_c_core_small", -1, i + 1);
-      g_low = (1.0 - fraction) * checked(p_g_core_small(i), "p_g_core_small", -1, i)
-            + fraction * checked(p_g_core_small(i + 1), "p_g_core_small", -1, i + 1);
-      weight = a > 0.0 ? a / grid_amp(state, 0) : 0.0;
-    end
-    c = (1.0 - weight) * c_low + weight * c_high;
-    g = (1.0 - weight) * g_low + weight * g_high;
-
     // start-up bias and power-down are taken at mid tune alone
     if (state == START_UP) begin
       c = (1.0 - weight) * checked(p_c_start(k), "p_c_start", -1, k)
@@ -124,6 +102,29 @@ module rhoca (
     end else if (state == POWER_DOWN) begin
       c = P_C_OFF;
       g = P_G_OFF;
+    end else begin
+      // core in class c with its inductor, bilinear in tune and amplitude
+      c_low = (1.0 - fraction) * checked(p_c_core(i, k), "p_c_core", i, k)
+            + fraction * checked(p_c_core(i + 1, k), "p_c_core", i + 1, k);
+      c_high = (1.0 - fraction) * checked(p_c_core(i, k + 1), "p_c_core", i, k + 1)
+             + fraction * checked(p_c_core(i + 1, k + 1), "p_c_core", i + 1, k + 1);
+      g_low = (1.0 - fraction) * checked(p_g_core(i, k), "p_g_core", i, k)
+            + fraction * checked(p_g_core(i + 1, k), "p_g_core", i + 1, k);
+      g_high = (1.0 - fraction) * checked(p_g_core(i, k + 1), "p_g_core", i, k + 1)
+             + fraction * checked(p_g_core(i + 1, k + 1), "p_g_core", i + 1, k + 1);
+
+      // below the grid the class-c core tends to its small-signal admittance at zero swing
+      if (a < grid_amp(state, 0)) begin
+        c_high = c_low;
+        g_high = g_low;
+        c_low = (1.0 - fraction) * checked(p_c_core_small(i), "p_c_core_small", -1, i)
+              + fraction * checked(p_c_core_small(i + 1), "p_c_core_small", -1, i + 1);
+        g_low = (1.0 - fraction) * checked(p_g_core_small(i), "p_g_core_small", -1, i)
+              + fraction * checked(p_g_core_small(i + 1), "p_g_core_small", -1, i + 1);
+        weight = a > 0.0 ? a / grid_amp(state, 0) : 0.0;
+      end
+      c = (1.0 - weight) * c_low + weight * c_high;
+      g = (1.0 - weight) * g_low + weight * g_high;
     end
 
     // small-signal capacitance at the class-c operating point (design review, finding 9)

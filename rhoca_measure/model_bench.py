@@ -14,7 +14,7 @@ from .describing import (
     inductor_conductance,
     tank_frequency,
 )
-from .measures import crossings
+from .measures import crossings, edges
 from .waveform import MeasureError, read_wrdata
 
 TUNES = [round(0.3 * index, 1) for index in range(7)]
@@ -183,9 +183,9 @@ def buffer_points(runner, frequency, vdd):
         # the buffer counts as clocking when outp has one rising edge for each drive period
         start = record.time[0]
         stop = record.time[-1]
-        edges = crossings(record.time, record["outp"], vdd / 2, "rising", hysteresis=0.1 * vdd)
+        rising = edges(record.time, record["outp"], vdd, "rising")
         periods = (stop - start) * frequency
-        clocking = abs(len(edges) - periods) <= 1
+        clocking = abs(len(rising) - periods) <= 1
         points.append((amplitude, capacitance, conductance, float(np.mean(record["isup"])), clocking))
     return points
 
