@@ -4,7 +4,12 @@ core: drawn core and its inductor at mid tune, class-c bias after a start-up at 
 vsup vdd 0 {vdd}
 * rhoca_ind is not drawn and comes from the configuration's spice.include
 xind dp dn vdd rhoca_ind
-xcore dp dn vbias vtail vtune vvar 0 rhoca_core
+xcore dp dn vbias vtail vtune vvar band0 band1 band2 0 rhoca_core
+* nominal band
+.include lib/band.spice
+vband0 band0 0 {band0*vdd}
+vband1 band1 0 {band1*vdd}
+vband2 band2 0 {band2*vdd}
 
 * gate bias: vdd for 60 ns, as the bias block starts the core, then vref
 vbias_src vbias_ideal 0 pwl(0 {vdd} 60n {vdd} 60.5n 0.55)

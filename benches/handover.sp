@@ -15,7 +15,12 @@ rpd pd_src pd 1k
 * the blocks as the top level wires them, drains held at vdd
 xdelay pd 0 done done_b vdd_delay 0 rhoca_delaygen
 xbias ibias vtail vbias vref pd done vdd 0 rhoca_bias
-xcore vdd vdd vbias vtail vtune vvar 0 rhoca_core
+xcore vdd vdd vbias vtail vtune vvar band0 band1 band2 0 rhoca_core
+* nominal band
+.include lib/band.spice
+vband0 band0 0 {band0*vdd}
+vband1 band1 0 {band1*vdd}
+vband2 band2 0 {band2*vdd}
 
 vref_src vref_ideal 0 0.55
 rref vref_ideal vref 2k

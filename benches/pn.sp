@@ -5,7 +5,12 @@ pn: phase-noise estimate of the core, .noise at the class-c bias with the tank's
 * core with its tank, class-c bias from the bench: start-up level for 40 ns, then vref
 vsup vdd 0 {vdd}
 xind dp dn vdd rhoca_ind
-xcore dp dn vbias vtail vtune vvar 0 rhoca_core
+xcore dp dn vbias vtail vtune vvar band0 band1 band2 0 rhoca_core
+* nominal band
+.include lib/band.spice
+vband0 band0 0 {band0*vdd}
+vband1 band1 0 {band1*vdd}
+vband2 band2 0 {band2*vdd}
 vbias_src vbias_ideal 0 dc 0.55 pwl(0 1.0 40n 1.0 40.5n 0.55)
 rbias vbias_ideal vbias 2k
 iref vdd vtail 110u

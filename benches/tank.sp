@@ -4,7 +4,11 @@ tank: differential resistance of the passive tank at resonance, mid tune, class-
 
 vsup vdd 0 {vdd}
 xind dp dn vdd rhoca_ind
-xcore dp dn vbias vtail vtune vvar 0 rhoca_core
+xcore dp dn vbias vtail vtune vvar band0 band1 band2 0 rhoca_core
+* band with the most capacitance, where the bank's switches load the tank most
+vband0 band0 0 {vdd}
+vband1 band1 0 {vdd}
+vband2 band2 0 {vdd}
 vbias vbias 0 0.55
 vtail vtail 0 0
 vtune vtune 0 0.9

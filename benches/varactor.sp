@@ -12,7 +12,12 @@ vbias vbias 0 0
 vtail vtail 0 0
 vvar vvar 0 1.52
 vtune vtune 0 0
-xcore dp dn vbias vtail vtune vvar 0 rhoca_core
+xcore dp dn vbias vtail vtune vvar band0 band1 band2 0 rhoca_core
+* nominal band
+.include lib/band.spice
+vband0 band0 0 {band0*vdd}
+vband1 band1 0 {band1*vdd}
+vband2 band2 0 {band2*vdd}
 
 .control
 set num_threads=1

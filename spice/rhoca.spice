@@ -1,10 +1,10 @@
 * rhoca top level, not a leaf: benches include it, signoff lists the blocks below
 
-.subckt rhoca vdd vss pd vtune vref vvar ibias outp outn
+.subckt rhoca vdd vss pd vtune vref vvar ibias band0 band1 band2 outp outn
 
 * tank and core
 xind dp dn vdd rhoca_ind
-xcore dp dn vbias vtail vtune vvar vss rhoca_core
+xcore dp dn vbias vtail vtune vvar band0 band1 band2 vss rhoca_core
 
 * adaptive bias
 xdelay pd restart done done_b vdd vss rhoca_delaygen

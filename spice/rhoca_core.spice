@@ -1,7 +1,7 @@
-* class-c core: cross-coupled pair, tail, gate feed, varactors
+* class-c core: cross-coupled pair, tail, gate feed, varactors, band bank, 2f0 return
 * flat leaf of kit devices, the block that is drawn
 
-.subckt rhoca_core dp dn vbias vtail vtune vvar vss
+.subckt rhoca_core dp dn vbias vtail vtune vvar band0 band1 band2 vss
 
 * cross-coupled pair
 * 256/0.15 keeps the overdrive small at the class-c current peaks at ss, -40 C; a wider pair
@@ -25,106 +25,181 @@ xcgn dp gn sky130_fd_pr__cap_mim_m3_1 w=38.5 l=39
 xrgp vbias gp vss sky130_fd_pr__res_high_po w=0.5 l=3.4
 xrgn vbias gn vss sky130_fd_pr__res_high_po w=0.5 l=3.4
 
-* varactors, source drain and well on vtune
+* varactors, source drain and well on vwell behind the 2f0 return
 * split into 10/0.5 units because the model's body resistance is per instance, a wide device has q near 1
-xvp1 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp2 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp3 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp4 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp5 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp6 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp7 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp8 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp9 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp10 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp11 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp12 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp13 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp14 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp15 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp16 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp17 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp18 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp19 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp20 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp21 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp22 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp23 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp24 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp25 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp26 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp27 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp28 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp29 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp30 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp31 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp32 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp33 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp34 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp35 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp36 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp37 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp38 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp39 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp40 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp41 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp42 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp43 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvp44 vtune varp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn1 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn2 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn3 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn4 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn5 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn6 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn7 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn8 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn9 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn10 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn11 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn12 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn13 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn14 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn15 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn16 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn17 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn18 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn19 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn20 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn21 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn22 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn23 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn24 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn25 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn26 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn27 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn28 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn29 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn30 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn31 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn32 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn33 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn34 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn35 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn36 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn37 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn38 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn39 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn40 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn41 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn42 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn43 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvn44 vtune varn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* 52 units against 1.5 pF of coupling hold the share of the drain swing at the gate to 0.45 at vtune 0,
+* so the gate stays under 1.98 V at the largest class-c swing
+xvp1 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp2 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp3 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp4 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp5 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp6 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp7 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp8 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp9 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp10 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp11 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp12 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp13 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp14 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp15 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp16 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp17 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp18 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp19 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp20 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp21 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp22 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp23 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp24 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp25 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp26 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp27 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp28 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp29 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp30 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp31 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp32 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp33 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp34 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp35 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp36 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp37 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp38 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp39 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp40 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp41 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp42 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp43 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp44 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp45 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp46 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp47 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp48 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp49 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp50 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp51 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvp52 vwell varp vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn1 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn2 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn3 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn4 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn5 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn6 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn7 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn8 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn9 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn10 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn11 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn12 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn13 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn14 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn15 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn16 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn17 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn18 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn19 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn20 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn21 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn22 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn23 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn24 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn25 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn26 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn27 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn28 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn29 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn30 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn31 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn32 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn33 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn34 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn35 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn36 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn37 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn38 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn39 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn40 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn41 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn42 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn43 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn44 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn45 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn46 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn47 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn48 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn49 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn50 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn51 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvn52 vwell varn vwell vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
-* varactor coupling, 2.1 pF drawn plus about 0.1 pF of wiring between the plates
-* sets the centre frequency on the extracted core and holds the varactor swing under 0.5 V
-xccp1 dp varp sky130_fd_pr__cap_mim_m3_1 w=22.95 l=22.95
-xccp2 dp varp sky130_fd_pr__cap_mim_m3_1 w=22.95 l=22.95
-xccn1 dn varn sky130_fd_pr__cap_mim_m3_1 w=22.95 l=22.95
-xccn2 dn varn sky130_fd_pr__cap_mim_m3_1 w=22.95 l=22.95
+* varactor coupling, 1.5 pF sets about 11 % of continuous range in every band
+xccp1 dp varp sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8
+xccp2 dp varp sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8
+xccn1 dn varn sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8
+xccn2 dn varn sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8
 
 * varactor gate bias from vvar, ~3 kohm keeps its noise through kvco small
 xrvp vvar varp vss sky130_fd_pr__res_high_po w=0.5 l=3.4
 xrvn vvar varn vss sky130_fd_pr__res_high_po w=0.5 l=3.4
+
+* band bank, binary weighted, a higher code adds capacitance
+* one unit is a 4.5 um mim on each drain, about 1.4 % of frequency; the switch sits between the two plates
+* 8 um of switch per unit keeps its series loss out of the tank budget in the lowest band
+* off nodes are pulled to vvar, so their swing stays above vss and no switch turns on; the pull-ups
+* conduct only while their switch is off and the pull-downs only while it is on, so vvar gives no dc
+* long weak pull devices, because they load the off nodes at the tank frequency
+* bit 0
+xcb0p1 dp bka0 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcb0n1 dn bkb0 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xsw0 bka0 band0 bkb0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xpu0a bka0 band0 vvar vvar sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu0b bkb0 band0 vvar vvar sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpd0a bka0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpd0b bkb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* bit 1
+xcb1p1 dp bka1 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcb1p2 dp bka1 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcb1n1 dn bkb1 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcb1n2 dn bkb1 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xsw1 bka1 band1 bkb1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+xpu1a bka1 band1 vvar vvar sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu1b bkb1 band1 vvar vvar sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpd1a bka1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpd1b bkb1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* bit 2
+xcb2p1 dp bka2 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcb2p2 dp bka2 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcb2p3 dp bka2 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcb2p4 dp bka2 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcb2n1 dn bkb2 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcb2n2 dn bkb2 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcb2n3 dn bkb2 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcb2n4 dn bkb2 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xsw2 bka2 band2 bkb2 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=36.64 ps=45.8
+xpu2a bka2 band2 vvar vvar sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu2b bkb2 band2 vvar vvar sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpd2a bka2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpd2b bkb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* 2f0 return for the varactor wells
+* the tail's pulses drive the tank's common mode at twice the tank frequency into the wells; 40 pF
+* of mim is under 1 ohm at 4.9 GHz, so the loop filter's impedance there no longer moves the frequency
+* mim, because a mos capacitor on the wells depletes at low tune
+xcr1 vwell vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xcr2 vwell vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xcr3 vwell vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xcr4 vwell vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xcr5 vwell vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xcr6 vwell vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xcr7 vwell vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xcr8 vwell vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xcr9 vwell vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xcr10 vwell vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+* two 234 ohm resistors, about 117 ohm, keep the return local and put its pole near 34 MHz,
+* far above the loop bandwidth
+xrr1 vtune vwell vss sky130_fd_pr__res_high_po w=2.85 l=0.8
+xrr2 vtune vwell vss sky130_fd_pr__res_high_po w=2.85 l=0.8
 
 .ends rhoca_core

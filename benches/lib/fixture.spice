@@ -1,6 +1,15 @@
 * macro under test in its bench surroundings; the deck supplies vdd, pd_src and vtune_src
 
-xdut vdd 0 pd vtune vref vvar ibias outp outn rhoca
+xdut vdd 0 pd vtune vref vvar ibias band0 band1 band2 outp outn rhoca
+
+* band select from logic drivers through 1 kohm, the nominal band unless the deck alters it
+.include band.spice
+vband0 band0_src 0 {band0*vdd}
+vband1 band1_src 0 {band1*vdd}
+vband2 band2_src 0 {band2*vdd}
+rband0 band0_src band0 1k
+rband1 band1_src band1 1k
+rband2 band2_src band2 1k
 
 * pd from a logic driver through 1 kohm
 rpd pd_src pd 1k
