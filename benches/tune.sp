@@ -1,20 +1,178 @@
-tune: whole circuit, vtune stepped to 0, 0.9 and 1.8 V after one wake-up
+tune: band search and tuning curve of the chosen band, one wake-up
 .include ../spice/rhoca.spice
 .include lib/rhoca_div2.spice
 .include lib/fixture.spice
 
 vsup vdd 0 {vdd}
 vpd pd_src 0 pwl(0 {vdd} 2n {vdd} 2.2n 0)
-vtune vtune_src 0 pwl(0 0 200n 0 200.5n 0.9 300n 0.9 300.5n 1.8)
+vtune vtune_src 0 1.8
+.csparam vsupply={vdd}
 
+* the varactor reference stiffened to about 50 ohm, because each vtune step kicks vvar through the
+* varactor gates, and the 1 kohm pin would stretch the settling of every static point past 50 ns
+rvar_stiff vvar_ideal vvar_out 50
+
+* calibration driver, an ideal source switched onto the vtune pin beside the loop-filter stand-in
+vdrive drive_src 0 1.8
+vdrive_on drive_on 0 1
+sdrive drive_src vtune drive_on 0 drive_switch
+.model drive_switch sw vt=0.5 vh=0.1 ron=0.1 roff=1e12
+
+* the search runs as a coarse calibration would: every code at vtune 1.8 V and then at 0 V, the
+* band with the most balanced margins chosen here, then its tuning curve and the stand-in checks
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save xdut.dp xdut.dn vtune
-tran 5p 400n 0 4p
+set numdgt=15
+save xdut.dp xdut.dn vtune band0_src band1_src band2_src drive_src drive_on
+
+alter vband0 dc = 0
+alter vband1 dc = 0
+alter vband2 dc = 0
+let codes = 8
+let f_top = vector(codes)
+let f_bottom = vector(codes)
+
+* window k: code k at 1.8 V, then code 7 - k at 0 V
+let starts = vector(16)
+let ends = vector(16)
+let k = 0
+while k lt 16
+  if k eq 0
+    let starts[k] = 110n
+    let ends[k] = 130n
+  else
+    if k lt 8
+      let ends[k] = 130n + k*24n
+    else
+      let ends[k] = 348n + (k - 8)*24n
+    end
+    let starts[k] = ends[k] - 12n
+  end
+  let k = k + 1
+end
+
+stop when time > 130n
+tran 5p 756n 0 4p
+let k = 0
+while k lt 16
+  if k lt 8
+    let code = k
+  else
+    let code = 15 - k
+  end
+
+  * frequency over the window's last 12 ns, from whole periods of dp - dn
+  let from = starts[k]
+  let differential = v(xdut.dp) - v(xdut.dn)
+  meas tran first when differential=0 rise=1 from=$&from
+  meas tran last when differential=0 rise=25 from=$&from
+  if k lt 8
+    let f_top[code] = 24/(last - first)
+  else
+    let f_bottom[code] = 24/(last - first)
+  end
+
+  if k lt 15
+    if k eq 7
+      let next_code = 7
+      alter vtune dc = 0
+      alter vdrive dc = 0
+    else
+      if k lt 7
+        let next_code = k + 1
+      else
+        let next_code = 14 - k
+      end
+    end
+    let bit0 = next_code - 2*floor(next_code/2)
+    let bit1 = floor(next_code/2) - 2*floor(next_code/4)
+    let bit2 = floor(next_code/4)
+    let level0 = bit0*vsupply
+    let level1 = bit1*vsupply
+    let level2 = bit2*vsupply
+    alter vband0 dc = $&level0
+    alter vband1 dc = $&level1
+    alter vband2 dc = $&level2
+    let until = ends[k + 1]
+    delete all
+    stop when time > $&until
+    resume
+  end
+  let k = k + 1
+end
+
+* most balanced margins among the covering bands, else the largest smaller margin
+let chosen = -1
+let best = 1e9
+let fallback = -1
+let fallback_margin = -1e9
+let code = 0
+while code lt codes
+  let margin_low = (2.413e9 - f_bottom[code])/2.413e9
+  let margin_high = (f_top[code] - 2.588e9)/2.588e9
+  if margin_low ge 0
+    if margin_high ge 0
+      if abs(margin_low - margin_high) lt best
+        let best = abs(margin_low - margin_high)
+        let chosen = code
+      end
+    end
+  end
+  let smaller = margin_low
+  if margin_high lt margin_low
+    let smaller = margin_high
+  end
+  if smaller gt fallback_margin
+    let fallback_margin = smaller
+    let fallback = code
+  end
+  let code = code + 1
+end
+if chosen lt 0
+  let chosen = fallback
+end
+print f_top f_bottom chosen
+
+* tuning curve of the chosen band in 0.3 V steps, the driver dropped at 0 V and at 0.9 V
+let bit0 = chosen - 2*floor(chosen/2)
+let bit1 = floor(chosen/2) - 2*floor(chosen/4)
+let bit2 = floor(chosen/4)
+let level0 = bit0*vsupply
+let level1 = bit1*vsupply
+let level2 = bit2*vsupply
+alter vband0 dc = $&level0
+alter vband1 dc = $&level1
+alter vband2 dc = $&level2
+compose levels values 0 0 0.3 0.6 0.9 0.9 1.2 1.5
+compose driven values 1 0 1 1 1 0 1 1
+compose lengths values 20n 20n 30n 30n 40n 20n 40n 40n
+let until = ends[15]
+let k = 0
+while k lt 8
+  let level = levels[k]
+  let on = driven[k]
+  alter vtune dc = $&level
+  alter vdrive dc = $&level
+  alter vdrive_on dc = $&on
+  let until = until + lengths[k]
+  delete all
+  if k lt 7
+    stop when time > $&until
+  end
+  resume
+  let k = k + 1
+end
+
 let dp = v(xdut.dp)
 let dn = v(xdut.dn)
-wrdata tune.dat dp dn vtune
+let vtune_pin = v(vtune)
+let band0 = v(band0_src)
+let band1 = v(band1_src)
+let band2 = v(band2_src)
+let drive = v(drive_src)
+let driver_on = v(drive_on)
+wrdata tune.dat dp dn vtune_pin band0 band1 band2 drive driver_on
 .endc
 .end

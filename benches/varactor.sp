@@ -1,8 +1,9 @@
 varactor: large-signal capacitance of the passive core against vtune, 0.1 V steps
 .include ../spice/rhoca_core.spice
 
-* drain swing of each corner's class-c run, told apart by the supply (osc bench, schematic)
-.param swing={vdd < 1.7 ? 0.74 : (vdd > 1.9 ? 0.87 : 0.84)}
+* largest drain swing of each corner, both temperature ends, with ibias and vref at the top of
+* their ranges in the band with the least capacitance, told apart by the supply
+.param swing={vdd < 1.7 ? 0.99 : (vdd > 1.9 ? 1.09 : 1.05)}
 .csparam swing={swing}
 
 * pair held off, both drains driven in antiphase at 2.5 GHz around vdd

@@ -21,29 +21,60 @@ FEED_RES_L = 3.4
 VAR_W = 10.0
 VAR_L = 0.5
 VAR_NF = 2
-VAR_UNITS = 44
-VAR_CAP_W = 22.95
-VAR_CAP_L = 22.95
+VAR_UNITS = 52
+VAR_CAP_W = 18.8
+VAR_CAP_L = 18.8
 VAR_CAPS = 2
 VAR_RES_W = 0.5
 VAR_RES_L = 3.4
+BANK_BITS = 3
+BANK_CAP = 4.5
+SWITCH_W = 8.0
+SWITCH_L = 0.15
+SWITCH_NF = 2
+PULL_UP_W = 0.42
+PULL_UP_L = 2.0
+PULL_DOWN_W = 0.42
+PULL_DOWN_L = 0.5
+RETURN_W = 38.0
+RETURN_L = 66.6
+RETURN_STACKS = 4
+RETURN_RES_W = 2.85
+RETURN_RES_L = 0.8
+RETURN_RESISTORS = 2
 
 # arrangement
 PAIR_GROUP = "ABBA"
 PAIR_DUMMIES = 2
 CENTRE_SOURCE = 5.0
-VAR_COLUMNS = 11
+VAR_COLUMNS = 13
 VAR_PITCH_X = 2.4
 VAR_PITCH_Y = 8.0
-SPINE_X = 8.0
-SPINE_WIDTH = 4.0
+SPINE_X = 16.0
+SPINE_WIDTH = 5.6
 TOP = 80.0
+
+# band bank beside the axis, largest bit nearest the pair
+BANK_Y = 11.5
+SWITCH_X = 1.0
+PULL_DOWN_X = 3.6
+PULL_UP_X = 5.45
+VVAR_X = 9.3
+BAND_X = {2: 10.1, 1: 10.9, 0: 11.7}
+PLATE_X = 12.75
+
+# 2f0 return below the tail capacitors, the vwell strap up the outer edge
+RETURN_X = 3.0
+RETURN_GAP = 4.5
+RETURN_TOP = -59.0
+STRAP_X = 85.0
+RETURN_RES_X = 80.0
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
-    "met5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "capm": (89, 44),
+    "met5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "capm": (89, 44), "capm2": (97, 44),
     "rpm": (86, 20), "polyres": (66, 13),
 }
 TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
@@ -179,21 +210,50 @@ def resistor(d, xc, yc, width, length):
     d.box("rpm", xc - width / 2 - 0.46, yc - half - head - 0.2, xc + width / 2 + 0.46, yc + half + head + 0.2)
     d.box("psdm", xc - width / 2 - 0.46, yc - half - head - 0.2, xc + width / 2 + 0.46, yc + half + head + 0.2)
     d.box("npc", xc - width / 2 - 0.095, yc - half - head - 0.095, xc + width / 2 + 0.095, yc + half + head + 0.095)
+    slots = max(1, int((width - 0.16 + 0.17) // 0.36))
+    columns = [xc + (index - (slots - 1) / 2) * 0.36 for index in range(slots)]
     for sign in (1, -1):
         inner, outer = yc + sign * half, yc + sign * (half + 2.0)
-        d.box("licon", xc - 0.095, inner, xc + 0.095, outer)
-        d.box("li", xc - 0.175, yc + sign * (half - 0.08), xc + 0.175, yc + sign * (half + head))
-        d.cuts("mcon", xc - 0.085, min(inner, outer) + 0.01, xc + 0.085, max(inner, outer) - 0.01, space=0.19)
-        d.box("met1", xc - 0.145, yc + sign * (half - 0.055), xc + 0.145, yc + sign * (half + head - 0.03))
+        for column in columns:
+            d.box("licon", column - 0.095, inner, column + 0.095, outer)
+            d.cuts("mcon", column - 0.085, min(inner, outer) + 0.01, column + 0.085, max(inner, outer) - 0.01, space=0.19)
+        d.box("li", columns[0] - 0.175, yc + sign * (half - 0.08), columns[-1] + 0.175, yc + sign * (half + head))
+        d.box("met1", columns[0] - 0.145, yc + sign * (half - 0.055), columns[-1] + 0.145, yc + sign * (half + head - 0.03))
     return yc + half + head / 2, yc - half - head / 2
 
 
-def ptap(d, x1, y1, x2, y2):
+def tap(d, x1, y1, x2, y2, implant="psdm"):
     d.box("tap", x1, y1, x2, y2)
-    d.box("psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    d.box(implant, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
     d.cuts("licon", x1 + 0.06, y1 + 0.06, x2 - 0.06, y2 - 0.06)
     d.box("li", x1, y1, x2, y2)
     d.cuts("mcon", x1 + 0.03, y1 + 0.03, x2 - 0.03, y2 - 0.03)
+
+
+def gate_tab(d, x1, x2, y0):
+    """contact below a single finger, laid out as the gate hats"""
+    centre = (x1 + x2) / 2
+    half = max((x2 - x1) / 2, 0.185)
+    d.box("poly", centre - half, y0 - 0.5, centre + half, y0 - 0.13)
+    d.box("licon", centre - 0.085, y0 - 0.42, centre + 0.085, y0 - 0.25)
+    d.box("li", centre - 0.165, y0 - 0.44, centre + 0.165, y0 - 0.25)
+    d.box("mcon", centre - 0.085, y0 - 0.43, centre + 0.085, y0 - 0.26)
+    d.box("met1", centre - 0.145, y0 - 0.53, centre + 0.145, y0 - 0.16)
+
+
+def drop(d, centre, bar):
+    """via1 from a source-drain strip into a met2 bar"""
+    d.box("met1", centre - 0.145, bar[0], centre + 0.145, bar[1])
+    d.cuts("via1", centre - 0.075, bar[0] + 0.05, centre + 0.075, bar[1] - 0.05)
+
+
+def stacked_mim(d, x, y, width, length):
+    """cap_mim_m3_2 over a cap_mim_m3_1 of the same size, the shared plate on met4"""
+    mim(d, x, y, width, length)
+    d.box("met4", x - 0.3, y - 0.3, x + width + 0.3, y + length + 0.3)
+    d.box("capm2", x, y, x + width, y + length)
+    d.box("met5", x - 0.3, y - 0.3, x + width + 0.3, y + length + 0.3)
+    d.cuts("via4", x + 0.5, y + 0.5, x + width - 0.5, y + length - 0.5)
 
 
 def draw_pair(d):
@@ -263,7 +323,7 @@ def draw_pair(d):
         for left, right in dummy_xs:
             sd_strip(d, left, right, -1.2, finger_w - 0.15)
         d.box("met1", dx0, -1.2, edge, -0.8)
-        ptap(d, dx0 - 0.27 - 0.4, 0.0, dx0 - 0.27, finger_w)
+        tap(d, dx0 - 0.27 - 0.4, 0.0, dx0 - 0.27, finger_w)
         d.box("psdm", dx0 - 0.795, -0.125, dx0 - 0.125, finger_w + 0.125)
         d.box("met1", dx0 - 0.64, 0.0, dx0 - 0.3, finger_w)
         d.box("met1", dx0 - 0.64, -1.2, dx0 + 0.1, 6.35)
@@ -273,7 +333,7 @@ def draw_pair(d):
     d.box("nsdm", dx0 - 0.125, -0.125, -dx0 + 0.125, finger_w + 0.125)
 
     # substrate tap row between the pair and its drain buses
-    ptap(d, dx0, finger_w + 0.95, -dx0, finger_w + 1.3)
+    tap(d, dx0, finger_w + 0.95, -dx0, finger_w + 1.3)
     d.box("met1", dx0 - 0.64, finger_w + 0.95, -dx0 + 0.64, finger_w + 1.35)
     return outer
 
@@ -294,13 +354,12 @@ def draw_tail(d, outer):
         d.cuts("via1", centre - 0.075, y0 - 0.42, centre + 0.075, y0 - 0.27)
     d.box("met2", pads[0] - 0.2, y0 - 0.53, pads[-1] + 0.2, y0 - 0.16)
 
-    # vtail to the bottom edge
+    # vtail down towards the bottom edge
     d.box("met2", -0.5, BAR - 34.9, 0.5, y0 - 0.16)
-    d.label("met2", 0.0, BAR - 34.4, "vtail")
 
     # vss bar over a substrate tap row
     bar = outer + 0.7
-    ptap(d, -bar, BAR + 0.4, bar, BAR + 1.0)
+    tap(d, -bar, BAR + 0.4, bar, BAR + 1.0)
     d.box("met1", -bar, BAR, bar, BAR + 1.4)
     d.label("met1", 5.0, BAR + 0.7, "vss")
     return y0
@@ -324,6 +383,7 @@ def draw_side(d, side, outer):
     feed_x = max(40.0, TAIL_HALF + 3.0)
     mim(d, feed_x, -15.5, FEED_CAP_W, FEED_CAP_L)
     d.box("met3", 30.0, -4.1, feed_x, -3.3)
+    d.label("met3", 35.0, -3.7, "gp" if side > 0 else "gn")
 
     # gate-feed resistor below it, vbias along the bottom edge
     res_x = feed_x + 30.0
@@ -335,9 +395,12 @@ def draw_side(d, side, outer):
 
     # drain spine on met4 and met5 from the upper half-bus to the top edge
     s1, s2 = SPINE_X - SPINE_WIDTH / 2, SPINE_X + SPINE_WIDTH / 2
+    # no via4 over the bank's capacitors, because Magic can't hold a via4 on a mim contact
+    rows = bank_rows()
     d.stack("met3", "met4", s1, 8.6, s2, 9.4)
-    d.stack("met4", "met5", s1, 9.4, s2, TOP)
     d.box("met4", s1, 8.6, s2, TOP)
+    d.box("met5", s1, 9.4, s2, TOP)
+    d.stack("met4", "met5", s1, rows[0][1] + 0.8, s2, TOP)
 
     # coupling capacitors stacked beside the spine, top plates strapped to it
     couple_x = s2 + 1.2
@@ -353,7 +416,20 @@ def draw_side(d, side, outer):
     # varactor array
     array_x = couple_x + VAR_CAP_W + 4.5
     array_y = 27.0
-    vtune_x = draw_varactors(d, array_x, array_y, couple_x + VAR_CAP_W)
+    well_x, well_y = draw_varactors(d, array_x, array_y, couple_x + VAR_CAP_W)
+    d.label("met3", array_x - 1.8, array_y + 4.0, "varp" if side < 0 else "varn")
+
+    # vwell out to the strap on the outer edge
+    for metal in METALS[:4]:
+        d.box(metal, well_x[0], well_y[0], STRAP_X + 4.0, well_y[0] + 0.9)
+    d.stack("met1", "met4", well_x[1] + 0.3, well_y[0], STRAP_X - 0.3, well_y[0] + 0.9)
+    d.label("met4", STRAP_X + 2.0, 0.0, "vwell")
+
+    # return resistor from vtune down to the top row of wells
+    top_head, bottom_head = resistor(d, RETURN_RES_X, 72.0, RETURN_RES_W, RETURN_RES_L)
+    d.box("met1", well_x[0], well_y[1] - 0.9, RETURN_RES_X + 0.4, well_y[1])
+    d.box("met1", RETURN_RES_X - 0.4, well_y[1] - 0.9, RETURN_RES_X + 0.4, bottom_head)
+    d.box("met1", RETURN_RES_X - 0.4, top_head, RETURN_RES_X + 0.4, TOP - 1.6)
 
     # varactor bias resistor above the coupling capacitors, vvar and vtune along the top edge
     bias_x = couple_x + 3.0
@@ -363,10 +439,141 @@ def draw_side(d, side, outer):
     d.box("met1", bias_x - 0.4, top_head, bias_x + 0.4, TOP - 3.6)
     d.stack("met1", "met2", bias_x - 0.4, TOP - 4.4, bias_x + 0.4, TOP - 3.6)
     d.box("met2", 0.0, TOP - 4.4, bias_x + 0.4, TOP - 3.6)
-    d.stack("met1", "met2", vtune_x[0], TOP - 2.4, vtune_x[1], TOP - 1.6)
-    d.box("met2", 0.0, TOP - 2.4, vtune_x[1], TOP - 1.6)
+    d.stack("met1", "met2", RETURN_RES_X - 0.4, TOP - 2.4, RETURN_RES_X + 0.4, TOP - 1.6)
+    d.box("met2", 0.0, TOP - 2.4, RETURN_RES_X + 0.4, TOP - 1.6)
 
+    draw_bank(d)
+    draw_return(d)
     d.mirror = 1
+
+
+def bank_rows():
+    """per bit, from the pair up: the capacitor plate's capm span and the device row's base"""
+    rows, y = {}, BANK_Y
+    for bit in reversed(range(BANK_BITS)):
+        units = 2 ** bit
+        top = y + units * BANK_CAP + (units - 1) * 1.0
+        rows[bit] = (y, top, (y + top) / 2 - 5.6)
+        y = top + 2.0
+    return rows
+
+
+def row_bars(y0):
+    supply, own, other = (y0 + 4.5, y0 + 4.9), (y0 + 5.4, y0 + 5.8), (y0 + 6.3, y0 + 6.7)
+    return supply, own, other
+
+
+def draw_bank(d):
+    """the drawn side's half of every bit; its own node is on the own bar, the far node on the other bar"""
+    rows = bank_rows()
+    finger_w = SWITCH_W / SWITCH_NF
+    for bit, (plate_bottom, plate_top, y0) in rows.items():
+        units = 2 ** bit
+        supply, own, other = row_bars(y0)
+
+        # capacitors under the drain spine, one plate for the bit
+        for unit in range(units):
+            mim(d, PLATE_X + 1.0, plate_bottom + unit * (BANK_CAP + 1.0), BANK_CAP, BANK_CAP)
+        d.box("met3", PLATE_X, plate_bottom - 0.3, PLATE_X + 1.0 + BANK_CAP + 0.3, plate_top + 0.3)
+        d.cuts("via2", PLATE_X + 0.1, own[0], PLATE_X + 0.85, own[1])
+
+        # half switch, its fingers alternating between the far node and this side's node
+        regions = [SD] * (units + 1)
+        xs, pads = mos_row(d, SWITCH_X, y0, finger_w, SWITCH_L, regions, "n")
+        if units == 1:
+            gate_tab(d, xs[0][1], xs[1][0], y0)
+        far_end = 0.0
+        for index, (left, right) in enumerate(xs):
+            centre = (left + right) / 2
+            bar = other if index % 2 == 0 else own
+            sd_strip(d, left, right, y0 + 0.15, bar[1])
+            drop(d, centre, bar)
+            if index % 2 == 0:
+                far_end = centre + 0.16
+        d.box("met2", SWITCH_X - 0.05, other[0], max(far_end, SWITCH_X + 0.75), other[1])
+
+        # pull-down to vss and pull-up to vvar, on the same gate
+        xs_down, _ = mos_row(d, PULL_DOWN_X, y0, PULL_DOWN_W, PULL_DOWN_L, [SD, SD], "n")
+        gate_tab(d, xs_down[0][1], xs_down[1][0], y0)
+        d.box("nsdm", SWITCH_X - 0.125, y0 - 0.125, xs_down[1][1] + 0.125, y0 + PULL_DOWN_W + 0.125)
+        xs_up, _ = mos_row(d, PULL_UP_X, y0, PULL_UP_W, PULL_UP_L, [SD, SD], "p")
+        gate_tab(d, xs_up[0][1], xs_up[1][0], y0)
+        tap_x = xs_up[1][1] + 0.29
+        tap(d, tap_x, y0, tap_x + 0.42, y0 + 0.42, implant="nsdm")
+        d.box("psdm", xs_up[1][1], y0 - 0.125, tap_x - 0.125, y0 + PULL_UP_W + 0.125)
+        for (left, right), bar in ((xs_down[0], own), (xs_down[1], supply), (xs_up[0], own), (xs_up[1], supply),
+                                   ((tap_x, tap_x + 0.42), supply)):
+            sd_strip(d, left, right, y0 + 0.05, bar[1])
+            drop(d, (left + right) / 2, bar)
+        d.box("met2", -0.2, supply[0], xs_down[1][1] + 0.08, supply[1])
+        d.box("met2", xs_up[1][0] - 0.06, supply[0], VVAR_X + 0.5, supply[1])
+        d.cuts("via2", VVAR_X, supply[0], VVAR_X + 0.5, supply[1])
+
+        # own node out to the plate
+        d.box("met2", 0.2, own[0], PLATE_X + 0.95, own[1])
+
+        # gates out to the band line
+        band = BAND_X[bit]
+        d.box("met1", 0.5, y0 - 0.53, band + 0.5, y0 - 0.16)
+        d.stack("met1", "met3", band, y0 - 0.53, band + 0.5, y0 - 0.16)
+        top = band_bar(bit)
+        d.box("met3", band, y0 - 0.53, band + 0.5, top[1])
+        d.stack("met2", "met3", band, top[0], band + 0.5, top[1])
+        d.box("met2", 0.0, top[0], band + 0.5, top[1])
+
+    # pull-up well, vvar line up to the vvar bar
+    low, high = rows[BANK_BITS - 1][2], rows[0][2]
+    d.box("nwell", PULL_UP_X - 0.35, low - 0.3, PULL_UP_X + 2 * SD + PULL_UP_L + 0.29 + 0.42 + 0.18, high + 0.72)
+    d.box("met3", VVAR_X, row_bars(low)[0][0], VVAR_X + 0.5, TOP - 3.6)
+    d.cuts("via2", VVAR_X, TOP - 4.4, VVAR_X + 0.5, TOP - 3.6)
+
+
+def band_bar(bit):
+    return TOP - 6.4 - 2.0 * bit, TOP - 5.6 - 2.0 * bit
+
+
+def draw_bank_axis(d):
+    """where the two halves meet: the far nodes cross, vss comes up from the pair's tap row"""
+    rows = bank_rows()
+    for bit, (_, _, y0) in rows.items():
+        supply, own, other = row_bars(y0)
+
+        # bka over on met2, bkb under on met3
+        d.box("met2", -0.6, other[0], SWITCH_X, other[1])
+        d.box("met2", -0.6, own[0], -0.2, other[1])
+        d.cuts("via2", -1.6, other[0], -1.2, other[1])
+        d.box("met3", -1.6, other[0], 0.6, other[1])
+        d.box("met3", 0.2, own[0], 0.6, other[1])
+        d.cuts("via2", 0.2, own[0], 0.6, own[1])
+
+        d.cuts("via1", -0.2, supply[0], 0.2, supply[1])
+        tap(d, -0.2, y0, 0.2, y0 + SWITCH_W / SWITCH_NF)
+    top = row_bars(rows[0][2])[0][1]
+    d.box("met1", -0.2, PAIR_W / PAIR_NF + 0.95, 0.2, top)
+
+
+def draw_return(d):
+    """two stacks on the drawn side, vss on met3 and met5, vwell on the shared met4 plate"""
+    bottom = RETURN_TOP - RETURN_L
+    outer_x = RETURN_X + RETURN_W + RETURN_GAP
+    for x in (RETURN_X, outer_x):
+        stacked_mim(d, x, bottom, RETURN_W, RETURN_L)
+    right = outer_x + RETURN_W + 0.3
+    d.box("met3", RETURN_X - 0.3, bottom - 0.3, right, RETURN_TOP + 0.3)
+    d.box("met5", RETURN_X - 0.3, bottom - 0.3, right, RETURN_TOP + 0.3)
+
+    # met5 down to met3 through an island in the gap
+    island = (RETURN_X + RETURN_W + 1.4, outer_x - 1.4)
+    d.box("met4", island[0], bottom + 1.0, island[1], RETURN_TOP - 1.0)
+    d.cuts("via3", island[0] + 0.09, bottom + 1.09, island[1] - 0.09, RETURN_TOP - 1.09, space=0.6)
+    d.cuts("via4", island[0] + 0.31, bottom + 1.31, island[1] - 0.31, RETURN_TOP - 1.31)
+
+    # vss plate up to the tail capacitor's plate
+    d.box("met3", 30.0, RETURN_TOP, 30.0 + TAIL_CAP_W, BAR - 2.6 - TAIL_CAP_L)
+
+    # vwell along the bottom and up the outer edge
+    d.box("met4", 0.0, bottom - 2.8, STRAP_X + 4.0, bottom - 0.3)
+    d.stack("met3", "met4", STRAP_X, bottom - 2.8, STRAP_X + 4.0, 33.2)
 
 
 def draw_varactors(d, x0, y0, plate_edge):
@@ -397,27 +604,43 @@ def draw_varactors(d, x0, y0, plate_edge):
         d.box("li", x0, tap_y, right_end, tap_y + 0.4)
         d.cuts("mcon", x0 + 0.06, tap_y + 0.06, right_end - 0.06, tap_y + 0.34)
         d.box("met1", x0, y + finger_w + 0.3, right_end + 1.0, y + finger_w + 1.2)
-        d.box("met1", right_end + 0.2, y + finger_w + 0.3, right_end + 1.0, TOP - 1.6)
     d.box("nwell", x0 - 1.0, y0 - 1.0, x0 + VAR_COLUMNS * VAR_PITCH_X + 1.0, y0 + rows * VAR_PITCH_Y)
+
+    # well taps joined at the right end
+    bottom = y0 + finger_w + 0.3
+    top = y0 + (rows - 1) * VAR_PITCH_Y + finger_w + 1.2
+    d.stack("met1", "met4", right_end + 0.2, bottom, right_end + 1.0, top)
 
     # varp spine on met3 into the coupling capacitors' bottom plate
     d.box("met3", x0 - 2.2, y0 - 0.8, x0 - 1.4, y0 + (rows - 1) * VAR_PITCH_Y + 0.1)
     d.box("met3", plate_edge, y0 - 0.8, x0 - 1.4, y0)
-    return right_end + 0.2, right_end + 1.0
+    return (right_end + 0.2, right_end + 1.0), (bottom, top)
 
 
 def check_schematic(path):
     """stop when a size or count here differs from the schematic"""
-    devices = {}
+    devices, models = {}, {}
     for line in Path(path).read_text().splitlines():
         words = line.lower().split()
         if words and words[0].startswith("x") and "=" in line:
             devices[words[0]] = {k: float(v) for k, v in (w.split("=") for w in words if "=" in w)}
+            models[words[0]] = next(w for w in words if w.startswith("sky130_"))
 
-    def size(name, **expected):
+    def size(name, model=None, **expected):
+        if name not in devices:
+            sys.exit(f"no {name} in {path}")
+        if model and models[name] != "sky130_fd_pr__" + model:
+            sys.exit(f"{name} is {models[name]} in {path}, {model} here")
         for key, value in expected.items():
             if abs(devices[name][key] - value) > 1e-6:
                 sys.exit(f"{name} {key}={devices[name][key]:g} in {path}, {value:g} here")
+
+    def count(prefix, number, **expected):
+        found = [name for name in devices if re.fullmatch(prefix + r"\d+", name)]
+        if len(found) != number:
+            sys.exit(f"{len(found)} {prefix} devices in {path}, {number} here")
+        for name in found:
+            size(name, **expected)
 
     for name in ("xm1", "xm2"):
         size(name, w=PAIR_W, l=PAIR_L, nf=PAIR_NF)
@@ -428,18 +651,30 @@ def check_schematic(path):
         size(name, w=FEED_RES_W, l=FEED_RES_L)
     for name in ("xrvp", "xrvn"):
         size(name, w=VAR_RES_W, l=VAR_RES_L)
-    counts = {"xct": TAIL_CAPS, "xccp": VAR_CAPS, "xccn": VAR_CAPS, "xvp": VAR_UNITS, "xvn": VAR_UNITS}
-    for prefix, count in counts.items():
-        found = [name for name in devices if re.fullmatch(prefix + r"\d+", name)]
-        if len(found) != count:
-            sys.exit(f"{len(found)} {prefix} devices in {path}, {count} here")
-        for name in found:
-            if prefix == "xct":
-                size(name, w=TAIL_CAP_W, l=TAIL_CAP_L)
-            elif prefix.startswith("xcc"):
-                size(name, w=VAR_CAP_W, l=VAR_CAP_L)
-            else:
-                size(name, w=VAR_W, l=VAR_L, nf=VAR_NF)
+    count("xct", TAIL_CAPS, w=TAIL_CAP_W, l=TAIL_CAP_L)
+    for prefix in ("xccp", "xccn"):
+        count(prefix, VAR_CAPS, w=VAR_CAP_W, l=VAR_CAP_L)
+    for prefix in ("xvp", "xvn"):
+        count(prefix, VAR_UNITS, w=VAR_W, l=VAR_L, nf=VAR_NF)
+
+    # band bank
+    bank = [name for name in devices if re.fullmatch(r"x(cb|sw|pu|pd)\d.*", name)]
+    expected = 5 * BANK_BITS + 2 * (2 ** BANK_BITS - 1)
+    if len(bank) != expected:
+        sys.exit(f"{len(bank)} band bank devices in {path}, {expected} here")
+    for bit in range(BANK_BITS):
+        units = 2 ** bit
+        for half in ("p", "n"):
+            count(f"xcb{bit}{half}", units, model="cap_mim_m3_1", w=BANK_CAP, l=BANK_CAP)
+        size(f"xsw{bit}", model="nfet_01v8", w=SWITCH_W * units, l=SWITCH_L, nf=SWITCH_NF * units)
+        for half in ("a", "b"):
+            size(f"xpu{bit}{half}", model="pfet_01v8", w=PULL_UP_W, l=PULL_UP_L)
+            size(f"xpd{bit}{half}", model="nfet_01v8", w=PULL_DOWN_W, l=PULL_DOWN_L)
+
+    # 2f0 return, stacked
+    count("xcr", RETURN_STACKS, model="cap_mim_m3_1", w=RETURN_W, l=RETURN_L)
+    count("xcs", RETURN_STACKS, model="cap_mim_m3_2", w=RETURN_W, l=RETURN_L)
+    count("xrr", RETURN_RESISTORS, model="res_high_po", w=RETURN_RES_W, l=RETURN_RES_L)
 
 
 def main(path):
@@ -449,13 +684,25 @@ def main(path):
     draw_tail(d, outer)
     for side in (-1, 1):
         draw_side(d, side, outer)
+    draw_bank_axis(d)
+
+    # vtail and vbias out through the gap between the return stacks
+    bottom = RETURN_TOP - RETURN_L - 2.8
+    d.box("met2", -0.5, bottom, 0.5, BAR - 34.9)
+    d.box("met1", 1.0, bottom, 1.8, BAR - 33.1)
 
     # ports
     d.label("met5", -SPINE_X, TOP - 1.0, "dp")
     d.label("met5", SPINE_X, TOP - 1.0, "dn")
-    d.label("met1", 0.0, BAR - 33.5, "vbias")
+    d.label("met2", 0.0, bottom + 0.5, "vtail")
+    d.label("met1", 1.4, bottom + 0.5, "vbias")
     d.label("met2", 0.0, TOP - 4.0, "vvar")
     d.label("met2", 0.0, TOP - 2.0, "vtune")
+    for bit in range(BANK_BITS):
+        d.label("met2", 0.0, sum(band_bar(bit)) / 2, f"band{bit}")
+
+    # inner nets that the benches probe
+    d.label("met1", 0.0, -6.45, "tail")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     d.layout.write(path)
 

@@ -9,9 +9,9 @@ from .benches import (
     measure_pd,
     measure_push,
     measure_restart,
-    measure_tune,
     measure_wake,
 )
+from .tune import choose_band, locking_gain, measure_tune
 from .measures import (
     cmos_frequency,
     crossings,

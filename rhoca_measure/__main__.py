@@ -13,29 +13,14 @@ from .benches import (
     measure_pn,
     measure_push,
     measure_restart,
-    measure_tune,
     measure_wake,
 )
 from .ripple import measure_ripple
+from .tune import measure_tune
 from .waveform import MeasureError
 
 BENCHES = ("osc", "tune", "wake", "push", "pd", "pn", "restart", "core", "ripple")
-SUPPLIED = ("osc", "wake", "pd", "restart")
-
-
-def parse_windows(text):
-    windows = []
-    for item in text.split(","):
-        try:
-            start, stop = (float(bound) for bound in item.split(":"))
-        except ValueError:
-            raise argparse.ArgumentTypeError(f"window '{item}' is not START:STOP in ns")
-        if not stop > start:
-            raise argparse.ArgumentTypeError(f"window '{item}' does not end after it starts")
-        windows.append((start * 1e-9, stop * 1e-9))
-    if len(windows) < 2:
-        raise argparse.ArgumentTypeError("at least two windows are needed")
-    return windows
+SUPPLIED = ("osc", "tune", "wake", "pd", "restart")
 
 
 def format_figure(name, value):
@@ -74,11 +59,11 @@ def _ripple_frequency(option, environment):
         raise MeasureError(f"SIGNOFF_FR '{text}' is not a number")
 
 
-def measure(bench, directory, vdd=None, windows=None, ripple=None):
+def measure(bench, directory, vdd=None, ripple=None):
     if bench == "osc":
         return measure_osc(directory, vdd)
     if bench == "tune":
-        return measure_tune(directory, windows)
+        return measure_tune(directory, vdd)
     if bench == "wake":
         return measure_wake(directory, vdd)
     if bench == "push":
@@ -101,17 +86,12 @@ def main(argv=None, environment=None):
         description="Print the sign-off figures of one RHOCA testbench run "
         "from its ngspice wrdata files.")
     parser.add_argument("bench", choices=BENCHES)
-    parser.add_argument(
-        "--windows", type=parse_windows,
-        help="tune windows in ns, for example 20:60,80:120,140:180 (tune only)")
     parser.add_argument("--dir", type=Path, help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument(
         "--vdd", type=float, help="supply for the vdd/2 thresholds (default $SIGNOFF_VDD)")
     parser.add_argument(
         "--fr", type=float, help="supply ripple frequency in Hz (ripple only, default $SIGNOFF_FR)")
     args = parser.parse_args(argv)
-    if (args.bench == "tune") != (args.windows is not None):
-        parser.error("--windows is required for tune and accepted for tune only")
     if args.fr is not None and args.bench != "ripple":
         parser.error("--fr is accepted for ripple only")
 
@@ -130,7 +110,7 @@ def main(argv=None, environment=None):
         vdd = _supply(args.vdd, environment) if args.bench in SUPPLIED else None
         ripple = _ripple_frequency(args.fr, environment) if args.bench == "ripple" else None
 
-        figures = measure(args.bench, directory, vdd, args.windows, ripple)
+        figures = measure(args.bench, directory, vdd, ripple)
         lines = [f"{name} = {format_figure(name, value)}" for name, value in figures.items()]
     except MeasureError as error:
         print(f"{label}: {error}", file=sys.stderr)

@@ -187,16 +187,15 @@ xpd2b bkb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.121
 * the tail's pulses drive the tank's common mode at twice the tank frequency into the wells; 40 pF
 * of mim is under 1 ohm at 4.9 GHz, so the loop filter's impedance there no longer moves the frequency
 * mim, because a mos capacitor on the wells depletes at low tune
-xcr1 vwell vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-xcr2 vwell vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-xcr3 vwell vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-xcr4 vwell vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-xcr5 vwell vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-xcr6 vwell vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-xcr7 vwell vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-xcr8 vwell vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-xcr9 vwell vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-xcr10 vwell vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+* each m3_2 is stacked over an m3_1 of the same size, so the 40.5 pF takes half the area
+xcr1 vwell vss sky130_fd_pr__cap_mim_m3_1 w=38 l=66.6
+xcr2 vwell vss sky130_fd_pr__cap_mim_m3_1 w=38 l=66.6
+xcr3 vwell vss sky130_fd_pr__cap_mim_m3_1 w=38 l=66.6
+xcr4 vwell vss sky130_fd_pr__cap_mim_m3_1 w=38 l=66.6
+xcs1 vss vwell sky130_fd_pr__cap_mim_m3_2 w=38 l=66.6
+xcs2 vss vwell sky130_fd_pr__cap_mim_m3_2 w=38 l=66.6
+xcs3 vss vwell sky130_fd_pr__cap_mim_m3_2 w=38 l=66.6
+xcs4 vss vwell sky130_fd_pr__cap_mim_m3_2 w=38 l=66.6
 * two 234 ohm resistors, about 117 ohm, keep the return local and put its pole near 34 MHz,
 * far above the loop bandwidth
 xrr1 vtune vwell vss sky130_fd_pr__res_high_po w=2.85 l=0.8

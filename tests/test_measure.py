@@ -481,29 +481,6 @@ def test_missing_and_garbled_input(tmp_path):
     refused(command("osc", tmp_path), "osc.dat:501: unparsed line")
 
 
-# tune command
-
-@pytest.mark.parametrize("frequencies, monotonic", [
-    ([2.40e9, 2.50e9, 2.62e9], 1),
-    ([2.50e9, 2.40e9, 2.62e9], 0),
-    ([2.62e9, 2.50e9, 2.40e9], 0),
-])
-def test_tune_command(tmp_path, frequencies, monotonic):
-    write_tank(tmp_path / "tune.dat", frequencies, 30 * NS)
-    values = figures(command("tune", tmp_path, "--windows", "10:30,40:60,70:90"))
-    for number, frequency in enumerate(frequencies, start=1):
-        assert values[f"f_tune{number}_ghz"] == pytest.approx(frequency * 1e-9, rel=5e-4)
-    assert values["f_low_ghz"] == pytest.approx(2.40, rel=5e-4)
-    assert values["f_high_ghz"] == pytest.approx(2.62, rel=5e-4)
-    assert values["monotonic"] == monotonic
-
-
-def test_tune_needs_windows(tmp_path):
-    write_tank(tmp_path / "tune.dat", [2.5e9], 30 * NS)
-    refused(command("tune", tmp_path), "--windows")
-    refused(command("tune", tmp_path, "--windows", "10:5,20:30"), "does not end")
-
-
 # wake command
 
 FAST = {"handover": 30 * NS, "tau_start": 5 * NS, "kick": 0.2, "vbias_after": 0.52,

@@ -78,3 +78,39 @@ def test_garbled_line_fails(tmp_path):
 def test_empty_netlist_fails(tmp_path):
     with pytest.raises(merge_fingers.NetlistError):
         run(tmp_path, "* nothing here\n")
+
+
+BANK = """* extracted
+.subckt core bka bkb band vvar vss
+X0 bka band bkb vss sky130_fd_pr__nfet_01v8 ad=1 pd=5 as=1 ps=5 w=4 l=0.15
+X1 bkb band bka vss sky130_fd_pr__nfet_01v8 ad=2 pd=6 as=1 ps=5 w=4 l=0.15
+X2 bka band bkb vss sky130_fd_pr__nfet_01v8 ad=1 pd=5 as=3 ps=7 w=4 l=0.15
+X3 bkb band bka vss sky130_fd_pr__nfet_01v8 ad=1 pd=5 as=1 ps=5 w=4 l=0.15
+X4 bka band vvar vvar sky130_fd_pr__pfet_01v8 ad=0.12 pd=1.4 as=0.13 ps=1.5 w=0.42 l=2
+X5 vvar band bkb vvar sky130_fd_pr__pfet_01v8 ad=0.13 pd=1.5 as=0.12 ps=1.4 w=0.42 l=2
+X6 bka band vss vss sky130_fd_pr__nfet_01v8 ad=0.12 pd=1.4 as=0.13 ps=1.5 w=0.42 l=0.5
+.ends core
+"""
+
+
+def test_band_switch_is_one_device(tmp_path):
+    lines = run(tmp_path, BANK)
+    [switch] = [unit for unit in devices(lines, "nfet") if unit[6] == "w=16"]
+    assert switch[1:5] == ["bka", "band", "bkb", "vss"]
+    sizes = dict(item.split("=") for item in switch[6:])
+    assert sizes["nf"] == "4"
+    # x1 and x3 are written bkb first, so their ad is a bkb area
+    assert float(sizes["ad"]) == pytest.approx(1 + 1 + 1 + 1)
+    assert float(sizes["as"]) == pytest.approx(1 + 2 + 3 + 1)
+
+
+def test_pull_devices_keep_one_finger(tmp_path):
+    lines = run(tmp_path, BANK)
+    pulls = [unit for unit in devices(lines, "pfet")]
+    assert len(pulls) == 2
+    for unit in pulls:
+        sizes = dict(item.split("=") for item in unit[6:])
+        assert (sizes["w"], sizes["l"], sizes["nf"]) == ("0.42", "2", "1")
+    assert {unit[1] for unit in pulls} == {"bka", "vvar"}
+    [down] = [unit for unit in devices(lines, "nfet") if "l=0.5" in unit]
+    assert down[1:5] == ["bka", "band", "vss", "vss"] and "nf=1" in down

@@ -1,0 +1,156 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rhoca_measure import MeasureError, choose_band, locking_gain
+
+ROOT = Path(__file__).resolve().parent.parent
+VDD = 1.8
+NS = 1e-9
+SEGMENT = 12 * NS
+
+# band ends in GHz: codes 3, 4 and 5 cover 2.413 to 2.588, code 3 the most evenly
+BOTTOMS = {0: 2.52, 1: 2.48, 2: 2.44, 3: 2.39, 4: 2.37, 5: 2.34, 6: 2.31, 7: 2.28}
+TOPS = {0: 2.85, 1: 2.80, 2: 2.76, 3: 2.62, 4: 2.60, 5: 2.59, 6: 2.58, 7: 2.55}
+CURVE = {0.3: 2.41, 0.6: 2.43, 0.9: 2.46, 1.2: 2.52, 1.5: 2.60}
+
+
+def ghz(table):
+    return {code: value * 1e9 for code, value in table.items()}
+
+
+# band choice
+
+def test_choice_takes_the_most_balanced_covering_band():
+    assert choose_band(ghz(BOTTOMS), ghz(TOPS)) == (3, True)
+
+
+def test_choice_in_either_order_of_balance():
+    bottoms, tops = ghz(BOTTOMS), ghz(TOPS)
+    # code 2 made the more balanced one
+    bottoms[2], tops[2] = 2.395e9, 2.615e9
+    bottoms[3], tops[3] = 2.41e9, 2.75e9
+    assert choose_band(bottoms, tops) == (2, True)
+    bottoms[2], bottoms[3] = 2.41e9, 2.395e9
+    tops[2], tops[3] = 2.75e9, 2.615e9
+    assert choose_band(bottoms, tops) == (3, True)
+
+
+def test_choice_falls_back_to_the_largest_smaller_margin():
+    bottoms = {0: 2.50e9, 1: 2.45e9, 2: 2.42e9}
+    tops = {0: 2.80e9, 1: 2.75e9, 2: 2.58e9}
+    # code 1 misses 2.413 by 1.5 %, code 2 by 0.3 % at the low end and 0.3 % at the top
+    assert choose_band(bottoms, tops) == (2, False)
+
+
+# tuning gain at the locking point
+
+def test_locking_gain_known_curve():
+    lock, gain, ratio = locking_gain([1.8, 0.0, 0.9], [2.70e9, 2.40e9, 2.45e9])
+    assert gain == pytest.approx(0.25e9 / 0.9, rel=1e-9)
+    assert lock == pytest.approx(0.9 + 0.05e9 / (0.25e9 / 0.9), rel=1e-9)
+    assert ratio == pytest.approx(5.0, rel=1e-9)
+
+
+def test_locking_gain_refuses_a_fold_and_a_missed_target():
+    with pytest.raises(MeasureError, match="not monotonic"):
+        locking_gain([0.0, 0.9, 1.8], [2.40e9, 2.55e9, 2.52e9])
+    with pytest.raises(MeasureError, match="outside"):
+        locking_gain([0.0, 1.8], [2.51e9, 2.70e9])
+
+
+# tune command on a made-up calibration run
+
+def schedule(phase_code=3, standin_shift=0.001):
+    """(code, vtune, driven, frequency) for every window, in the deck's order"""
+    rows = [(code, 1.8, True, TOPS[code]) for code in range(8)]
+    rows += [(code, 0.0, True, BOTTOMS[code]) for code in reversed(range(8))]
+    bottom = BOTTOMS[phase_code]
+    rows += [(phase_code, 0.0, True, bottom), (phase_code, 0.0, False, bottom * (1 - standin_shift))]
+    for level, frequency in CURVE.items():
+        rows.append((phase_code, level, True, frequency))
+        if level == 0.9:
+            rows.append((phase_code, level, False, frequency * (1 + standin_shift)))
+    return rows
+
+
+def write_run(path, rows, segment=SEGMENT, drop=None):
+    step = 2e-12
+    time = np.arange(0, segment * len(rows), step)
+    index = np.minimum((time // segment).astype(int), len(rows) - 1)
+    table = np.array([(code, level, driven, frequency * 1e9) for code, level, driven, frequency in rows])
+    code, level, driven, frequency = (table[index, column] for column in range(4))
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(frequency[:-1] * step)))
+    vectors = {
+        "dp": VDD + 0.7 * np.sin(phase), "dn": VDD - 0.7 * np.sin(phase),
+        "vtune_pin": level,
+        "band0": VDD * (code % 2), "band1": VDD * ((code // 2) % 2), "band2": VDD * (code // 4),
+        "drive": level, "driver_on": driven,
+    }
+    if drop:
+        del vectors[drop]
+    with open(path, "w") as handle:
+        handle.write(" ".join(["time", *vectors]) + "\n")
+        np.savetxt(handle, np.column_stack([time, *vectors.values()]), fmt="% .10e")
+
+
+def command(directory):
+    environment = dict(os.environ, SIGNOFF_DIR=str(directory), SIGNOFF_VDD=str(VDD))
+    return subprocess.run([sys.executable, "-m", "rhoca_measure", "tune"], cwd=ROOT,
+                          env=environment, capture_output=True, text=True, timeout=120)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        match = re.fullmatch(r"([a-z0-9_]+) = (-?\d+(?:\.\d+)?)", line)
+        assert match, line
+        values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def test_tune_command(tmp_path):
+    write_run(tmp_path / "tune.dat", schedule())
+    values = figures(command(tmp_path))
+    assert values["band"] == 3
+    assert values["band_covers"] == 1
+    assert values["f_low_ghz"] == pytest.approx(2.39, rel=2e-4)
+    assert values["f_high_ghz"] == pytest.approx(2.62, rel=2e-4)
+    assert values["f_code6_low_ghz"] == pytest.approx(2.31, rel=2e-4)
+    assert values["f_code6_high_ghz"] == pytest.approx(2.58, rel=2e-4)
+    # code 3 topping 2.62 against code 2 bottoming at 2.44 is the narrowest overlap
+    assert values["overlap_min_pct"] == pytest.approx(100 * (2.62 - 2.44) / 2.44, rel=1e-3)
+    assert values["lowest_range_less_step_pct"] == pytest.approx(
+        100 * (2.55 / 2.28 - 2.31 / 2.28), rel=1e-3)
+    # 2.5 GHz lies between 0.9 V (2.46) and 1.2 V (2.52)
+    assert values["kvco_lock_mhz_per_v"] == pytest.approx(200, rel=2e-3)
+    assert values["vtune_lock_v"] == pytest.approx(0.9 + 0.04 / 0.2, rel=2e-3)
+    # 1.2 to 1.5 V against 0 to 0.3 V
+    assert values["kvco_ratio"] == pytest.approx(0.08 / 0.02, rel=5e-3)
+    assert values["standin_dev_0v0_pct"] == pytest.approx(-0.1, abs=2e-3)
+    assert values["standin_dev_0v9_pct"] == pytest.approx(0.1, abs=2e-3)
+    assert values["standin_dev_pct"] == pytest.approx(0.1, abs=2e-3)
+
+
+def test_tune_command_refuses_a_curve_in_another_band(tmp_path):
+    write_run(tmp_path / "tune.dat", schedule(phase_code=4))
+    result = command(tmp_path)
+    assert result.returncode != 0
+    assert "chooses code 3" in result.stderr
+
+
+def test_tune_command_refuses_missing_and_short_windows(tmp_path):
+    write_run(tmp_path / "tune.dat", schedule(), drop="driver_on")
+    result = command(tmp_path)
+    assert result.returncode != 0 and "driver_on" in result.stderr
+    write_run(tmp_path / "tune.dat", schedule(), segment=8 * NS)
+    result = command(tmp_path)
+    assert result.returncode != 0 and "lasts only" in result.stderr
+    (tmp_path / "tune.dat").write_text("time dp\n0 1\n")
+    assert command(tmp_path).returncode != 0
