@@ -23,7 +23,17 @@ from .measures import (
     time_average,
     window_minimum,
 )
-from .phase_noise import bias_phase_noise, dbc, read_noise_file, tail_phase_noise, tank_phase_noise
+from .phase_noise import (
+    LOCK_FREQUENCY,
+    bias_phase_noise,
+    dbc,
+    lock_point,
+    read_noise_file,
+    tail_phase_noise,
+    tank_phase_noise,
+    tune_steps,
+    well_phase_noise,
+)
 from .waveform import MeasureError, read_wrdata
 
 STEADY_WINDOW = 40e-9
@@ -139,22 +149,6 @@ def measure_osc(directory, vdd):
     figures.update(_stress(record, start, stop, start, stop))
     figures["ibias_ua"] = time_average(time, record["ibias_current"], start, stop) * 1e6
     figures["ibias_pin_v"] = time_average(time, record["ibias_voltage"], start, stop)
-    return figures
-
-
-def measure_tune(directory, windows):
-    record = _load(directory, "tune.dat", ("dp", "dn"))
-    differential = record["dp"] - record["dn"]
-
-    tuned = []
-    for number, (start, stop) in enumerate(windows, start=1):
-        with about(f"tune.dat window {number}"):
-            tuned.append(tank_frequency(record.time, differential, start, stop))
-
-    figures = {f"f_tune{number}_ghz": value * 1e-9 for number, value in enumerate(tuned, start=1)}
-    figures["f_low_ghz"] = min(tuned) * 1e-9
-    figures["f_high_ghz"] = max(tuned) * 1e-9
-    figures["monotonic"] = int(all(b > a for a, b in zip(tuned, tuned[1:])))
     return figures
 
 
@@ -302,21 +296,64 @@ def measure_pd(directory, vdd):
     }
 
 
+# the pn bench's last three vtune levels, 0.1 V apart, each measured over its last 10 ns
+# the varactor gates follow a vtune step through their 3 kohm with about 12 ns, so 0.5 MHz
+# between stretches leaves about 0.3 MHz of a 0.1 V step unsettled
+LOCK_POINTS = 3
+LOCK_STRETCH = 10e-9
+LOCK_DRIFT = 0.5e6
+
+
+def _lock(directory):
+    record = _load(directory, "pn_tune.dat", ("dp", "dn", "vtune"))
+    time = record.time
+    differential = record["dp"] - record["dn"]
+    vtune = record["vtune"]
+
+    with about("pn_tune.dat"):
+        steps = tune_steps(time, vtune)
+        if len(steps) < LOCK_POINTS:
+            raise MeasureError(f"{len(steps)} vtune level(s), {LOCK_POINTS} are needed")
+
+    levels, frequencies = [], []
+    for number, (start, stop) in enumerate(steps[-LOCK_POINTS:], start=1):
+        with about(f"pn_tune.dat lock point {number}"):
+            if stop - start < 2 * LOCK_STRETCH:
+                raise MeasureError(
+                    f"vtune held {(stop - start) * 1e9:.1f} ns, "
+                    f"{2 * LOCK_STRETCH * 1e9:.0f} ns are needed")
+            frequencies.append(
+                settled_frequency(time, differential, stop, LOCK_DRIFT, LOCK_STRETCH))
+            levels.append(time_average(time, vtune, stop - LOCK_STRETCH, stop))
+
+    with about("pn_tune.dat"):
+        return lock_point(levels, frequencies, LOCK_FREQUENCY)
+
+
 def measure_pn(directory):
     record = _load(directory, "pn_tran.dat", ("dp", "dn"))
     _, _, tank, amplitudes = _steady(record, tail=False, slope=False)
     noise = read_noise_file(Path(directory) / "pn_noise.txt")
+    vtune_lock, kvco = _lock(directory)
 
     tank_term = tank_phase_noise(noise["s_tank"], noise["f_res"], noise["q_tank"], sum(amplitudes))
-    bias_term = bias_phase_noise(noise["kvco"], noise["s_gate"])
+
+    # the macro's own bias resistors on the gates and in the return, then the loop filter's
+    bias_term = bias_phase_noise(kvco, noise["s_gate"]) + well_phase_noise(
+        kvco, noise["s_well"] - noise["s_loop"])
+    loop_term = well_phase_noise(kvco, noise["s_loop"])
     tail_term = tail_phase_noise(
         noise["s_tail"], noise["r_tank"], noise["f_res"], noise["q_tank"], sum(amplitudes))
     return {
-        "pn_1mhz_dbc": dbc(tank_term + bias_term + tail_term),
+        "pn_1mhz_dbc": dbc(tank_term + bias_term + tail_term + loop_term),
         "pn_tank_dbc": dbc(tank_term),
         "pn_varbias_dbc": dbc(bias_term),
         "pn_tail_dbc": dbc(tail_term),
-        "kvco_mhz_per_v": noise["kvco"] * 1e-6,
+        "pn_loop_dbc": dbc(loop_term),
+        "pn_loop_included": 1,
+        "kvco_mhz_per_v": kvco * 1e-6,
+        "vtune_lock_v": vtune_lock,
+        "kvco_ss_mhz_per_v": noise["kvco_ss"] * 1e-6,
         "q_tank": noise["q_tank"],
         "f_pn_ghz": tank * 1e-9,
     }
