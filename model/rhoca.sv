@@ -7,6 +7,7 @@ module rhoca (
   input real vref,
   input real vvar,
   input real ibias,
+  input logic [2:0] band,
   input logic pd,
   output logic outp,
   output logic outn
@@ -42,6 +43,7 @@ module rhoca (
   logic warned_vref = 1'b0;
   logic warned_vvar = 1'b0;
   logic warned_ibias = 1'b0;
+  logic warned_band = 1'b0;
 
   function automatic real now_s();
     now_s = $realtime * 1e-12;
@@ -54,6 +56,14 @@ module rhoca (
     if (value == -1.0)
       $fatal(1, "rhoca_params.svh: %s(%0d, %0d) is -1.0, outside the table", name, row, column);
     checked = value;
+  endfunction
+
+  // band code, an unknown bit taken as low
+  function automatic integer band_code();
+    integer index;
+    band_code = 0;
+    for (index = 0; index < 3; index = index + 1)
+      if (band[index] === 1'b1) band_code = band_code + (1 << index);
   endfunction
 
   // amplitude grid of the class-c tables or of the start-up table
@@ -72,7 +82,7 @@ module rhoca (
   task automatic tank(input integer state, input logic small_signal, input real a,
                       output real c, output real g, output real w);
     real supply, position, fraction, weight, c_low, c_high, g_low, g_high, w2;
-    integer i, k, size;
+    integer i, k, size, code;
 
     supply = vdd - vss;
     position = (vtune - vss) / P_TUNE_STEP;
@@ -134,6 +144,11 @@ module rhoca (
 
     c = c + P_C_BUF + P_C_WIRE;
     g = g + P_G_BUF;
+
+    // band bank, measured against the nominal code in class c at mid tune
+    code = band_code();
+    c = c + checked(p_c_band(code), "p_c_band", -1, code);
+    g = g + checked(p_g_band(code), "p_g_band", -1, code);
 
     // supply slopes, taken with the pair running
     if (state != POWER_DOWN) begin
@@ -250,6 +265,10 @@ module rhoca (
     if (!warned_ibias && (ibias < 99e-6 || ibias > 121e-6)) begin
       warned_ibias = 1'b1;
       $warning("rhoca: ibias %.1f uA is more than 10 %% away from 110 uA", ibias * 1e6);
+    end
+    if (!warned_band && $isunknown(band)) begin
+      warned_band = 1'b1;
+      $warning("rhoca: band %b has an unknown bit, taken as low", band);
     end
   endtask
 

@@ -13,12 +13,13 @@ module rhoca_run_tb;
   real vref = 0.55;
   real vvar = 1.52;
   real ibias = 110e-6;
+  logic [2:0] band = 3'd0;
   logic pd = 1'b1;
   wire outp, outn;
 
   rhoca dut (
     .vdd(vdd), .vss(vss), .vtune(vtune), .vref(vref), .vvar(vvar), .ibias(ibias),
-    .pd(pd), .outp(outp), .outn(outn)
+    .band(band), .pd(pd), .outp(outp), .outn(outn)
   );
 
   // amplitude after pd falls, one entry a model step
@@ -54,6 +55,16 @@ module rhoca_run_tb;
     count = $sscanf(text, "%f", value);
     if (!number_text(text) || count != 1 || !(value >= low && value <= high))
       $fatal(1, "rhoca_run_tb: +%s=%s is not a value from %g to %g", name, text, low, high);
+  endtask
+
+  task automatic plusarg_band(inout logic [2:0] code);
+    string text;
+    integer value;
+    if (!$value$plusargs("band=%s", text)) return;
+    if (text.len() != 1 || text[0] < "0" || text[0] > "7")
+      $fatal(1, "rhoca_run_tb: +band=%s is not a code from 0 to 7", text);
+    value = text[0] - "0";
+    code = value;
   endtask
 
   // settled class c: amplitude within 0.1 mV and frequency within 10 kHz over a 10 ns stretch
@@ -110,9 +121,12 @@ module rhoca_run_tb;
 
     if (!$value$plusargs("mode=%s", mode)) $fatal(1, "rhoca_run_tb: +mode=point, tune or pdwidth is missing");
     vdd = dut.P_VDD;
+    band = dut.P_BAND_NOMINAL;
     plusarg_real("vdd", 0.5, 2.5, vdd);
     plusarg_real("vtune", 0.0, 1.8, vtune);
+    plusarg_band(band);
     $display("vdd_v = %.4f", vdd);
+    $display("band = %0d", band);
 
     #(20.0 * NS);
 

@@ -6,6 +6,7 @@ module rhoca_tb;
   localparam real PI = 3.14159265358979;
   localparam real TIME_LIMIT = 10000.0 * NS;
   localparam integer PERIODS = 100;
+  localparam real BAND_STEP = 0.014;
 
   real vdd = 1.8;
   real vss = 0.0;
@@ -13,12 +14,13 @@ module rhoca_tb;
   real vref = 0.55;
   real vvar = 1.52;
   real ibias = 110e-6;
+  logic [2:0] band = 3'd0;
   logic pd = 1'b1;
   wire outp, outn;
 
   rhoca dut (
     .vdd(vdd), .vss(vss), .vtune(vtune), .vref(vref), .vvar(vvar), .ibias(ibias),
-    .pd(pd), .outp(outp), .outn(outn)
+    .band(band), .pd(pd), .outp(outp), .outn(outn)
   );
 
   integer failures = 0;
@@ -136,9 +138,12 @@ module rhoca_tb;
 
   initial begin : sequence_run
     real f_before, f_now, f_expected, f_after, w, c_before, c_after, supply_before;
-    real a_before, a_pulse, a_150, a_final, t_short;
-    integer restarts, edges_before;
+    real a_before, a_pulse, a_150, a_final, t_short, step;
+    real f_band [0:7];
+    integer restarts, edges_before, code;
     logic found;
+
+    band = dut.P_BAND_NOMINAL;
 
     // power-down reset
     #(1.0 * NS);
@@ -203,6 +208,49 @@ module rhoca_tb;
     check(f_after > 1.001 * f_before && close(f_after, dut.frequency, 1e-4 * dut.frequency), "tune step frequency from edges",
           $sformatf("%.6f GHz at 1.2 V against %.6f GHz at 0.9 V", f_after / 1e9, f_before / 1e9));
     vtune = 0.9;
+    #(300.0 * NS);
+
+    // band step at once, from the nominal code to the next
+    f_before = dut.frequency;
+    code = dut.P_BAND_NOMINAL < 7 ? dut.P_BAND_NOMINAL + 1 : dut.P_BAND_NOMINAL - 1;
+    band = code;
+    #(0.5 * NS);
+    f_now = dut.frequency;
+    w = 2.0 * PI * f_before;
+    c_before = 2.0 / (dut.P_L * (w * w + (dut.P_R / dut.P_L) * (dut.P_R / dut.P_L)));
+    c_after = c_before + dut.p_c_band(code) - dut.p_c_band(dut.P_BAND_NOMINAL);
+    f_expected = $sqrt(2.0 / (dut.P_L * c_after) - (dut.P_R / dut.P_L) * (dut.P_R / dut.P_L)) / (2.0 * PI);
+    check(close(f_now, f_expected, 0.05 * (f_expected > f_before ? f_expected - f_before : f_before - f_expected)),
+          "band step at once", $sformatf("%.3f MHz change 0.5 ns after code %0d to %0d, %.3f MHz expected",
+          (f_now - f_before) / 1e6, dut.P_BAND_NOMINAL, code, (f_expected - f_before) / 1e6));
+
+    // every band code in class c, settled
+    restarts = dut.restart_count;
+    for (code = 0; code < 8; code = code + 1) begin
+      band = code;
+      #(300.0 * NS);
+      measure(PERIODS, f_band[code]);
+      check(close(f_band[code], dut.frequency, 1e-4 * dut.frequency), $sformatf("band %0d frequency from edges", code),
+            $sformatf("%.6f GHz against the model's %.6f GHz", f_band[code] / 1e9, dut.frequency / 1e9));
+      if (code > 0) begin
+        step = 1.0 - f_band[code] / f_band[code - 1];
+        check(step > 0.5 * BAND_STEP && step < 1.5 * BAND_STEP, $sformatf("band step %0d to %0d", code - 1, code),
+              $sformatf("%.3f %% lower, %.1f %% expected", step * 100.0, BAND_STEP * 100.0));
+      end
+    end
+    step = 1.0 - f_band[7] / f_band[0];
+    check(step > 5.0 * BAND_STEP && step < 9.0 * BAND_STEP, "band span",
+          $sformatf("code 7 %.3f %% below code 0", step * 100.0));
+    check(dut.restart_count == restarts && dut.done === 1'b1, "band steps in class c",
+          $sformatf("%0d restarts, done %b", dut.restart_count - restarts, dut.done));
+
+    // an unknown bit is taken as low, and the outputs stay known
+    band = 3'b1x0;
+    #(300.0 * NS);
+    measure(PERIODS, f_after);
+    check(close(f_after, f_band[4], 1e-4 * f_band[4]), "band with an unknown bit",
+          $sformatf("%.6f GHz at 1x0 against %.6f GHz at code 4", f_after / 1e9, f_band[4] / 1e9));
+    band = dut.P_BAND_NOMINAL;
     #(300.0 * NS);
 
     // drains shorted for 15 ns outside the macro, as in the transistor restart bench;

@@ -140,34 +140,39 @@ xccp2 dp varp sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8
 xccn1 dn varn sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8
 xccn2 dn varn sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8
 
-* varactor gate bias from vvar, ~3 kohm keeps its noise through kvco small
-xrvp vvar varp vss sky130_fd_pr__res_high_po w=0.5 l=3.4
-xrvn vvar varn vss sky130_fd_pr__res_high_po w=0.5 l=3.4
+* varactor gate bias from vvar
+* 1.7 kohm against about 3.4 pF settles the gates within 6 ns of a vtune step, and its noise
+* through kvco stays under the tank's
+xrvp vvar varp vss sky130_fd_pr__res_high_po w=0.5 l=1.5
+xrvn vvar varn vss sky130_fd_pr__res_high_po w=0.5 l=1.5
 
 * band bank, binary weighted, a higher code adds capacitance
 * one unit is a 4.5 um mim on each drain, about 1.4 % of frequency; the switch sits between the two plates
 * 8 um of switch per unit keeps its series loss out of the tank budget in the lowest band
 * off nodes are pulled to vvar, so their swing stays above vss and no switch turns on; the pull-ups
 * conduct only while their switch is off and the pull-downs only while it is on, so vvar gives no dc
-* long weak pull devices, because they load the off nodes at the tank frequency
+* a band change must move its nodes within a cycle or two: a half-on switch of the larger bits
+* loads the tank enough to stop the class-c oscillation at ss
+* pull-downs of 2 um per unit empty an on-going node at once, and carry no swing once it is on
+* pull-ups scale with the bit, about 12 kohm per unit, and load an off node's swing by a few percent
 * bit 0
 xcb0p1 dp bka0 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcb0n1 dn bkb0 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xsw0 bka0 band0 bkb0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-xpu0a bka0 band0 vvar vvar sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpu0b bkb0 band0 vvar vvar sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpd0a bka0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpd0b bkb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu0a bka0 band0 vvar vvar sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu0b bkb0 band0 vvar vvar sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpd0a bka0 band0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpd0b bkb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * bit 1
 xcb1p1 dp bka1 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcb1p2 dp bka1 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcb1n1 dn bkb1 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcb1n2 dn bkb1 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xsw1 bka1 band1 bkb1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
-xpu1a bka1 band1 vvar vvar sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpu1b bkb1 band1 vvar vvar sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpd1a bka1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpd1b bkb1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu1a bka1 band1 vvar vvar sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpu1b bkb1 band1 vvar vvar sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpd1a bka1 band1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpd1b bkb1 band1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * bit 2
 xcb2p1 dp bka2 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcb2p2 dp bka2 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
@@ -178,10 +183,10 @@ xcb2n2 dn bkb2 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcb2n3 dn bkb2 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcb2n4 dn bkb2 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xsw2 bka2 band2 bkb2 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=36.64 ps=45.8
-xpu2a bka2 band2 vvar vvar sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpu2b bkb2 band2 vvar vvar sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpd2a bka2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpd2b bkb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu2a bka2 band2 vvar vvar sky130_fd_pr__pfet_01v8 w=1.68 l=0.3 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xpu2b bkb2 band2 vvar vvar sky130_fd_pr__pfet_01v8 w=1.68 l=0.3 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xpd2a bka2 band2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpd2b bkb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * 2f0 return for the varactor wells
 * the tail's pulses drive the tank's common mode at twice the tank frequency into the wells; 40 pF

@@ -10,7 +10,15 @@ from rhoca_measure.describing import (
     phasor,
     tank_frequency,
 )
-from rhoca_measure.model_bench import BenchError, echoed, printed, spice_number, wiring_capacitance
+from rhoca_measure.model_bench import (
+    BenchError,
+    band_admittance,
+    echoed,
+    nominal_band,
+    printed,
+    spice_number,
+    wiring_capacitance,
+)
 from rhoca_measure.waveform import MeasureError
 
 FREQUENCY = 2.5e9
@@ -156,3 +164,45 @@ def test_printed_figures():
         printed("f_model_ghz = x\n", "f_model_ghz")
     with pytest.raises(BenchError):
         printed("", "f_model_ghz")
+
+
+@pytest.mark.parametrize("text, code", [
+    (".param band0=1 band1=1 band2=0\n", 3),
+    ("* band\n.param band0=0 band1=0 band2=1\n", 4),
+    (".PARAM band2 = 1\n.param band1=0\n.param band0=1 vref=0.55\n", 5),
+])
+def test_nominal_band(text, code):
+    assert nominal_band(text) == code
+
+
+@pytest.mark.parametrize("text", [
+    ".param band0=1 band1=1\n",
+    ".param band0=1 band1=2 band2=0\n",
+    ".param band0=1 band1=1 band2=0\n.param band1=0\n",
+    "* .param band0=1 band1=1 band2=0\n",
+    "",
+])
+def test_nominal_band_refuses_garbled_files(text):
+    with pytest.raises(BenchError):
+        nominal_band(text)
+
+
+def test_band_admittance():
+    # 30 ff a code and 0.1 ms of switch loss a code, nominal code 3
+    points = {code: (1.5e-12 + 30e-15 * code, 1e-3 + 1e-4 * code, 3.7e-3) for code in range(8)}
+    bands = band_admittance(points, 3)
+    assert bands[3] == (0.0, 0.0)
+    assert bands[7][0] == pytest.approx(120e-15, rel=1e-9)
+    assert bands[0][0] == pytest.approx(-90e-15, rel=1e-9)
+    assert bands[7][1] == pytest.approx(4e-4, rel=1e-9)
+    assert bands[0][1] == pytest.approx(-3e-4, rel=1e-9)
+    assert band_admittance(points, 0)[3][0] == pytest.approx(90e-15, rel=1e-9)
+
+
+def test_band_admittance_needs_every_code():
+    points = {code: (1.5e-12, 1e-3, 3.7e-3) for code in range(8)}
+    del points[5]
+    with pytest.raises(BenchError):
+        band_admittance(points, 3)
+    with pytest.raises(BenchError):
+        band_admittance(points, 5)

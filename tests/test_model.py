@@ -10,21 +10,42 @@ MODEL = ROOT / "model"
 PARAMS = MODEL / "corners" / "tt"
 FAULT = ROOT / "tests" / "faults" / "model_outp_unknown.patch"
 
-# stand-in for rhoca with a known tuning line, amplitude steps and hand-over, for the run bench
+BAND_SIGN_FAULT = """deliberate test bug: the band bank's capacitance is taken away instead of added, so a higher
+code raises the frequency.
+
+--- a/model/rhoca.sv
++++ b/model/rhoca.sv
+@@ -147,7 +147,7 @@
+ 
+     // band bank, measured against the nominal code in class c at mid tune
+     code = band_code();
+-    c = c + checked(p_c_band(code), "p_c_band", -1, code);
++    c = c - checked(p_c_band(code), "p_c_band", -1, code);
+     g = g + checked(p_g_band(code), "p_g_band", -1, code);
+ 
+     // supply slopes, taken with the pair running
+"""
+
+# stand-in for rhoca with a known tuning line, 1 % lower for each band code above 3, amplitude
+# steps and hand-over, for the run bench
 FAKE = """`timescale 1ps/1fs
 module rhoca (input real vdd, input real vss, input real vtune, input real vref, input real vvar,
-              input real ibias, input logic pd, output logic outp, output logic outn);
+              input real ibias, input logic [2:0] band, input logic pd, output logic outp, output logic outn);
   localparam real P_VDD = 1.8;
   localparam real P_A_BUF = 0.1;
+  localparam integer P_BAND_NOMINAL = 3;
   real amplitude = 0.0;
   real frequency = 2.0e9;
   real frequency_small_signal = 2.0e9;
   logic done = 1'b0;
   logic level = 1'b0;
 
-  always begin
+  always begin : tank
+    integer code;
+    code = band;
     frequency = 2.0e9 + 100e6 * vtune
               + 200e6 * (vtune < `STEEP_START ? 0.0 : vtune > `STEEP_START + 0.02 ? 0.02 : vtune - `STEEP_START);
+    frequency = frequency * (1.0 - 0.01 * (code - P_BAND_NOMINAL));
     frequency_small_signal = 1.05 * frequency;
     if (pd === 1'b0 && amplitude > P_A_BUF) level = !level;
     outp <= level;
@@ -100,19 +121,32 @@ def test_model_bench_passes(tmp_path):
     assert not re.search(r"^FAIL", result.stdout, re.MULTILINE)
 
 
-def test_model_bench_catches_unknown_outp(tmp_path):
+def patched_model(tmp_path, patch):
     copy = tmp_path / "copy"
     (copy / "model").mkdir(parents=True)
     shutil.copy(MODEL / "rhoca.sv", copy / "model" / "rhoca.sv")
-    applied = subprocess.run([tool("patch"), "-p1", "-d", str(copy), "-i", str(FAULT)],
+    applied = subprocess.run([tool("patch"), "-p1", "-d", str(copy), "-i", str(patch)],
                              capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
     assert (copy / "model" / "rhoca.sv").read_text() != (MODEL / "rhoca.sv").read_text()
+    return copy / "model" / "rhoca.sv"
 
-    result, verdicts = model_bench(tmp_path, copy / "model" / "rhoca.sv")
+
+def test_model_bench_catches_unknown_outp(tmp_path):
+    result, verdicts = model_bench(tmp_path, patched_model(tmp_path, FAULT))
     assert result.returncode != 0
     assert verdicts and verdicts[-1].startswith("FAIL ")
     assert re.search(r"^FAIL  no unknown output or NaN", result.stdout, re.MULTILINE)
+
+
+def test_model_bench_catches_band_sign(tmp_path):
+    patch = tmp_path / "band_sign.patch"
+    patch.write_text(BAND_SIGN_FAULT)
+    result, verdicts = model_bench(tmp_path, patched_model(tmp_path, patch))
+    assert result.returncode != 0
+    assert verdicts and verdicts[-1].startswith("FAIL ")
+    assert re.search(r"^FAIL  band step at once", result.stdout, re.MULTILINE)
+    assert re.search(r"^FAIL  band step 0 to 1", result.stdout, re.MULTILINE)
 
 
 def test_run_bench_point_known_answer(tmp_path):
@@ -120,11 +154,21 @@ def test_run_bench_point_known_answer(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     values = figures(result.stdout)
     assert values["vdd_v"] == pytest.approx(1.8)
+    assert values["band"] == 3
     assert values["f_model_ghz"] == pytest.approx(2.09, rel=1e-5)
     assert values["f_small_signal_ghz"] == pytest.approx(1.05 * 2.09, rel=1e-5)
     assert values["amp_model_v"] == pytest.approx(1.0)
     # the amplitude dips out of the band at 35 ns and is back for good at 40 ns
     assert values["t_wake_ns"] == pytest.approx(40.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("code, scale", [(0, 1.03), (7, 0.96)])
+def test_run_bench_band(tmp_path, code, scale):
+    result = run(fake_bench(tmp_path, 1.0), "+mode=point", f"+band={code}")
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = figures(result.stdout)
+    assert values["band"] == code
+    assert values["f_model_ghz"] == pytest.approx(2.09 * scale, rel=1e-5)
 
 
 @pytest.mark.parametrize("steep_start", [0.0, 1.78])
@@ -149,7 +193,9 @@ def test_run_bench_pd_widths(tmp_path):
     assert all(float(row[1]) == pytest.approx(40.0, abs=1e-3) for row in rows)
 
 
-@pytest.mark.parametrize("plusargs", [["+mode=point", "+vdd=1.7x"], ["+vtune=0.9"], ["+mode=sweep"]])
+@pytest.mark.parametrize("plusargs", [["+mode=point", "+vdd=1.7x"], ["+vtune=0.9"], ["+mode=sweep"],
+                                      ["+mode=point", "+band=8"], ["+mode=point", "+band=x"],
+                                      ["+mode=point", "+band=12"]])
 def test_run_bench_refuses_bad_arguments(tmp_path, plusargs):
     result = run(fake_bench(tmp_path, 1.0), *plusargs)
     assert result.returncode != 0

@@ -1,4 +1,4 @@
-core_drive: the core with its inductor and bias block, drains driven differentially at one frequency
+core_drive: the core with its inductor and bias block, drains driven differentially at one frequency, in each band code
 .include @HEADER@
 .include @NETLIST@
 
@@ -6,7 +6,15 @@ vsup vdd 0 {vdd+@SUPPLY_STEP@}
 xind dp dn vdd rhoca_ind
 vmeter_p dp dp_core 0
 vmeter_n dn dn_core 0
-xcore dp_core dn_core vbias vtail vtune vvar 0 rhoca_core
+xcore dp_core dn_core vbias vtail vtune vvar band0 band1 band2 0 rhoca_core
+
+* band pins at logic levels, the bits set from each code in the control loop
+vbit0 bit0 0 0
+vbit1 bit1 0 0
+vbit2 bit2 0 0
+bband0 band0 0 v = v(bit0)*v(vdd)
+bband1 band1 0 v = v(bit1)*v(vdd)
+bband2 band2 0 v = v(bit2)*v(vdd)
 
 * differential drive, the common mode left to the inductor's centre tap
 vamp amp 0 0.5
@@ -37,20 +45,28 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 let index = 0
-foreach tune @TUNES@
-  foreach amplitude @AMPS@
-    alter vtune_src dc = $tune
-    alter vamp dc = $amplitude
-    save dp dn vmeter_p#branch vmeter_n#branch vsup#branch
-    tran @STEP@ @TSTOP@ @TSTART@ @STEP@
-    let ip = i(vmeter_p)
-    let in = i(vmeter_n)
-    let isup = -i(vsup)
-    set name = "@PREFIX@{$&index}.dat"
-    wrdata $name dp dn ip in isup
-    destroy all
-    reset
-    let index = index + 1
+foreach code @CODES@
+  let bit2 = floor($code/4)
+  let bit1 = floor($code/2) - 2*bit2
+  let bit0 = $code - 2*floor($code/2)
+  foreach tune @TUNES@
+    foreach amplitude @AMPS@
+      alter vbit0 dc = $&bit0
+      alter vbit1 dc = $&bit1
+      alter vbit2 dc = $&bit2
+      alter vtune_src dc = $tune
+      alter vamp dc = $amplitude
+      save dp dn vmeter_p#branch vmeter_n#branch vsup#branch
+      tran @STEP@ @TSTOP@ @TSTART@ @STEP@
+      let ip = i(vmeter_p)
+      let in = i(vmeter_n)
+      let isup = -i(vsup)
+      set name = "@PREFIX@{$&index}.dat"
+      wrdata $name dp dn ip in isup
+      destroy all
+      reset
+      let index = index + 1
+    end
   end
 end
 .endc

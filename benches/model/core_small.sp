@@ -5,7 +5,13 @@ core_small: small-signal capacitance of the core at its class-c operating point,
 vsup vdd 0 {vdd}
 vdrive_p dp_core 0 dc {vdd} ac 0.5
 vdrive_n dn_core 0 dc {vdd} ac 0.5 180
-xcore dp_core dn_core vbias vtail vtune vvar 0 rhoca_core
+xcore dp_core dn_core vbias vtail vtune vvar band0 band1 band2 0 rhoca_core
+
+* nominal band
+.include @ROOT@/benches/lib/band.spice
+vband0 band0 0 {band0*vdd}
+vband1 band1 0 {band1*vdd}
+vband2 band2 0 {band2*vdd}
 
 vpd pd 0 0
 vdone done 0 {vdd}

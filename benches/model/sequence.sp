@@ -11,7 +11,7 @@ rpd pd_src pd 1k
 * the blocks as the top level wires them, drains held at vdd
 xdelay pd restart done done_b vdd 0 rhoca_delaygen
 xbias ibias vtail vbias vref pd done vdd 0 rhoca_bias
-xcore vdd vdd vbias vtail vtune vvar 0 rhoca_core
+xcore vdd vdd vbias vtail vtune vvar band0 band1 band2 0 rhoca_core
 xrestart clock done_b restart vdd 0 rhoca_restart
 
 * stand-in for outp: a 2.5 ghz clock through 500 ohm, held low from @T_STOP@ by a bench switch
@@ -20,6 +20,12 @@ rclock clock_drive clock 500
 vgate clock_gate 0 pwl(0 0 @T_STOP@ 0 {@T_STOP@+30p} 1)
 sclock clock 0 clock_gate 0 clock_stop
 .model clock_stop sw vt=0.5 vh=0.1 ron=1 roff=1e12
+
+* nominal band
+.include @ROOT@/benches/lib/band.spice
+vband0 band0 0 {band0*vdd}
+vband1 band1 0 {band1*vdd}
+vband2 band2 0 {band2*vdd}
 
 vref_src vref_ideal 0 0.55
 rref vref_ideal vref 2k

@@ -4,26 +4,28 @@ localparam real P_VDD = 1.98;
 localparam real P_TEMP = -40.0;
 localparam real P_L = 5.0001e-09;
 localparam real P_R = 7.854;
-localparam real P_F_DRIVE = 2500000000.0;
+localparam real P_F_DRIVE = 2700000000.0;
 localparam real P_C_WIRE = 1.5000000000000002e-14;
 localparam real P_C_BUF = 5.403230488275717e-15;
 localparam real P_G_BUF = 2.8491617964936278e-05;
 localparam real P_A_BUF = 0.05;
-localparam real P_C_OFF = 1.5478053100678248e-12;
-localparam real P_G_OFF = 0.0005493636313172183;
+localparam real P_C_OFF = 1.3376070530649727e-12;
+localparam real P_G_OFF = 0.0005428524547875828;
 localparam integer P_N_TUNE = 7;
 localparam real P_TUNE_STEP = 0.3;
 localparam integer P_N_AMP = 4;
 localparam integer P_N_START = 4;
-localparam real P_DC_DVDD = -1.217528897670254e-14;
-localparam real P_DG_DVDD = -0.0002162758416968287;
-localparam real P_T_HANDOVER = 3.769112503773115e-08;
-localparam real P_T_TAIL = 2.4235016627901524e-08;
-localparam real P_TAU_BIAS = 1.2521021127447873e-08;
+localparam integer P_N_BAND = 8;
+localparam integer P_BAND_NOMINAL = 3;
+localparam real P_DC_DVDD = -1.482994780603653e-14;
+localparam real P_DG_DVDD = -0.00020605696150434102;
+localparam real P_T_HANDOVER = 3.7691131991149874e-08;
+localparam real P_T_TAIL = 2.383551678048058e-08;
+localparam real P_TAU_BIAS = 1.2041016232772873e-08;
 localparam real P_T_DETECT = 7.317948724034879e-09;
-localparam real P_I_PD = 1.8285153347397043e-10;
-localparam real P_I_START = 0.004217648148257496;
-localparam real P_I_RUN = 0.003816658389489209;
+localparam real P_I_PD = 1.9550334431921672e-10;
+localparam real P_I_START = 0.004166689335936651;
+localparam real P_I_RUN = 0.003934189133909368;
 function automatic real p_amp(input integer index);
   case (index)
     0: p_amp = 0.55;
@@ -44,109 +46,135 @@ function automatic real p_start_amp(input integer index);
 endfunction
 function automatic real p_c_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_c_core = 1.6621761070788793e-12;
-    1: p_c_core = 1.6544826108210125e-12;
-    2: p_c_core = 1.6474291109130034e-12;
-    3: p_c_core = 1.6414926400874309e-12;
-    4: p_c_core = 1.655829888971724e-12;
-    5: p_c_core = 1.6478999442983004e-12;
-    6: p_c_core = 1.6405318182843881e-12;
-    7: p_c_core = 1.6342804952266265e-12;
-    8: p_c_core = 1.6436895204806613e-12;
-    9: p_c_core = 1.635289037951418e-12;
-    10: p_c_core = 1.6273234785391548e-12;
-    11: p_c_core = 1.6204929284030656e-12;
-    12: p_c_core = 1.6226255864113477e-12;
-    13: p_c_core = 1.6126756899828516e-12;
-    14: p_c_core = 1.600863472862326e-12;
-    15: p_c_core = 1.5876803688347545e-12;
-    16: p_c_core = 1.5618869996538387e-12;
-    17: p_c_core = 1.5333796282131502e-12;
-    18: p_c_core = 1.5062624128973883e-12;
-    19: p_c_core = 1.4852003227223785e-12;
-    20: p_c_core = 1.370702881225172e-12;
-    21: p_c_core = 1.3530437741221207e-12;
-    22: p_c_core = 1.3431563938472307e-12;
-    23: p_c_core = 1.3388673202916413e-12;
-    24: p_c_core = 1.1917312805350178e-12;
-    25: p_c_core = 1.1893232316357686e-12;
-    26: p_c_core = 1.2031459938696022e-12;
-    27: p_c_core = 1.2246299824467021e-12;
+    0: p_c_core = 1.3906256650135755e-12;
+    1: p_c_core = 1.3869854739484553e-12;
+    2: p_c_core = 1.3848918659816002e-12;
+    3: p_c_core = 1.383561376179447e-12;
+    4: p_c_core = 1.387653313839321e-12;
+    5: p_c_core = 1.3839936052611586e-12;
+    6: p_c_core = 1.3818407792391447e-12;
+    7: p_c_core = 1.3804397432591892e-12;
+    8: p_c_core = 1.3819150771462352e-12;
+    9: p_c_core = 1.3781994075265317e-12;
+    10: p_c_core = 1.3759174324216327e-12;
+    11: p_c_core = 1.3743694584421912e-12;
+    12: p_c_core = 1.3719334072385567e-12;
+    13: p_c_core = 1.3680978250925505e-12;
+    14: p_c_core = 1.3655468753916633e-12;
+    15: p_c_core = 1.3635940930549092e-12;
+    16: p_c_core = 1.3525270777204769e-12;
+    17: p_c_core = 1.3453396402423212e-12;
+    18: p_c_core = 1.337405374809851e-12;
+    19: p_c_core = 1.3288064275183175e-12;
+    20: p_c_core = 1.242925874478186e-12;
+    21: p_c_core = 1.2293695034893038e-12;
+    22: p_c_core = 1.2180622019469962e-12;
+    23: p_c_core = 1.2116653473211523e-12;
+    24: p_c_core = 1.0972622695406453e-12;
+    25: p_c_core = 1.0855288507546507e-12;
+    26: p_c_core = 1.0878390652959872e-12;
+    27: p_c_core = 1.0996904595370982e-12;
     default: p_c_core = -1.0;
   endcase
 endfunction
 function automatic real p_g_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_g_core = -0.0036697373192463123;
-    1: p_g_core = -0.0030222385462459612;
-    2: p_g_core = -0.0025278797865644063;
-    3: p_g_core = -0.0021523164197948565;
-    4: p_g_core = -0.0036746364968275936;
-    5: p_g_core = -0.003025674078378812;
-    6: p_g_core = -0.002530207977165631;
-    7: p_g_core = -0.0021538511017270574;
-    8: p_g_core = -0.003683972383012939;
-    9: p_g_core = -0.0030320898311249752;
-    10: p_g_core = -0.0025343803355951434;
-    11: p_g_core = -0.0021563008234567875;
-    12: p_g_core = -0.003700361949056531;
-    13: p_g_core = -0.0030430017224617883;
-    14: p_g_core = -0.0025390529695118952;
-    15: p_g_core = -0.002150484305398598;
-    16: p_g_core = -0.00374439426775529;
-    17: p_g_core = -0.003026999701362853;
-    18: p_g_core = -0.0024707840665227168;
-    19: p_g_core = -0.0020445173405246667;
-    20: p_g_core = -0.003716191162397936;
-    21: p_g_core = -0.0029019472652077978;
-    22: p_g_core = -0.002322343171896522;
-    23: p_g_core = -0.0018985248050363726;
-    24: p_g_core = -0.003968224962224121;
-    25: p_g_core = -0.0031361352626454405;
-    26: p_g_core = -0.0025352725895125463;
-    27: p_g_core = -0.0021066250335295697;
+    0: p_g_core = -0.0035490337489437035;
+    1: p_g_core = -0.0029138790193045873;
+    2: p_g_core = -0.0024381889211192477;
+    3: p_g_core = -0.002077728195673398;
+    4: p_g_core = -0.0035499422885969596;
+    5: p_g_core = -0.002914733358201527;
+    6: p_g_core = -0.002438859648940882;
+    7: p_g_core = -0.0020783021147177134;
+    8: p_g_core = -0.0035520528576060196;
+    9: p_g_core = -0.0029166128619763075;
+    10: p_g_core = -0.0024402660639793444;
+    11: p_g_core = -0.002079375600387204;
+    12: p_g_core = -0.0035567364906659953;
+    13: p_g_core = -0.002920499923769372;
+    14: p_g_core = -0.0024428985486832293;
+    15: p_g_core = -0.002080375392083306;
+    16: p_g_core = -0.0035769449282597007;
+    17: p_g_core = -0.0029246130958199175;
+    18: p_g_core = -0.002423696971840216;
+    19: p_g_core = -0.002033841725632949;
+    20: p_g_core = -0.0035882538735689698;
+    21: p_g_core = -0.0028162507910397326;
+    22: p_g_core = -0.0022498898060864508;
+    23: p_g_core = -0.0018317854300475577;
+    24: p_g_core = -0.003859830745185838;
+    25: p_g_core = -0.0030612915752448074;
+    26: p_g_core = -0.0024705119421871927;
+    27: p_g_core = -0.002030901485721715;
     default: p_g_core = -1.0;
   endcase
 endfunction
 function automatic real p_c_core_small(input integer tune);
   case (tune)
-    0: p_c_core_small = 1.65153e-12;
-    1: p_c_core_small = 1.64381e-12;
-    2: p_c_core_small = 1.62923e-12;
-    3: p_c_core_small = 1.60427e-12;
-    4: p_c_core_small = 1.56328e-12;
-    5: p_c_core_small = 1.29213e-12;
-    6: p_c_core_small = 1.14249e-12;
+    0: p_c_core_small = 1.42458e-12;
+    1: p_c_core_small = 1.41985e-12;
+    2: p_c_core_small = 1.41082e-12;
+    3: p_c_core_small = 1.39518e-12;
+    4: p_c_core_small = 1.36889e-12;
+    5: p_c_core_small = 1.17433e-12;
+    6: p_c_core_small = 1.04869e-12;
     default: p_c_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_g_core_small(input integer tune);
   case (tune)
-    0: p_g_core_small = -0.000967886;
-    1: p_g_core_small = -0.00096852;
-    2: p_g_core_small = -0.000969616;
-    3: p_g_core_small = -0.000971225;
-    4: p_g_core_small = -0.000973177;
-    5: p_g_core_small = -0.000963147;
-    6: p_g_core_small = -0.000941148;
+    0: p_g_core_small = -0.00101853;
+    1: p_g_core_small = -0.00101858;
+    2: p_g_core_small = -0.00101861;
+    3: p_g_core_small = -0.00101851;
+    4: p_g_core_small = -0.00101792;
+    5: p_g_core_small = -0.000995655;
+    6: p_g_core_small = -0.000965167;
     default: p_g_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_c_start(input integer amp);
   case (amp)
-    0: p_c_start = 1.64499926277565e-12;
-    1: p_c_start = 1.647863865391282e-12;
-    2: p_c_start = 1.621874952019559e-12;
-    3: p_c_start = 1.6041710772084667e-12;
+    0: p_c_start = 1.430918211416731e-12;
+    1: p_c_start = 1.3940842706023756e-12;
+    2: p_c_start = 1.3913484754746276e-12;
+    3: p_c_start = 1.4349274616900272e-12;
     default: p_c_start = -1.0;
   endcase
 endfunction
 function automatic real p_g_start(input integer amp);
   case (amp)
-    0: p_g_start = -0.024104713351874595;
-    1: p_g_start = -0.007697215728776572;
-    2: p_g_start = -0.0036979096502466465;
-    3: p_g_start = -0.001547982032505772;
+    0: p_g_start = -0.024503040428939624;
+    1: p_g_start = -0.007500221346220866;
+    2: p_g_start = -0.003634039718255873;
+    3: p_g_start = -0.001694053626978022;
     default: p_g_start = -1.0;
+  endcase
+endfunction
+function automatic real p_c_band(input integer code);
+  case (code)
+    0: p_c_band = -9.212288355821868e-14;
+    1: p_c_band = -6.230142658057985e-14;
+    2: p_c_band = -2.989121669273122e-14;
+    3: p_c_band = 0.0;
+    4: p_c_band = 3.495625189844831e-14;
+    5: p_c_band = 6.488975351701686e-14;
+    6: p_c_band = 9.73147074998586e-14;
+    7: p_c_band = 1.273202117861773e-13;
+    default: p_c_band = -1.0;
+  endcase
+endfunction
+function automatic real p_g_band(input integer code);
+  case (code)
+    0: p_g_band = -1.6398501541909933e-05;
+    1: p_g_band = -1.481972422304233e-05;
+    2: p_g_band = -1.6669446809927137e-06;
+    3: p_g_band = 0.0;
+    4: p_g_band = 2.5567413803660385e-05;
+    5: p_g_band = 2.7066453850433e-05;
+    6: p_g_band = 3.997365597213816e-05;
+    7: p_g_band = 4.158453452379968e-05;
+    default: p_g_band = -1.0;
   endcase
 endfunction

@@ -4,26 +4,28 @@ localparam real P_VDD = 1.62;
 localparam real P_TEMP = -40.0;
 localparam real P_L = 5.0001e-09;
 localparam real P_R = 7.854;
-localparam real P_F_DRIVE = 2400000000.0;
+localparam real P_F_DRIVE = 2500000000.0;
 localparam real P_C_WIRE = 1.5000000000000002e-14;
 localparam real P_C_BUF = 5.316431282412465e-15;
 localparam real P_G_BUF = 1.86789158687502e-05;
 localparam real P_A_BUF = 0.3;
-localparam real P_C_OFF = 1.6673984854441459e-12;
-localparam real P_G_OFF = 0.0005229709835339432;
+localparam real P_C_OFF = 1.5110889196175933e-12;
+localparam real P_G_OFF = 0.0005522646651338949;
 localparam integer P_N_TUNE = 7;
 localparam real P_TUNE_STEP = 0.3;
 localparam integer P_N_AMP = 4;
 localparam integer P_N_START = 4;
-localparam real P_DC_DVDD = -6.396853404544793e-15;
-localparam real P_DG_DVDD = -0.0007769041391288926;
-localparam real P_T_HANDOVER = 7.955937735986233e-08;
-localparam real P_T_TAIL = 2.8214352207536678e-08;
-localparam real P_TAU_BIAS = 1.159770313350796e-08;
-localparam real P_T_DETECT = 3.100440869375117e-08;
-localparam real P_I_PD = 8.949762480614149e-11;
-localparam real P_I_START = 0.003718668502176512;
-localparam real P_I_RUN = 0.003230146043008088;
+localparam integer P_N_BAND = 8;
+localparam integer P_BAND_NOMINAL = 3;
+localparam real P_DC_DVDD = -1.4189220142511827e-14;
+localparam real P_DG_DVDD = -0.0008358067379871624;
+localparam real P_T_HANDOVER = 7.95594112687799e-08;
+localparam real P_T_TAIL = 2.7045754429535662e-08;
+localparam real P_TAU_BIAS = 1.1737670887679666e-08;
+localparam real P_T_DETECT = 3.10044064399308e-08;
+localparam real P_I_PD = 9.704337967729418e-11;
+localparam real P_I_START = 0.003689071788122128;
+localparam real P_I_RUN = 0.0032504495168995014;
 function automatic real p_amp(input integer index);
   case (index)
     0: p_amp = 0.55;
@@ -44,109 +46,135 @@ function automatic real p_start_amp(input integer index);
 endfunction
 function automatic real p_c_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_c_core = 1.7945954990667796e-12;
-    1: p_c_core = 1.7892059389092967e-12;
-    2: p_c_core = 1.7807388556328204e-12;
-    3: p_c_core = 1.7741272769275383e-12;
-    4: p_c_core = 1.7865177017264552e-12;
-    5: p_c_core = 1.780985755238226e-12;
-    6: p_c_core = 1.7721136685711263e-12;
-    7: p_c_core = 1.7650959493321275e-12;
-    8: p_c_core = 1.7709994048148508e-12;
-    9: p_c_core = 1.7651872761440953e-12;
-    10: p_c_core = 1.7555812807360991e-12;
-    11: p_c_core = 1.7478548444245242e-12;
-    12: p_c_core = 1.7441397200637897e-12;
-    13: p_c_core = 1.7369023401152544e-12;
-    14: p_c_core = 1.721773168067877e-12;
-    15: p_c_core = 1.7052118022168087e-12;
-    16: p_c_core = 1.6701609281137711e-12;
-    17: p_c_core = 1.6419306787508717e-12;
-    18: p_c_core = 1.610443922840177e-12;
-    19: p_c_core = 1.586699167230828e-12;
-    20: p_c_core = 1.4602740488827873e-12;
-    21: p_c_core = 1.4432506955948815e-12;
-    22: p_c_core = 1.4306827357185653e-12;
-    23: p_c_core = 1.4251228324954536e-12;
-    24: p_c_core = 1.2491926345412777e-12;
-    25: p_c_core = 1.2573902630535665e-12;
-    26: p_c_core = 1.2747203369792198e-12;
-    27: p_c_core = 1.2991005051937318e-12;
+    0: p_c_core = 1.5880131431076337e-12;
+    1: p_c_core = 1.581628035419399e-12;
+    2: p_c_core = 1.5769202646629307e-12;
+    3: p_c_core = 1.5744642032916426e-12;
+    4: p_c_core = 1.5837535188240696e-12;
+    5: p_c_core = 1.5775081240299142e-12;
+    6: p_c_core = 1.5727501931850922e-12;
+    7: p_c_core = 1.570198411004893e-12;
+    8: p_c_core = 1.5754496830449675e-12;
+    9: p_c_core = 1.569443413715124e-12;
+    10: p_c_core = 1.5645687935214511e-12;
+    11: p_c_core = 1.5618218523898693e-12;
+    12: p_c_core = 1.5609025367429874e-12;
+    13: p_c_core = 1.5552618058023996e-12;
+    14: p_c_core = 1.5500194897516303e-12;
+    15: p_c_core = 1.5463273583001205e-12;
+    16: p_c_core = 1.5303991398862716e-12;
+    17: p_c_core = 1.519405965102155e-12;
+    18: p_c_core = 1.5044078325764982e-12;
+    19: p_c_core = 1.4900970230973977e-12;
+    20: p_c_core = 1.38321872741712e-12;
+    21: p_c_core = 1.3683612497567085e-12;
+    22: p_c_core = 1.3548339395707853e-12;
+    23: p_c_core = 1.3482546412674126e-12;
+    24: p_c_core = 1.1938346595827792e-12;
+    25: p_c_core = 1.1925661259992796e-12;
+    26: p_c_core = 1.2019925842517773e-12;
+    27: p_c_core = 1.219200070603682e-12;
     default: p_c_core = -1.0;
   endcase
 endfunction
 function automatic real p_g_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_g_core = -0.0029286109390478307;
-    1: p_g_core = -0.00277870848489554;
-    2: p_g_core = -0.002379384996060754;
-    3: p_g_core = -0.002038785950334982;
-    4: p_g_core = -0.0029368427645877653;
-    5: p_g_core = -0.0027825710470140807;
-    6: p_g_core = -0.002381271671580998;
-    7: p_g_core = -0.0020398007617446648;
-    8: p_g_core = -0.002952518679897255;
-    9: p_g_core = -0.0027898511317697642;
-    10: p_g_core = -0.002384636542171499;
-    11: p_g_core = -0.0020411819201018797;
-    12: p_g_core = -0.0029804194459055453;
-    13: p_g_core = -0.0028023034605427167;
-    14: p_g_core = -0.0023853399299104106;
-    15: p_g_core = -0.0020264423006270877;
-    16: p_g_core = -0.0030996523433742427;
-    17: p_g_core = -0.00278549302142591;
-    18: p_g_core = -0.0022931718052399907;
-    19: p_g_core = -0.0018961701265180467;
-    20: p_g_core = -0.0031990948530283055;
-    21: p_g_core = -0.0026477628982373674;
-    22: p_g_core = -0.002130354795652833;
-    23: p_g_core = -0.0017434979106871295;
-    24: p_g_core = -0.0034447159232253183;
-    25: p_g_core = -0.0028905859662401497;
-    26: p_g_core = -0.0023496895194470573;
-    27: p_g_core = -0.0019609707077885207;
+    0: p_g_core = -0.002830523214906787;
+    1: p_g_core = -0.0026721886339101473;
+    2: p_g_core = -0.002281623501036964;
+    3: p_g_core = -0.0019487028387221617;
+    4: p_g_core = -0.002830914998306095;
+    5: p_g_core = -0.002672362579032133;
+    6: p_g_core = -0.002281608960513935;
+    7: p_g_core = -0.0019486879016401368;
+    8: p_g_core = -0.002832803256180134;
+    9: p_g_core = -0.00267327073443316;
+    10: p_g_core = -0.002281807058106873;
+    11: p_g_core = -0.0019485697551908051;
+    12: p_g_core = -0.0028391046672204814;
+    13: p_g_core = -0.0026759452107954856;
+    14: p_g_core = -0.00228194809362852;
+    15: p_g_core = -0.0019449830347480685;
+    16: p_g_core = -0.0028889806076753317;
+    17: p_g_core = -0.0026710198376931386;
+    18: p_g_core = -0.002229434029604123;
+    19: p_g_core = -0.0018522687712329497;
+    20: p_g_core = -0.0030325811925489784;
+    21: p_g_core = -0.002515369746532878;
+    22: p_g_core = -0.0020001578644465987;
+    23: p_g_core = -0.0016120859126145175;
+    24: p_g_core = -0.0033673669492397;
+    25: p_g_core = -0.002801286352933732;
+    26: p_g_core = -0.002246627752842304;
+    27: p_g_core = -0.0018333531740134929;
     default: p_g_core = -1.0;
   endcase
 endfunction
 function automatic real p_c_core_small(input integer tune);
   case (tune)
-    0: p_c_core_small = 1.76767e-12;
-    1: p_c_core_small = 1.75864e-12;
-    2: p_c_core_small = 1.74141e-12;
-    3: p_c_core_small = 1.71187e-12;
-    4: p_c_core_small = 1.66471e-12;
-    5: p_c_core_small = 1.36516e-12;
-    6: p_c_core_small = 1.17681e-12;
+    0: p_c_core_small = 1.59437e-12;
+    1: p_c_core_small = 1.58836e-12;
+    2: p_c_core_small = 1.5768e-12;
+    3: p_c_core_small = 1.55673e-12;
+    4: p_c_core_small = 1.52402e-12;
+    5: p_c_core_small = 1.29494e-12;
+    6: p_c_core_small = 1.12888e-12;
     default: p_c_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_g_core_small(input integer tune);
   case (tune)
-    0: p_g_core_small = 0.000381043;
-    1: p_g_core_small = 0.000379727;
-    2: p_g_core_small = 0.000377322;
-    3: p_g_core_small = 0.000373474;
-    4: p_g_core_small = 0.000368013;
-    5: p_g_core_small = 0.000354264;
-    6: p_g_core_small = 0.00036346;
+    0: p_g_core_small = 0.000406244;
+    1: p_g_core_small = 0.000405824;
+    2: p_g_core_small = 0.000405082;
+    3: p_g_core_small = 0.000403955;
+    4: p_g_core_small = 0.000402529;
+    5: p_g_core_small = 0.000408045;
+    6: p_g_core_small = 0.000428316;
     default: p_g_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_c_start(input integer amp);
   case (amp)
-    0: p_c_start = 1.7899789063787593e-12;
-    1: p_c_start = 1.7869446902563467e-12;
-    2: p_c_start = 1.7565488987388591e-12;
-    3: p_c_start = 1.736774932442143e-12;
+    0: p_c_start = 1.6291847072632306e-12;
+    1: p_c_start = 1.587360744863125e-12;
+    2: p_c_start = 1.5744829811077282e-12;
+    3: p_c_start = 1.61059679731903e-12;
     default: p_c_start = -1.0;
   endcase
 endfunction
 function automatic real p_g_start(input integer amp);
   case (amp)
-    0: p_g_start = -0.021256421685806576;
-    1: p_g_start = -0.007175309601837948;
-    2: p_g_start = -0.003558141447553711;
-    3: p_g_start = -0.001480951522459278;
+    0: p_g_start = -0.021521986853707882;
+    1: p_g_start = -0.0069742511674619825;
+    2: p_g_start = -0.0034446269257607525;
+    3: p_g_start = -0.001539650451325128;
     default: p_g_start = -1.0;
+  endcase
+endfunction
+function automatic real p_c_band(input integer code);
+  case (code)
+    0: p_c_band = -1.2939378906966658e-13;
+    1: p_c_band = -8.720188776262071e-14;
+    2: p_c_band = -4.222328246170456e-14;
+    3: p_c_band = 0.0;
+    4: p_c_band = 4.7846057194262806e-14;
+    5: p_c_band = 9.008764906998114e-14;
+    6: p_c_band = 1.3505248753300679e-13;
+    7: p_c_band = 1.7733109149171437e-13;
+    default: p_c_band = -1.0;
+  endcase
+endfunction
+function automatic real p_g_band(input integer code);
+  case (code)
+    0: p_g_band = -7.744223789498544e-05;
+    1: p_g_band = -5.525430978991575e-05;
+    2: p_g_band = -2.196690944574484e-05;
+    3: p_g_band = 0.0;
+    4: p_g_band = 4.5228292651006315e-05;
+    5: p_g_band = 6.687903222895751e-05;
+    6: p_g_band = 9.965480489119083e-05;
+    7: p_g_band = 0.00012110947220958469;
+    default: p_g_band = -1.0;
   endcase
 endfunction

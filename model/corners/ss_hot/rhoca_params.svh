@@ -4,26 +4,28 @@ localparam real P_VDD = 1.62;
 localparam real P_TEMP = 85.0;
 localparam real P_L = 5.0001e-09;
 localparam real P_R = 7.854;
-localparam real P_F_DRIVE = 2400000000.0;
+localparam real P_F_DRIVE = 2500000000.0;
 localparam real P_C_WIRE = 1.5000000000000002e-14;
 localparam real P_C_BUF = 5.666150240039342e-15;
 localparam real P_G_BUF = 1.7393941152687015e-05;
 localparam real P_A_BUF = 0.3;
-localparam real P_C_OFF = 1.6232370466359687e-12;
-localparam real P_G_OFF = 0.0005101168293964437;
+localparam real P_C_OFF = 1.4873738322759117e-12;
+localparam real P_G_OFF = 0.0005760163399466872;
 localparam integer P_N_TUNE = 7;
 localparam real P_TUNE_STEP = 0.3;
 localparam integer P_N_AMP = 4;
 localparam integer P_N_START = 4;
-localparam real P_DC_DVDD = -1.803402228594001e-14;
-localparam real P_DG_DVDD = -0.0003751752390579368;
-localparam real P_T_HANDOVER = 7.23319980637668e-08;
-localparam real P_T_TAIL = 2.8214311272514282e-08;
-localparam real P_TAU_BIAS = 1.2581730656900427e-08;
-localparam real P_T_DETECT = 2.8570389630956356e-08;
-localparam real P_I_PD = 2.8648782117567495e-09;
-localparam real P_I_START = 0.003835222454813317;
-localparam real P_I_RUN = 0.003564190476163812;
+localparam integer P_N_BAND = 8;
+localparam integer P_BAND_NOMINAL = 3;
+localparam real P_DC_DVDD = -1.625659666503903e-14;
+localparam real P_DG_DVDD = -0.00047257574293347454;
+localparam real P_T_HANDOVER = 7.233197781047556e-08;
+localparam real P_T_TAIL = 2.7040405930459548e-08;
+localparam real P_TAU_BIAS = 1.2541752772799662e-08;
+localparam real P_T_DETECT = 2.8570365444642373e-08;
+localparam real P_I_PD = 2.837997900304621e-09;
+localparam real P_I_START = 0.003803212263795598;
+localparam real P_I_RUN = 0.003564726031156343;
 function automatic real p_amp(input integer index);
   case (index)
     0: p_amp = 0.55;
@@ -44,109 +46,135 @@ function automatic real p_start_amp(input integer index);
 endfunction
 function automatic real p_c_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_c_core = 1.7988922248913634e-12;
-    1: p_c_core = 1.790900275111649e-12;
-    2: p_c_core = 1.7817043151674073e-12;
-    3: p_c_core = 1.7754696374177053e-12;
-    4: p_c_core = 1.7859376122389575e-12;
-    5: p_c_core = 1.7777140624057568e-12;
-    6: p_c_core = 1.7679903633312865e-12;
-    7: p_c_core = 1.7612906246971473e-12;
-    8: p_c_core = 1.762820873410986e-12;
-    9: p_c_core = 1.7536209743728565e-12;
-    10: p_c_core = 1.7411830355908255e-12;
-    11: p_c_core = 1.7298866334293554e-12;
-    12: p_c_core = 1.7087341545452229e-12;
-    13: p_c_core = 1.6859768318935173e-12;
-    14: p_c_core = 1.6587300488410214e-12;
-    15: p_c_core = 1.6374224248634892e-12;
-    16: p_c_core = 1.539510524561791e-12;
-    17: p_c_core = 1.5162062439768661e-12;
-    18: p_c_core = 1.4956731553073175e-12;
-    19: p_c_core = 1.4856247267498485e-12;
-    20: p_c_core = 1.3260560834538398e-12;
-    21: p_c_core = 1.3302470539471617e-12;
-    22: p_c_core = 1.3375233828511083e-12;
-    23: p_c_core = 1.3526855394167332e-12;
-    24: p_c_core = 1.2380787599045724e-12;
-    25: p_c_core = 1.248399715205606e-12;
-    26: p_c_core = 1.2656730689792944e-12;
-    27: p_c_core = 1.2941079150384602e-12;
+    0: p_c_core = 1.595281103580612e-12;
+    1: p_c_core = 1.5872880240433954e-12;
+    2: p_c_core = 1.5813553453189702e-12;
+    3: p_c_core = 1.579321705528345e-12;
+    4: p_c_core = 1.5883271457506255e-12;
+    5: p_c_core = 1.5804860457683793e-12;
+    6: p_c_core = 1.5744922790146621e-12;
+    7: p_c_core = 1.5723165453865134e-12;
+    8: p_c_core = 1.5758261761106022e-12;
+    9: p_c_core = 1.5681957192336497e-12;
+    10: p_c_core = 1.5619702341175397e-12;
+    11: p_c_core = 1.5593113379852623e-12;
+    12: p_c_core = 1.5515754384938847e-12;
+    13: p_c_core = 1.5415428569740825e-12;
+    14: p_c_core = 1.5304140232895852e-12;
+    15: p_c_core = 1.5224199416720688e-12;
+    16: p_c_core = 1.448748008825013e-12;
+    17: p_c_core = 1.4325388308045097e-12;
+    18: p_c_core = 1.4139980530999429e-12;
+    19: p_c_core = 1.4051290082734436e-12;
+    20: p_c_core = 1.2633780152190126e-12;
+    21: p_c_core = 1.2615619995871206e-12;
+    22: p_c_core = 1.2635085242349325e-12;
+    23: p_c_core = 1.2743908443260173e-12;
+    24: p_c_core = 1.1836862685276058e-12;
+    25: p_c_core = 1.1862116411240077e-12;
+    26: p_c_core = 1.1937922599136445e-12;
+    27: p_c_core = 1.2118682973511379e-12;
     default: p_c_core = -1.0;
   endcase
 endfunction
 function automatic real p_g_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_g_core = -0.0032638173893989207;
-    1: p_g_core = -0.0029343709094926456;
-    2: p_g_core = -0.002503167806538319;
-    3: p_g_core = -0.002132147251227047;
-    4: p_g_core = -0.0032747419027425247;
-    5: p_g_core = -0.0029406897586027082;
-    6: p_g_core = -0.0025066103739509083;
-    7: p_g_core = -0.0021344401345925663;
-    8: p_g_core = -0.0032946596119090756;
-    9: p_g_core = -0.002951837511167223;
-    10: p_g_core = -0.002510592734343083;
-    11: p_g_core = -0.0021312371119453343;
-    12: p_g_core = -0.003355341365379138;
-    13: p_g_core = -0.0029580290775998177;
-    14: p_g_core = -0.002464219030609956;
-    15: p_g_core = -0.0020516128603069355;
-    16: p_g_core = -0.003424583261037096;
-    17: p_g_core = -0.002849739294519401;
-    18: p_g_core = -0.00230471830244456;
-    19: p_g_core = -0.001893631770925486;
-    20: p_g_core = -0.003610218510482223;
-    21: p_g_core = -0.0029860148383702577;
-    22: p_g_core = -0.0024234290663345363;
-    23: p_g_core = -0.0020102076541220746;
-    24: p_g_core = -0.0037096403228985384;
-    25: p_g_core = -0.003211360700770523;
-    26: p_g_core = -0.0027012505326187825;
-    27: p_g_core = -0.0022856547645792994;
+    0: p_g_core = -0.003110114762649091;
+    1: p_g_core = -0.0027763772170419617;
+    2: p_g_core = -0.002355211154516693;
+    3: p_g_core = -0.001991800081208396;
+    4: p_g_core = -0.0031113010786996504;
+    5: p_g_core = -0.0027768644400136765;
+    6: p_g_core = -0.0023550975586495416;
+    7: p_g_core = -0.001991696335611847;
+    8: p_g_core = -0.0031153310757855972;
+    9: p_g_core = -0.0027787332612384083;
+    10: p_g_core = -0.0023550045324948724;
+    11: p_g_core = -0.001990283218841668;
+    12: p_g_core = -0.0031349297256014416;
+    13: p_g_core = -0.002780366755407855;
+    14: p_g_core = -0.00233277368090697;
+    15: p_g_core = -0.0019479273788529864;
+    16: p_g_core = -0.003212986698616816;
+    17: p_g_core = -0.002690637775400192;
+    18: p_g_core = -0.0021558563178828514;
+    19: p_g_core = -0.0017449380644482446;
+    20: p_g_core = -0.0034697347365977393;
+    21: p_g_core = -0.0028371761351105584;
+    22: p_g_core = -0.0022621573788454865;
+    23: p_g_core = -0.0018324795542433618;
+    24: p_g_core = -0.003590661079885169;
+    25: p_g_core = -0.0030695799788516406;
+    26: p_g_core = -0.0025595991618603867;
+    27: p_g_core = -0.0021439567757543148;
     default: p_g_core = -1.0;
   endcase
 endfunction
 function automatic real p_c_core_small(input integer tune);
   case (tune)
-    0: p_c_core_small = 1.79379e-12;
-    1: p_c_core_small = 1.7794e-12;
-    2: p_c_core_small = 1.75405e-12;
-    3: p_c_core_small = 1.71064e-12;
-    4: p_c_core_small = 1.51297e-12;
-    5: p_c_core_small = 1.25699e-12;
-    6: p_c_core_small = 1.17863e-12;
+    0: p_c_core_small = 1.62311e-12;
+    1: p_c_core_small = 1.61348e-12;
+    2: p_c_core_small = 1.59634e-12;
+    3: p_c_core_small = 1.56643e-12;
+    4: p_c_core_small = 1.42084e-12;
+    5: p_c_core_small = 1.2059e-12;
+    6: p_c_core_small = 1.13313e-12;
     default: p_c_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_g_core_small(input integer tune);
   case (tune)
-    0: p_g_core_small = -0.00121349;
-    1: p_g_core_small = -0.00121561;
-    2: p_g_core_small = -0.00121916;
-    3: p_g_core_small = -0.00122466;
-    4: p_g_core_small = -0.00124037;
-    5: p_g_core_small = -0.00123883;
-    6: p_g_core_small = -0.00123562;
+    0: p_g_core_small = -0.00118255;
+    1: p_g_core_small = -0.00118325;
+    2: p_g_core_small = -0.00118439;
+    3: p_g_core_small = -0.00118603;
+    4: p_g_core_small = -0.00118771;
+    5: p_g_core_small = -0.00117179;
+    6: p_g_core_small = -0.00116371;
     default: p_g_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_c_start(input integer amp);
   case (amp)
-    0: p_c_start = 1.7470936593817889e-12;
-    1: p_c_start = 1.7568953342821558e-12;
-    2: p_c_start = 1.7231839108509837e-12;
-    3: p_c_start = 1.7040395956198374e-12;
+    0: p_c_start = 1.5986213325922717e-12;
+    1: p_c_start = 1.5784619260722636e-12;
+    2: p_c_start = 1.569588705872092e-12;
+    3: p_c_start = 1.5997453452769979e-12;
     default: p_c_start = -1.0;
   endcase
 endfunction
 function automatic real p_g_start(input integer amp);
   case (amp)
-    0: p_g_start = -0.017963188199760227;
-    1: p_g_start = -0.007290769080242248;
-    2: p_g_start = -0.0035422121604355666;
-    3: p_g_start = -0.0015354396408855473;
+    0: p_g_start = -0.018172123674627616;
+    1: p_g_start = -0.007033742115160609;
+    2: p_g_start = -0.0033906245742333176;
+    3: p_g_start = -0.0015270121460560185;
     default: p_g_start = -1.0;
+  endcase
+endfunction
+function automatic real p_c_band(input integer code);
+  case (code)
+    0: p_c_band = -1.3030503304290937e-13;
+    1: p_c_band = -8.778396682164481e-14;
+    2: p_c_band = -4.248098126298124e-14;
+    3: p_c_band = 0.0;
+    4: p_c_band = 4.826989317020687e-14;
+    5: p_c_band = 9.070657744610127e-14;
+    6: p_c_band = 1.3593081114033204e-13;
+    7: p_c_band = 1.78362476543176e-13;
+    default: p_c_band = -1.0;
+  endcase
+endfunction
+function automatic real p_g_band(input integer code);
+  case (code)
+    0: p_g_band = -0.00012864773737005387;
+    1: p_g_band = -8.847646175743056e-05;
+    2: p_g_band = -4.003119668839544e-05;
+    3: p_g_band = 0.0;
+    4: p_g_band = 5.749450929736638e-05;
+    5: p_g_band = 9.733856648991073e-05;
+    6: p_g_band = 0.00014557124729216563;
+    7: p_g_band = 0.00018525169052828905;
+    default: p_g_band = -1.0;
   endcase
 endfunction

@@ -4,26 +4,28 @@ localparam real P_VDD = 1.8;
 localparam real P_TEMP = 27.0;
 localparam real P_L = 5.0001e-09;
 localparam real P_R = 7.854;
-localparam real P_F_DRIVE = 2500000000.0;
+localparam real P_F_DRIVE = 2600000000.0;
 localparam real P_C_WIRE = 1.5000000000000002e-14;
 localparam real P_C_BUF = 5.480698101287127e-15;
 localparam real P_G_BUF = 2.1885884458832248e-05;
 localparam real P_A_BUF = 0.05;
-localparam real P_C_OFF = 1.593217451048205e-12;
-localparam real P_G_OFF = 0.0005263077408258012;
+localparam real P_C_OFF = 1.4166446846487001e-12;
+localparam real P_G_OFF = 0.0005356073866968682;
 localparam integer P_N_TUNE = 7;
 localparam real P_TUNE_STEP = 0.3;
 localparam integer P_N_AMP = 4;
 localparam integer P_N_START = 4;
-localparam real P_DC_DVDD = -1.514161544341477e-14;
-localparam real P_DG_DVDD = -0.000219165318831923;
-localparam real P_T_HANDOVER = 5.251074822318028e-08;
-localparam real P_T_TAIL = 2.7038077886497183e-08;
-localparam real P_TAU_BIAS = 1.3402192721503503e-08;
+localparam integer P_N_BAND = 8;
+localparam integer P_BAND_NOMINAL = 3;
+localparam real P_DC_DVDD = -1.4674024425348054e-14;
+localparam real P_DG_DVDD = -0.00025621697014302156;
+localparam real P_T_HANDOVER = 5.2510775067065e-08;
+localparam real P_T_TAIL = 2.5841848756031845e-08;
+localparam real P_TAU_BIAS = 1.3062167858277917e-08;
 localparam real P_T_DETECT = 1.4561850143245745e-08;
-localparam real P_I_PD = 2.4123631443213106e-10;
-localparam real P_I_START = 0.0040161756845547925;
-localparam real P_I_RUN = 0.003709403418126169;
+localparam real P_I_PD = 2.518050838212664e-10;
+localparam real P_I_START = 0.0040474549182009075;
+localparam real P_I_RUN = 0.003660827983614592;
 function automatic real p_amp(input integer index);
   case (index)
     0: p_amp = 0.55;
@@ -44,109 +46,135 @@ function automatic real p_start_amp(input integer index);
 endfunction
 function automatic real p_c_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_c_core = 1.7236296914881704e-12;
-    1: p_c_core = 1.716390461392739e-12;
-    2: p_c_core = 1.7097444554968962e-12;
-    3: p_c_core = 1.7042194606127772e-12;
-    4: p_c_core = 1.7144994936621703e-12;
-    5: p_c_core = 1.7071500125478806e-12;
-    6: p_c_core = 1.7002223911728826e-12;
-    7: p_c_core = 1.6943466180213642e-12;
-    8: p_c_core = 1.6977896623485108e-12;
-    9: p_c_core = 1.6901969583750386e-12;
-    10: p_c_core = 1.6825974381411993e-12;
-    11: p_c_core = 1.675390079937285e-12;
-    12: p_c_core = 1.6669449925915336e-12;
-    13: p_c_core = 1.653481538829114e-12;
-    14: p_c_core = 1.6364185385070966e-12;
-    15: p_c_core = 1.6182106069357505e-12;
-    16: p_c_core = 1.5575834704272132e-12;
-    17: p_c_core = 1.5309879430106794e-12;
-    18: p_c_core = 1.5057913289379863e-12;
-    19: p_c_core = 1.4870089512157202e-12;
-    20: p_c_core = 1.3472695917462076e-12;
-    21: p_c_core = 1.3423638257191382e-12;
-    22: p_c_core = 1.3405820074832363e-12;
-    23: p_c_core = 1.3441021961419708e-12;
-    24: p_c_core = 1.2126078203307427e-12;
-    25: p_c_core = 1.216333225219707e-12;
-    26: p_c_core = 1.2330140676627964e-12;
-    27: p_c_core = 1.2591068480673798e-12;
+    0: p_c_core = 1.4951533859051559e-12;
+    1: p_c_core = 1.4887997817443904e-12;
+    2: p_c_core = 1.4845790827464253e-12;
+    3: p_c_core = 1.4817524619746808e-12;
+    4: p_c_core = 1.4904047077853152e-12;
+    5: p_c_core = 1.4840954698890787e-12;
+    6: p_c_core = 1.4798223135789735e-12;
+    7: p_c_core = 1.476910429925373e-12;
+    8: p_c_core = 1.4816216399603353e-12;
+    9: p_c_core = 1.4753718605376318e-12;
+    10: p_c_core = 1.4709830557267745e-12;
+    11: p_c_core = 1.4678938034820827e-12;
+    12: p_c_core = 1.4665056861359143e-12;
+    13: p_c_core = 1.4599240867270654e-12;
+    14: p_c_core = 1.454225549972846e-12;
+    15: p_c_core = 1.4488075025420186e-12;
+    16: p_c_core = 1.41596077268812e-12;
+    17: p_c_core = 1.4022823484726056e-12;
+    18: p_c_core = 1.3860677878913597e-12;
+    19: p_c_core = 1.3709014166902061e-12;
+    20: p_c_core = 1.250931006334901e-12;
+    21: p_c_core = 1.243453970701064e-12;
+    22: p_c_core = 1.2386633970201019e-12;
+    23: p_c_core = 1.2385405743777072e-12;
+    24: p_c_core = 1.1348845331616165e-12;
+    25: p_c_core = 1.1297811488626809e-12;
+    26: p_c_core = 1.1349611896318665e-12;
+    27: p_c_core = 1.1493553391550838e-12;
     default: p_c_core = -1.0;
   endcase
 endfunction
 function automatic real p_g_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_g_core = -0.0034306871080886153;
-    1: p_g_core = -0.0029358427086890733;
-    2: p_g_core = -0.002480338447036372;
-    3: p_g_core = -0.0021251339297808486;
-    4: p_g_core = -0.003436566925937558;
-    5: p_g_core = -0.0029397075265800935;
-    6: p_g_core = -0.002482853295138592;
-    7: p_g_core = -0.0021266134017831934;
-    8: p_g_core = -0.0034476633701392718;
-    9: p_g_core = -0.0029467458801611694;
-    10: p_g_core = -0.002486976985826653;
-    11: p_g_core = -0.0021276389609618607;
-    12: p_g_core = -0.0034728145053611174;
-    13: p_g_core = -0.0029577078642429315;
-    14: p_g_core = -0.0024754843975485752;
-    15: p_g_core = -0.0020870906797522872;
-    16: p_g_core = -0.0035185787263106033;
-    17: p_g_core = -0.0028786627385543988;
-    18: p_g_core = -0.0023274989927470594;
-    19: p_g_core = -0.0019063775070205333;
-    20: p_g_core = -0.003620256430101126;
-    21: p_g_core = -0.0028703695642292924;
-    22: p_g_core = -0.0022932493507703457;
-    23: p_g_core = -0.0018787883200686712;
-    24: p_g_core = -0.003842616439142017;
-    25: p_g_core = -0.0031675183574387915;
-    26: p_g_core = -0.0026225704799568454;
-    27: p_g_core = -0.002213631856109858;
+    0: p_g_core = -0.0033814196092357284;
+    1: p_g_core = -0.002873233210209087;
+    2: p_g_core = -0.0024226893608736825;
+    3: p_g_core = -0.002073537156442677;
+    4: p_g_core = -0.0033817943721724877;
+    5: p_g_core = -0.0028734788836144724;
+    6: p_g_core = -0.0024226701984347795;
+    7: p_g_core = -0.0020733279432936357;
+    8: p_g_core = -0.0033834051894132545;
+    9: p_g_core = -0.002874501039405491;
+    10: p_g_core = -0.002422941540399694;
+    11: p_g_core = -0.002072913052488329;
+    12: p_g_core = -0.0033893475498905225;
+    13: p_g_core = -0.0028771639802249575;
+    14: p_g_core = -0.002419302371092302;
+    15: p_g_core = -0.002058987791568465;
+    16: p_g_core = -0.003418531120128097;
+    17: p_g_core = -0.0028347198706122245;
+    18: p_g_core = -0.0023171787682250314;
+    19: p_g_core = -0.001908272601115643;
+    20: p_g_core = -0.0035597096206047953;
+    21: p_g_core = -0.0028191133883457118;
+    22: p_g_core = -0.002237283779077562;
+    23: p_g_core = -0.001812136767010271;
+    24: p_g_core = -0.00378672335436107;
+    25: p_g_core = -0.003100875885922272;
+    26: p_g_core = -0.0025571743753389302;
+    27: p_g_core = -0.0021483235981069443;
     default: p_g_core = -1.0;
   endcase
 endfunction
 function automatic real p_c_core_small(input integer tune);
   case (tune)
-    0: p_c_core_small = 1.72667e-12;
-    1: p_c_core_small = 1.7158e-12;
-    2: p_c_core_small = 1.69607e-12;
-    3: p_c_core_small = 1.66322e-12;
-    4: p_c_core_small = 1.56669e-12;
-    5: p_c_core_small = 1.26559e-12;
-    6: p_c_core_small = 1.15534e-12;
+    0: p_c_core_small = 1.52622e-12;
+    1: p_c_core_small = 1.51924e-12;
+    2: p_c_core_small = 1.50646e-12;
+    3: p_c_core_small = 1.48483e-12;
+    4: p_c_core_small = 1.41872e-12;
+    5: p_c_core_small = 1.1843e-12;
+    6: p_c_core_small = 1.08584e-12;
     default: p_c_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_g_core_small(input integer tune);
   case (tune)
-    0: p_g_core_small = -0.00118564;
-    1: p_g_core_small = -0.00118708;
-    2: p_g_core_small = -0.00118954;
-    3: p_g_core_small = -0.00119325;
-    4: p_g_core_small = -0.00120121;
-    5: p_g_core_small = -0.00119876;
-    6: p_g_core_small = -0.00118836;
+    0: p_g_core_small = -0.00121373;
+    1: p_g_core_small = -0.00121407;
+    2: p_g_core_small = -0.0012146;
+    3: p_g_core_small = -0.00121527;
+    4: p_g_core_small = -0.00121547;
+    5: p_g_core_small = -0.00119455;
+    6: p_g_core_small = -0.00117655;
     default: p_g_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_c_start(input integer amp);
   case (amp)
-    0: p_c_start = 1.6998709030264657e-12;
-    1: p_c_start = 1.6982323342333255e-12;
-    2: p_c_start = 1.675172689274909e-12;
-    3: p_c_start = 1.6739306301255024e-12;
+    0: p_c_start = 1.5195393548741824e-12;
+    1: p_c_start = 1.4905226355457362e-12;
+    2: p_c_start = 1.4839090821816862e-12;
+    3: p_c_start = 1.5226343734037327e-12;
     default: p_c_start = -1.0;
   endcase
 endfunction
 function automatic real p_g_start(input integer amp);
   case (amp)
-    0: p_g_start = -0.019967896124151945;
-    1: p_g_start = -0.007406046328162776;
-    2: p_g_start = -0.0036100035079076106;
-    3: p_g_start = -0.001604089620778884;
+    0: p_g_start = -0.020305135526758614;
+    1: p_g_start = -0.0072782508237000864;
+    2: p_g_start = -0.003549616996413142;
+    3: p_g_start = -0.001651034961177582;
     default: p_g_start = -1.0;
+  endcase
+endfunction
+function automatic real p_c_band(input integer code);
+  case (code)
+    0: p_c_band = -1.0988736397846634e-13;
+    1: p_c_band = -7.414495936886325e-14;
+    2: p_c_band = -3.576522618440937e-14;
+    3: p_c_band = 0.0;
+    4: p_c_band = 4.1128884970189075e-14;
+    5: p_c_band = 7.689757275345745e-14;
+    6: p_c_band = 1.1525449183088656e-13;
+    7: p_c_band = 1.5105353835494293e-13;
+    default: p_c_band = -1.0;
+  endcase
+endfunction
+function automatic real p_g_band(input integer code);
+  case (code)
+    0: p_g_band = -5.886191512453377e-05;
+    1: p_g_band = -4.254112580078396e-05;
+    2: p_g_band = -1.6174099224093227e-05;
+    3: p_g_band = 0.0;
+    4: p_g_band = 3.7197630694740455e-05;
+    5: p_g_band = 5.313667293364247e-05;
+    6: p_g_band = 7.914141220264183e-05;
+    7: p_g_band = 9.495402669552119e-05;
+    default: p_g_band = -1.0;
   endcase
 endfunction

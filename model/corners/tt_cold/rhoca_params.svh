@@ -4,26 +4,28 @@ localparam real P_VDD = 1.8;
 localparam real P_TEMP = -40.0;
 localparam real P_L = 5.0001e-09;
 localparam real P_R = 7.854;
-localparam real P_F_DRIVE = 2400000000.0;
+localparam real P_F_DRIVE = 2600000000.0;
 localparam real P_C_WIRE = 1.5000000000000002e-14;
 localparam real P_C_BUF = 5.353400750428297e-15;
 localparam real P_G_BUF = 2.3357739934155522e-05;
 localparam real P_A_BUF = 0.05;
-localparam real P_C_OFF = 1.6098109238042566e-12;
-localparam real P_G_OFF = 0.0005269330505160762;
+localparam real P_C_OFF = 1.4252406398075001e-12;
+localparam real P_G_OFF = 0.0005318535949202978;
 localparam integer P_N_TUNE = 7;
 localparam real P_TUNE_STEP = 0.3;
 localparam integer P_N_AMP = 4;
 localparam integer P_N_START = 4;
-localparam real P_DC_DVDD = -1.4657740345004682e-14;
-localparam real P_DG_DVDD = -0.00026026659246713817;
-localparam real P_T_HANDOVER = 5.340637813869086e-08;
-localparam real P_T_TAIL = 2.7035326833804647e-08;
-localparam real P_TAU_BIAS = 1.3708437789986022e-08;
+localparam integer P_N_BAND = 8;
+localparam integer P_BAND_NOMINAL = 3;
+localparam real P_DC_DVDD = -1.4976172944735085e-14;
+localparam real P_DG_DVDD = -0.00028162473356559657;
+localparam real P_T_HANDOVER = 5.340640320700541e-08;
+localparam real P_T_TAIL = 2.5840261868466546e-08;
+localparam real P_TAU_BIAS = 1.332841468227707e-08;
 localparam real P_T_DETECT = 1.416170916922831e-08;
-localparam real P_I_PD = 1.11496742573574e-10;
-localparam real P_I_START = 0.004013215348018587;
-localparam real P_I_RUN = 0.0035912307497275964;
+localparam real P_I_PD = 1.2084803075668269e-10;
+localparam real P_I_START = 0.004007719411027724;
+localparam real P_I_RUN = 0.003568771382963648;
 function automatic real p_amp(input integer index);
   case (index)
     0: p_amp = 0.55;
@@ -44,109 +46,135 @@ function automatic real p_start_amp(input integer index);
 endfunction
 function automatic real p_c_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_c_core = 1.7405572044500804e-12;
-    1: p_c_core = 1.7317070486536182e-12;
-    2: p_c_core = 1.7221987789820377e-12;
-    3: p_c_core = 1.7144283667698688e-12;
-    4: p_c_core = 1.7330633035752376e-12;
-    5: p_c_core = 1.7238990323891303e-12;
-    6: p_c_core = 1.7139518711938537e-12;
-    7: p_c_core = 1.7057432869839815e-12;
-    8: p_c_core = 1.7187112839704603e-12;
-    9: p_c_core = 1.708952293626377e-12;
-    10: p_c_core = 1.6982209510915375e-12;
-    11: p_c_core = 1.6892636750512245e-12;
-    12: p_c_core = 1.6938310382487538e-12;
-    13: p_c_core = 1.682182575648475e-12;
-    14: p_c_core = 1.6664777057261167e-12;
-    15: p_c_core = 1.6494784845017733e-12;
-    16: p_c_core = 1.6221290985082514e-12;
-    17: p_c_core = 1.5895383688618927e-12;
-    18: p_c_core = 1.5591548229051413e-12;
-    19: p_c_core = 1.5360000119584634e-12;
-    20: p_c_core = 1.4161647420049728e-12;
-    21: p_c_core = 1.3977685578934683e-12;
-    22: p_c_core = 1.3867040693467242e-12;
-    23: p_c_core = 1.3814133112401718e-12;
-    24: p_c_core = 1.2207933109506065e-12;
-    25: p_c_core = 1.2225004499792423e-12;
-    26: p_c_core = 1.238022815508383e-12;
-    27: p_c_core = 1.2599724834688556e-12;
+    0: p_c_core = 1.4906819610409136e-12;
+    1: p_c_core = 1.485224886568623e-12;
+    2: p_c_core = 1.4817912592427344e-12;
+    3: p_c_core = 1.4795421503029573e-12;
+    4: p_c_core = 1.4870930577047383e-12;
+    5: p_c_core = 1.4816724888871331e-12;
+    6: p_c_core = 1.478188533895806e-12;
+    7: p_c_core = 1.4758653388851323e-12;
+    8: p_c_core = 1.4801318290745339e-12;
+    9: p_c_core = 1.4747592874409053e-12;
+    10: p_c_core = 1.4711623729738755e-12;
+    11: p_c_core = 1.468686807121836e-12;
+    12: p_c_core = 1.4679870944163897e-12;
+    13: p_c_core = 1.4626684815250553e-12;
+    14: p_c_core = 1.4587941238428422e-12;
+    15: p_c_core = 1.4557335461414485e-12;
+    16: p_c_core = 1.4435413221023729e-12;
+    17: p_c_core = 1.4340124003818798e-12;
+    18: p_c_core = 1.423064274921847e-12;
+    19: p_c_core = 1.4113039359521279e-12;
+    20: p_c_core = 1.3166365975646112e-12;
+    21: p_c_core = 1.3020547723870116e-12;
+    22: p_c_core = 1.2892978943274084e-12;
+    23: p_c_core = 1.2817266515022215e-12;
+    24: p_c_core = 1.1488945104434882e-12;
+    25: p_c_core = 1.141361218958504e-12;
+    26: p_c_core = 1.1470549056106238e-12;
+    27: p_c_core = 1.1610117304959317e-12;
     default: p_c_core = -1.0;
   endcase
 endfunction
 function automatic real p_g_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_g_core = -0.003438808895664589;
-    1: p_g_core = -0.0029755610860757744;
-    2: p_g_core = -0.002513765831043997;
-    3: p_g_core = -0.0021524569640601183;
-    4: p_g_core = -0.003445642399424026;
-    5: p_g_core = -0.002979229041175162;
-    6: p_g_core = -0.002515794233861627;
-    7: p_g_core = -0.0021534458334942974;
-    8: p_g_core = -0.0034585393989058303;
-    9: p_g_core = -0.002986088156927364;
-    10: p_g_core = -0.0025194557515770366;
-    11: p_g_core = -0.002154970653201255;
-    12: p_g_core = -0.0034809596960055076;
-    13: p_g_core = -0.0029974648365583105;
-    14: p_g_core = -0.0025219585245620907;
-    15: p_g_core = -0.0021443888419631994;
-    16: p_g_core = -0.003555770883903528;
-    17: p_g_core = -0.002976729030475145;
-    18: p_g_core = -0.002443436123156083;
-    19: p_g_core = -0.0020305656424688613;
-    20: p_g_core = -0.003570159433775233;
-    21: p_g_core = -0.0028545026203820275;
-    22: p_g_core = -0.0023024174161778155;
-    23: p_g_core = -0.0018952702162200147;
-    24: p_g_core = -0.0037997912873421274;
-    25: p_g_core = -0.003071999190135638;
-    26: p_g_core = -0.0024991561848100446;
-    27: p_g_core = -0.002090157430765887;
+    0: p_g_core = -0.0032801938329086286;
+    1: p_g_core = -0.002831224151063886;
+    2: p_g_core = -0.0023923691661133376;
+    3: p_g_core = -0.002049589210251565;
+    4: p_g_core = -0.003280342967128551;
+    5: p_g_core = -0.002831459359440813;
+    6: p_g_core = -0.0023924709739792673;
+    7: p_g_core = -0.002049613360122148;
+    8: p_g_core = -0.0032813263247931535;
+    9: p_g_core = -0.002832301626893757;
+    10: p_g_core = -0.002392872727909701;
+    11: p_g_core = -0.0020496592657884925;
+    12: p_g_core = -0.003284830760724387;
+    13: p_g_core = -0.0028346179714122993;
+    14: p_g_core = -0.0023936176938986397;
+    15: p_g_core = -0.0020476068767090122;
+    16: p_g_core = -0.0033090280969548546;
+    17: p_g_core = -0.0028292068266999757;
+    18: p_g_core = -0.002355632893238122;
+    19: p_g_core = -0.001974064878816528;
+    20: p_g_core = -0.0033521321917183936;
+    21: p_g_core = -0.0026900087628260014;
+    22: p_g_core = -0.002147814929420594;
+    23: p_g_core = -0.0017441061483190708;
+    24: p_g_core = -0.0036634277824090108;
+    25: p_g_core = -0.0029613175002253076;
+    26: p_g_core = -0.002386369329872125;
+    27: p_g_core = -0.0019593162386218493;
     default: p_g_core = -1.0;
   endcase
 endfunction
 function automatic real p_c_core_small(input integer tune);
   case (tune)
-    0: p_c_core_small = 1.71197e-12;
-    1: p_c_core_small = 1.70357e-12;
-    2: p_c_core_small = 1.68761e-12;
-    3: p_c_core_small = 1.66028e-12;
-    4: p_c_core_small = 1.61663e-12;
-    5: p_c_core_small = 1.32902e-12;
-    6: p_c_core_small = 1.16068e-12;
+    0: p_c_core_small = 1.5101e-12;
+    1: p_c_core_small = 1.50471e-12;
+    2: p_c_core_small = 1.49442e-12;
+    3: p_c_core_small = 1.47655e-12;
+    4: p_c_core_small = 1.44739e-12;
+    5: p_c_core_small = 1.23398e-12;
+    6: p_c_core_small = 1.08887e-12;
     default: p_c_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_g_core_small(input integer tune);
   case (tune)
-    0: p_g_core_small = 0.00011082;
-    1: p_g_core_small = 0.00010991;
-    2: p_g_core_small = 0.000108283;
-    3: p_g_core_small = 0.00010576;
-    4: p_g_core_small = 0.000102379;
-    5: p_g_core_small = 0.000101404;
-    6: p_g_core_small = 0.000117374;
+    0: p_g_core_small = 0.000110747;
+    1: p_g_core_small = 0.000110496;
+    2: p_g_core_small = 0.00011008;
+    3: p_g_core_small = 0.000109519;
+    4: p_g_core_small = 0.000109009;
+    5: p_g_core_small = 0.000121921;
+    6: p_g_core_small = 0.000146757;
     default: p_g_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_c_start(input integer amp);
   case (amp)
-    0: p_c_start = 1.7233358356174767e-12;
-    1: p_c_start = 1.7326615038068674e-12;
-    2: p_c_start = 1.7007812542188312e-12;
-    3: p_c_start = 1.6645688542577902e-12;
+    0: p_c_start = 1.5337467011563994e-12;
+    1: p_c_start = 1.4925665449748267e-12;
+    2: p_c_start = 1.4838162813330766e-12;
+    3: p_c_start = 1.5250018658359529e-12;
     default: p_c_start = -1.0;
   endcase
 endfunction
 function automatic real p_g_start(input integer amp);
   case (amp)
-    0: p_g_start = -0.02229608841780805;
-    1: p_g_start = -0.007587333418765104;
-    2: p_g_start = -0.0037339648883344513;
-    3: p_g_start = -0.001525087241821364;
+    0: p_g_start = -0.022613872062133836;
+    1: p_g_start = -0.0073052376349493795;
+    2: p_g_start = -0.0036086398721118713;
+    3: p_g_start = -0.0016787161251596145;
     default: p_g_start = -1.0;
+  endcase
+endfunction
+function automatic real p_c_band(input integer code);
+  case (code)
+    0: p_c_band = -1.0978880171733196e-13;
+    1: p_c_band = -7.409776103464003e-14;
+    2: p_c_band = -3.574527319337799e-14;
+    3: p_c_band = 0.0;
+    4: p_c_band = 4.10408989266953e-14;
+    5: p_c_band = 7.6820101180836e-14;
+    6: p_c_band = 1.1517737056466888e-13;
+    7: p_c_band = 1.51014538200254e-13;
+    default: p_c_band = -1.0;
+  endcase
+endfunction
+function automatic real p_g_band(input integer code);
+  case (code)
+    0: p_g_band = -4.061144145760297e-05;
+    1: p_g_band = -3.087707611556991e-05;
+    2: p_g_band = -9.68169542455051e-06;
+    3: p_g_band = 0.0;
+    4: p_g_band = 3.345299899743274e-05;
+    5: p_g_band = 4.290777062314517e-05;
+    6: p_g_band = 6.374775081950234e-05;
+    7: p_g_band = 7.317880968434271e-05;
+    default: p_g_band = -1.0;
   endcase
 endfunction

@@ -4,26 +4,28 @@ localparam real P_VDD = 1.8;
 localparam real P_TEMP = 85.0;
 localparam real P_L = 5.0001e-09;
 localparam real P_R = 7.854;
-localparam real P_F_DRIVE = 2500000000.0;
+localparam real P_F_DRIVE = 2600000000.0;
 localparam real P_C_WIRE = 1.5000000000000002e-14;
 localparam real P_C_BUF = 5.5686967134805424e-15;
 localparam real P_G_BUF = 2.06955869849591e-05;
 localparam real P_A_BUF = 0.05;
-localparam real P_C_OFF = 1.5668564034824055e-12;
-localparam real P_G_OFF = 0.0005262980601081588;
+localparam real P_C_OFF = 1.4035693732746593e-12;
+localparam real P_G_OFF = 0.0005404790425283094;
 localparam integer P_N_TUNE = 7;
 localparam real P_TUNE_STEP = 0.3;
 localparam integer P_N_AMP = 4;
 localparam integer P_N_START = 4;
-localparam real P_DC_DVDD = -1.689100837469531e-14;
-localparam real P_DG_DVDD = -0.00019524462069550955;
-localparam real P_T_HANDOVER = 5.21269685593219e-08;
-localparam real P_T_TAIL = 2.702745873585229e-08;
-localparam real P_TAU_BIAS = 1.3144864833491689e-08;
+localparam integer P_N_BAND = 8;
+localparam integer P_BAND_NOMINAL = 3;
+localparam real P_DC_DVDD = -1.5106241165250797e-14;
+localparam real P_DG_DVDD = -0.00023899325377757692;
+localparam real P_T_HANDOVER = 5.2126980136680765e-08;
+localparam real P_T_TAIL = 2.5840920874058732e-08;
+localparam real P_TAU_BIAS = 1.2824854870397336e-08;
 localparam real P_T_DETECT = 1.4699659288062406e-08;
-localparam real P_I_PD = 6.467386882882242e-09;
-localparam real P_I_START = 0.004050033152206414;
-localparam real P_I_RUN = 0.0037867691533399056;
+localparam real P_I_PD = 6.445739374931781e-09;
+localparam real P_I_START = 0.004082421175199855;
+localparam real P_I_RUN = 0.0037372923597729186;
 function automatic real p_amp(input integer index);
   case (index)
     0: p_amp = 0.55;
@@ -44,109 +46,135 @@ function automatic real p_start_amp(input integer index);
 endfunction
 function automatic real p_c_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_c_core = 1.7247821674081078e-12;
-    1: p_c_core = 1.7170112043589361e-12;
-    2: p_c_core = 1.70997653164142e-12;
-    3: p_c_core = 1.7041469171293482e-12;
-    4: p_c_core = 1.7134180241388152e-12;
-    5: p_c_core = 1.7055253559473925e-12;
-    6: p_c_core = 1.6981733032187154e-12;
-    7: p_c_core = 1.6919131664164993e-12;
-    8: p_c_core = 1.6931655555509344e-12;
-    9: p_c_core = 1.6846061790124054e-12;
-    10: p_c_core = 1.6753587582686896e-12;
-    11: p_c_core = 1.6653039745009412e-12;
-    12: p_c_core = 1.6461206690536664e-12;
-    13: p_c_core = 1.6271047226788778e-12;
-    14: p_c_core = 1.6053898595027658e-12;
-    15: p_c_core = 1.5842829292744444e-12;
-    16: p_c_core = 1.4941297176962186e-12;
-    17: p_c_core = 1.4735386688950872e-12;
-    18: p_c_core = 1.4548079304604332e-12;
-    19: p_c_core = 1.4425264099976741e-12;
-    20: p_c_core = 1.2961634043575739e-12;
-    21: p_c_core = 1.2984227560331943e-12;
-    22: p_c_core = 1.3051916133640489e-12;
-    23: p_c_core = 1.316869657603605e-12;
-    24: p_c_core = 1.2206930527137937e-12;
-    25: p_c_core = 1.227834968330537e-12;
-    26: p_c_core = 1.242111689795524e-12;
-    27: p_c_core = 1.263416976059542e-12;
+    0: p_c_core = 1.498848944281067e-12;
+    1: p_c_core = 1.4917634942697157e-12;
+    2: p_c_core = 1.4868660178370156e-12;
+    3: p_c_core = 1.483563058699854e-12;
+    4: p_c_core = 1.4928708013813805e-12;
+    5: p_c_core = 1.485850936667649e-12;
+    6: p_c_core = 1.4809065937198138e-12;
+    7: p_c_core = 1.4775130285891037e-12;
+    8: p_c_core = 1.482165638193423e-12;
+    9: p_c_core = 1.4752220114252093e-12;
+    10: p_c_core = 1.4701166918902174e-12;
+    11: p_c_core = 1.4663958929574658e-12;
+    12: p_c_core = 1.4616111181500266e-12;
+    13: p_c_core = 1.4528856925063667e-12;
+    14: p_c_core = 1.4443153986722414e-12;
+    15: p_c_core = 1.4359012241891785e-12;
+    16: p_c_core = 1.3725575777161337e-12;
+    17: p_c_core = 1.3591017926022091e-12;
+    18: p_c_core = 1.3434096069338617e-12;
+    19: p_c_core = 1.3311991409167676e-12;
+    20: p_c_core = 1.2081276995796851e-12;
+    21: p_c_core = 1.2035639281518225e-12;
+    22: p_c_core = 1.2039906506281522e-12;
+    23: p_c_core = 1.2099312879315599e-12;
+    24: p_c_core = 1.141592314428746e-12;
+    25: p_c_core = 1.1409240007716432e-12;
+    26: p_c_core = 1.1459163106810948e-12;
+    27: p_c_core = 1.1569136174535449e-12;
     default: p_c_core = -1.0;
   endcase
 endfunction
 function automatic real p_g_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_g_core = -0.0034997470694643753;
-    1: p_g_core = -0.002974680598576931;
-    2: p_g_core = -0.002513834981872989;
-    3: p_g_core = -0.002155404309411218;
-    4: p_g_core = -0.003506988441431976;
-    5: p_g_core = -0.0029795645115481563;
-    6: p_g_core = -0.002517009407428788;
-    7: p_g_core = -0.0021571743569519593;
-    8: p_g_core = -0.00352055971793114;
-    9: p_g_core = -0.0029883797601627355;
-    10: p_g_core = -0.002521191856358488;
-    11: p_g_core = -0.002154048651662784;
-    12: p_g_core = -0.0035595781471929972;
-    13: p_g_core = -0.002991219383253828;
-    14: p_g_core = -0.0024818333366839283;
-    15: p_g_core = -0.002073112364567483;
-    16: p_g_core = -0.003578995878270313;
-    17: p_g_core = -0.002883208763777229;
-    18: p_g_core = -0.002319029655288372;
-    19: p_g_core = -0.0018982171411635622;
-    20: p_g_core = -0.0037790522686478;
-    21: p_g_core = -0.003033274893680216;
-    22: p_g_core = -0.0024486853256211203;
-    23: p_g_core = -0.0020269586952667254;
-    24: p_g_core = -0.0039007048670663628;
-    25: p_g_core = -0.0032517529270345282;
-    26: p_g_core = -0.002721799617812151;
-    27: p_g_core = -0.0023155217763230745;
+    0: p_g_core = -0.0034314417594066993;
+    1: p_g_core = -0.002896722169237082;
+    2: p_g_core = -0.0024411347076439796;
+    3: p_g_core = -0.0020889697987786534;
+    4: p_g_core = -0.0034320183407534066;
+    5: p_g_core = -0.0028969790375077092;
+    6: p_g_core = -0.002440984031888541;
+    7: p_g_core = -0.002088504128026968;
+    8: p_g_core = -0.0034343804832991003;
+    9: p_g_core = -0.002898246828865437;
+    10: p_g_core = -0.0024409346368204966;
+    11: p_g_core = -0.0020868279014678534;
+    12: p_g_core = -0.0034456174539586695;
+    13: p_g_core = -0.0028984611901019483;
+    14: p_g_core = -0.0024245163028479436;
+    15: p_g_core = -0.002049342151390585;
+    16: p_g_core = -0.003475918128208349;
+    17: p_g_core = -0.002821142133678762;
+    18: p_g_core = -0.002274643368705177;
+    19: p_g_core = -0.001856387683871905;
+    20: p_g_core = -0.0037059294914736592;
+    21: p_g_core = -0.0029667614677491975;
+    22: p_g_core = -0.0023784206845833514;
+    23: p_g_core = -0.0019432506317692575;
+    24: p_g_core = -0.003830985651163621;
+    25: p_g_core = -0.0031686030677436907;
+    26: p_g_core = -0.0026394682451170845;
+    27: p_g_core = -0.0022366550192808457;
     default: p_g_core = -1.0;
   endcase
 endfunction
 function automatic real p_c_core_small(input integer tune);
   case (tune)
-    0: p_c_core_small = 1.7323e-12;
-    1: p_c_core_small = 1.71895e-12;
-    2: p_c_core_small = 1.69547e-12;
-    3: p_c_core_small = 1.65432e-12;
-    4: p_c_core_small = 1.45936e-12;
-    5: p_c_core_small = 1.23056e-12;
-    6: p_c_core_small = 1.16115e-12;
+    0: p_c_core_small = 1.53309e-12;
+    1: p_c_core_small = 1.52449e-12;
+    2: p_c_core_small = 1.50922e-12;
+    3: p_c_core_small = 1.4819e-12;
+    4: p_c_core_small = 1.34265e-12;
+    5: p_c_core_small = 1.15505e-12;
+    6: p_c_core_small = 1.09207e-12;
     default: p_c_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_g_core_small(input integer tune);
   case (tune)
-    0: p_g_core_small = -0.0026921;
-    1: p_g_core_small = -0.00269389;
-    2: p_g_core_small = -0.00269684;
-    3: p_g_core_small = -0.00270141;
-    4: p_g_core_small = -0.00271252;
-    5: p_g_core_small = -0.0027042;
-    6: p_g_core_small = -0.0026996;
+    0: p_g_core_small = -0.00274052;
+    1: p_g_core_small = -0.00274095;
+    2: p_g_core_small = -0.00274161;
+    3: p_g_core_small = -0.00274244;
+    4: p_g_core_small = -0.00273955;
+    5: p_g_core_small = -0.00271764;
+    6: p_g_core_small = -0.00270815;
     default: p_g_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_c_start(input integer amp);
   case (amp)
-    0: p_c_start = 1.6798229044256831e-12;
-    1: p_c_start = 1.683346511518725e-12;
-    2: p_c_start = 1.658749748274877e-12;
-    3: p_c_start = 1.6555140106008472e-12;
+    0: p_c_start = 1.505872628646907e-12;
+    1: p_c_start = 1.4860217642930993e-12;
+    2: p_c_start = 1.481231240193817e-12;
+    3: p_c_start = 1.5156984145601072e-12;
     default: p_c_start = -1.0;
   endcase
 endfunction
 function automatic real p_g_start(input integer amp);
   case (amp)
-    0: p_g_start = -0.018112216556839266;
-    1: p_g_start = -0.007392262345130458;
-    2: p_g_start = -0.0035881397606381273;
-    3: p_g_start = -0.0016154488359554438;
+    0: p_g_start = -0.018417887712573633;
+    1: p_g_start = -0.007244363831498618;
+    2: p_g_start = -0.0035111771290610625;
+    3: p_g_start = -0.0016381346703512722;
     default: p_g_start = -1.0;
+  endcase
+endfunction
+function automatic real p_c_band(input integer code);
+  case (code)
+    0: p_c_band = -1.1022343599601124e-13;
+    1: p_c_band = -7.436574482901206e-14;
+    2: p_c_band = -3.583723691340939e-14;
+    3: p_c_band = 0.0;
+    4: p_c_band = 4.137558190958308e-14;
+    5: p_c_band = 7.719687388417024e-14;
+    6: p_c_band = 1.1566139117997097e-13;
+    7: p_c_band = 1.5149414244521403e-13;
+    default: p_c_band = -1.0;
+  endcase
+endfunction
+function automatic real p_g_band(input integer code);
+  case (code)
+    0: p_g_band = -7.371746452584796e-05;
+    1: p_g_band = -5.2245150127264595e-05;
+    2: p_g_band = -2.128438642826037e-05;
+    3: p_g_band = 0.0;
+    4: p_g_band = 4.120982201743888e-05;
+    5: p_g_band = 6.22948551056387e-05;
+    6: p_g_band = 9.2912550025141e-05;
+    7: p_g_band = 0.00011383358418434611;
+    default: p_g_band = -1.0;
   endcase
 endfunction
