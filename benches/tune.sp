@@ -13,9 +13,14 @@ vtune vtune_src 0 1.8
 rvar_stiff vvar_ideal vvar_out 50
 
 * calibration driver, an ideal source switched onto the vtune pin beside the loop-filter stand-in
-vdrive drive_src 0 1.8
+* its level moves with a 10 ns time constant, as a calibration dac's output would; a step of 1.8 V
+* in a few ps stopped the class-c oscillation at ss
+vdrive drive_set 0 1.8
+rdrive drive_set drive_src 1k
+cdrive drive_src 0 10p
+edrive drive_out 0 drive_src 0 1
 vdrive_on drive_on 0 1
-sdrive drive_src vtune drive_on 0 drive_switch
+sdrive drive_out vtune drive_on 0 drive_switch
 .model drive_switch sw vt=0.5 vh=0.1 ron=0.1 roff=1e12
 
 * the search runs as a coarse calibration would: every code at vtune 1.8 V and then at 0 V, the
@@ -25,7 +30,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save xdut.dp xdut.dn vtune band0_src band1_src band2_src drive_src drive_on
+save xdut.dp xdut.dn vtune band0_src band1_src band2_src drive_set drive_on
 
 alter vband0 dc = 0
 alter vband1 dc = 0
@@ -46,7 +51,7 @@ while k lt 16
     if k lt 8
       let ends[k] = 130n + k*24n
     else
-      let ends[k] = 348n + (k - 8)*24n
+      let ends[k] = 358n + (k - 8)*24n
     end
     let starts[k] = ends[k] - 12n
   end
@@ -54,7 +59,7 @@ while k lt 16
 end
 
 stop when time > 130n
-tran 5p 756n 0 4p
+tran 5p 791n 0 4p
 let k = 0
 while k lt 16
   if k lt 8
@@ -147,7 +152,7 @@ alter vband1 dc = $&level1
 alter vband2 dc = $&level2
 compose levels values 0 0 0.3 0.6 0.9 0.9 1.2 1.5
 compose driven values 1 0 1 1 1 0 1 1
-compose lengths values 20n 20n 30n 30n 40n 20n 40n 40n
+compose lengths values 20n 20n 35n 35n 45n 20n 45n 45n
 let until = ends[15]
 let k = 0
 while k lt 8
@@ -171,7 +176,7 @@ let vtune_pin = v(vtune)
 let band0 = v(band0_src)
 let band1 = v(band1_src)
 let band2 = v(band2_src)
-let drive = v(drive_src)
+let drive = v(drive_set)
 let driver_on = v(drive_on)
 wrdata tune.dat dp dn vtune_pin band0 band1 band2 drive driver_on
 .endc

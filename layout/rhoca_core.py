@@ -26,16 +26,16 @@ VAR_CAP_W = 18.8
 VAR_CAP_L = 18.8
 VAR_CAPS = 2
 VAR_RES_W = 0.5
-VAR_RES_L = 3.4
+VAR_RES_L = 1.5
 BANK_BITS = 3
 BANK_CAP = 4.5
 SWITCH_W = 8.0
 SWITCH_L = 0.15
 SWITCH_NF = 2
-PULL_UP_W = 0.42
-PULL_UP_L = 2.0
-PULL_DOWN_W = 0.42
-PULL_DOWN_L = 0.5
+PULL_UP_W = {0: 0.42, 1: 0.84, 2: 1.68}
+PULL_UP_L = 0.3
+PULL_DOWN_W = {0: 2.0, 1: 4.0, 2: 8.0}
+PULL_DOWN_L = 0.15
 RETURN_W = 38.0
 RETURN_L = 66.6
 RETURN_STACKS = 4
@@ -68,7 +68,11 @@ RETURN_X = 3.0
 RETURN_GAP = 4.5
 RETURN_TOP = -59.0
 STRAP_X = 85.0
+STRAP_W = 4.0
 RETURN_RES_X = 80.0
+
+# half width of the vss strap on the axis
+AXIS_STRAP = 2.0
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -191,6 +195,12 @@ def contact_columns(left, right):
 def sd_strip(d, left, right, y1, y2):
     for column in contact_columns(left, right):
         d.box("met1", column - 0.115, y1, column + 0.115, y2)
+
+
+def pull_strip(d, left, right, y0, width, bar):
+    """strip over the whole contact column of a pull device, dropped into its bar"""
+    sd_strip(d, left, right, y0 + 0.05, max(bar[1], y0 + width - 0.05))
+    drop(d, (left + right) / 2, bar)
 
 
 def mim(d, x, y, width, length):
@@ -419,11 +429,15 @@ def draw_side(d, side, outer):
     well_x, well_y = draw_varactors(d, array_x, array_y, couple_x + VAR_CAP_W)
     d.label("met3", array_x - 1.8, array_y + 4.0, "varp" if side < 0 else "varn")
 
-    # vwell out to the strap on the outer edge
-    for metal in METALS[:4]:
-        d.box(metal, well_x[0], well_y[0], STRAP_X + 4.0, well_y[0] + 0.9)
-    d.stack("met1", "met4", well_x[1] + 0.3, well_y[0], STRAP_X - 0.3, well_y[0] + 0.9)
-    d.label("met4", STRAP_X + 2.0, 0.0, "vwell")
+    # vwell out to the strap on the outer edge, a plate on met3 to met5 below the well taps
+    # the plate's met3 keeps 1.2 um from the gate-feed capacitor's bottom plate
+    plate_y = 25.2
+    for metal in METALS:
+        d.box(metal, well_x[0], plate_y if metal in ("met3", "met4", "met5") else well_y[0],
+              STRAP_X + STRAP_W, well_y[0] + 0.9)
+    d.stack("met1", "met3", well_x[1] + 0.3, well_y[0], STRAP_X - 0.3, well_y[0] + 0.9)
+    d.stack("met3", "met5", well_x[1] + 0.3, plate_y, STRAP_X - 0.3, well_y[0] + 0.9)
+    d.label("met4", STRAP_X + STRAP_W / 2, 0.0, "vwell")
 
     # return resistor from vtune down to the top row of wells
     top_head, bottom_head = resistor(d, RETURN_RES_X, 72.0, RETURN_RES_W, RETURN_RES_L)
@@ -492,20 +506,23 @@ def draw_bank(d):
                 far_end = centre + 0.16
         d.box("met2", SWITCH_X - 0.05, other[0], max(far_end, SWITCH_X + 0.75), other[1])
 
-        # pull-down to vss and pull-up to vvar, on the same gate
-        xs_down, _ = mos_row(d, PULL_DOWN_X, y0, PULL_DOWN_W, PULL_DOWN_L, [SD, SD], "n")
+        # pull-down to vss and pull-up to vvar, on the same gate, each a single finger
+        down_w, up_w = PULL_DOWN_W[bit], PULL_UP_W[bit]
+        xs_down, _ = mos_row(d, PULL_DOWN_X, y0, down_w, PULL_DOWN_L, [SD, SD], "n")
         gate_tab(d, xs_down[0][1], xs_down[1][0], y0)
-        d.box("nsdm", SWITCH_X - 0.125, y0 - 0.125, xs_down[1][1] + 0.125, y0 + PULL_DOWN_W + 0.125)
-        xs_up, _ = mos_row(d, PULL_UP_X, y0, PULL_UP_W, PULL_UP_L, [SD, SD], "p")
+        d.box("nsdm", SWITCH_X - 0.125, y0 - 0.125, xs_down[1][1] + 0.125, y0 + down_w + 0.125)
+        xs_up, _ = mos_row(d, PULL_UP_X, y0, up_w, PULL_UP_L, [SD, SD], "p")
         gate_tab(d, xs_up[0][1], xs_up[1][0], y0)
         tap_x = xs_up[1][1] + 0.29
         tap(d, tap_x, y0, tap_x + 0.42, y0 + 0.42, implant="nsdm")
-        d.box("psdm", xs_up[1][1], y0 - 0.125, tap_x - 0.125, y0 + PULL_UP_W + 0.125)
-        for (left, right), bar in ((xs_down[0], own), (xs_down[1], supply), (xs_up[0], own), (xs_up[1], supply),
-                                   ((tap_x, tap_x + 0.42), supply)):
-            sd_strip(d, left, right, y0 + 0.05, bar[1])
-            drop(d, (left + right) / 2, bar)
-        d.box("met2", -0.2, supply[0], xs_down[1][1] + 0.08, supply[1])
+        d.box("psdm", xs_up[1][1], y0 - 0.125, tap_x - 0.125, y0 + up_w + 0.125)
+        for (left, right), width, bar in ((xs_down[0], down_w, own), (xs_down[1], down_w, supply),
+                                          (xs_up[0], up_w, own), (xs_up[1], up_w, supply),
+                                          ((tap_x, tap_x + 0.42), 0.42, supply)):
+            pull_strip(d, left, right, y0, width, bar)
+
+        # vss as a plate over the row rather than a bar, because the pull-downs sink a band change's discharge
+        d.box("met2", -0.2, y0 + 0.6, xs_down[1][1] + 0.08, supply[1])
         d.box("met2", xs_up[1][0] - 0.06, supply[0], VVAR_X + 0.5, supply[1])
         d.cuts("via2", VVAR_X, supply[0], VVAR_X + 0.5, supply[1])
 
@@ -546,10 +563,19 @@ def draw_bank_axis(d):
         d.box("met3", 0.2, own[0], 0.6, other[1])
         d.cuts("via2", 0.2, own[0], 0.6, own[1])
 
-        d.cuts("via1", -0.2, supply[0], 0.2, supply[1])
+        # vss plate onto the axis line and the strap
+        d.cuts("via1", -0.35, y0 + 0.6, 0.35, supply[1])
+        d.stack("met2", "met4", -AXIS_STRAP, y0 + 0.6, AXIS_STRAP, supply[1])
         tap(d, -0.2, y0, 0.2, y0 + SWITCH_W / SWITCH_NF)
+
+    # vss up the axis on met1, strapped on met4 from above the pair's drain buses
     top = row_bars(rows[0][2])[0][1]
-    d.box("met1", -0.2, PAIR_W / PAIR_NF + 0.95, 0.2, top)
+    base = PAIR_W / PAIR_NF + 0.95
+    d.box("met1", -0.35, base, 0.35, top)
+    below_bank = rows[BANK_BITS - 1][2] - 1.1
+    d.box("met1", -AXIS_STRAP, base, AXIS_STRAP, below_bank)
+    d.stack("met1", "met4", -AXIS_STRAP, 10.0, AXIS_STRAP, below_bank)
+    d.box("met4", -AXIS_STRAP, 10.0, AXIS_STRAP, top)
 
 
 def draw_return(d):
@@ -571,9 +597,14 @@ def draw_return(d):
     # vss plate up to the tail capacitor's plate
     d.box("met3", 30.0, RETURN_TOP, 30.0 + TAIL_CAP_W, BAR - 2.6 - TAIL_CAP_L)
 
-    # vwell along the bottom and up the outer edge
-    d.box("met4", 0.0, bottom - 2.8, STRAP_X + 4.0, bottom - 0.3)
-    d.stack("met3", "met4", STRAP_X, bottom - 2.8, STRAP_X + 4.0, 33.2)
+    # vwell along the bottom, into the outer stack's side and up the outer edge
+    d.box("met4", 0.0, bottom - 2.8, STRAP_X + STRAP_W, bottom - 0.3)
+    d.box("met4", RETURN_X + RETURN_W, bottom - 2.8, outer_x, bottom + 0.6)
+    d.box("met4", right - 1.0, bottom - 0.3, STRAP_X + 0.5, RETURN_TOP + 0.3)
+    d.stack("met3", "met4", STRAP_X, bottom - 2.8, STRAP_X + STRAP_W, 33.2)
+
+    # met5 on the strap only above the return's vss met5, for its 1.6 um spacing
+    d.stack("met4", "met5", STRAP_X, RETURN_TOP + 2.2, STRAP_X + STRAP_W, 33.2)
 
 
 def draw_varactors(d, x0, y0, plate_edge):
@@ -609,12 +640,12 @@ def draw_varactors(d, x0, y0, plate_edge):
     # well taps joined at the right end
     bottom = y0 + finger_w + 0.3
     top = y0 + (rows - 1) * VAR_PITCH_Y + finger_w + 1.2
-    d.stack("met1", "met4", right_end + 0.2, bottom, right_end + 1.0, top)
+    d.stack("met1", "met5", right_end + 0.2, bottom, right_end + 3.0, top)
 
     # varp spine on met3 into the coupling capacitors' bottom plate
     d.box("met3", x0 - 2.2, y0 - 0.8, x0 - 1.4, y0 + (rows - 1) * VAR_PITCH_Y + 0.1)
     d.box("met3", plate_edge, y0 - 0.8, x0 - 1.4, y0)
-    return (right_end + 0.2, right_end + 1.0), (bottom, top)
+    return (right_end + 0.2, right_end + 3.0), (bottom, top)
 
 
 def check_schematic(path):
@@ -632,8 +663,11 @@ def check_schematic(path):
         if model and models[name] != "sky130_fd_pr__" + model:
             sys.exit(f"{name} is {models[name]} in {path}, {model} here")
         for key, value in expected.items():
-            if abs(devices[name][key] - value) > 1e-6:
-                sys.exit(f"{name} {key}={devices[name][key]:g} in {path}, {value:g} here")
+            found = devices[name].get(key, 1.0 if key == "nf" else None)
+            if found is None:
+                sys.exit(f"{name} has no {key} in {path}")
+            if abs(found - value) > 1e-6:
+                sys.exit(f"{name} {key}={found:g} in {path}, {value:g} here")
 
     def count(prefix, number, **expected):
         found = [name for name in devices if re.fullmatch(prefix + r"\d+", name)]
@@ -668,8 +702,8 @@ def check_schematic(path):
             count(f"xcb{bit}{half}", units, model="cap_mim_m3_1", w=BANK_CAP, l=BANK_CAP)
         size(f"xsw{bit}", model="nfet_01v8", w=SWITCH_W * units, l=SWITCH_L, nf=SWITCH_NF * units)
         for half in ("a", "b"):
-            size(f"xpu{bit}{half}", model="pfet_01v8", w=PULL_UP_W, l=PULL_UP_L)
-            size(f"xpd{bit}{half}", model="nfet_01v8", w=PULL_DOWN_W, l=PULL_DOWN_L)
+            size(f"xpu{bit}{half}", model="pfet_01v8", w=PULL_UP_W[bit], l=PULL_UP_L, nf=1)
+            size(f"xpd{bit}{half}", model="nfet_01v8", w=PULL_DOWN_W[bit], l=PULL_DOWN_L, nf=1)
 
     # 2f0 return, stacked
     count("xcr", RETURN_STACKS, model="cap_mim_m3_1", w=RETURN_W, l=RETURN_L)

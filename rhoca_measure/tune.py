@@ -118,7 +118,10 @@ def measure_tune(directory, vdd):
     levels = sorted(curve)
     frequencies = [curve[level] for level in levels]
     volts = [level * LEVEL_RESOLUTION for level in levels]
-    lock, gain, ratio = locking_gain(volts, frequencies)
+    # a band that misses the window may not reach the locking frequency at all
+    lock = None
+    if min(frequencies) <= LOCK_FREQUENCY <= max(frequencies):
+        lock, gain, ratio = locking_gain(volts, frequencies)
 
     deviations = []
     for (code, level, driven), values in windows.items():
@@ -142,9 +145,10 @@ def measure_tune(directory, vdd):
     last = CODES - 1
     figures["lowest_range_less_step_pct"] = 100 * (
         tops[last] / bottoms[last] - bottoms[last - 1] / bottoms[last])
-    figures["vtune_lock_v"] = lock
-    figures["kvco_lock_mhz_per_v"] = gain * 1e-6
-    figures["kvco_ratio"] = ratio
+    if lock is not None:
+        figures["vtune_lock_v"] = lock
+        figures["kvco_lock_mhz_per_v"] = gain * 1e-6
+        figures["kvco_ratio"] = ratio
     for level, deviation in sorted(deviations):
         volts = f"{level * LEVEL_RESOLUTION:.1f}".replace(".", "v")
         figures[f"standin_dev_{volts}_pct"] = deviation

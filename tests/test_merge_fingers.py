@@ -86,9 +86,10 @@ X0 bka band bkb vss sky130_fd_pr__nfet_01v8 ad=1 pd=5 as=1 ps=5 w=4 l=0.15
 X1 bkb band bka vss sky130_fd_pr__nfet_01v8 ad=2 pd=6 as=1 ps=5 w=4 l=0.15
 X2 bka band bkb vss sky130_fd_pr__nfet_01v8 ad=1 pd=5 as=3 ps=7 w=4 l=0.15
 X3 bkb band bka vss sky130_fd_pr__nfet_01v8 ad=1 pd=5 as=1 ps=5 w=4 l=0.15
-X4 bka band vvar vvar sky130_fd_pr__pfet_01v8 ad=0.12 pd=1.4 as=0.13 ps=1.5 w=0.42 l=2
-X5 vvar band bkb vvar sky130_fd_pr__pfet_01v8 ad=0.13 pd=1.5 as=0.12 ps=1.4 w=0.42 l=2
-X6 bka band vss vss sky130_fd_pr__nfet_01v8 ad=0.12 pd=1.4 as=0.13 ps=1.5 w=0.42 l=0.5
+X4 bka band vvar vvar sky130_fd_pr__pfet_01v8 ad=0.55 pd=4 as=0.56 ps=4.1 w=1.68 l=0.3
+X5 vvar band bkb vvar sky130_fd_pr__pfet_01v8 ad=0.56 pd=4.1 as=0.55 ps=4 w=1.68 l=0.3
+X6 bka band vss vss sky130_fd_pr__nfet_01v8 ad=2.6 pd=16.6 as=2.7 ps=16.7 w=8 l=0.15
+X7 vss band bkb vss sky130_fd_pr__nfet_01v8 ad=2.7 pd=16.7 as=2.6 ps=16.6 w=8 l=0.15
 .ends core
 """
 
@@ -110,7 +111,11 @@ def test_pull_devices_keep_one_finger(tmp_path):
     assert len(pulls) == 2
     for unit in pulls:
         sizes = dict(item.split("=") for item in unit[6:])
-        assert (sizes["w"], sizes["l"], sizes["nf"]) == ("0.42", "2", "1")
+        assert (sizes["w"], sizes["l"], sizes["nf"]) == ("1.68", "0.3", "1")
     assert {unit[1] for unit in pulls} == {"bka", "vvar"}
-    [down] = [unit for unit in devices(lines, "nfet") if "l=0.5" in unit]
-    assert down[1:5] == ["bka", "band", "vss", "vss"] and "nf=1" in down
+
+    # the pull-downs share the switch's gate and length but not its nodes
+    downs = [unit for unit in devices(lines, "nfet") if "vss" in unit[1:4]]
+    assert sorted(unit[1:5] for unit in downs) == [["bka", "band", "vss", "vss"], ["vss", "band", "bkb", "vss"]]
+    for unit in downs:
+        assert "w=8" in unit and "nf=1" in unit

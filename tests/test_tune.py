@@ -154,3 +154,16 @@ def test_tune_command_refuses_missing_and_short_windows(tmp_path):
     assert result.returncode != 0 and "lasts only" in result.stderr
     (tmp_path / "tune.dat").write_text("time dp\n0 1\n")
     assert command(tmp_path).returncode != 0
+
+
+def test_tune_command_when_no_band_covers(tmp_path):
+    shift = 0.3
+    rows = [(code, level, driven, frequency + shift)
+            for code, level, driven, frequency in schedule(phase_code=7)]
+    write_run(tmp_path / "tune.dat", rows)
+    values = figures(command(tmp_path))
+    # every bottom end lies above 2.413 GHz, code 7 misses it by the least
+    assert values["band"] == 7
+    assert values["band_covers"] == 0
+    assert values["f_low_ghz"] == pytest.approx(2.28 + shift, rel=2e-4)
+    assert "kvco_ratio" not in values
