@@ -25,6 +25,8 @@ sdrive drive_out vtune drive_on 0 drive_switch
 
 * the search runs as a coarse calibration would: every code at vtune 1.8 V and then at 0 V, the
 * band with the most balanced margins chosen here, then its tuning curve and the stand-in checks
+* vtune crosses its range in code 0, where the swing is largest: crossing it in code 7 stopped the
+* class-c oscillation at ss, -40 C until the restart path brought it back
 .control
 set num_threads=1
 set wr_singlescale
@@ -32,14 +34,14 @@ set wr_vecnames
 set numdgt=15
 save xdut.dp xdut.dn vtune band0_src band1_src band2_src drive_set drive_on
 
-alter vband0 dc = 0
-alter vband1 dc = 0
-alter vband2 dc = 0
+alter vband0 dc = $&vsupply
+alter vband1 dc = $&vsupply
+alter vband2 dc = $&vsupply
 let codes = 8
 let f_top = vector(codes)
 let f_bottom = vector(codes)
 
-* window k: code k at 1.8 V, then code 7 - k at 0 V
+* window k: code 7 - k at 1.8 V, then code k - 8 at 0 V
 let starts = vector(16)
 let ends = vector(16)
 let k = 0
@@ -63,9 +65,9 @@ tran 5p 791n 0 4p
 let k = 0
 while k lt 16
   if k lt 8
-    let code = k
+    let code = 7 - k
   else
-    let code = 15 - k
+    let code = k - 8
   end
 
   * frequency over the window's last 12 ns, from whole periods of dp - dn
@@ -81,14 +83,14 @@ while k lt 16
 
   if k lt 15
     if k eq 7
-      let next_code = 7
+      let next_code = 0
       alter vtune dc = 0
       alter vdrive dc = 0
     else
       if k lt 7
-        let next_code = k + 1
+        let next_code = 6 - k
       else
-        let next_code = 14 - k
+        let next_code = k - 7
       end
     end
     let bit0 = next_code - 2*floor(next_code/2)

@@ -68,8 +68,8 @@ def test_locking_gain_refuses_a_fold_and_a_missed_target():
 
 def schedule(phase_code=3, standin_shift=0.001):
     """(code, vtune, driven, frequency) for every window, in the deck's order"""
-    rows = [(code, 1.8, True, TOPS[code]) for code in range(8)]
-    rows += [(code, 0.0, True, BOTTOMS[code]) for code in reversed(range(8))]
+    rows = [(code, 1.8, True, TOPS[code]) for code in reversed(range(8))]
+    rows += [(code, 0.0, True, BOTTOMS[code]) for code in range(8)]
     bottom = BOTTOMS[phase_code]
     rows += [(phase_code, 0.0, True, bottom), (phase_code, 0.0, False, bottom * (1 - standin_shift))]
     for level, frequency in CURVE.items():
@@ -79,12 +79,17 @@ def schedule(phase_code=3, standin_shift=0.001):
     return rows
 
 
-def write_run(path, rows, segment=SEGMENT, drop=None):
+def write_run(path, rows, segment=SEGMENT, drop=None, creep=None):
     step = 2e-12
     time = np.arange(0, segment * len(rows), step)
     index = np.minimum((time // segment).astype(int), len(rows) - 1)
     table = np.array([(code, level, driven, frequency * 1e9) for code, level, driven, frequency in rows])
     code, level, driven, frequency = (table[index, column] for column in range(4))
+    if creep:
+        # a linear drift in Hz/s over the whole of one segment
+        number, rate = creep
+        inside = index == number
+        frequency = frequency + inside * rate * (time - number * segment)
     phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(frequency[:-1] * step)))
     vectors = {
         "dp": VDD + 0.7 * np.sin(phase), "dn": VDD - 0.7 * np.sin(phase),
@@ -167,3 +172,15 @@ def test_tune_command_when_no_band_covers(tmp_path):
     assert values["band_covers"] == 0
     assert values["f_low_ghz"] == pytest.approx(2.28 + shift, rel=2e-4)
     assert "kvco_ratio" not in values
+
+
+@pytest.mark.parametrize("level, accepted", [(1.2, True), (0.0, False)])
+def test_tune_command_drift_bounds(tmp_path, level, accepted):
+    rows = schedule()
+    number = next(k for k, row in enumerate(rows[16:], start=16) if row[1] == level and row[2])
+    # 2 MHz per 5 ns: inside the inner points' bound, outside the band ends'
+    write_run(tmp_path / "tune.dat", rows, creep=(number, 2e6 / 5e-9))
+    result = command(tmp_path)
+    assert (result.returncode == 0) == accepted, result.stderr
+    if not accepted:
+        assert "not settled" in result.stderr
