@@ -95,19 +95,35 @@ model-params: extract
 		cp build/model/params.$$set_name/spec/model/$$folder/rhoca_params.svh model/corners/$$set_name/; \
 	done
 
-# records on the model: tuning curve in 20 mV steps with kvco, and wake-up over pd pulse widths
-model-records: $(foreach set,$(MODEL_SETS),build/records/tuning/$(set).csv build/model/pdwidth.$(set).log)
+# records on the model: tuning curves in 20 mV steps with kvco, in the nominal band (<set>.csv) and in
+# every band (<set>_band<code>.csv), and wake-up over pd pulse widths
+BANDS := 0 1 2 3 4 5 6 7
+
+model-records: $(foreach set,$(MODEL_SETS),build/records/tuning/$(set).csv \
+	$(foreach code,$(BANDS),build/records/tuning/$(set)_band$(code).csv) build/model/pdwidth.$(set).log)
 
 build/model/run.%.vvp: model/rhoca.sv model/rhoca_run_tb.sv model/corners/%/rhoca_params.svh
 	@mkdir -p build/model
 	iverilog -g2012 -I model/corners/$* -o $@ model/rhoca.sv model/rhoca_run_tb.sv
 
+TUNE_CSV = awk '/^vtune_v f_ghz amp_v$$/ {print "vtune_v,f_ghz,amp_v"; rows = 1; next} \
+	rows && $$1 ~ /^[0-9.]+$$/ {print $$1 "," $$2 "," $$3}'
+
 build/records/tuning/%.csv: build/model/run.%.vvp
 	@mkdir -p build/records/tuning
 	vvp -n $< +mode=tune > build/model/tune.$*.log
-	awk '/^vtune_v f_ghz amp_v$$/ {print "vtune_v,f_ghz,amp_v"; rows = 1; next} \
-		rows && $$1 ~ /^[0-9.]+$$/ {print $$1 "," $$2 "," $$3}' build/model/tune.$*.log > $@.part
+	$(TUNE_CSV) build/model/tune.$*.log > $@.part
 	mv $@.part $@
+
+# one rule for each code, because a pattern rule has a single stem
+define band_curve
+build/records/tuning/%_band$(1).csv: build/model/run.%.vvp
+	@mkdir -p build/records/tuning
+	vvp -n $$< +mode=tune +band=$(1) > build/model/tune.$$*.band$(1).log
+	$$(TUNE_CSV) build/model/tune.$$*.band$(1).log > $$@.part
+	mv $$@.part $$@
+endef
+$(foreach code,$(BANDS),$(eval $(call band_curve,$(code))))
 
 build/model/pdwidth.%.log: build/model/run.%.vvp
 	vvp -n $< +mode=pdwidth > $@.part && mv $@.part $@
@@ -131,3 +147,54 @@ plots: build/records/wake.tt/spec/wake/tt/wake.dat
 	$(PYTHON) doc/plots/wake.py build/records/wake.tt --png doc/wake.png
 	$(PYTHON) doc/plots/pushing.py build/records/pushing --png doc/pushing.png
 	$(PYTHON) doc/plots/ripple.py build/records/ripple --pushing build/records/pushing --png doc/ripple.png
+
+# records outside CI: the tune bench with the tank inductor 5 % low, 5 % high and with 50 pH leads,
+# and with the product's inductor for comparison, each at tt, ss and ff side by side on 3 cores,
+# so the target runs without -j
+INDUCTOR_VARIANTS := nominal low high leads
+
+# CORE_VIEW=--schematic runs the core from its schematic, while the layout and the schematic differ
+CORE_VIEW ?=
+
+.PHONY: inductor-crossings band-curves band-plot
+
+inductor-crossings: $(foreach variant,$(INDUCTOR_VARIANTS),build/records/inductor/$(variant).log)
+	@for variant in $(INDUCTOR_VARIANTS); do \
+		for corner in tt ss ff; do \
+			run=build/records/inductor/$$variant/spec/tune/$$corner; \
+			printf '%-8s %-3s' $$variant $$corner; \
+			if grep -q '^band = ' $$run/post.log 2>/dev/null; then \
+				awk '/^(band|band_covers|f_low_ghz|f_high_ghz) = / {printf "  %s %s", $$1, $$3}' $$run/post.log; \
+				echo; \
+			else \
+				if choice=$$($(PYTHON) records/band_curves.py --choose $$run/tune.dat 2>&1); then \
+					echo "$$choice" | awk '{printf "  %s %s", $$1, $$3} END {print "  (read from the waveform)"}'; \
+				else \
+					echo "  $$choice"; \
+				fi; \
+				grep "^tune $$corner: " build/records/inductor/$$variant.log | cut -c 1-200 | sed 's/^/             /'; \
+			fi; \
+		done; \
+	done
+
+# a run that refuses its figures still leaves its log, and the table above shows why
+build/records/inductor/%.log: | build/extracted/rhoca_core_units.spice
+	@mkdir -p build/records/inductor
+	-$(SIGNOFF) sim records/inductor.toml tune --corner tt,ss,ff --samples 0 -j 3 $(CORE_VIEW) \
+		-D inductor=$(if $(filter nominal,$*),spice/rhoca_ind.spice,records/rhoca_ind_$*.spice) \
+		--out build/records/inductor/$* > $@.part 2>&1
+	mv $@.part $@
+
+# tuning curve of every band at tt, ss and ff on the transistors (make -j3 band-curves), and its plot;
+# the deck prints no figure, so signoff sim ends in an error that the curve script judges instead
+build/records/bands/%.csv: | build/extracted/rhoca_core_units.spice
+	@mkdir -p build/records/bands
+	-$(SIGNOFF) sim $(RECORDS) tune_bands --corner $* --samples 0 $(CORE_VIEW) --out build/records/bands/run.$* \
+		> build/records/bands/run.$*.log 2>&1
+	$(PYTHON) records/band_curves.py build/records/bands/run.$*/spec/tune_bands/$*/tune_bands.dat --csv $@.part
+	mv $@.part $@
+
+band-curves: build/records/bands/tt.csv build/records/bands/ss.csv build/records/bands/ff.csv
+
+band-plot: band-curves
+	$(PYTHON) doc/plots/bands.py build/records/bands --png doc/bands.png
