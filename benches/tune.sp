@@ -5,7 +5,7 @@ tune: band search and tuning curve of the chosen band, one wake-up
 
 vsup vdd 0 {vdd}
 vpd pd_src 0 pwl(0 {vdd} 2n {vdd} 2.2n 0)
-vtune vtune_src 0 1.8
+vtune vtune_src 0 0
 .csparam vsupply={vdd}
 
 * the varactor reference stiffened to about 50 ohm, because each vtune step kicks vvar through the
@@ -15,7 +15,7 @@ rvar_stiff vvar_ideal vvar_out 50
 * calibration driver, an ideal source switched onto the vtune pin beside the loop-filter stand-in
 * its level moves with a 10 ns time constant, as a calibration dac's output would; a step of 1.8 V
 * in a few ps stopped the class-c oscillation at ss
-vdrive drive_set 0 1.8
+vdrive drive_set 0 0
 rdrive drive_set drive_src 1k
 cdrive drive_src 0 10p
 edrive drive_out 0 drive_src 0 1
@@ -25,8 +25,10 @@ sdrive drive_out vtune drive_on 0 drive_switch
 
 * the search runs as a coarse calibration would: every code at vtune 1.8 V and then at 0 V, the
 * band with the most balanced margins chosen here, then its tuning curve and the stand-in checks
-* vtune crosses its range in code 0, where the swing is largest: crossing it in code 7 stopped the
-* class-c oscillation at ss, -40 C until the restart path brought it back
+* vtune only rises across its range, in code 0, and falls in 0.3 V steps: a fall from 1.8 V to
+* 0 V with a 10 ns edge stopped the class-c oscillation at ss, -40 C until the restart brought it back
+* a window whose oscillation has stopped is held on for the restart and the class-c bias to
+* settle, as a calibration waits for its frequency count to settle
 .control
 set num_threads=1
 set wr_singlescale
@@ -41,51 +43,48 @@ let codes = 8
 let f_top = vector(codes)
 let f_bottom = vector(codes)
 
-* window k: code 7 - k at 1.8 V, then code k - 8 at 0 V
-let starts = vector(16)
-let ends = vector(16)
-let k = 0
-while k lt 16
-  if k eq 0
-    let starts[k] = 110n
-    let ends[k] = 130n
-  else
-    if k lt 8
-      let ends[k] = 130n + k*24n
-    else
-      let ends[k] = 358n + (k - 8)*24n
-    end
-    let starts[k] = ends[k] - 12n
-  end
-  let k = k + 1
-end
-
+* window k: code 7 - k at 0 V, then code k - 8 at 1.8 V
+let until = 130n
 stop when time > 130n
-tran 5p 791n 0 4p
+tran 5p 3000n 0 4p
 let k = 0
 while k lt 16
-  if k lt 8
-    let code = 7 - k
-  else
-    let code = k - 8
+  * held on while the drains swing less than 0.25 V each, twice at most
+  let extensions = 0
+  while extensions lt 2
+    let differential = v(xdut.dp) - v(xdut.dn)
+    let from = until - 5n
+    meas tran swing pp differential from=$&from to=$&until
+    if swing gt 1
+      break
+    end
+    let until = until + 120n
+    delete all
+    stop when time > $&until
+    resume
+    let extensions = extensions + 1
   end
 
   * frequency over the window's last 12 ns, from whole periods of dp - dn
-  let from = starts[k]
+  let from = until - 12n
   let differential = v(xdut.dp) - v(xdut.dn)
   meas tran first when differential=0 rise=1 from=$&from
   meas tran last when differential=0 rise=25 from=$&from
   if k lt 8
-    let f_top[code] = 24/(last - first)
-  else
+    let code = 7 - k
     let f_bottom[code] = 24/(last - first)
+  else
+    let code = k - 8
+    let f_top[code] = 24/(last - first)
   end
 
   if k lt 15
+    let length = 24n
     if k eq 7
       let next_code = 0
-      alter vtune dc = 0
-      alter vdrive dc = 0
+      let length = 90n
+      alter vtune dc = 1.8
+      alter vdrive dc = 1.8
     else
       if k lt 7
         let next_code = 6 - k
@@ -102,7 +101,7 @@ while k lt 16
     alter vband0 dc = $&level0
     alter vband1 dc = $&level1
     alter vband2 dc = $&level2
-    let until = ends[k + 1]
+    let until = until + length
     delete all
     stop when time > $&until
     resume
@@ -142,7 +141,7 @@ if chosen lt 0
 end
 print f_top f_bottom chosen
 
-* tuning curve of the chosen band in 0.3 V steps, the driver dropped at 0 V and at 0.9 V
+* tuning curve of the chosen band in 0.3 V steps down, the driver dropped at 0.9 V and at 0 V
 let bit0 = chosen - 2*floor(chosen/2)
 let bit1 = floor(chosen/2) - 2*floor(chosen/4)
 let bit2 = floor(chosen/4)
@@ -152,10 +151,9 @@ let level2 = bit2*vsupply
 alter vband0 dc = $&level0
 alter vband1 dc = $&level1
 alter vband2 dc = $&level2
-compose levels values 0 0 0.3 0.6 0.9 0.9 1.2 1.5
-compose driven values 1 0 1 1 1 0 1 1
-compose lengths values 20n 20n 35n 35n 45n 20n 45n 45n
-let until = ends[15]
+compose levels values 1.5 1.2 0.9 0.9 0.6 0.3 0 0
+compose driven values 1 1 1 0 1 1 1 0
+compose lengths values 45n 45n 45n 20n 35n 35n 35n 20n
 let k = 0
 while k lt 8
   let level = levels[k]
@@ -165,10 +163,22 @@ while k lt 8
   alter vdrive_on dc = $&on
   let until = until + lengths[k]
   delete all
-  if k lt 7
-    stop when time > $&until
-  end
+  stop when time > $&until
   resume
+  let extensions = 0
+  while extensions lt 2
+    let differential = v(xdut.dp) - v(xdut.dn)
+    let from = until - 5n
+    meas tran swing pp differential from=$&from to=$&until
+    if swing gt 1
+      break
+    end
+    let until = until + 120n
+    delete all
+    stop when time > $&until
+    resume
+    let extensions = extensions + 1
+  end
   let k = k + 1
 end
 

@@ -61,13 +61,17 @@ Ports
        transistors (wake and handover benches). Shorter pulses were run on the model alone.
    * - vtune
      - input
-     - 0 to 1.8 V from the loop filter. The frequency rises with vtune. The varactor wells sit on
-       this pin and return a common-mode current at twice the oscillation frequency, so the
-       frequency depends on the pin's impedance at 5 GHz. Every figure here assumes the bench's
-       loop-filter stand-in, 1 kohm in series from the source with 5 pF at the pin (6 ohm at
-       5 GHz). With the pin tied to an ideal source the tt frequency at mid tune reads 2.493 GHz
-       against 2.452 GHz (one osc run at tt with the stand-in resistor set to 1 mohm, not a
-       committed bench), so the loop filter must put its capacitor at the pin.
+     - 0 to 1.8 V from the loop filter. The frequency rises with vtune. The pin feeds the
+       varactor wells through about 117 ohm, and 40.5 pF of MIM on the wells returns their
+       current at twice the oscillation frequency locally (0.8 ohm at 4.9 GHz, about 0.3 ohm of
+       estimated strap resistance per side, which the capacitance-only extraction does not
+       carry). The return adds a pole near 34 MHz to the loop and 40.5 pF behind 117 ohm to the
+       loop filter. The frequency with an ideal source on the pin and with the bench's stand-in
+       (1 kohm, 5 pF) agree within the vtune_standin row (tune bench).
+   * - band[2:0]
+     - input
+     - Band select, CMOS levels, static while the loop is locked. A higher code adds capacitance
+       and lowers the frequency by about 1.1 % per step. The pins drive MOS gates only.
    * - vref
      - input
      - Class-C gate bias, 0.55 V, source impedance 2 kohm or less, no DC current in any state.
@@ -103,6 +107,8 @@ Operating range
      - -40 to 85 C
    * - vtune
      - 0 to 1.8 V
+   * - band[2:0]
+     - code 0 to 7, the code that the calibration chooses
    * - vref
      - 0.55 V from 2 kohm or less
    * - vvar

@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work, a second review of the plan added one case, and a
-review of the first landed circuit added findings 13 to 24.
+The plan was reviewed before any circuit work, a second review of the plan added one case, a
+review of the first landed circuit added findings 13 to 24, a review of the signed-off circuit
+added 25 to 33, and a review of the plan's next steps added 34 to 38.
 Each finding below gives the failing case as found, its severity, the fix or the reason for none,
 the test or run that covers it, and its outcome so far. Figures are from the schematic, from the
 signoff runs named in the README (extracted core from finding 12 on) unless another run is named.
@@ -182,3 +183,21 @@ signoff runs named in the README (extracted core from finding 12 on) unless anot
      - rhoca_restart: a missing-edge detector on outp that re-arms the delay generator after done.
      - Own bench restart at every corner with rows restart (at most 150 ns) and restart_rearmed.
      - Met: 40 to 61 ns, the start-up sequence repeated at every corner. done stayed high through the wake runs at every corner and the long run at ss.
+   * - 25
+     - At ss, -40 C a vref 9 % low or an ibias 17 % low lets the class-C swing collapse after the hand-over, and the restart re-arms it into the same collapse.
+     - serious
+     - An operating point with margin against vref 0.55 V +/-10 % and ibias 110 uA +/-15 % at every corner.
+     - Rows at both pin ends with the tail's headroom and the restart count.
+     - Open. It belongs to the work on the operating point's margin and the supply, which comes next; listed in signoff/pending.
+   * - 26
+     - A 10 % supply droop in 1 ns stops the oscillation at every corner for 20 to 38 ns.
+     - serious
+     - A regulated centre tap (rhoca_supply).
+     - Supply step rows, down and up, at every corner.
+     - Open. It belongs to the work on the operating point's margin and the supply, which comes next; listed in signoff/pending.
+   * - 27
+     - Supply ripple moves the frequency up to 272 MHz/V at 200 MHz.
+     - serious
+     - The same regulator, with the band bank's lower tuning gain.
+     - Ripple rows at 10, 30, 100 and 200 MHz at tt.
+     - Open. It belongs to the work on the operating point's margin and the supply, which comes next; listed in signoff/pending.

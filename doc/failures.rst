@@ -164,3 +164,39 @@ With 5 ps steps, the fundamental current of the driven core read 1637 to 1654 fF
 five periods, a beat between the step and the period. With 1 ps steps it read 1645 fF within
 1 fF. The drive frequency is now a whole number of periods in a 10 ns window of 2000 steps, over
 which the beat cancels to 0.05 %.
+
+Band change stopping the oscillation
+------------------------------------
+In the first tune bench on the drawn core the change from code 3 to code 4 stopped the class-C
+oscillation within 2 ns at tt and at ss, and the restart path brought it back about 25 ns later.
+The bank's pull devices were weak (0.42/2 pull-ups, 0.42/0.5 pull-downs), so an on-going bit's
+nodes stayed near vvar with its switch half on, and an off-going bit's nodes sat near vss while
+their swing turned the switch on again. A half-on switch of bit 2 loads the tank about as much as
+the tank's own loss. The pull-downs are now 2 um per unit at l = 0.15 and the pull-ups scale with
+the bit at l = 0.3, and a core run at tt and ss switching between codes 3 and 4 three times kept
+its swing within 15 % at every change.
+
+Slow settling of a vtune step
+-----------------------------
+After a 0.3 V step of vtune the frequency crept for more than 40 ns. The step moves the varactor
+gates only by the coupling ratio at first, and the rest arrives as the gates relax through their
+bias resistors (3 kohm with about 3.4 pF) and as the charge they push into the vvar pin drains
+through its 1 kohm. The bias resistors are now 1.7 kohm (about 6 ns), the tune bench stiffens
+vvar to about 50 ohm, and its windows after a vtune step are 35 to 60 ns long.
+
+Class-C collapse on a fast vtune swing at ss
+--------------------------------------------
+With the tune bench's driver moving vtune from 1.8 V to 0 V with a 10 ns time constant, the
+oscillation stopped at ss, -40 C on the drawn core in code 7 and again in code 0, and the
+restart path brought it back after about 45 ns. The wells pull the varactor gates down, the
+coupling capacitors pass part of that to the drains' common mode and the gate feed to the pair's
+gates, which sit below threshold in class C. The same swing in a core-level run 150 ns after the
+hand-over, before the class-C bias had settled, did not stop it. A loop filter does not move vtune
+at that rate, but the margin is thin: the tune bench now crosses the range only upwards and takes
+its tuning curve in 0.3 V steps down, and the case is listed as pending with the operating
+point's margin.
+
+Differential measure in a control script
+----------------------------------------
+ngspice rejects ``meas ... when v(xdut.dp,xdut.dn)=0`` with hierarchical nodes in a control
+script. The tune and pn benches measure a vector made with ``let`` instead.

@@ -17,8 +17,8 @@ STRETCH = 5e-9
 FREQUENCY_DRIFT = 1e6
 
 # the tuning curve's inner points only set the tuning gain, and a vtune step in the steep part of
-# the curve still creeps after 45 ns, so they are held to 3 MHz (0.12 %)
-CURVE_DRIFT = 3e6
+# the curve still creeps after 45 ns, so they are held to 5 MHz (0.2 %)
+CURVE_DRIFT = 5e6
 
 # a level under 1 mV is the same drive level
 LEVEL_RESOLUTION = 1e-3

@@ -68,14 +68,14 @@ def test_locking_gain_refuses_a_fold_and_a_missed_target():
 
 def schedule(phase_code=3, standin_shift=0.001):
     """(code, vtune, driven, frequency) for every window, in the deck's order"""
-    rows = [(code, 1.8, True, TOPS[code]) for code in reversed(range(8))]
-    rows += [(code, 0.0, True, BOTTOMS[code]) for code in range(8)]
-    bottom = BOTTOMS[phase_code]
-    rows += [(phase_code, 0.0, True, bottom), (phase_code, 0.0, False, bottom * (1 - standin_shift))]
-    for level, frequency in CURVE.items():
+    rows = [(code, 0.0, True, BOTTOMS[code]) for code in reversed(range(8))]
+    rows += [(code, 1.8, True, TOPS[code]) for code in range(8)]
+    for level, frequency in sorted(CURVE.items(), reverse=True):
         rows.append((phase_code, level, True, frequency))
         if level == 0.9:
             rows.append((phase_code, level, False, frequency * (1 + standin_shift)))
+    bottom = BOTTOMS[phase_code]
+    rows += [(phase_code, 0.0, True, bottom), (phase_code, 0.0, False, bottom * (1 - standin_shift))]
     return rows
 
 
