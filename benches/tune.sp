@@ -5,7 +5,7 @@ tune: band search and tuning curve of the chosen band, one wake-up
 
 vsup vdd 0 {vdd}
 vpd pd_src 0 pwl(0 {vdd} 2n {vdd} 2.2n 0)
-vtune vtune_src 0 0
+vtune vtune_src 0 1.8
 .csparam vsupply={vdd}
 
 * the varactor reference stiffened to about 50 ohm, because each vtune step kicks vvar through the
@@ -15,7 +15,7 @@ rvar_stiff vvar_ideal vvar_out 50
 * calibration driver, an ideal source switched onto the vtune pin beside the loop-filter stand-in
 * its level moves with a 10 ns time constant, as a calibration dac's output would; a step of 1.8 V
 * in a few ps stopped the class-c oscillation at ss
-vdrive drive_set 0 0
+vdrive drive_set 0 1.8
 rdrive drive_set drive_src 1k
 cdrive drive_src 0 10p
 edrive drive_out 0 drive_src 0 1
@@ -25,40 +25,51 @@ sdrive drive_out vtune drive_on 0 drive_switch
 
 * the search runs as a coarse calibration would: every code at vtune 1.8 V and then at 0 V, the
 * band with the most balanced margins chosen here, then its tuning curve and the stand-in checks
-* vtune only rises across its range, in code 0, and falls in 0.3 V steps: a fall from 1.8 V to
-* 0 V with a 10 ns edge stopped the class-c oscillation at ss, -40 C until the restart brought it back
-* a window whose oscillation has stopped is held on for the restart and the class-c bias to
-* settle, as a calibration waits for its frequency count to settle
+* codes follow a gray sequence, so a change flips one bit, and vtune falls across its range once;
+* at ss, -40 C a fall of vtune or a change of bit 2 at 0 V can stop the class-c oscillation until
+* the restart brings it back
+* a window in which the oscillation stopped and restarted is held on until the class-c bias has
+* settled again, as a calibration waits for its frequency count to settle
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save xdut.dp xdut.dn vtune band0_src band1_src band2_src drive_set drive_on
+save xdut.dp xdut.dn xdut.done vtune band0_src band1_src band2_src drive_set drive_on
 
-alter vband0 dc = $&vsupply
-alter vband1 dc = $&vsupply
-alter vband2 dc = $&vsupply
+alter vband0 dc = 0
+alter vband1 dc = 0
+alter vband2 dc = 0
+compose gray values 0 1 3 2 6 7 5 4
 let codes = 8
 let f_top = vector(codes)
 let f_bottom = vector(codes)
 
-* window k: code 7 - k at 0 V, then code k - 8 at 1.8 V
+* window k: code gray[k] at 1.8 V, then code gray[15 - k] at 0 V
+let opened = 100n
 let until = 130n
 stop when time > 130n
-tran 5p 3000n 0 4p
+tran 5p 4000n 0 4p
 let k = 0
 while k lt 16
-  * held on while the drains swing less than 0.25 V each, twice at most
+  * held on 240 ns past a restart (done low in the window) or a stop, twice at most
   let extensions = 0
   while extensions lt 2
     let differential = v(xdut.dp) - v(xdut.dn)
     let from = until - 5n
     meas tran swing pp differential from=$&from to=$&until
-    if swing gt 1
-      break
+    let checked = until - 100n
+    if checked lt opened
+      let checked = opened
     end
-    let until = until + 120n
+    meas tran done_low min v(xdut.done) from=$&checked to=$&until
+    if swing gt 1
+      if done_low gt vsupply/2
+        break
+      end
+    end
+    let opened = until
+    let until = until + 240n
     delete all
     stop when time > $&until
     resume
@@ -71,25 +82,25 @@ while k lt 16
   meas tran first when differential=0 rise=1 from=$&from
   meas tran last when differential=0 rise=25 from=$&from
   if k lt 8
-    let code = 7 - k
-    let f_bottom[code] = 24/(last - first)
-  else
-    let code = k - 8
+    let code = gray[k]
     let f_top[code] = 24/(last - first)
+  else
+    let code = gray[15 - k]
+    let f_bottom[code] = 24/(last - first)
   end
 
   if k lt 15
     let length = 24n
     if k eq 7
-      let next_code = 0
+      let next_code = gray[7]
       let length = 90n
-      alter vtune dc = 1.8
-      alter vdrive dc = 1.8
+      alter vtune dc = 0
+      alter vdrive dc = 0
     else
       if k lt 7
-        let next_code = 6 - k
+        let next_code = gray[k + 1]
       else
-        let next_code = k - 7
+        let next_code = gray[14 - k]
       end
     end
     let bit0 = next_code - 2*floor(next_code/2)
@@ -101,6 +112,7 @@ while k lt 16
     alter vband0 dc = $&level0
     alter vband1 dc = $&level1
     alter vband2 dc = $&level2
+    let opened = until
     let until = until + length
     delete all
     stop when time > $&until
@@ -141,7 +153,7 @@ if chosen lt 0
 end
 print f_top f_bottom chosen
 
-* tuning curve of the chosen band in 0.3 V steps down, the driver dropped at 0.9 V and at 0 V
+* tuning curve of the chosen band in 0.3 V steps up, the driver dropped at 0 V and at 0.9 V
 let bit0 = chosen - 2*floor(chosen/2)
 let bit1 = floor(chosen/2) - 2*floor(chosen/4)
 let bit2 = floor(chosen/4)
@@ -151,9 +163,9 @@ let level2 = bit2*vsupply
 alter vband0 dc = $&level0
 alter vband1 dc = $&level1
 alter vband2 dc = $&level2
-compose levels values 1.5 1.2 0.9 0.9 0.6 0.3 0 0
-compose driven values 1 1 1 0 1 1 1 0
-compose lengths values 45n 45n 45n 20n 35n 35n 35n 20n
+compose levels values 0 0 0.3 0.6 0.9 0.9 1.2 1.5
+compose driven values 1 0 1 1 1 0 1 1
+compose lengths values 35n 20n 35n 35n 45n 20n 45n 45n
 let k = 0
 while k lt 8
   let level = levels[k]
@@ -161,6 +173,7 @@ while k lt 8
   alter vtune dc = $&level
   alter vdrive dc = $&level
   alter vdrive_on dc = $&on
+  let opened = until
   let until = until + lengths[k]
   delete all
   stop when time > $&until
@@ -170,10 +183,18 @@ while k lt 8
     let differential = v(xdut.dp) - v(xdut.dn)
     let from = until - 5n
     meas tran swing pp differential from=$&from to=$&until
-    if swing gt 1
-      break
+    let checked = until - 100n
+    if checked lt opened
+      let checked = opened
     end
-    let until = until + 120n
+    meas tran done_low min v(xdut.done) from=$&checked to=$&until
+    if swing gt 1
+      if done_low gt vsupply/2
+        break
+      end
+    end
+    let opened = until
+    let until = until + 240n
     delete all
     stop when time > $&until
     resume

@@ -50,7 +50,7 @@ Ports
    * - vdd
      - supply
      - 1.62 to 1.98 V, also the inductor's centre tap. In class C the macro draws 3.1 mA (ss),
-       3.5 mA (tt) and 3.7 mA (ff), the ibias current included (osc, CI run).
+       3.4 mA (tt) and 3.7 mA (ff), the ibias current included (osc, CI run).
    * - vss
      - ground
      -
@@ -130,7 +130,8 @@ valid.
 Performance
 -----------
 
-Rows of signoff/rhoca.toml from the CI run, transistors. Min and max are over tt (1.8 V, 27 C),
+Rows of signoff/rhoca.toml from the run named above, transistors. The whole-circuit benches run in
+band code 0, the tune bench in the band it chooses. Min and max are over tt (1.8 V, 27 C),
 ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 85 C, res and cap low) and over the
 mismatch samples where the row has them. Typ is the nominal run at tt.
 
@@ -144,17 +145,17 @@ mismatch samples where the row has them. Typ is the nominal run at tt.
      - Typ
      - Max
      - Unit
-   * - Frequency at mid tune, tt (osc_typ)
+   * - Frequency at mid tune in code 0, tt (osc_typ)
      - 2.45 to 2.55
      -
-     - 2.452
+     - 2.506
      -
      - GHz
-   * - Frequency at mid tune, every corner (osc bench)
+   * - Frequency at mid tune in code 0, every corner (osc bench)
      -
-     - 2.388 (ss)
-     - 2.452
-     - 2.527 (ff)
+     - 2.448 (ss)
+     - 2.506
+     - 2.572 (ff)
      - GHz
    * - Divider ratio (osc_all)
      - 0.995 to 1.005
@@ -176,39 +177,39 @@ mismatch samples where the row has them. Typ is the nominal run at tt.
      - GHz
    * - Amplitude at ss, -40 and 85 C, 4 samples each (amplitude)
      - at least 0.6
-     - 0.701
+     - 0.674
      -
-     - 0.792
+     - 0.756
      - V
    * - Wake-up (wake)
      - at most 150
-     - 26.2 (ss)
-     - 60.2
-     - 60.2 (tt)
+     - 26.3 (ss)
+     - 58.9
+     - 58.9 (tt)
      - ns
    * - Wake-up, 6 samples at tt (wake_mismatch)
      - at most 150
-     - 59.0
+     - 56.8
      -
-     - 62.5
+     - 60.4
      - ns
    * - Wake-up after a 20 ns power-down (rewake)
      - at most 150
-     - 24.5 (ss)
-     - 60.1
-     - 60.1 (tt)
+     - 24.7 (ss)
+     - 58.8
+     - 58.8 (tt)
      - ns
    * - Start-up margin before the hand-over (startup)
      - at least 0
-     - 17.5 (ff)
-     - 29.3
+     - 17.3 (ff)
+     - 29.1
      - 54.2 (ss)
      - ns
    * - Start-up margin, 6 samples at tt (startup_mismatch)
      - at least 0
-     - 29.8
+     - 28.0
      -
-     - 32.7
+     - 30.9
      - ns
    * - Hand-over time (handover)
      - 10 to 120
@@ -218,63 +219,63 @@ mismatch samples where the row has them. Typ is the nominal run at tt.
      - ns
    * - Static supply pushing, 1.62 to 1.98 V (pushing)
      - at most 40
-     - 12.4 (ss)
-     - 15.6
-     - 19.8 (ff)
+     - 14.6 (ss)
+     - 16.6
+     - 19.3 (ff)
      - MHz/V
    * - Power at tt (power)
      - at most 12
      -
-     - 6.21
+     - 6.16
      -
      - mW
    * - Power-down current at ff, every pin (pd_current)
      - at most 2
      -
      -
-     - 0.027
+     - 0.028
      - uA
    * - Model frequency error at mid tune (model)
      - at most 1
-     - 0.021 (ss)
-     - 0.164
-     - 0.210 (ff)
+     - 0.085 (ff)
+     - 0.111
+     - 0.265 (ss)
      - %
-   * - Phase noise at 1 MHz, estimate, stretch (phase_noise)
+   * - Phase noise at 1 MHz, estimate in code 0, stretch (phase_noise)
      - -112
      -
-     - -120.0
+     - -120.3
      -
      - dBc/Hz
    * - Amplitude gain of the hand-over, stretch (technique_gain)
      - at least 1.15
-     - 1.055 (ss)
-     - 1.169
-     - 1.225 (ff)
+     - 1.038 (ss)
+     - 1.134
+     - 1.188 (ff)
      -
    * - Restart after a 15 ns drain short, own row (restart)
      - at most 150
-     - 39.8 (ss)
-     - 61.3
-     - 61.3 (tt)
+     - 41.1 (ss)
+     - 60.1
+     - 60.1 (tt)
      - ns
    * - Varactor gate peak in the whole circuit (varactor_gate_wake)
      - at most 1.98
-     - 1.028
-     - 1.028
-     - 1.039 (ff)
+     - 0.922 (ff)
+     - 0.930
+     - 0.931 (ss)
      - V
-   * - Varactor gate peak over the tune range, -40 and 85 C (varactor_gate)
+   * - Varactor gate peak over the tune range at the largest swing, -40 and 85 C (varactor_gate)
      - at most 1.98
-     - 1.929
+     - 1.912 (ff)
      -
-     - 1.962 (tt, 85 C)
+     - 1.933 (ss, 85 C)
      - V
-   * - Tank resistance at resonance (tank_resistance)
+   * - Tank resistance at resonance in code 7 (tank_resistance)
      - at least 500
-     - 640 (ss)
-     - 663
-     - 688 (ff)
+     - 548 (ss)
+     - 584
+     - 620 (ff)
      - ohm
    * - Buffer input capacitance (buffer_load)
      - at most 30
@@ -282,6 +283,7 @@ mismatch samples where the row has them. Typ is the nominal run at tt.
      - 5.36
      - 5.36
      - fF
+@TUNEROWS@
 
 Every row is met, and the technique gain misses its stretch row at ss (1.055 against 1.15),
 because there the tail node sits near 0.18 V and the tail leaves saturation at the class-C
@@ -308,32 +310,33 @@ tail current.
      - vbias settling after the hand-over (ns)
      - vref kick (mV)
    * - tt
-     - 0.704
-     - 0.824
-     - 1.17
+     - 0.697
+     - 0.790
+     - 1.13
      - 78
      - 1022
    * - ss
-     - 0.676
-     - 0.713
-     - 1.06
+     - 0.672
+     - 0.697
+     - 1.04
      - 91
-     - 871
+     - 872
    * - ff
-     - 0.726
-     - 0.890
-     - 1.23
+     - 0.713
+     - 0.847
+     - 1.19
      - 68
-     - 1165
+     - 1167
 
-The class-C swing is 5 to 23 % larger than the start-up swing at the same tail current, which is
-what the technique buys. The start-up overshoot is at most 1.09 times the final swing (ss).
+The class-C swing is 4 to 19 % larger than the start-up swing at the same tail current, which is
+what the technique buys (band code 0). The start-up overshoot is at most 1.10 times the final
+swing (ss).
 
 Device voltages
 ---------------
 
 The centre tap at vdd puts the pair's drains far above their gates. Peak magnitudes in the
-steady window of osc (CI run), and the share of the period in which any voltage of a pair device
+steady window of osc (band code 0, run named above), and the share of the period in which any voltage of a pair device
 is above 1.98 V:
 
 .. list-table::
@@ -348,34 +351,35 @@ is above 1.98 V:
      - Varactor gate to body
      - Pair above 1.98 V
    * - tt
-     - 2.74
-     - 2.22
-     - 0.90
-     - 0.29
+     - 2.72
+     - 2.18
+     - 0.86
+     - 0.25
      - 0.71
-     - 1.01
-     - 36 %
+     - 0.87
+     - 38 %
    * - ss
-     - 2.37
-     - 2.05
-     - 0.93
-     - 0.19
-     - 0.76
-     - 0.97
-     - 26 %
-   * - ff
-     - 3.01
      - 2.38
-     - 0.85
-     - 0.39
+     - 2.02
+     - 0.90
+     - 0.16
+     - 0.76
+     - 0.86
+     - 25 %
+   * - ff
+     - 2.98
+     - 2.33
+     - 0.81
+     - 0.34
      - 0.67
-     - 1.04
-     - 41 %
+     - 0.89
+     - 44 %
 
 The pair is thin-oxide and is stressed above the kit's 1.8 V rating for a third of the period
-(design review, finding 13). In the wake-up the pair's Vgs reaches 1.30 V (start-up bias) and
-the tail's Vds 1.32 V (ff) before the core swings. Over the whole tune range the varactor's
-gate reaches 1.96 V against its body (varactor bench).
+(design review, finding 13). In the wake-up the pair's Vgs reaches 1.29 V (start-up bias) and
+the tail's Vds 1.33 V (ff) before the core swings. Over the whole tune range, at each corner's
+largest swing with ibias and vref at the top of their ranges, the varactor's gate reaches 1.93 V
+against its body (varactor bench).
 
 Model
 -----
@@ -411,26 +415,26 @@ takes the power-down current. It then runs the model in Icarus and the whole cir
      - Model amplitude (V)
      - Transistor amplitude (V)
    * - tt, 27 C (CI run)
-     - 2.4560
-     - 2.4520
-     - 0.16
-     - 2.4403
-     - 0.801
-     - 0.824
+     - 2.5028
+     - 2.5056
+     - 0.11
+     - 2.4661
+     - 0.785
+     - 0.790
    * - ss, -40 C (CI run)
-     - 2.3888
-     - 2.3883
-     - 0.02
-     - 2.4056
-     - 0.709
-     - 0.715
+     - 2.4542
+     - 2.4477
+     - 0.26
+     - 2.4243
+     - 0.686
+     - 0.699
    * - ff, 85 C (CI run)
-     - 2.5324
-     - 2.5271
-     - 0.21
-     - 2.4950
-     - 0.879
-     - 0.890
+     - 2.5740
+     - 2.5718
+     - 0.09
+     - 2.5275
+     - 0.833
+     - 0.847
    * - tt, -40 C
      - 2.4342
      - 2.4335
@@ -542,34 +546,47 @@ and sidebands near -43 dBc, so the supply must be filtered above about 10 MHz.
 Phase noise
 -----------
 
-The phase noise at 1 MHz offset is an estimate, -120.0 dBc/Hz at tt (pn bench, CI run), because
+The phase noise at 1 MHz offset is an estimate, -120.3 dBc/Hz at tt in band code 0 (pn bench, CI
+run), because
 ngspice has no periodic noise analysis and its devices are silent in transient. It adds three
-terms in Leeson's form with the tank's Q (8.34 at tt from an AC run):
+terms in Leeson's form with the tank's Q (7.96 at tt from an AC run), and states a fourth:
 
-- Tank, -127.8 dBc/Hz: the differential noise density at resonance from a .noise run at the
+- Tank, -127.1 dBc/Hz: the differential noise density at resonance from a .noise run at the
   class-C operating point, over the measured swing, multiplied by a device noise factor of 2
   (1 plus gamma, gamma taken as 1 for the 0.15 um pair). The pair is off at the class-C DC
   point, so its channel noise is absent from the .noise run and is carried by that factor.
-- Varactor bias, -127.2 dBc/Hz: the noise at a varactor gate at 1 MHz converted through a KVCO
-  of 109 MHz/V.
-- Tail, -122.0 dBc/Hz: the tail node's noise current at twice the resonance, from a .noise run
+- Varactor bias, -141.4 dBc/Hz: the noise of the varactor bias resistors and the return's
+  117 ohm at 1 MHz, converted through the large-signal tuning gain where the band runs at
+  2.50 GHz, found in the bench's own transient (24.8 MHz/V at vtune 0.36 V in code 0; the
+  small-signal gain there is 75 MHz/V).
+- Tail, -121.4 dBc/Hz: the tail node's noise current at twice the resonance, from a .noise run
   with the tail current on and the gates at the start-up level, where the tail node sits at
   0.264 V against its class-C average of 0.260 V. The pair's switching folds each sideband into
   the tank as a differential current of density S/pi^2. The share of that current taken by the
   3.6 pF tail capacitor is not credited, so the term is an upper bound.
 
-The loop filter's resistor on vtune is outside the macro and is not included.
+- Loop filter, -143.5 dBc/Hz and included: the thermal noise of the stand-in's 1 kohm through
+  the same tuning gain. A user's loop filter has its own resistor, so the 1 kohm is an
+  assumption.
+
+In code 0 the loop locks on the flat part of the tuning curve. In the band that the calibration
+chooses at tt (code 5) it locks near 1.4 V with 369 MHz/V (tune bench), which raises the two
+tuning-gain terms by about 23 dB to roughly -118 and -120 dBc/Hz and the total to about
+-115 dBc/Hz. That figure is scaled from the two runs, not simulated.
 
 Layout
 ------
 
-The core is drawn by layout/rhoca_core.py and measures 167.6 by 138.5 um. The pair is
+The core is drawn by layout/rhoca_core.py and measures 182 by 208.4 um (37,095 um2). The 40.5 pF
+2f0 return takes most of it, stacked in both MIM layers (cap_mim_m3_1 under cap_mim_m3_2) below
+the tail capacitors. The band bank's capacitors sit under the drain spines and its switches and
+pull devices in three rows beside the axis, drawn on one side and mirrored. The pair is
 interdigitated in common centroid with dummies, the gate and drain wiring is mirrored about the
 core's axis, the tail and its capacitor sit under the pair, and the varactor arrays with their
 coupling capacitors and bias resistors are mirror images. The inductor's two ports are at the
 top edge. signoff/rhoca_core.toml signs the core off alone (DRC in KLayout and Magic, LVS,
-extraction and the rows core_amplitude and core_symmetry).
+extraction and the rows core_amplitude, core_symmetry and core_cap_balance).
 
 .. figure:: rhoca_core_layout.png
 
-   rhoca_core, 167.6 by 138.5 um
+   rhoca_core, 182 by 208.4 um

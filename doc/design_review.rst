@@ -201,3 +201,69 @@ signoff runs named in the README (extracted core from finding 12 on) unless anot
      - The same regulator, with the band bank's lower tuning gain.
      - Ripple rows at 10, 30, 100 and 200 MHz at tt.
      - Open. It belongs to the work on the operating point's margin and the supply, which comes next; listed in signoff/pending.
+   * - 28
+     - The frequency depends on the loop filter's impedance at 2f0: 50 pF on the vtune pin moved the ff low end from 2.448 to 2.490 GHz.
+     - serious
+     - A local 2f0 return: the varactor wells on an inner net vwell with 40.5 pF of stacked MIM to vss (0.8 ohm at 4.9 GHz), fed from the pin through about 117 ohm (pole near 34 MHz).
+     - Row vtune_standin (tune bench): the stand-in's frequency against an ideal source at 0.9 V and 0 V in the chosen band, at every corner.
+     - @STANDIN@
+   * - 29
+     - The frequency plan had 2 MHz of margin at both ends, with no tolerance for the inductor or its leads.
+     - serious
+     - A 3-bit switched-capacitor band bank (binary MIM units of 4.5 um across the drains, nfet switches with pull devices) and a smaller continuous range.
+     - Rows tune_low_margin and tune_high_margin (at most 2.413 and at least 2.588 GHz in the chosen band) at every corner; inductor crossings in doc/crossings.rst.
+     - @MARGIN@
+   * - 30
+     - CI took 1,848 s on 8 cores and about 9,000 CPU seconds, with faults rerunning the model and core benches.
+     - serious
+     - The model-wiring fault aims at osc_typ and the layout fault at a 2.5 GHz AC row on the drawn core (core_cap_balance).
+     - .ci/run prints its wall time and CPU seconds; the README lists each bench's CPU time.
+     - @CI@
+   * - 31
+     - Every hand-over and restart lifts the vref pin by about 1 V.
+     - moderate
+     - A local discharge of vbias towards the class-C level before the transmission gate makes.
+     - Row on the vref pin's peak deviation.
+     - Open. It belongs to the work on the operating point's margin and the supply, which comes next; listed in signoff/pending.
+   * - 32
+     - A restart overshoots to 1.55 times the final swing.
+     - moderate
+     - Bound the start-up swing on every path into class C.
+     - Row on the overshoot from the restart bench.
+     - Open. It belongs to the work on the operating point's margin and the supply, which comes next; listed in signoff/pending.
+   * - 33
+     - The pn estimate used a small-signal tuning gain of 109 MHz/V, and the tune bench had no settle check.
+     - moderate
+     - pn finds the vtune at which the nominal band runs at 2.50 GHz in its own run and uses the large-signal slope there; the loop filter's resistor is a stated term; the tune bench checks every window.
+     - pn prints kvco_mhz_per_v, vtune_lock_v and pn_loop_dbc; tune refuses unsettled windows.
+     - @PN@
+   * - 34
+     - A band chosen by its mid-tune frequency doesn't cover the window, because the curve is compressive.
+     - serious
+     - The tune bench chooses by both ends (most balanced margins among the covering bands), and the lowest band keeps range less one step of at least 7 %.
+     - Rows band_range and band_overlap; the chosen band and every band's ends printed by tune.
+     - @BANDS@
+   * - 35
+     - A hand-over discharge of fixed length can't hold the vref pin within 100 mV, and pd raised during start-up dumps the gate charge into vref.
+     - serious
+     - Transmission gate open in power-down, a discharge that stops at vref by a MOS comparison.
+     - wake with pd raised during start-up; row on the vref pin's deviation.
+     - Open. It belongs to the work on the operating point's margin and the supply, which comes next; listed in signoff/pending.
+   * - 36
+     - With ibias 15 % high the varactor gate would reach 2.03 V.
+     - serious
+     - 52 varactor units on 1.5 pF of coupling put 0.40 to 0.46 of the drain swing on the gate at vtune 0.
+     - varactor bench driven at each corner's largest swing with ibias and vref at the top of their ranges (1.05 V tt, 0.99 V ss, 1.09 V ff, from core runs in code 0); row varactor_gate at -40 and 85 C.
+     - @VARGATE@
+   * - 37
+     - A passive centre-tap filter breaks static pushing at ff with the pins high.
+     - serious
+     - A regulator referred to vvar.
+     - Ripple and push rows; the regulator's stability.
+     - Open. It belongs to the work on the operating point's margin and the supply, which comes next; listed in signoff/pending.
+   * - 38
+     - The next steps would add about 3,900 CPU seconds to CI.
+     - serious
+     - One tune run per corner serves the band search, the margins, every band's ends, the tuning gain and the stand-in check; faults aim at short rows.
+     - .ci/run prints wall and CPU seconds; the README lists each bench's CPU time.
+     - @CI@

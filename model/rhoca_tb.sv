@@ -6,7 +6,7 @@ module rhoca_tb;
   localparam real PI = 3.14159265358979;
   localparam real TIME_LIMIT = 10000.0 * NS;
   localparam integer PERIODS = 100;
-  localparam real BAND_STEP = 0.014;
+  localparam real BAND_STEP = 0.01;
 
   real vdd = 1.8;
   real vss = 0.0;

@@ -147,7 +147,7 @@ xrvp vvar varp vss sky130_fd_pr__res_high_po w=0.5 l=1.5
 xrvn vvar varn vss sky130_fd_pr__res_high_po w=0.5 l=1.5
 
 * band bank, binary weighted, a higher code adds capacitance
-* one unit is a 4.5 um mim on each drain, about 1.4 % of frequency; the switch sits between the two plates
+* one unit is a 4.5 um mim on each drain, about 1 % of frequency; the switch sits between the two plates
 * 8 um of switch per unit keeps its series loss out of the tank budget in the lowest band
 * off nodes are pulled to vvar, so their swing stays above vss and no switch turns on; the pull-ups
 * conduct only while their switch is off and the pull-downs only while it is on, so vvar gives no dc

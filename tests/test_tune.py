@@ -67,7 +67,7 @@ def test_locking_gain_refuses_a_fold_and_a_missed_target():
 # tune command on a made-up calibration run
 
 def schedule(phase_code=3, standin_shift=0.001):
-    """(code, vtune, driven, frequency) for every window, in the deck's order"""
+    """(code, vtune, driven, frequency) for every window of a calibration run"""
     rows = [(code, 0.0, True, BOTTOMS[code]) for code in reversed(range(8))]
     rows += [(code, 1.8, True, TOPS[code]) for code in range(8)]
     for level, frequency in sorted(CURVE.items(), reverse=True):

@@ -4,26 +4,28 @@ localparam real P_VDD = 1.98;
 localparam real P_TEMP = 85.0;
 localparam real P_L = 5.0001e-09;
 localparam real P_R = 7.854;
-localparam real P_F_DRIVE = 2500000000.0;
+localparam real P_F_DRIVE = 2600000000.0;
 localparam real P_C_WIRE = 1.5000000000000002e-14;
 localparam real P_C_BUF = 5.44933973050231e-15;
 localparam real P_G_BUF = 2.4784288651314312e-05;
 localparam real P_A_BUF = 0.05;
-localparam real P_C_OFF = 1.5077377243448504e-12;
-localparam real P_G_OFF = 0.0005342632036702555;
+localparam real P_C_OFF = 1.4773212216265379e-12;
+localparam real P_G_OFF = 0.0006869361755993248;
 localparam integer P_N_TUNE = 7;
 localparam real P_TUNE_STEP = 0.3;
 localparam integer P_N_AMP = 4;
 localparam integer P_N_START = 4;
-localparam real P_DC_DVDD = -1.688682396065617e-14;
-localparam real P_DG_DVDD = -0.0001839145580561849;
-localparam real P_T_HANDOVER = 3.844968732918623e-08;
-localparam real P_T_TAIL = 2.4629222172162623e-08;
-localparam real P_TAU_BIAS = 1.2363036354135331e-08;
+localparam integer P_N_BAND = 8;
+localparam integer P_BAND_NOMINAL = 0;
+localparam real P_DC_DVDD = -1.6124109165196407e-14;
+localparam real P_DG_DVDD = -0.00017529294253319262;
+localparam real P_T_HANDOVER = 3.844968674952635e-08;
+localparam real P_T_TAIL = 2.4630341400008843e-08;
+localparam real P_TAU_BIAS = 1.2405036847370896e-08;
 localparam real P_T_DETECT = 8.253354693817341e-09;
-localparam real P_I_PD = 2.715846602421906e-08;
-localparam real P_I_START = 0.004289063778239479;
-localparam real P_I_RUN = 0.003990911108010037;
+localparam real P_I_PD = 2.7895710894410647e-08;
+localparam real P_I_START = 0.004323434764548193;
+localparam real P_I_RUN = 0.003925037635119737;
 function automatic real p_amp(input integer index);
   case (index)
     0: p_amp = 0.55;
@@ -44,109 +46,135 @@ function automatic real p_start_amp(input integer index);
 endfunction
 function automatic real p_c_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_c_core = 1.6631479593502157e-12;
-    1: p_c_core = 1.6551369544243765e-12;
-    2: p_c_core = 1.6478581022351867e-12;
-    3: p_c_core = 1.641767535316901e-12;
-    4: p_c_core = 1.6526770780083185e-12;
-    5: p_c_core = 1.6444185670891635e-12;
-    6: p_c_core = 1.636771460615309e-12;
-    7: p_c_core = 1.6302470186008855e-12;
-    8: p_c_core = 1.6339893872107273e-12;
-    9: p_c_core = 1.6248578255113476e-12;
-    10: p_c_core = 1.6154058731095804e-12;
-    11: p_c_core = 1.605555621502697e-12;
-    12: p_c_core = 1.5891685397214329e-12;
-    13: p_c_core = 1.569433692800718e-12;
-    14: p_c_core = 1.5480987016841996e-12;
-    15: p_c_core = 1.5281421566479527e-12;
-    16: p_c_core = 1.4400994147765086e-12;
-    17: p_c_core = 1.4196582678156888e-12;
-    18: p_c_core = 1.4030545411168092e-12;
-    19: p_c_core = 1.392449910321865e-12;
-    20: p_c_core = 1.2551763464543968e-12;
-    21: p_c_core = 1.254911016470325e-12;
-    22: p_c_core = 1.2613681472572574e-12;
-    23: p_c_core = 1.2725671576730654e-12;
-    24: p_c_core = 1.1924339795284116e-12;
-    25: p_c_core = 1.1963128465946723e-12;
-    26: p_c_core = 1.2081443045728463e-12;
-    27: p_c_core = 1.2265124773278973e-12;
+    0: p_c_core = 1.5362307785880656e-12;
+    1: p_c_core = 1.532065298371391e-12;
+    2: p_c_core = 1.5300656489137425e-12;
+    3: p_c_core = 1.529348474189964e-12;
+    4: p_c_core = 1.5307924601781345e-12;
+    5: p_c_core = 1.526614467178658e-12;
+    6: p_c_core = 1.5245446726745376e-12;
+    7: p_c_core = 1.5237354816322495e-12;
+    8: p_c_core = 1.5211769489647064e-12;
+    9: p_c_core = 1.516969500378574e-12;
+    10: p_c_core = 1.5147497033649098e-12;
+    11: p_c_core = 1.5137086842999806e-12;
+    12: p_c_core = 1.5031839647040988e-12;
+    13: p_c_core = 1.4980146888673149e-12;
+    14: p_c_core = 1.4940970248985538e-12;
+    15: p_c_core = 1.4908663968544256e-12;
+    16: p_c_core = 1.4322636667111736e-12;
+    17: p_c_core = 1.4289507208186126e-12;
+    18: p_c_core = 1.4246941809826002e-12;
+    19: p_c_core = 1.4203414208549154e-12;
+    20: p_c_core = 1.3043671277039906e-12;
+    21: p_c_core = 1.3051350547736458e-12;
+    22: p_c_core = 1.308464067941316e-12;
+    23: p_c_core = 1.3147373420908809e-12;
+    24: p_c_core = 1.2513192403841554e-12;
+    25: p_c_core = 1.2512167730996504e-12;
+    26: p_c_core = 1.2542878623883202e-12;
+    27: p_c_core = 1.2604974260407607e-12;
     default: p_c_core = -1.0;
   endcase
 endfunction
 function automatic real p_g_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_g_core = -0.0037635240530163273;
-    1: p_g_core = -0.0030839425480662518;
-    2: p_g_core = -0.002581559380063056;
-    3: p_g_core = -0.002201798380518875;
-    4: p_g_core = -0.0037712425570621167;
-    5: p_g_core = -0.003089575894616189;
-    6: p_g_core = -0.0025854601151754776;
-    7: p_g_core = -0.0022042555792075686;
-    8: p_g_core = -0.0037852592326262416;
-    9: p_g_core = -0.0030996003180998296;
-    10: p_g_core = -0.0025914221182413892;
-    11: p_g_core = -0.002204501804277411;
-    12: p_g_core = -0.003821135433678805;
-    13: p_g_core = -0.003107760034510587;
-    14: p_g_core = -0.0025641971615661943;
-    15: p_g_core = -0.00214231886733711;
-    16: p_g_core = -0.0038216024063164613;
-    17: p_g_core = -0.003017232975465746;
-    18: p_g_core = -0.0024298541017523253;
-    19: p_g_core = -0.0019966481078039344;
-    20: p_g_core = -0.003996370121761958;
-    21: p_g_core = -0.0031548510236072886;
-    22: p_g_core = -0.002548341734020873;
-    23: p_g_core = -0.0021114204427330895;
-    24: p_g_core = -0.004111744513362312;
-    25: p_g_core = -0.0033333454277344947;
-    26: p_g_core = -0.0027685442097756894;
-    27: p_g_core = -0.0023453076515161366;
+    0: p_g_core = -0.003514643322063041;
+    1: p_g_core = -0.0028643852704122014;
+    2: p_g_core = -0.0023893336689571423;
+    3: p_g_core = -0.00203319994836694;
+    4: p_g_core = -0.003510790295812882;
+    5: p_g_core = -0.002860984747820245;
+    6: p_g_core = -0.0023861986090444555;
+    7: p_g_core = -0.0020303019635661847;
+    8: p_g_core = -0.003504596056966339;
+    9: p_g_core = -0.002855255550830063;
+    10: p_g_core = -0.002380448560116322;
+    11: p_g_core = -0.0020241266103932696;
+    12: p_g_core = -0.003490122881476674;
+    13: p_g_core = -0.0028347524994066535;
+    14: p_g_core = -0.002350595741087381;
+    15: p_g_core = -0.0019830923387345657;
+    16: p_g_core = -0.003431893679050907;
+    17: p_g_core = -0.0027407604970383697;
+    18: p_g_core = -0.002226063335018361;
+    19: p_g_core = -0.0018326424775502198;
+    20: p_g_core = -0.0035464400066502885;
+    21: p_g_core = -0.00280725865042399;
+    22: p_g_core = -0.0022544507969927373;
+    23: p_g_core = -0.001840400131434443;
+    24: p_g_core = -0.0036219765351909856;
+    25: p_g_core = -0.002919599147956978;
+    26: p_g_core = -0.0024094196939170374;
+    27: p_g_core = -0.002029862511777125;
     default: p_g_core = -1.0;
   endcase
 endfunction
 function automatic real p_c_core_small(input integer tune);
   case (tune)
-    0: p_c_core_small = 1.66343e-12;
-    1: p_c_core_small = 1.65119e-12;
-    2: p_c_core_small = 1.62973e-12;
-    3: p_c_core_small = 1.59102e-12;
-    4: p_c_core_small = 1.40215e-12;
-    5: p_c_core_small = 1.19949e-12;
-    6: p_c_core_small = 1.13885e-12;
+    0: p_c_core_small = 1.59642e-12;
+    1: p_c_core_small = 1.58875e-12;
+    2: p_c_core_small = 1.57517e-12;
+    3: p_c_core_small = 1.55024e-12;
+    4: p_c_core_small = 1.42029e-12;
+    5: p_c_core_small = 1.2633e-12;
+    6: p_c_core_small = 1.21227e-12;
     default: p_c_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_g_core_small(input integer tune);
   case (tune)
-    0: p_g_core_small = -0.00558176;
-    1: p_g_core_small = -0.00558283;
-    2: p_g_core_small = -0.00558449;
-    3: p_g_core_small = -0.0055869;
-    4: p_g_core_small = -0.00558739;
-    5: p_g_core_small = -0.00556798;
-    6: p_g_core_small = -0.00556073;
+    0: p_g_core_small = -0.00541527;
+    1: p_g_core_small = -0.00541425;
+    2: p_g_core_small = -0.0054123;
+    3: p_g_core_small = -0.0054082;
+    4: p_g_core_small = -0.00537603;
+    5: p_g_core_small = -0.00531368;
+    6: p_g_core_small = -0.00529027;
     default: p_g_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_c_start(input integer amp);
   case (amp)
-    0: p_c_start = 1.6087091051993298e-12;
-    1: p_c_start = 1.6231869049665755e-12;
-    2: p_c_start = 1.597882175338345e-12;
-    3: p_c_start = 1.5810434810517885e-12;
+    0: p_c_start = 1.5632271103651875e-12;
+    1: p_c_start = 1.528578560151134e-12;
+    2: p_c_start = 1.5433945045841089e-12;
+    3: p_c_start = 1.6047138488416227e-12;
     default: p_c_start = -1.0;
   endcase
 endfunction
 function automatic real p_g_start(input integer amp);
   case (amp)
-    0: p_g_start = -0.01829174399610147;
-    1: p_g_start = -0.007567823773680458;
-    2: p_g_start = -0.003612448086661126;
-    3: p_g_start = -0.0015649710625438695;
+    0: p_g_start = -0.01807567779696242;
+    1: p_g_start = -0.007176767174341376;
+    2: p_g_start = -0.003392807510311058;
+    3: p_g_start = -0.0015261243640502322;
     default: p_g_start = -1.0;
+  endcase
+endfunction
+function automatic real p_c_band(input integer code);
+  case (code)
+    0: p_c_band = 0.0;
+    1: p_c_band = 2.2653352228854745e-14;
+    2: p_c_band = 4.811766853244975e-14;
+    3: p_c_band = 7.14652493975748e-14;
+    4: p_c_band = 1.0181624743958189e-13;
+    5: p_c_band = 1.262586643449017e-13;
+    6: p_c_band = 1.534590142650783e-13;
+    7: p_c_band = 1.7838001440154676e-13;
+    default: p_c_band = -1.0;
+  endcase
+endfunction
+function automatic real p_g_band(input integer code);
+  case (code)
+    0: p_g_band = 0.0;
+    1: p_g_band = -2.1630651631499975e-05;
+    2: p_g_band = -4.351201800445849e-05;
+    3: p_g_band = -6.525586114050977e-05;
+    4: p_g_band = -9.029858001663926e-05;
+    5: p_g_band = -0.00011149458099159182;
+    6: p_g_band = -0.00013228884232585657;
+    7: p_g_band = -0.00015236103510747698;
+    default: p_g_band = -1.0;
   endcase
 endfunction

@@ -9,23 +9,23 @@ localparam real P_C_WIRE = 1.5000000000000002e-14;
 localparam real P_C_BUF = 5.316431282412465e-15;
 localparam real P_G_BUF = 1.86789158687502e-05;
 localparam real P_A_BUF = 0.3;
-localparam real P_C_OFF = 1.5110889196175933e-12;
-localparam real P_G_OFF = 0.0005522646651338949;
+localparam real P_C_OFF = 1.6411246800901097e-12;
+localparam real P_G_OFF = 0.0006391341214881294;
 localparam integer P_N_TUNE = 7;
 localparam real P_TUNE_STEP = 0.3;
 localparam integer P_N_AMP = 4;
 localparam integer P_N_START = 4;
 localparam integer P_N_BAND = 8;
-localparam integer P_BAND_NOMINAL = 3;
-localparam real P_DC_DVDD = -1.4189220142511827e-14;
-localparam real P_DG_DVDD = -0.0008358067379871624;
-localparam real P_T_HANDOVER = 7.95594112687799e-08;
-localparam real P_T_TAIL = 2.7045754429535662e-08;
-localparam real P_TAU_BIAS = 1.1737670887679666e-08;
-localparam real P_T_DETECT = 3.10044064399308e-08;
-localparam real P_I_PD = 9.704337967729418e-11;
-localparam real P_I_START = 0.003689071788122128;
-localparam real P_I_RUN = 0.0032504495168995014;
+localparam integer P_BAND_NOMINAL = 0;
+localparam real P_DC_DVDD = -2.4631630227928688e-14;
+localparam real P_DG_DVDD = -0.0007186423066639705;
+localparam real P_T_HANDOVER = 7.955937532024536e-08;
+localparam real P_T_TAIL = 2.8218052735044463e-08;
+localparam real P_TAU_BIAS = 1.1617705041428653e-08;
+localparam real P_T_DETECT = 3.100440904590543e-08;
+localparam real P_I_PD = 1.1102803942604115e-10;
+localparam real P_I_START = 0.003686664771428352;
+localparam real P_I_RUN = 0.003238953043581464;
 function automatic real p_amp(input integer index);
   case (index)
     0: p_amp = 0.55;
@@ -46,135 +46,135 @@ function automatic real p_start_amp(input integer index);
 endfunction
 function automatic real p_c_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_c_core = 1.5880131431076337e-12;
-    1: p_c_core = 1.581628035419399e-12;
-    2: p_c_core = 1.5769202646629307e-12;
-    3: p_c_core = 1.5744642032916426e-12;
-    4: p_c_core = 1.5837535188240696e-12;
-    5: p_c_core = 1.5775081240299142e-12;
-    6: p_c_core = 1.5727501931850922e-12;
-    7: p_c_core = 1.570198411004893e-12;
-    8: p_c_core = 1.5754496830449675e-12;
-    9: p_c_core = 1.569443413715124e-12;
-    10: p_c_core = 1.5645687935214511e-12;
-    11: p_c_core = 1.5618218523898693e-12;
-    12: p_c_core = 1.5609025367429874e-12;
-    13: p_c_core = 1.5552618058023996e-12;
-    14: p_c_core = 1.5500194897516303e-12;
-    15: p_c_core = 1.5463273583001205e-12;
-    16: p_c_core = 1.5303991398862716e-12;
-    17: p_c_core = 1.519405965102155e-12;
-    18: p_c_core = 1.5044078325764982e-12;
-    19: p_c_core = 1.4900970230973977e-12;
-    20: p_c_core = 1.38321872741712e-12;
-    21: p_c_core = 1.3683612497567085e-12;
-    22: p_c_core = 1.3548339395707853e-12;
-    23: p_c_core = 1.3482546412674126e-12;
-    24: p_c_core = 1.1938346595827792e-12;
-    25: p_c_core = 1.1925661259992796e-12;
-    26: p_c_core = 1.2019925842517773e-12;
-    27: p_c_core = 1.219200070603682e-12;
+    0: p_c_core = 1.679847208943841e-12;
+    1: p_c_core = 1.672664203056802e-12;
+    2: p_c_core = 1.6712644059605387e-12;
+    3: p_c_core = 1.6728143754685386e-12;
+    4: p_c_core = 1.6751572743742352e-12;
+    5: p_c_core = 1.6680362037471803e-12;
+    6: p_c_core = 1.6665174931432485e-12;
+    7: p_c_core = 1.6679137019067477e-12;
+    8: p_c_core = 1.666144503601112e-12;
+    9: p_c_core = 1.659159540617394e-12;
+    10: p_c_core = 1.65744784404357e-12;
+    11: p_c_core = 1.6585881485238779e-12;
+    12: p_c_core = 1.6506842071124238e-12;
+    13: p_c_core = 1.6439950327472002e-12;
+    14: p_c_core = 1.641946803565076e-12;
+    15: p_c_core = 1.642283977603489e-12;
+    16: p_c_core = 1.6211549491128167e-12;
+    17: p_c_core = 1.6123725859089468e-12;
+    18: p_c_core = 1.6060579273521696e-12;
+    19: p_c_core = 1.60181485850876e-12;
+    20: p_c_core = 1.5039416821369904e-12;
+    21: p_c_core = 1.5053646072980417e-12;
+    22: p_c_core = 1.4993076224677772e-12;
+    23: p_c_core = 1.4950490645975445e-12;
+    24: p_c_core = 1.3360975852520565e-12;
+    25: p_c_core = 1.3431935577132689e-12;
+    26: p_c_core = 1.3527878041065897e-12;
+    27: p_c_core = 1.3702647138064657e-12;
     default: p_c_core = -1.0;
   endcase
 endfunction
 function automatic real p_g_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_g_core = -0.002830523214906787;
-    1: p_g_core = -0.0026721886339101473;
-    2: p_g_core = -0.002281623501036964;
-    3: p_g_core = -0.0019487028387221617;
-    4: p_g_core = -0.002830914998306095;
-    5: p_g_core = -0.002672362579032133;
-    6: p_g_core = -0.002281608960513935;
-    7: p_g_core = -0.0019486879016401368;
-    8: p_g_core = -0.002832803256180134;
-    9: p_g_core = -0.00267327073443316;
-    10: p_g_core = -0.002281807058106873;
-    11: p_g_core = -0.0019485697551908051;
-    12: p_g_core = -0.0028391046672204814;
-    13: p_g_core = -0.0026759452107954856;
-    14: p_g_core = -0.00228194809362852;
-    15: p_g_core = -0.0019449830347480685;
-    16: p_g_core = -0.0028889806076753317;
-    17: p_g_core = -0.0026710198376931386;
-    18: p_g_core = -0.002229434029604123;
-    19: p_g_core = -0.0018522687712329497;
-    20: p_g_core = -0.0030325811925489784;
-    21: p_g_core = -0.002515369746532878;
-    22: p_g_core = -0.0020001578644465987;
-    23: p_g_core = -0.0016120859126145175;
-    24: p_g_core = -0.0033673669492397;
-    25: p_g_core = -0.002801286352933732;
-    26: p_g_core = -0.002246627752842304;
-    27: p_g_core = -0.0018333531740134929;
+    0: p_g_core = -0.002778962232917294;
+    1: p_g_core = -0.002649532341493458;
+    2: p_g_core = -0.0022692372717067724;
+    3: p_g_core = -0.0019435503064264626;
+    4: p_g_core = -0.0027705832089792025;
+    5: p_g_core = -0.002645146109659205;
+    6: p_g_core = -0.002266235988226215;
+    7: p_g_core = -0.0019414118844866;
+    8: p_g_core = -0.002755724394306666;
+    9: p_g_core = -0.0026371230262002437;
+    10: p_g_core = -0.002260488713164799;
+    11: p_g_core = -0.0019369857307707376;
+    12: p_g_core = -0.002732195924760301;
+    13: p_g_core = -0.0026238043540628454;
+    14: p_g_core = -0.002249396882584737;
+    15: p_g_core = -0.0019239207688807197;
+    16: p_g_core = -0.002666113206906101;
+    17: p_g_core = -0.0025552042571191894;
+    18: p_g_core = -0.002163171514851379;
+    19: p_g_core = -0.0018215735279937671;
+    20: p_g_core = -0.0025784126120437056;
+    21: p_g_core = -0.0023565073668781094;
+    22: p_g_core = -0.001902077271759458;
+    23: p_g_core = -0.0015289698670475549;
+    24: p_g_core = -0.0028732932430148867;
+    25: p_g_core = -0.002540738082886951;
+    26: p_g_core = -0.0020345326386180577;
+    27: p_g_core = -0.0016454509171175548;
     default: p_g_core = -1.0;
   endcase
 endfunction
 function automatic real p_c_core_small(input integer tune);
   case (tune)
-    0: p_c_core_small = 1.59437e-12;
-    1: p_c_core_small = 1.58836e-12;
-    2: p_c_core_small = 1.5768e-12;
-    3: p_c_core_small = 1.55673e-12;
-    4: p_c_core_small = 1.52402e-12;
-    5: p_c_core_small = 1.29494e-12;
-    6: p_c_core_small = 1.12888e-12;
+    0: p_c_core_small = 1.72316e-12;
+    1: p_c_core_small = 1.71713e-12;
+    2: p_c_core_small = 1.70555e-12;
+    3: p_c_core_small = 1.68548e-12;
+    4: p_c_core_small = 1.65285e-12;
+    5: p_c_core_small = 1.42768e-12;
+    6: p_c_core_small = 1.26795e-12;
     default: p_c_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_g_core_small(input integer tune);
   case (tune)
-    0: p_g_core_small = 0.000406244;
-    1: p_g_core_small = 0.000405824;
-    2: p_g_core_small = 0.000405082;
-    3: p_g_core_small = 0.000403955;
-    4: p_g_core_small = 0.000402529;
-    5: p_g_core_small = 0.000408045;
-    6: p_g_core_small = 0.000428316;
+    0: p_g_core_small = 0.00053207;
+    1: p_g_core_small = 0.00053224;
+    2: p_g_core_small = 0.000532648;
+    3: p_g_core_small = 0.000533572;
+    4: p_g_core_small = 0.000535628;
+    5: p_g_core_small = 0.000569713;
+    6: p_g_core_small = 0.000614313;
     default: p_g_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_c_start(input integer amp);
   case (amp)
-    0: p_c_start = 1.6291847072632306e-12;
-    1: p_c_start = 1.587360744863125e-12;
-    2: p_c_start = 1.5744829811077282e-12;
-    3: p_c_start = 1.61059679731903e-12;
+    0: p_c_start = 1.7489519959965117e-12;
+    1: p_c_start = 1.6648296174028227e-12;
+    2: p_c_start = 1.6759652667573735e-12;
+    3: p_c_start = 1.769059592586725e-12;
     default: p_c_start = -1.0;
   endcase
 endfunction
 function automatic real p_g_start(input integer amp);
   case (amp)
-    0: p_g_start = -0.021521986853707882;
-    1: p_g_start = -0.0069742511674619825;
-    2: p_g_start = -0.0034446269257607525;
-    3: p_g_start = -0.001539650451325128;
+    0: p_g_start = -0.02104321501282088;
+    1: p_g_start = -0.0068589888769063695;
+    2: p_g_start = -0.003370406051956213;
+    3: p_g_start = -0.0015146673862980263;
     default: p_g_start = -1.0;
   endcase
 endfunction
 function automatic real p_c_band(input integer code);
   case (code)
-    0: p_c_band = -1.2939378906966658e-13;
-    1: p_c_band = -8.720188776262071e-14;
-    2: p_c_band = -4.222328246170456e-14;
-    3: p_c_band = 0.0;
-    4: p_c_band = 4.7846057194262806e-14;
-    5: p_c_band = 9.008764906998114e-14;
-    6: p_c_band = 1.3505248753300679e-13;
-    7: p_c_band = 1.7733109149171437e-13;
+    0: p_c_band = 0.0;
+    1: p_c_band = 3.591972977756576e-14;
+    2: p_c_band = 7.557902041627396e-14;
+    3: p_c_band = 1.1241876554068052e-13;
+    4: p_c_band = 1.5694009970363992e-13;
+    5: p_c_band = 1.9500619245530807e-13;
+    6: p_c_band = 2.365724010831036e-13;
+    7: p_c_band = 2.7488450512042844e-13;
     default: p_c_band = -1.0;
   endcase
 endfunction
 function automatic real p_g_band(input integer code);
   case (code)
-    0: p_g_band = -7.744223789498544e-05;
-    1: p_g_band = -5.525430978991575e-05;
-    2: p_g_band = -2.196690944574484e-05;
-    3: p_g_band = 0.0;
-    4: p_g_band = 4.5228292651006315e-05;
-    5: p_g_band = 6.687903222895751e-05;
-    6: p_g_band = 9.965480489119083e-05;
-    7: p_g_band = 0.00012110947220958469;
+    0: p_g_band = 0.0;
+    1: p_g_band = -2.2720981448200867e-05;
+    2: p_g_band = -4.660680221616961e-05;
+    3: p_g_band = -6.372846488809317e-05;
+    4: p_g_band = -9.073347651628299e-05;
+    5: p_g_band = -0.0001022728778750392;
+    6: p_g_band = -0.0001143611199167999;
+    7: p_g_band = -0.00012165190429770786;
     default: p_g_band = -1.0;
   endcase
 endfunction

@@ -9,23 +9,23 @@ localparam real P_C_WIRE = 1.5000000000000002e-14;
 localparam real P_C_BUF = 5.666150240039342e-15;
 localparam real P_G_BUF = 1.7393941152687015e-05;
 localparam real P_A_BUF = 0.3;
-localparam real P_C_OFF = 1.4873738322759117e-12;
-localparam real P_G_OFF = 0.0005760163399466872;
+localparam real P_C_OFF = 1.6177341924777575e-12;
+localparam real P_G_OFF = 0.0006549933570893478;
 localparam integer P_N_TUNE = 7;
 localparam real P_TUNE_STEP = 0.3;
 localparam integer P_N_AMP = 4;
 localparam integer P_N_START = 4;
 localparam integer P_N_BAND = 8;
-localparam integer P_BAND_NOMINAL = 3;
-localparam real P_DC_DVDD = -1.625659666503903e-14;
-localparam real P_DG_DVDD = -0.00047257574293347454;
-localparam real P_T_HANDOVER = 7.233197781047556e-08;
-localparam real P_T_TAIL = 2.7040405930459548e-08;
-localparam real P_TAU_BIAS = 1.2541752772799662e-08;
-localparam real P_T_DETECT = 2.8570365444642373e-08;
-localparam real P_I_PD = 2.837997900304621e-09;
-localparam real P_I_START = 0.003803212263795598;
-localparam real P_I_RUN = 0.003564726031156343;
+localparam integer P_BAND_NOMINAL = 0;
+localparam real P_DC_DVDD = -1.990899337323507e-14;
+localparam real P_DG_DVDD = -0.000393231335653341;
+localparam real P_T_HANDOVER = 7.233199692185642e-08;
+localparam real P_T_TAIL = 2.8215316090307827e-08;
+localparam real P_TAU_BIAS = 1.2601731650892489e-08;
+localparam real P_T_DETECT = 2.8570389630956356e-08;
+localparam real P_I_PD = 3.0399508684741814e-09;
+localparam real P_I_START = 0.003802302684103185;
+localparam real P_I_RUN = 0.0034376057387358067;
 function automatic real p_amp(input integer index);
   case (index)
     0: p_amp = 0.55;
@@ -46,135 +46,135 @@ function automatic real p_start_amp(input integer index);
 endfunction
 function automatic real p_c_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_c_core = 1.595281103580612e-12;
-    1: p_c_core = 1.5872880240433954e-12;
-    2: p_c_core = 1.5813553453189702e-12;
-    3: p_c_core = 1.579321705528345e-12;
-    4: p_c_core = 1.5883271457506255e-12;
-    5: p_c_core = 1.5804860457683793e-12;
-    6: p_c_core = 1.5744922790146621e-12;
-    7: p_c_core = 1.5723165453865134e-12;
-    8: p_c_core = 1.5758261761106022e-12;
-    9: p_c_core = 1.5681957192336497e-12;
-    10: p_c_core = 1.5619702341175397e-12;
-    11: p_c_core = 1.5593113379852623e-12;
-    12: p_c_core = 1.5515754384938847e-12;
-    13: p_c_core = 1.5415428569740825e-12;
-    14: p_c_core = 1.5304140232895852e-12;
-    15: p_c_core = 1.5224199416720688e-12;
-    16: p_c_core = 1.448748008825013e-12;
-    17: p_c_core = 1.4325388308045097e-12;
-    18: p_c_core = 1.4139980530999429e-12;
-    19: p_c_core = 1.4051290082734436e-12;
-    20: p_c_core = 1.2633780152190126e-12;
-    21: p_c_core = 1.2615619995871206e-12;
-    22: p_c_core = 1.2635085242349325e-12;
-    23: p_c_core = 1.2743908443260173e-12;
-    24: p_c_core = 1.1836862685276058e-12;
-    25: p_c_core = 1.1862116411240077e-12;
-    26: p_c_core = 1.1937922599136445e-12;
-    27: p_c_core = 1.2118682973511379e-12;
+    0: p_c_core = 1.6889413153514006e-12;
+    1: p_c_core = 1.6807432161103017e-12;
+    2: p_c_core = 1.6774673087516638e-12;
+    3: p_c_core = 1.6794614538297239e-12;
+    4: p_c_core = 1.6813296337218508e-12;
+    5: p_c_core = 1.6732034837344513e-12;
+    6: p_c_core = 1.6697917293226176e-12;
+    7: p_c_core = 1.671616267838326e-12;
+    8: p_c_core = 1.6678889757090461e-12;
+    9: p_c_core = 1.6599007180489362e-12;
+    10: p_c_core = 1.6562067850091187e-12;
+    11: p_c_core = 1.6575401949918317e-12;
+    12: p_c_core = 1.6429016798984347e-12;
+    13: p_c_core = 1.6335308346630717e-12;
+    14: p_c_core = 1.6270154866696269e-12;
+    15: p_c_core = 1.6252279893812014e-12;
+    16: p_c_core = 1.5562156462056148e-12;
+    17: p_c_core = 1.5513042819351488e-12;
+    18: p_c_core = 1.5449013610563646e-12;
+    19: p_c_core = 1.5427219622386524e-12;
+    20: p_c_core = 1.3955559033940024e-12;
+    21: p_c_core = 1.4033354540753514e-12;
+    22: p_c_core = 1.4100093602160324e-12;
+    23: p_c_core = 1.4224480550328626e-12;
+    24: p_c_core = 1.3193029438744876e-12;
+    25: p_c_core = 1.3257213129380976e-12;
+    26: p_c_core = 1.3329220285156776e-12;
+    27: p_c_core = 1.345345582780232e-12;
     default: p_c_core = -1.0;
   endcase
 endfunction
 function automatic real p_g_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_g_core = -0.003110114762649091;
-    1: p_g_core = -0.0027763772170419617;
-    2: p_g_core = -0.002355211154516693;
-    3: p_g_core = -0.001991800081208396;
-    4: p_g_core = -0.0031113010786996504;
-    5: p_g_core = -0.0027768644400136765;
-    6: p_g_core = -0.0023550975586495416;
-    7: p_g_core = -0.001991696335611847;
-    8: p_g_core = -0.0031153310757855972;
-    9: p_g_core = -0.0027787332612384083;
-    10: p_g_core = -0.0023550045324948724;
-    11: p_g_core = -0.001990283218841668;
-    12: p_g_core = -0.0031349297256014416;
-    13: p_g_core = -0.002780366755407855;
-    14: p_g_core = -0.00233277368090697;
-    15: p_g_core = -0.0019479273788529864;
-    16: p_g_core = -0.003212986698616816;
-    17: p_g_core = -0.002690637775400192;
-    18: p_g_core = -0.0021558563178828514;
-    19: p_g_core = -0.0017449380644482446;
-    20: p_g_core = -0.0034697347365977393;
-    21: p_g_core = -0.0028371761351105584;
-    22: p_g_core = -0.0022621573788454865;
-    23: p_g_core = -0.0018324795542433618;
-    24: p_g_core = -0.003590661079885169;
-    25: p_g_core = -0.0030695799788516406;
-    26: p_g_core = -0.0025595991618603867;
-    27: p_g_core = -0.0021439567757543148;
+    0: p_g_core = -0.0030880717809414833;
+    1: p_g_core = -0.0027795636188982253;
+    2: p_g_core = -0.0023698221918524074;
+    3: p_g_core = -0.002013269602483881;
+    4: p_g_core = -0.0030772525817556826;
+    5: p_g_core = -0.0027723234549040833;
+    6: p_g_core = -0.002364169622930543;
+    7: p_g_core = -0.002008866874647834;
+    8: p_g_core = -0.0030592852513118348;
+    9: p_g_core = -0.0027596620865132033;
+    10: p_g_core = -0.002353179935565932;
+    11: p_g_core = -0.001998341872487926;
+    12: p_g_core = -0.0030141416794942206;
+    13: p_g_core = -0.002711754225865183;
+    14: p_g_core = -0.0022927102563208923;
+    15: p_g_core = -0.0019271597676533282;
+    16: p_g_core = -0.002893082487653084;
+    17: p_g_core = -0.0025492370606932987;
+    18: p_g_core = -0.002096029049112839;
+    19: p_g_core = -0.001718153003853954;
+    20: p_g_core = -0.0030541326898879924;
+    21: p_g_core = -0.0026015296324987574;
+    22: p_g_core = -0.0020862864975198865;
+    23: p_g_core = -0.0016913762124058282;
+    24: p_g_core = -0.003163201762532;
+    25: p_g_core = -0.0027937618591459806;
+    26: p_g_core = -0.0023542462048409566;
+    27: p_g_core = -0.001985776131364573;
     default: p_g_core = -1.0;
   endcase
 endfunction
 function automatic real p_c_core_small(input integer tune);
   case (tune)
-    0: p_c_core_small = 1.62311e-12;
-    1: p_c_core_small = 1.61348e-12;
-    2: p_c_core_small = 1.59634e-12;
-    3: p_c_core_small = 1.56643e-12;
-    4: p_c_core_small = 1.42084e-12;
-    5: p_c_core_small = 1.2059e-12;
-    6: p_c_core_small = 1.13313e-12;
+    0: p_c_core_small = 1.75171e-12;
+    1: p_c_core_small = 1.74206e-12;
+    2: p_c_core_small = 1.7249e-12;
+    3: p_c_core_small = 1.69504e-12;
+    4: p_c_core_small = 1.55112e-12;
+    5: p_c_core_small = 1.34281e-12;
+    6: p_c_core_small = 1.27339e-12;
     default: p_c_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_g_core_small(input integer tune);
   case (tune)
-    0: p_g_core_small = -0.00118255;
-    1: p_g_core_small = -0.00118325;
-    2: p_g_core_small = -0.00118439;
-    3: p_g_core_small = -0.00118603;
-    4: p_g_core_small = -0.00118771;
-    5: p_g_core_small = -0.00117179;
-    6: p_g_core_small = -0.00116371;
+    0: p_g_core_small = -0.00105486;
+    1: p_g_core_small = -0.00105465;
+    2: p_g_core_small = -0.00105411;
+    3: p_g_core_small = -0.00105272;
+    4: p_g_core_small = -0.00103775;
+    5: p_g_core_small = -0.000992651;
+    6: p_g_core_small = -0.000973628;
     default: p_g_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_c_start(input integer amp);
   case (amp)
-    0: p_c_start = 1.5986213325922717e-12;
-    1: p_c_start = 1.5784619260722636e-12;
-    2: p_c_start = 1.569588705872092e-12;
-    3: p_c_start = 1.5997453452769979e-12;
+    0: p_c_start = 1.7218203578560883e-12;
+    1: p_c_start = 1.662248720811975e-12;
+    2: p_c_start = 1.680541378123683e-12;
+    3: p_c_start = 1.7614220046863107e-12;
     default: p_c_start = -1.0;
   endcase
 endfunction
 function automatic real p_g_start(input integer amp);
   case (amp)
-    0: p_g_start = -0.018172123674627616;
-    1: p_g_start = -0.007033742115160609;
-    2: p_g_start = -0.0033906245742333176;
-    3: p_g_start = -0.0015270121460560185;
+    0: p_g_start = -0.017750702518426312;
+    1: p_g_start = -0.006922981502282311;
+    2: p_g_start = -0.003311784611695774;
+    3: p_g_start = -0.0014786888142442512;
     default: p_g_start = -1.0;
   endcase
 endfunction
 function automatic real p_c_band(input integer code);
   case (code)
-    0: p_c_band = -1.3030503304290937e-13;
-    1: p_c_band = -8.778396682164481e-14;
-    2: p_c_band = -4.248098126298124e-14;
-    3: p_c_band = 0.0;
-    4: p_c_band = 4.826989317020687e-14;
-    5: p_c_band = 9.070657744610127e-14;
-    6: p_c_band = 1.3593081114033204e-13;
-    7: p_c_band = 1.78362476543176e-13;
+    0: p_c_band = 0.0;
+    1: p_c_band = 3.607387484522138e-14;
+    2: p_c_band = 7.546947485569594e-14;
+    3: p_c_band = 1.120591400973723e-13;
+    4: p_c_band = 1.560603591657075e-13;
+    5: p_c_band = 1.9361246034888474e-13;
+    6: p_c_band = 2.3442716044140617e-13;
+    7: p_c_band = 2.7213069362960864e-13;
     default: p_c_band = -1.0;
   endcase
 endfunction
 function automatic real p_g_band(input integer code);
   case (code)
-    0: p_g_band = -0.00012864773737005387;
-    1: p_g_band = -8.847646175743056e-05;
-    2: p_g_band = -4.003119668839544e-05;
-    3: p_g_band = 0.0;
-    4: p_g_band = 5.749450929736638e-05;
-    5: p_g_band = 9.733856648991073e-05;
-    6: p_g_band = 0.00014557124729216563;
-    7: p_g_band = 0.00018525169052828905;
+    0: p_g_band = 0.0;
+    1: p_g_band = -6.498954124344817e-06;
+    2: p_g_band = -1.848972151551921e-05;
+    3: p_g_band = -2.1748211713640362e-05;
+    4: p_g_band = -3.911049761917262e-05;
+    5: p_g_band = -3.8516964804521155e-05;
+    6: p_g_band = -4.264363998885681e-05;
+    7: p_g_band = -3.931832875101685e-05;
     default: p_g_band = -1.0;
   endcase
 endfunction

@@ -3,12 +3,14 @@
 RHOCA is a 2.5 GHz class-C LC VCO hard macro in SKY130 for the clock-multiplier PLL of a
 network SerDes. A cross-coupled nfet_01v8 pair drives a 5.0 nH centre-tapped inductor, and
 pfet_01v8 varactors, coupled to the tank through MIM capacitors and biased from the vvar pin,
-tune it. The gate bias of the pair is adaptive. When pd falls, the bias block pulls the gates
+tune it. A 3-bit bank of switched MIM capacitors between the drains selects one of eight bands,
+and a local MIM return on the varactor wells keeps the loop filter's impedance at twice the
+oscillation frequency out of the tuning. The gate bias of the pair is adaptive. When pd falls, the bias block pulls the gates
 to vdd, far above threshold, so the core starts as a conventional cross-coupled oscillator whose
 swing is limited by the pair reaching triode at the drain trough. About 50 ns later the delay
 generator's done rises, a transmission gate hands the bias to the vref pin, below threshold, and
-the core runs in class C with a swing set by the tail current, 8 to 22 % larger than the
-start-up swing. The delay generator's ring oscillator then stops and draws no current. Every
+the core runs in class C with a swing set by the tail current, larger than the start-up swing
+at tt and ff. The delay generator's ring oscillator then stops and draws no current. Every
 power-down resets the delay generator, so each wake-up repeats the sequence, and a
 loss-of-oscillation detector re-arms it when the oscillation stops in class C.
 
@@ -17,14 +19,16 @@ loss-of-oscillation detector re-arms it when the oscillation stops in class C.
                           |
                    rhoca_ind  5.0 nH, Q 10
                     dp |        | dn
- vtune, vvar ---> rhoca_core  pair, tail, tail cap, gate feed, varactors ---> rhoca_buf x2 ---> outp, outn
+ vtune, vvar ---> rhoca_core  pair, tail, tail cap, gate feed, varactors,  ---> rhoca_buf x2 ---> outp, outn
+ band[2:0] ----->             band bank, 2f0 return on the varactor wells
                      ^ vbias      ^ vtail                                                      |
  vref, ibias ---> rhoca_bias  tail mirror, start-up pull-up, hand-over switch                  |
                      ^ done                                                                    |
  pd ------------> rhoca_delaygen  gated 3-stage ring, RC rectifier, Schmitt trigger <-- rhoca_restart
 ```
 
-The core is drawn by layout/rhoca_core.py (167.6 by 138.5 um) and every
+The core is drawn by layout/rhoca_core.py (182 by 208.4 um, 37,095 um2, most of the growth
+being the 40.5 pF return stacked in both MIM layers) and every
 whole-circuit bench simulates its extracted netlist. model/rhoca.sv is the chip-level timed
 real-number SystemVerilog model, and doc/datasheet.rst is the datasheet.
 
@@ -37,7 +41,8 @@ real-number SystemVerilog model, and doc/datasheet.rst is the datasheet.
 | vdd | supply | 1.62 to 1.98 V, also the inductor's centre tap |
 | vss | ground | |
 | pd | input | power-down, active high; hold it high while vdd ramps and until ibias, vref and vvar are valid |
-| vtune | input | 0 to 1.8 V from the loop filter, frequency rises with vtune. The varactor wells return a current at twice the oscillation frequency into this pin, so the loop filter's capacitor must sit at the pin; every figure assumes 5 pF there behind 1 kohm (see the datasheet) |
+| vtune | input | 0 to 1.8 V from the loop filter, frequency rises with vtune. The pin feeds the varactor wells through about 117 ohm with 40.5 pF on the wells, a pole near 34 MHz in the loop; the frequency with an ideal source and with the bench's 1 kohm, 5 pF stand-in agree within the vtune_standin row |
+| band[2:0] | input | band select, CMOS levels, static while locked; a higher code adds capacitance and lowers the frequency by about 1.1 % per step |
 | vref | input | class-C gate bias, 0.55 V, source impedance 2 kohm or less, no DC current in any state. At the hand-over vbias is discharged into the pin, which is kicked up by 0.87 to 1.17 V and settles in 70 to 90 ns (wake bench), so vref must be a private reference |
 | vvar | input | varactor gate reference, 1.52 V, fixed and not derived from vdd, no DC current |
 | ibias | input | 110 uA into the pin, open in power-down. The pin sits at 0.89 V (ff), 0.99 V (tt) and 1.11 V (ss, -40 C, 1.62 V), so the source needs at least 0.5 V of compliance below a 1.62 V supply |
@@ -45,42 +50,27 @@ real-number SystemVerilog model, and doc/datasheet.rst is the datasheet.
 
 ## Results
 
-The figures are from `signoff run signoff/rhoca.toml` on commit 62d1774 (SIGNOFF PASS), repeated
-with the same figures by .ci/run on commit 0841c4c, on the extracted core with every other block
-from its schematic, nominal runs of each corner. The circuits and benches have not changed since.
-Worst is over the corners tt (1.8 V, 27 C), ss
-(1.62 V, -40 C, res and cap high) and ff (1.98 V, 85 C, res and cap low). The mismatch rows
-(amplitude on 4 samples at ss, -40 and 85 C, wake-up and start-up margin on 6 samples at tt) are
-in the datasheet, which gives every row with its minimum, typical and maximum.
+The figures are from `signoff run signoff/rhoca.toml` on commit @COMMIT@ (@VERDICT@), on the
+extracted core with every other block from its schematic, nominal runs of each corner.
+Worst is over the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V,
+85 C, res and cap low). The mismatch rows (amplitude on 4 samples at ss, -40 and 85 C, wake-up
+and start-up margin on 6 samples at tt) are in the datasheet, which gives every row with its
+minimum, typical and maximum. The whole-circuit benches run in band code 0, and the tune bench
+in the band that it chooses itself.
 
-| Row | Limit | tt | ss | ff | Worst |
-|---|---|---|---|---|---|
-| frequency at mid tune (GHz) | 2.45 to 2.55 at tt | 2.452 | 2.388 | 2.527 | 2.452 |
-| divider ratio | 0.995 to 1.005 | 1.000 | 1.000 | 1.000 | 1.000 |
-| lowest frequency over tune (GHz) | at most 2.45 | 2.396 | 2.350 | 2.448 | 2.448 |
-| highest frequency over tune (GHz) | at least 2.55 | 2.806 | 2.760 | 2.855 | 2.760 |
-| amplitude (V), row at ss, -40 and 85 C | at least 0.6 | 0.824 | 0.715 | 0.890 | 0.701 (ss, -40 C, a mismatch sample) |
-| wake-up (ns) | at most 150 | 60.1 | 26.2 | 47.9 | 60.1 |
-| wake-up after a 20 ns power-down (ns) | at most 150 | 60.1 | 24.5 | 47.9 | 60.1 |
-| start-up margin before the hand-over (ns) | at least 0 | 29.3 | 54.2 | 17.5 | 17.5 |
-| hand-over time (ns) | 10 to 120 | 52.5 | 79.6 | 38.4 | 38.4 to 79.6 |
-| static supply pushing (MHz/V) | at most 40 | 15.6 | 12.4 | 19.8 | 19.8 |
-| power at tt (mW) | at most 12 | 6.21 | | | 6.21 |
-| power-down current at ff, every pin (uA) | at most 2 | | | 0.027 | 0.027 |
-| restart after a stopped oscillation (ns), own row | at most 150 | 61.3 | 39.8 | 43.5 | 61.3 |
-| model frequency error (%) | at most 1 | 0.164 | 0.021 | 0.210 | 0.210 |
-| phase noise at 1 MHz, estimate (dBc/Hz) | -112, stretch | -120.0 | | | -120.0 |
+@TABLE@
 
-Margin targets at the worst corner: the tt centre is 2.452 GHz, 1.9 % under 2.50 GHz, and the
-lowest frequency at ff is 2.448 GHz, over the 2.425 GHz target. Both sit inside a window of 0.2 %,
-because the tuning curve has only 3 % of range below mid tune at ff, so these two targets are
-missed. The highest frequency at ss (2.760 GHz), the wake-up (60 ns), the power-down current and
-pushing (19.8 MHz/V at ff, against 20) meet their targets, and the amplitude at ss is 0.715 V
-(0.701 V on the worst mismatch sample) against the 0.7 V target.
+The calibration chooses code 5 at tt, code @SSBAND@ at ss and code 7 at ff. In the chosen band the
+loop locks at 2.50 GHz near vtune 1.3 to 1.4 V, where the tuning gain is 347 to 369 MHz/V, and
+the tuning gain over the band varies by a factor of 20 to 24 against a target of 3, because the
+varactors sit in accumulation below about 0.9 V. The locked row osc_typ asks for 2.45 to 2.55 GHz
+at mid tune (0.9 V) at tt, and in code 5 mid tune runs at 2.38 GHz, so the whole-circuit benches
+run in code 0, where it is 2.506 GHz. Both are listed in signoff/pending.
 
-Under supply ripple the frequency deviation rises from the static 17 MHz/V at 1 MHz to
-272 MHz/V at 200 MHz at tt (`make ripple`), so the supply must be filtered above about 10 MHz.
-The datasheet gives the curve.
+At ss, -40 C the class-C point has little margin against fast changes of the tank: a band change
+at vtune 0 V or a fall of vtune stops the oscillation, and the restart path brings it back. The
+tune bench holds such a window on until the class-C bias has settled again, so its run at ss is
+the longest in CI. This is listed with the operating point's margin.
 
 ### Adaptive bias
 
@@ -126,7 +116,8 @@ capacitance per drain, and the amplitude from the balance of the conductances, b
 driven runs of the extracted core with its inductor and bias block at the corner (describing
 functions over vtune and amplitude), with the buffer's load and the top-level wiring added. It
 reproduces the power-down state and current, the tail delay, the start-up growth, the hand-over,
-the bias settling and the restart. The model bench (row model, `python3 -m
+the bias settling and the restart. Its band input adds each code's capacitance and conductance
+per drain, taken from one more driven run of the core at every code at mid tune. The model bench (row model, `python3 -m
 rhoca_measure.model_bench`) makes every parameter in its own run folder, writes them as
 rhoca_params.svh, runs the model in Icarus and then the whole circuit at mid tune. Fed with the
 small-signal capacitance instead, the model would miss by up to 1.3 % (design review, finding 9).
@@ -134,8 +125,11 @@ The committed parameter files under model/corners were made by `make model-param
 ff and the other temperature end of each. model/rhoca_tb.sv is the self-checking testbench that
 `make check` runs in Icarus. It fails on any unknown output or NaN after the power-down reset,
 and checks power-down, the wake-up sequence, a short pd pulse, supply and tune steps and the
-restart after a drain short. The model fault (tests/faults/top_tune_vvar_swapped.patch) swaps
-vtune and vvar on the core in the top level, and the model row reads 14.7 % at tt under it.
+restart after a drain short, and steps through every band code (each step 0.7 to 2.1 %, no
+restart, a band input with an unknown bit). The model-wiring fault
+(tests/faults/top_tune_vvar_swapped.patch) swaps vtune and vvar on the core in the top level; it
+moves the mid-tune frequency that the model is compared on, and it is aimed at the short osc_typ
+row, because a fault reruns its row and the model row costs three model benches.
 
 ### Phase noise
 
@@ -195,7 +189,10 @@ Two commands do all the set-up and the work on a machine with the tools below:
 
 `make blocks` runs the varactor, tank and buffer benches at every corner, `make ramps` the supply
 ramps, and `make crossings`, `make long`, `make push-terms`, `make ripple` and `make pushing` the
-records of records/records.toml, outside CI. `make model-params` remakes the committed model
+records of records/records.toml, outside CI. `make inductor-crossings` runs the tune bench with
+the inductor 5 % low, 5 % high and with 50 pH leads (records/inductor.toml), and `make
+band-curves` and `make band-plot` every band's tuning curve on the transistors (doc/bands.png).
+`make model-params` remakes the committed model
 parameters, `make model-records` runs the model's tuning curves and pd pulse widths, and
 `make plots` redraws the datasheet's curves from those records with the scripts in doc/plots.
 `make layout-png` redraws doc/rhoca_core_layout.png. The project needs ngspice 45, Icarus
