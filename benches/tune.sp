@@ -165,7 +165,7 @@ alter vband1 dc = $&level1
 alter vband2 dc = $&level2
 compose levels values 0 0 0.3 0.6 0.9 0.9 1.2 1.5
 compose driven values 1 0 1 1 1 0 1 1
-compose lengths values 35n 20n 35n 35n 45n 20n 45n 45n
+compose lengths values 35n 20n 35n 35n 75n 20n 45n 45n
 let k = 0
 while k lt 8
   let level = levels[k]

@@ -570,7 +570,7 @@ terms in Leeson's form with the tank's Q (7.96 at tt from an AC run), and states
   assumption.
 
 In code 0 the loop locks on the flat part of the tuning curve. In the band that the calibration
-chooses at tt (code 5) it locks near 1.4 V with 369 MHz/V (tune bench), which raises the two
+chooses at tt (code 4) it locks near 1.4 V with about 350 MHz/V (tune bench), which raises the two
 tuning-gain terms by about 23 dB to roughly -118 and -120 dBc/Hz and the total to about
 -115 dBc/Hz. That figure is scaled from the two runs, not simulated.
 

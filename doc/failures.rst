@@ -181,8 +181,10 @@ Slow settling of a vtune step
 After a 0.3 V step of vtune the frequency crept for more than 40 ns. The step moves the varactor
 gates only by the coupling ratio at first, and the rest arrives as the gates relax through their
 bias resistors (3 kohm with about 3.4 pF) and as the charge they push into the vvar pin drains
-through its 1 kohm. The bias resistors are now 1.7 kohm (about 6 ns), the tune bench stiffens
-vvar to about 50 ohm, and its windows after a vtune step are 35 to 60 ns long.
+through its 1 kohm. Bias resistors of 1.7 kohm (about 6 ns) were tried, but their loss let the
+class-C swing at ss, -40 C collapse at vtune 0 in code 4 (a 250 ns osc run on the drawn core,
+where 3 kohm held 0.63 V), so they stay at 3 kohm. The tune bench stiffens vvar to about 50 ohm
+and holds its windows after a vtune step for 35 to 90 ns.
 
 Class-C collapse on a fast vtune swing at ss
 --------------------------------------------
@@ -192,8 +194,11 @@ restart path brought it back after about 45 ns. The wells pull the varactor gate
 coupling capacitors pass part of that to the drains' common mode and the gate feed to the pair's
 gates, which sit below threshold in class C. The same swing in a core-level run 150 ns after the
 hand-over, before the class-C bias had settled, did not stop it. A loop filter does not move vtune
-at that rate, but the margin is thin: the tune bench now crosses the range only upwards and takes
-its tuning curve in 0.3 V steps down, and the case is listed as pending with the operating
+at that rate, but the margin is thin. The tune bench then changed codes in gray order, let vtune
+fall only once and held a window on for 240 ns past a restart. At ss the oscillation at 0 V in
+code 4 still stopped after the fall and, re-armed, collapsed again after each hand-over, with
+the varactor bias at 1.7 kohm and at 3 kohm alike, while a clean wake-up at 0 V in code 4 held
+0.63 V with 6 mV of tail headroom. The tune rows at ss are listed as pending with the operating
 point's margin.
 
 Differential measure in a control script

@@ -141,10 +141,10 @@ xccn1 dn varn sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8
 xccn2 dn varn sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8
 
 * varactor gate bias from vvar
-* 1.7 kohm against about 3.4 pF settles the gates within 6 ns of a vtune step, and its noise
-* through kvco stays under the tank's
-xrvp vvar varp vss sky130_fd_pr__res_high_po w=0.5 l=1.5
-xrvn vvar varn vss sky130_fd_pr__res_high_po w=0.5 l=1.5
+* 3 kohm: 1.7 kohm settled a vtune step in 6 ns instead of 10 ns, but its loss let the class-c
+* swing at ss, -40 C collapse at vtune 0 in code 4
+xrvp vvar varp vss sky130_fd_pr__res_high_po w=0.5 l=3.4
+xrvn vvar varn vss sky130_fd_pr__res_high_po w=0.5 l=3.4
 
 * band bank, binary weighted, a higher code adds capacitance
 * one unit is a 4.5 um mim on each drain, about 1 % of frequency; the switch sits between the two plates

@@ -60,17 +60,19 @@ in the band that it chooses itself.
 
 @TABLE@
 
-The calibration chooses code 5 at tt, code @SSBAND@ at ss and code 7 at ff. In the chosen band the
-loop locks at 2.50 GHz near vtune 1.3 to 1.4 V, where the tuning gain is 347 to 369 MHz/V, and
-the tuning gain over the band varies by a factor of 20 to 24 against a target of 3, because the
-varactors sit in accumulation below about 0.9 V. The locked row osc_typ asks for 2.45 to 2.55 GHz
-at mid tune (0.9 V) at tt, and in code 5 mid tune runs at 2.38 GHz, so the whole-circuit benches
-run in code 0, where it is 2.506 GHz. Both are listed in signoff/pending.
+The calibration chooses code 4 at tt and code 7 at ff (tune bench), and gives no value at ss.
+In the chosen band the loop locks at 2.50 GHz near vtune 1.3 to 1.4 V, where the tuning gain is
+about 350 MHz/V, and the tuning gain over the band varies by a factor of about 20 against a
+target of 3, because the varactors sit in accumulation below about 0.9 V. The locked row
+osc_typ asks for 2.45 to 2.55 GHz at mid tune (0.9 V) at tt, and in the chosen band mid tune runs
+near 2.40 GHz, so the whole-circuit benches run in code 0, where it is about 2.51 GHz. Both are
+listed in signoff/pending.
 
-At ss, -40 C the class-C point has little margin against fast changes of the tank: a band change
-at vtune 0 V or a fall of vtune stops the oscillation, and the restart path brings it back. The
-tune bench holds such a window on until the class-C bias has settled again, so its run at ss is
-the longest in CI. This is listed with the operating point's margin.
+At ss, -40 C the class-C point has little margin at the low end of the tune range: after the
+calibration's fall of vtune to 0 V the oscillation in the upper codes stops, and once the
+restart path re-arms it, it collapses again after each hand-over. The tune bench holds such a
+window on for 240 ns past a restart, twice at most, and then gives no value, so the frequency-plan
+rows at ss stand in signoff/pending with the operating point's margin, which comes next.
 
 ### Adaptive bias
 
@@ -167,8 +169,8 @@ from the waveform, takes the frequency over the last 5 ns of every window with a
 (1 MHz between the last two 5 ns stretches at the band ends and the stand-in points, 5 MHz at the
 curve's inner points, which set only the tuning gain), makes the same choice and refuses the run if the deck chose another band.
 vvar is stiffened to about 50 ohm in this bench, because each vtune step pushes charge from the
-varactor gates into that pin. The other whole-circuit benches run in the nominal band, code 5,
-the one chosen at tt (benches/lib/band.spice).
+varactor gates into that pin. The other whole-circuit benches run in band code 0 (benches/lib/band.spice), because in the band
+chosen at tt mid tune lies under the osc_typ window.
 
 The restart bench shorts the drains through a bench switch for 15 ns at 150 ns, in class C, and
 times the restart from the end of the short. Without the restart block the oscillation stayed
