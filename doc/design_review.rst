@@ -206,13 +206,13 @@ signoff runs named in the README (extracted core from finding 12 on) unless anot
      - serious
      - A local 2f0 return: the varactor wells on an inner net vwell with 40.5 pF of stacked MIM to vss (0.8 ohm at 4.9 GHz), fed from the pin through about 117 ohm (pole near 34 MHz).
      - Row vtune_standin (tune bench): the stand-in's frequency against an ideal source at 0.9 V and 0 V in the chosen band, at every corner.
-     - @STANDIN@
+     - Met at tt and ff, within 0.04 % at 0.9 V and 0 V in the chosen band (tune bench). At ss the tune bench gives no value, see 29.
    * - 29
      - The frequency plan had 2 MHz of margin at both ends, with no tolerance for the inductor or its leads.
      - serious
      - A 3-bit switched-capacitor band bank (binary MIM units of 4.5 um across the drains, nfet switches with pull devices) and a smaller continuous range.
      - Rows tune_low_margin and tune_high_margin (at most 2.413 and at least 2.588 GHz in the chosen band) at every corner; inductor crossings in doc/crossings.rst.
-     - @MARGIN@
+     - Met at tt and ff in the chosen band (tt code 4, ff code 7). At ss the class-C oscillation at vtune 0 V in the upper codes does not survive the calibration, so the frequency-plan rows at ss are pending with the operating point's margin (25). The inductor crossings leave a covering band in 11 of 12 runs; with the inductor 5 % low at ff none covers (doc/crossings.rst).
    * - 30
      - CI took 1,848 s on 8 cores and about 9,000 CPU seconds, with faults rerunning the model and core benches.
      - serious
@@ -236,13 +236,13 @@ signoff runs named in the README (extracted core from finding 12 on) unless anot
      - moderate
      - pn finds the vtune at which the nominal band runs at 2.50 GHz in its own run and uses the large-signal slope there; the loop filter's resistor is a stated term; the tune bench checks every window.
      - pn prints kvco_mhz_per_v, vtune_lock_v and pn_loop_dbc; tune refuses unsettled windows.
-     - @PN@
+     - Met: -120.3 dBc/Hz at tt in code 0, where the loop locks at 0.36 V with 24.8 MHz/V (75 MHz/V small-signal). In the band chosen at tt the lock sits near 1.4 V with about 350 MHz/V, which scales the estimate to about -115 dBc/Hz. tune refuses a window that still moves.
    * - 34
      - A band chosen by its mid-tune frequency doesn't cover the window, because the curve is compressive.
      - serious
      - The tune bench chooses by both ends (most balanced margins among the covering bands), and the lowest band keeps range less one step of at least 7 %.
      - Rows band_range and band_overlap; the chosen band and every band's ends printed by tune.
-     - @BANDS@
+     - Met at tt and ff: range less one step 10.1 to 10.6 %, adjacent bands overlap by 10 % or more. The chosen band's mid tune lies under the osc_typ window, so the whole-circuit benches run in code 0 (pending). The tuning gain varies by a factor of 20 to 35 over the band against a target of 3.
    * - 35
      - A hand-over discharge of fixed length can't hold the vref pin within 100 mV, and pd raised during start-up dumps the gate charge into vref.
      - serious
@@ -254,7 +254,7 @@ signoff runs named in the README (extracted core from finding 12 on) unless anot
      - serious
      - 52 varactor units on 1.5 pF of coupling put 0.40 to 0.46 of the drain swing on the gate at vtune 0.
      - varactor bench driven at each corner's largest swing with ibias and vref at the top of their ranges (1.05 V tt, 0.99 V ss, 1.09 V ff, from core runs in code 0); row varactor_gate at -40 and 85 C.
-     - @VARGATE@
+     - Met: 1.91 to 1.93 V at every corner and temperature end.
    * - 37
      - A passive centre-tap filter breaks static pushing at ff with the pins high.
      - serious

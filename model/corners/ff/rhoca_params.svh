@@ -9,23 +9,23 @@ localparam real P_C_WIRE = 1.5000000000000002e-14;
 localparam real P_C_BUF = 5.44933973050231e-15;
 localparam real P_G_BUF = 2.4784288651314312e-05;
 localparam real P_A_BUF = 0.05;
-localparam real P_C_OFF = 1.4773212216265379e-12;
-localparam real P_G_OFF = 0.0006869361755993248;
+localparam real P_C_OFF = 1.4771422928097604e-12;
+localparam real P_G_OFF = 0.0006419211916041167;
 localparam integer P_N_TUNE = 7;
 localparam real P_TUNE_STEP = 0.3;
 localparam integer P_N_AMP = 4;
 localparam integer P_N_START = 4;
 localparam integer P_N_BAND = 8;
 localparam integer P_BAND_NOMINAL = 0;
-localparam real P_DC_DVDD = -1.6124109165196407e-14;
-localparam real P_DG_DVDD = -0.00017529294253319262;
-localparam real P_T_HANDOVER = 3.844968674952635e-08;
-localparam real P_T_TAIL = 2.4630341400008843e-08;
-localparam real P_TAU_BIAS = 1.2405036847370896e-08;
+localparam real P_DC_DVDD = -1.6077911035896854e-14;
+localparam real P_DG_DVDD = -0.00017514991263665493;
+localparam real P_T_HANDOVER = 3.844968674955656e-08;
+localparam real P_T_TAIL = 2.463034102037442e-08;
+localparam real P_TAU_BIAS = 1.2405036847340687e-08;
 localparam real P_T_DETECT = 8.253354693817341e-09;
-localparam real P_I_PD = 2.7895710894410647e-08;
-localparam real P_I_START = 0.004323434764548193;
-localparam real P_I_RUN = 0.003925037635119737;
+localparam real P_I_PD = 2.7895781624583186e-08;
+localparam real P_I_START = 0.004323192671238124;
+localparam real P_I_RUN = 0.003924180682612309;
 function automatic real p_amp(input integer index);
   case (index)
     0: p_amp = 0.55;
@@ -46,135 +46,135 @@ function automatic real p_start_amp(input integer index);
 endfunction
 function automatic real p_c_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_c_core = 1.5362307785880656e-12;
-    1: p_c_core = 1.532065298371391e-12;
-    2: p_c_core = 1.5300656489137425e-12;
-    3: p_c_core = 1.529348474189964e-12;
-    4: p_c_core = 1.5307924601781345e-12;
-    5: p_c_core = 1.526614467178658e-12;
-    6: p_c_core = 1.5245446726745376e-12;
-    7: p_c_core = 1.5237354816322495e-12;
-    8: p_c_core = 1.5211769489647064e-12;
-    9: p_c_core = 1.516969500378574e-12;
-    10: p_c_core = 1.5147497033649098e-12;
-    11: p_c_core = 1.5137086842999806e-12;
-    12: p_c_core = 1.5031839647040988e-12;
-    13: p_c_core = 1.4980146888673149e-12;
-    14: p_c_core = 1.4940970248985538e-12;
-    15: p_c_core = 1.4908663968544256e-12;
-    16: p_c_core = 1.4322636667111736e-12;
-    17: p_c_core = 1.4289507208186126e-12;
-    18: p_c_core = 1.4246941809826002e-12;
-    19: p_c_core = 1.4203414208549154e-12;
-    20: p_c_core = 1.3043671277039906e-12;
-    21: p_c_core = 1.3051350547736458e-12;
-    22: p_c_core = 1.308464067941316e-12;
-    23: p_c_core = 1.3147373420908809e-12;
-    24: p_c_core = 1.2513192403841554e-12;
-    25: p_c_core = 1.2512167730996504e-12;
-    26: p_c_core = 1.2542878623883202e-12;
-    27: p_c_core = 1.2604974260407607e-12;
+    0: p_c_core = 1.536076402600397e-12;
+    1: p_c_core = 1.5319057180412735e-12;
+    2: p_c_core = 1.5299043452129538e-12;
+    3: p_c_core = 1.5291867578867966e-12;
+    4: p_c_core = 1.5306396842200286e-12;
+    5: p_c_core = 1.526455322468547e-12;
+    6: p_c_core = 1.5243822861348231e-12;
+    7: p_c_core = 1.5235708526293123e-12;
+    8: p_c_core = 1.5210291312770673e-12;
+    9: p_c_core = 1.516813383170886e-12;
+    10: p_c_core = 1.5145875960036608e-12;
+    11: p_c_core = 1.513540427417822e-12;
+    12: p_c_core = 1.5030479384928883e-12;
+    13: p_c_core = 1.497862147857078e-12;
+    14: p_c_core = 1.493921657688123e-12;
+    15: p_c_core = 1.4906500033993796e-12;
+    16: p_c_core = 1.4320755901656226e-12;
+    17: p_c_core = 1.4286861429339654e-12;
+    18: p_c_core = 1.424343987401569e-12;
+    19: p_c_core = 1.4198801643970813e-12;
+    20: p_c_core = 1.3049144224933094e-12;
+    21: p_c_core = 1.3056170266014267e-12;
+    22: p_c_core = 1.3088276234542594e-12;
+    23: p_c_core = 1.314976870540416e-12;
+    24: p_c_core = 1.2518607049129113e-12;
+    25: p_c_core = 1.2517206925240604e-12;
+    26: p_c_core = 1.2547424541502593e-12;
+    27: p_c_core = 1.26090467143319e-12;
     default: p_c_core = -1.0;
   endcase
 endfunction
 function automatic real p_g_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_g_core = -0.003514643322063041;
-    1: p_g_core = -0.0028643852704122014;
-    2: p_g_core = -0.0023893336689571423;
-    3: p_g_core = -0.00203319994836694;
-    4: p_g_core = -0.003510790295812882;
-    5: p_g_core = -0.002860984747820245;
-    6: p_g_core = -0.0023861986090444555;
-    7: p_g_core = -0.0020303019635661847;
-    8: p_g_core = -0.003504596056966339;
-    9: p_g_core = -0.002855255550830063;
-    10: p_g_core = -0.002380448560116322;
-    11: p_g_core = -0.0020241266103932696;
-    12: p_g_core = -0.003490122881476674;
-    13: p_g_core = -0.0028347524994066535;
-    14: p_g_core = -0.002350595741087381;
-    15: p_g_core = -0.0019830923387345657;
-    16: p_g_core = -0.003431893679050907;
-    17: p_g_core = -0.0027407604970383697;
-    18: p_g_core = -0.002226063335018361;
-    19: p_g_core = -0.0018326424775502198;
-    20: p_g_core = -0.0035464400066502885;
-    21: p_g_core = -0.00280725865042399;
-    22: p_g_core = -0.0022544507969927373;
-    23: p_g_core = -0.001840400131434443;
-    24: p_g_core = -0.0036219765351909856;
-    25: p_g_core = -0.002919599147956978;
-    26: p_g_core = -0.0024094196939170374;
-    27: p_g_core = -0.002029862511777125;
+    0: p_g_core = -0.00354877749622321;
+    1: p_g_core = -0.002898910204719754;
+    2: p_g_core = -0.0024241973683218356;
+    3: p_g_core = -0.002068359861953842;
+    4: p_g_core = -0.0035459521619769312;
+    5: p_g_core = -0.0028965501652712593;
+    6: p_g_core = -0.002422117967096132;
+    7: p_g_core = -0.0020665349488774125;
+    8: p_g_core = -0.003541624463272858;
+    9: p_g_core = -0.0028927226563080573;
+    10: p_g_core = -0.0024183147462707904;
+    11: p_g_core = -0.0020623754817713632;
+    12: p_g_core = -0.0035311815400484777;
+    13: p_g_core = -0.0028767907912190466;
+    14: p_g_core = -0.0023936324078492497;
+    15: p_g_core = -0.002027090034972916;
+    16: p_g_core = -0.0034904855650706094;
+    17: p_g_core = -0.0027996133450261026;
+    18: p_g_core = -0.0022851174672382283;
+    19: p_g_core = -0.0018917125458170411;
+    20: p_g_core = -0.0036396617889445366;
+    21: p_g_core = -0.0028981920360122756;
+    22: p_g_core = -0.0023427888949587557;
+    23: p_g_core = -0.0019262024720858343;
+    24: p_g_core = -0.003730776086899745;
+    25: p_g_core = -0.0030256574121344222;
+    26: p_g_core = -0.0025121861660446997;
+    27: p_g_core = -0.0021290031000092717;
     default: p_g_core = -1.0;
   endcase
 endfunction
 function automatic real p_c_core_small(input integer tune);
   case (tune)
-    0: p_c_core_small = 1.59642e-12;
-    1: p_c_core_small = 1.58875e-12;
-    2: p_c_core_small = 1.57517e-12;
-    3: p_c_core_small = 1.55024e-12;
-    4: p_c_core_small = 1.42029e-12;
-    5: p_c_core_small = 1.2633e-12;
-    6: p_c_core_small = 1.21227e-12;
+    0: p_c_core_small = 1.59633e-12;
+    1: p_c_core_small = 1.58865e-12;
+    2: p_c_core_small = 1.57507e-12;
+    3: p_c_core_small = 1.55014e-12;
+    4: p_c_core_small = 1.42015e-12;
+    5: p_c_core_small = 1.26308e-12;
+    6: p_c_core_small = 1.21201e-12;
     default: p_c_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_g_core_small(input integer tune);
   case (tune)
-    0: p_g_core_small = -0.00541527;
-    1: p_g_core_small = -0.00541425;
-    2: p_g_core_small = -0.0054123;
-    3: p_g_core_small = -0.0054082;
-    4: p_g_core_small = -0.00537603;
-    5: p_g_core_small = -0.00531368;
-    6: p_g_core_small = -0.00529027;
+    0: p_g_core_small = -0.00545214;
+    1: p_g_core_small = -0.00545231;
+    2: p_g_core_small = -0.00545249;
+    3: p_g_core_small = -0.00545246;
+    4: p_g_core_small = -0.00544465;
+    5: p_g_core_small = -0.00541885;
+    6: p_g_core_small = -0.00540899;
     default: p_g_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_c_start(input integer amp);
   case (amp)
-    0: p_c_start = 1.5632271103651875e-12;
-    1: p_c_start = 1.528578560151134e-12;
-    2: p_c_start = 1.5433945045841089e-12;
-    3: p_c_start = 1.6047138488416227e-12;
+    0: p_c_start = 1.563127715096881e-12;
+    1: p_c_start = 1.5285132095551994e-12;
+    2: p_c_start = 1.5432328916484127e-12;
+    3: p_c_start = 1.604405455681488e-12;
     default: p_c_start = -1.0;
   endcase
 endfunction
 function automatic real p_g_start(input integer amp);
   case (amp)
-    0: p_g_start = -0.01807567779696242;
-    1: p_g_start = -0.007176767174341376;
-    2: p_g_start = -0.003392807510311058;
-    3: p_g_start = -0.0015261243640502322;
+    0: p_g_start = -0.018119278139570604;
+    1: p_g_start = -0.0072169454137635865;
+    2: p_g_start = -0.0034359213865608577;
+    3: p_g_start = -0.0015730535659450823;
     default: p_g_start = -1.0;
   endcase
 endfunction
 function automatic real p_c_band(input integer code);
   case (code)
     0: p_c_band = 0.0;
-    1: p_c_band = 2.2653352228854745e-14;
-    2: p_c_band = 4.811766853244975e-14;
-    3: p_c_band = 7.14652493975748e-14;
-    4: p_c_band = 1.0181624743958189e-13;
-    5: p_c_band = 1.262586643449017e-13;
-    6: p_c_band = 1.534590142650783e-13;
-    7: p_c_band = 1.7838001440154676e-13;
+    1: p_c_band = 2.2604992147105706e-14;
+    2: p_c_band = 4.8017979756751866e-14;
+    3: p_c_band = 7.13281731687839e-14;
+    4: p_c_band = 1.0164243730676563e-13;
+    5: p_c_band = 1.260576404750694e-13;
+    6: p_c_band = 1.532300603172309e-13;
+    7: p_c_band = 1.7813224697012148e-13;
     default: p_c_band = -1.0;
   endcase
 endfunction
 function automatic real p_g_band(input integer code);
   case (code)
     0: p_g_band = 0.0;
-    1: p_g_band = -2.1630651631499975e-05;
-    2: p_g_band = -4.351201800445849e-05;
-    3: p_g_band = -6.525586114050977e-05;
-    4: p_g_band = -9.029858001663926e-05;
-    5: p_g_band = -0.00011149458099159182;
-    6: p_g_band = -0.00013228884232585657;
-    7: p_g_band = -0.00015236103510747698;
+    1: p_g_band = -2.1833174934085195e-05;
+    2: p_g_band = -4.39404401879691e-05;
+    3: p_g_band = -6.588480136916416e-05;
+    4: p_g_band = -9.118766269342266e-05;
+    5: p_g_band = -0.00011257500971928545;
+    6: p_g_band = -0.00013357855394209714;
+    7: p_g_band = -0.00015382453862849456;
     default: p_g_band = -1.0;
   endcase
 endfunction

@@ -4,28 +4,28 @@ localparam real P_VDD = 1.98;
 localparam real P_TEMP = -40.0;
 localparam real P_L = 5.0001e-09;
 localparam real P_R = 7.854;
-localparam real P_F_DRIVE = 2500000000.0;
+localparam real P_F_DRIVE = 2600000000.0;
 localparam real P_C_WIRE = 1.5000000000000002e-14;
 localparam real P_C_BUF = 5.403230488275717e-15;
 localparam real P_G_BUF = 2.8491617964936278e-05;
 localparam real P_A_BUF = 0.05;
-localparam real P_C_OFF = 1.4963348772338222e-12;
-localparam real P_G_OFF = 0.0006768010417932155;
+localparam real P_C_OFF = 1.4969758630587906e-12;
+localparam real P_G_OFF = 0.0006385588299465118;
 localparam integer P_N_TUNE = 7;
 localparam real P_TUNE_STEP = 0.3;
 localparam integer P_N_AMP = 4;
 localparam integer P_N_START = 4;
 localparam integer P_N_BAND = 8;
 localparam integer P_BAND_NOMINAL = 0;
-localparam real P_DC_DVDD = -1.3164457516474369e-14;
-localparam real P_DG_DVDD = -0.00020542821758802628;
+localparam real P_DC_DVDD = -1.646543572456185e-14;
+localparam real P_DG_DVDD = -0.00019151973080986685;
 localparam real P_T_HANDOVER = 3.769112302942999e-08;
-localparam real P_T_TAIL = 2.4236325095214554e-08;
+localparam real P_T_TAIL = 2.423632468444096e-08;
 localparam real P_TAU_BIAS = 1.2565022970889586e-08;
 localparam real P_T_DETECT = 7.317948724034879e-09;
-localparam real P_I_PD = 2.0818608123895243e-10;
-localparam real P_I_START = 0.004218358666608245;
-localparam real P_I_RUN = 0.0038037160257704448;
+localparam real P_I_PD = 2.0819879831541695e-10;
+localparam real P_I_START = 0.004249096700017242;
+localparam real P_I_RUN = 0.0037577605478574957;
 function automatic real p_amp(input integer index);
   case (index)
     0: p_amp = 0.55;
@@ -46,135 +46,135 @@ function automatic real p_start_amp(input integer index);
 endfunction
 function automatic real p_c_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_c_core = 1.5484627550774016e-12;
-    1: p_c_core = 1.5449193267836335e-12;
-    2: p_c_core = 1.542842850188582e-12;
-    3: p_c_core = 1.5415115310876178e-12;
-    4: p_c_core = 1.5453425157782775e-12;
-    5: p_c_core = 1.5417788931679244e-12;
-    6: p_c_core = 1.5396411714333294e-12;
-    7: p_c_core = 1.5382384098242192e-12;
-    8: p_c_core = 1.53932315265008e-12;
-    9: p_c_core = 1.535701795398573e-12;
-    10: p_c_core = 1.5334318482526065e-12;
-    11: p_c_core = 1.5318820567162155e-12;
-    12: p_c_core = 1.5288568855662452e-12;
-    13: p_c_core = 1.5251092018627418e-12;
-    14: p_c_core = 1.5225570435160996e-12;
-    15: p_c_core = 1.5205733567291613e-12;
-    16: p_c_core = 1.5081781557678487e-12;
-    17: p_c_core = 1.5009224402063993e-12;
-    18: p_c_core = 1.4932926415181218e-12;
-    19: p_c_core = 1.4854432927685781e-12;
-    20: p_c_core = 1.3996892564335596e-12;
-    21: p_c_core = 1.3903357484749525e-12;
-    22: p_c_core = 1.3809471915158685e-12;
-    23: p_c_core = 1.3751569217500522e-12;
-    24: p_c_core = 1.2623721264078885e-12;
-    25: p_c_core = 1.251829566176363e-12;
-    26: p_c_core = 1.2527720480424016e-12;
-    27: p_c_core = 1.2630252030926177e-12;
+    0: p_c_core = 1.5229033143672647e-12;
+    1: p_c_core = 1.5211183936206651e-12;
+    2: p_c_core = 1.5212589929720358e-12;
+    3: p_c_core = 1.522210569405223e-12;
+    4: p_c_core = 1.5196839413136592e-12;
+    5: p_c_core = 1.5178602874191263e-12;
+    6: p_c_core = 1.517926620723931e-12;
+    7: p_c_core = 1.5187902311621857e-12;
+    8: p_c_core = 1.5135181492389524e-12;
+    9: p_c_core = 1.5116171218627634e-12;
+    10: p_c_core = 1.5115435634994356e-12;
+    11: p_c_core = 1.5122463539415385e-12;
+    12: p_c_core = 1.5029172261627815e-12;
+    13: p_c_core = 1.5008976686384886e-12;
+    14: p_c_core = 1.5005923883675939e-12;
+    15: p_c_core = 1.5009590303800301e-12;
+    16: p_c_core = 1.4834814474304388e-12;
+    17: p_c_core = 1.4793144938182338e-12;
+    18: p_c_core = 1.475839965095069e-12;
+    19: p_c_core = 1.4725230035579041e-12;
+    20: p_c_core = 1.389566764364227e-12;
+    21: p_c_core = 1.3888324084470335e-12;
+    22: p_c_core = 1.3845052701571829e-12;
+    23: p_c_core = 1.3801085118821153e-12;
+    24: p_c_core = 1.2653352982099117e-12;
+    25: p_c_core = 1.2593795249907257e-12;
+    26: p_c_core = 1.2610714433202648e-12;
+    27: p_c_core = 1.2711806846280883e-12;
     default: p_c_core = -1.0;
   endcase
 endfunction
 function automatic real p_g_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_g_core = -0.003465554219169011;
-    1: p_g_core = -0.002849350465578682;
-    2: p_g_core = -0.0023822101047005603;
-    3: p_g_core = -0.0020276356811799014;
-    4: p_g_core = -0.003466021591207964;
-    5: p_g_core = -0.002849748896438817;
-    6: p_g_core = -0.002382428860515484;
-    7: p_g_core = -0.0020277683581098917;
-    8: p_g_core = -0.0034671658646959667;
-    9: p_g_core = -0.002850629945298275;
-    10: p_g_core = -0.0023828445669626906;
-    11: p_g_core = -0.002027872423067794;
-    12: p_g_core = -0.0034698926170764546;
-    13: p_g_core = -0.0028524972516269145;
-    14: p_g_core = -0.0023834654796557504;
-    15: p_g_core = -0.002026901727951889;
-    16: p_g_core = -0.00348357596498205;
-    17: p_g_core = -0.002850619195175411;
-    18: p_g_core = -0.002360472456899495;
-    19: p_g_core = -0.0019811979377135002;
-    20: p_g_core = -0.0034727543302568126;
-    21: p_g_core = -0.0027431985532438263;
-    22: p_g_core = -0.0021980398723389694;
-    23: p_g_core = -0.0017933265752501492;
-    24: p_g_core = -0.0036539133376156463;
-    25: p_g_core = -0.0029005840057589483;
-    26: p_g_core = -0.0023376190257793734;
-    27: p_g_core = -0.0019181506287749418;
+    0: p_g_core = -0.003465325262762905;
+    1: p_g_core = -0.0028498240458605137;
+    2: p_g_core = -0.0023867009789608467;
+    3: p_g_core = -0.0020358048591386404;
+    4: p_g_core = -0.0034640418287998605;
+    5: p_g_core = -0.0028490595049425454;
+    6: p_g_core = -0.0023861552626282282;
+    7: p_g_core = -0.002035479074174429;
+    8: p_g_core = -0.0034619506555094506;
+    9: p_g_core = -0.002847801039087489;
+    10: p_g_core = -0.0023851862382752815;
+    11: p_g_core = -0.002034779166930451;
+    12: p_g_core = -0.0034591484016879225;
+    13: p_g_core = -0.0028460955790478954;
+    14: p_g_core = -0.002383430542419258;
+    15: p_g_core = -0.002032083233911344;
+    16: p_g_core = -0.0034518454923671118;
+    17: p_g_core = -0.0028297229680188944;
+    18: p_g_core = -0.002353085314428061;
+    19: p_g_core = -0.001986864251092168;
+    20: p_g_core = -0.003421632942396752;
+    21: p_g_core = -0.0027340677545058642;
+    22: p_g_core = -0.0022054987415209663;
+    23: p_g_core = -0.001802720739611004;
+    24: p_g_core = -0.0036319426969936364;
+    25: p_g_core = -0.002913370833177422;
+    26: p_g_core = -0.002362732003658557;
+    27: p_g_core = -0.0019473348224888346;
     default: p_g_core = -1.0;
   endcase
 endfunction
 function automatic real p_c_core_small(input integer tune);
   case (tune)
-    0: p_c_core_small = 1.58219e-12;
-    1: p_c_core_small = 1.57737e-12;
-    2: p_c_core_small = 1.56821e-12;
-    3: p_c_core_small = 1.55236e-12;
-    4: p_c_core_small = 1.52582e-12;
-    5: p_c_core_small = 1.33326e-12;
-    6: p_c_core_small = 1.21244e-12;
+    0: p_c_core_small = 1.58207e-12;
+    1: p_c_core_small = 1.57725e-12;
+    2: p_c_core_small = 1.56808e-12;
+    3: p_c_core_small = 1.55223e-12;
+    4: p_c_core_small = 1.52568e-12;
+    5: p_c_core_small = 1.33304e-12;
+    6: p_c_core_small = 1.21212e-12;
     default: p_c_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_g_core_small(input integer tune);
   case (tune)
-    0: p_g_core_small = -0.00081593;
-    1: p_g_core_small = -0.000815163;
-    2: p_g_core_small = -0.000813625;
-    3: p_g_core_small = -0.00081075;
-    4: p_g_core_small = -0.000805347;
-    5: p_g_core_small = -0.00074308;
-    6: p_g_core_small = -0.000683802;
+    0: p_g_core_small = -0.000845423;
+    1: p_g_core_small = -0.000845498;
+    2: p_g_core_small = -0.000845578;
+    3: p_g_core_small = -0.00084556;
+    4: p_g_core_small = -0.000845112;
+    5: p_g_core_small = -0.00082509;
+    6: p_g_core_small = -0.000798016;
     default: p_g_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_c_start(input integer amp);
   case (amp)
-    0: p_c_start = 1.5853253749814472e-12;
-    1: p_c_start = 1.5503725820710873e-12;
-    2: p_c_start = 1.5470370399818257e-12;
-    3: p_c_start = 1.5866613571412092e-12;
+    0: p_c_start = 1.5828071389208705e-12;
+    1: p_c_start = 1.5250838171061156e-12;
+    2: p_c_start = 1.5375605702141342e-12;
+    3: p_c_start = 1.6098316395148619e-12;
     default: p_c_start = -1.0;
   endcase
 endfunction
 function automatic real p_g_start(input integer amp);
   case (amp)
-    0: p_g_start = -0.023894063673722602;
-    1: p_g_start = -0.00740608534611678;
-    2: p_g_start = -0.0035289959517814406;
-    3: p_g_start = -0.0015242636823157075;
+    0: p_g_start = -0.02391261647349699;
+    1: p_g_start = -0.007376546804767927;
+    2: p_g_start = -0.003552168644678581;
+    3: p_g_start = -0.001634826135251763;
     default: p_g_start = -1.0;
   endcase
 endfunction
 function automatic real p_c_band(input integer code);
   case (code)
     0: p_c_band = 0.0;
-    1: p_c_band = 2.0863939560242177e-14;
-    2: p_c_band = 4.424246774518723e-14;
-    3: p_c_band = 6.593201409300774e-14;
-    4: p_c_band = 9.19353336118923e-14;
-    5: p_c_band = 1.1505323678100097e-13;
-    6: p_c_band = 1.408163923163364e-13;
-    7: p_c_band = 1.6480121325155675e-13;
+    1: p_c_band = 2.2030574039158013e-14;
+    2: p_c_band = 4.687644469105695e-14;
+    3: p_c_band = 7.010060032980557e-14;
+    4: p_c_band = 9.79500284513051e-14;
+    5: p_c_band = 1.2282947701498157e-13;
+    6: p_c_band = 1.5052672510580348e-13;
+    7: p_c_band = 1.761426589550347e-13;
     default: p_c_band = -1.0;
   endcase
 endfunction
 function automatic real p_g_band(input integer code);
   case (code)
     0: p_g_band = 0.0;
-    1: p_g_band = -1.421579316539202e-05;
-    2: p_g_band = -2.9386044915355892e-05;
-    3: p_g_band = -4.593902214120255e-05;
-    4: p_g_band = -5.847705592083559e-05;
-    5: p_g_band = -7.769132022914654e-05;
-    6: p_g_band = -9.79425286985621e-05;
-    7: p_g_band = -0.00011743351854163553;
+    1: p_g_band = -2.2980776031093688e-05;
+    2: p_g_band = -4.7468187913967536e-05;
+    3: p_g_band = -7.069047718838515e-05;
+    4: p_g_band = -9.338921752927989e-05;
+    5: p_g_band = -0.0001172446975510914;
+    6: p_g_band = -0.00014234289110341865;
+    7: p_g_band = -0.00016468947105289893;
     default: p_g_band = -1.0;
   endcase
 endfunction

@@ -9,23 +9,23 @@ localparam real P_C_WIRE = 1.5000000000000002e-14;
 localparam real P_C_BUF = 5.316431282412465e-15;
 localparam real P_G_BUF = 1.86789158687502e-05;
 localparam real P_A_BUF = 0.3;
-localparam real P_C_OFF = 1.6411246800901097e-12;
-localparam real P_G_OFF = 0.0006391341214881294;
+localparam real P_C_OFF = 1.6409971723762966e-12;
+localparam real P_G_OFF = 0.0005948698604970385;
 localparam integer P_N_TUNE = 7;
 localparam real P_TUNE_STEP = 0.3;
 localparam integer P_N_AMP = 4;
 localparam integer P_N_START = 4;
 localparam integer P_N_BAND = 8;
 localparam integer P_BAND_NOMINAL = 0;
-localparam real P_DC_DVDD = -2.4631630227928688e-14;
-localparam real P_DG_DVDD = -0.0007186423066639705;
+localparam real P_DC_DVDD = -2.4627433629599904e-14;
+localparam real P_DG_DVDD = -0.0007178121974811547;
 localparam real P_T_HANDOVER = 7.955937532024536e-08;
-localparam real P_T_TAIL = 2.8218052735044463e-08;
+localparam real P_T_TAIL = 2.8218052512514237e-08;
 localparam real P_TAU_BIAS = 1.1617705041428653e-08;
 localparam real P_T_DETECT = 3.100440904590543e-08;
-localparam real P_I_PD = 1.1102803942604115e-10;
-localparam real P_I_START = 0.003686664771428352;
-localparam real P_I_RUN = 0.003238953043581464;
+localparam real P_I_PD = 1.1086124969765814e-10;
+localparam real P_I_START = 0.003686339270565108;
+localparam real P_I_RUN = 0.003238261218151659;
 function automatic real p_amp(input integer index);
   case (index)
     0: p_amp = 0.55;
@@ -46,135 +46,135 @@ function automatic real p_start_amp(input integer index);
 endfunction
 function automatic real p_c_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_c_core = 1.679847208943841e-12;
-    1: p_c_core = 1.672664203056802e-12;
-    2: p_c_core = 1.6712644059605387e-12;
-    3: p_c_core = 1.6728143754685386e-12;
-    4: p_c_core = 1.6751572743742352e-12;
-    5: p_c_core = 1.6680362037471803e-12;
-    6: p_c_core = 1.6665174931432485e-12;
-    7: p_c_core = 1.6679137019067477e-12;
-    8: p_c_core = 1.666144503601112e-12;
-    9: p_c_core = 1.659159540617394e-12;
-    10: p_c_core = 1.65744784404357e-12;
-    11: p_c_core = 1.6585881485238779e-12;
-    12: p_c_core = 1.6506842071124238e-12;
-    13: p_c_core = 1.6439950327472002e-12;
-    14: p_c_core = 1.641946803565076e-12;
-    15: p_c_core = 1.642283977603489e-12;
-    16: p_c_core = 1.6211549491128167e-12;
-    17: p_c_core = 1.6123725859089468e-12;
-    18: p_c_core = 1.6060579273521696e-12;
-    19: p_c_core = 1.60181485850876e-12;
-    20: p_c_core = 1.5039416821369904e-12;
-    21: p_c_core = 1.5053646072980417e-12;
-    22: p_c_core = 1.4993076224677772e-12;
-    23: p_c_core = 1.4950490645975445e-12;
-    24: p_c_core = 1.3360975852520565e-12;
-    25: p_c_core = 1.3431935577132689e-12;
-    26: p_c_core = 1.3527878041065897e-12;
-    27: p_c_core = 1.3702647138064657e-12;
+    0: p_c_core = 1.6796235033949371e-12;
+    1: p_c_core = 1.6724332473535627e-12;
+    2: p_c_core = 1.6710363795353166e-12;
+    3: p_c_core = 1.6725939526244584e-12;
+    4: p_c_core = 1.6749272999804848e-12;
+    5: p_c_core = 1.6677959550688423e-12;
+    6: p_c_core = 1.6662764975565485e-12;
+    7: p_c_core = 1.6676762119629589e-12;
+    8: p_c_core = 1.6659051631576229e-12;
+    9: p_c_core = 1.6589047883394442e-12;
+    10: p_c_core = 1.6571860286277242e-12;
+    11: p_c_core = 1.6583224600176505e-12;
+    12: p_c_core = 1.6504327013769631e-12;
+    13: p_c_core = 1.6437198123839262e-12;
+    14: p_c_core = 1.6416504148413168e-12;
+    15: p_c_core = 1.6419538931267765e-12;
+    16: p_c_core = 1.6208035917247674e-12;
+    17: p_c_core = 1.6119034472965003e-12;
+    18: p_c_core = 1.6054326880021837e-12;
+    19: p_c_core = 1.6010082518721394e-12;
+    20: p_c_core = 1.5028999574956928e-12;
+    21: p_c_core = 1.5041012315267175e-12;
+    22: p_c_core = 1.4976783168332339e-12;
+    23: p_c_core = 1.4930349894749373e-12;
+    24: p_c_core = 1.3363806540948819e-12;
+    25: p_c_core = 1.3433171122758764e-12;
+    26: p_c_core = 1.3525862962308218e-12;
+    27: p_c_core = 1.3699364530321999e-12;
     default: p_c_core = -1.0;
   endcase
 endfunction
 function automatic real p_g_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_g_core = -0.002778962232917294;
-    1: p_g_core = -0.002649532341493458;
-    2: p_g_core = -0.0022692372717067724;
-    3: p_g_core = -0.0019435503064264626;
-    4: p_g_core = -0.0027705832089792025;
-    5: p_g_core = -0.002645146109659205;
-    6: p_g_core = -0.002266235988226215;
-    7: p_g_core = -0.0019414118844866;
-    8: p_g_core = -0.002755724394306666;
-    9: p_g_core = -0.0026371230262002437;
-    10: p_g_core = -0.002260488713164799;
-    11: p_g_core = -0.0019369857307707376;
-    12: p_g_core = -0.002732195924760301;
-    13: p_g_core = -0.0026238043540628454;
-    14: p_g_core = -0.002249396882584737;
-    15: p_g_core = -0.0019239207688807197;
-    16: p_g_core = -0.002666113206906101;
-    17: p_g_core = -0.0025552042571191894;
-    18: p_g_core = -0.002163171514851379;
-    19: p_g_core = -0.0018215735279937671;
-    20: p_g_core = -0.0025784126120437056;
-    21: p_g_core = -0.0023565073668781094;
-    22: p_g_core = -0.001902077271759458;
-    23: p_g_core = -0.0015289698670475549;
-    24: p_g_core = -0.0028732932430148867;
-    25: p_g_core = -0.002540738082886951;
-    26: p_g_core = -0.0020345326386180577;
-    27: p_g_core = -0.0016454509171175548;
+    0: p_g_core = -0.002815942505396224;
+    1: p_g_core = -0.002687259407934236;
+    2: p_g_core = -0.0023073873934911205;
+    3: p_g_core = -0.001982010078289988;
+    4: p_g_core = -0.002808098585702395;
+    5: p_g_core = -0.0026834519355751164;
+    6: p_g_core = -0.002304993320323542;
+    7: p_g_core = -0.001980497959599977;
+    8: p_g_core = -0.002794297754067487;
+    9: p_g_core = -0.0026765722698303736;
+    10: p_g_core = -0.0023004301685483545;
+    11: p_g_core = -0.0019772901872653474;
+    12: p_g_core = -0.002772655664354543;
+    13: p_g_core = -0.0026652773890943207;
+    14: p_g_core = -0.002291429153016672;
+    15: p_g_core = -0.0019664018192800522;
+    16: p_g_core = -0.0027102346318835413;
+    17: p_g_core = -0.002601528887781519;
+    18: p_g_core = -0.0022107206370521413;
+    19: p_g_core = -0.0018698802017456766;
+    20: p_g_core = -0.0026419649620223647;
+    21: p_g_core = -0.0024198987152057173;
+    22: p_g_core = -0.0019642074142308752;
+    23: p_g_core = -0.0015899063352853098;
+    24: p_g_core = -0.002971252781527694;
+    25: p_g_core = -0.002637330675901845;
+    26: p_g_core = -0.002129215078699385;
+    27: p_g_core = -0.0017380585984946822;
     default: p_g_core = -1.0;
   endcase
 endfunction
 function automatic real p_c_core_small(input integer tune);
   case (tune)
-    0: p_c_core_small = 1.72316e-12;
-    1: p_c_core_small = 1.71713e-12;
-    2: p_c_core_small = 1.70555e-12;
-    3: p_c_core_small = 1.68548e-12;
-    4: p_c_core_small = 1.65285e-12;
-    5: p_c_core_small = 1.42768e-12;
-    6: p_c_core_small = 1.26795e-12;
+    0: p_c_core_small = 1.72308e-12;
+    1: p_c_core_small = 1.71705e-12;
+    2: p_c_core_small = 1.70546e-12;
+    3: p_c_core_small = 1.68539e-12;
+    4: p_c_core_small = 1.65276e-12;
+    5: p_c_core_small = 1.42754e-12;
+    6: p_c_core_small = 1.26777e-12;
     default: p_c_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_g_core_small(input integer tune);
   case (tune)
-    0: p_g_core_small = 0.00053207;
-    1: p_g_core_small = 0.00053224;
-    2: p_g_core_small = 0.000532648;
-    3: p_g_core_small = 0.000533572;
-    4: p_g_core_small = 0.000535628;
-    5: p_g_core_small = 0.000569713;
-    6: p_g_core_small = 0.000614313;
+    0: p_g_core_small = 0.000492282;
+    1: p_g_core_small = 0.000491766;
+    2: p_g_core_small = 0.000490839;
+    3: p_g_core_small = 0.000489397;
+    4: p_g_core_small = 0.00048747;
+    5: p_g_core_small = 0.000489379;
+    6: p_g_core_small = 0.000506192;
     default: p_g_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_c_start(input integer amp);
   case (amp)
-    0: p_c_start = 1.7489519959965117e-12;
-    1: p_c_start = 1.6648296174028227e-12;
-    2: p_c_start = 1.6759652667573735e-12;
-    3: p_c_start = 1.769059592586725e-12;
+    0: p_c_start = 1.7488563713556177e-12;
+    1: p_c_start = 1.6646621226484254e-12;
+    2: p_c_start = 1.675767572830182e-12;
+    3: p_c_start = 1.7688544936552703e-12;
     default: p_c_start = -1.0;
   endcase
 endfunction
 function automatic real p_g_start(input integer amp);
   case (amp)
-    0: p_g_start = -0.02104321501282088;
-    1: p_g_start = -0.0068589888769063695;
-    2: p_g_start = -0.003370406051956213;
-    3: p_g_start = -0.0015146673862980263;
+    0: p_g_start = -0.021086357834814988;
+    1: p_g_start = -0.006899136563947711;
+    2: p_g_start = -0.0034125558607527337;
+    3: p_g_start = -0.0015601062784712178;
     default: p_g_start = -1.0;
   endcase
 endfunction
 function automatic real p_c_band(input integer code);
   case (code)
     0: p_c_band = 0.0;
-    1: p_c_band = 3.591972977756576e-14;
-    2: p_c_band = 7.557902041627396e-14;
-    3: p_c_band = 1.1241876554068052e-13;
-    4: p_c_band = 1.5694009970363992e-13;
-    5: p_c_band = 1.9500619245530807e-13;
-    6: p_c_band = 2.365724010831036e-13;
-    7: p_c_band = 2.7488450512042844e-13;
+    1: p_c_band = 3.591100714463821e-14;
+    2: p_c_band = 7.556348135061546e-14;
+    3: p_c_band = 1.1240294589449794e-13;
+    4: p_c_band = 1.5692389716666723e-13;
+    5: p_c_band = 1.9499554231866687e-13;
+    6: p_c_band = 2.365690162620452e-13;
+    7: p_c_band = 2.74889201489515e-13;
     default: p_c_band = -1.0;
   endcase
 endfunction
 function automatic real p_g_band(input integer code);
   case (code)
     0: p_g_band = 0.0;
-    1: p_g_band = -2.2720981448200867e-05;
-    2: p_g_band = -4.660680221616961e-05;
-    3: p_g_band = -6.372846488809317e-05;
-    4: p_g_band = -9.073347651628299e-05;
-    5: p_g_band = -0.0001022728778750392;
-    6: p_g_band = -0.0001143611199167999;
-    7: p_g_band = -0.00012165190429770786;
+    1: p_g_band = -2.302782718963071e-05;
+    2: p_g_band = -4.723518547015927e-05;
+    3: p_g_band = -6.460177266867911e-05;
+    4: p_g_band = -9.190366582065203e-05;
+    5: p_g_band = -0.00010363933644221739;
+    6: p_g_band = -0.00011590852946320208;
+    7: p_g_band = -0.00012333168806680792;
     default: p_g_band = -1.0;
   endcase
 endfunction

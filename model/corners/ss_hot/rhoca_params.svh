@@ -9,23 +9,23 @@ localparam real P_C_WIRE = 1.5000000000000002e-14;
 localparam real P_C_BUF = 5.666150240039342e-15;
 localparam real P_G_BUF = 1.7393941152687015e-05;
 localparam real P_A_BUF = 0.3;
-localparam real P_C_OFF = 1.6177341924777575e-12;
-localparam real P_G_OFF = 0.0006549933570893478;
+localparam real P_C_OFF = 1.6174991975076247e-12;
+localparam real P_G_OFF = 0.0006088342774116095;
 localparam integer P_N_TUNE = 7;
 localparam real P_TUNE_STEP = 0.3;
 localparam integer P_N_AMP = 4;
 localparam integer P_N_START = 4;
 localparam integer P_N_BAND = 8;
 localparam integer P_BAND_NOMINAL = 0;
-localparam real P_DC_DVDD = -1.990899337323507e-14;
-localparam real P_DG_DVDD = -0.000393231335653341;
+localparam real P_DC_DVDD = -1.986868190157542e-14;
+localparam real P_DG_DVDD = -0.0003928971595040798;
 localparam real P_T_HANDOVER = 7.233199692185642e-08;
-localparam real P_T_TAIL = 2.8215316090307827e-08;
+localparam real P_T_TAIL = 2.8215315925463972e-08;
 localparam real P_TAU_BIAS = 1.2601731650892489e-08;
 localparam real P_T_DETECT = 2.8570389630956356e-08;
-localparam real P_I_PD = 3.0399508684741814e-09;
-localparam real P_I_START = 0.003802302684103185;
-localparam real P_I_RUN = 0.0034376057387358067;
+localparam real P_I_PD = 3.0397026480172396e-09;
+localparam real P_I_START = 0.003801904549073199;
+localparam real P_I_RUN = 0.003436746135275834;
 function automatic real p_amp(input integer index);
   case (index)
     0: p_amp = 0.55;
@@ -46,135 +46,135 @@ function automatic real p_start_amp(input integer index);
 endfunction
 function automatic real p_c_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_c_core = 1.6889413153514006e-12;
-    1: p_c_core = 1.6807432161103017e-12;
-    2: p_c_core = 1.6774673087516638e-12;
-    3: p_c_core = 1.6794614538297239e-12;
-    4: p_c_core = 1.6813296337218508e-12;
-    5: p_c_core = 1.6732034837344513e-12;
-    6: p_c_core = 1.6697917293226176e-12;
-    7: p_c_core = 1.671616267838326e-12;
-    8: p_c_core = 1.6678889757090461e-12;
-    9: p_c_core = 1.6599007180489362e-12;
-    10: p_c_core = 1.6562067850091187e-12;
-    11: p_c_core = 1.6575401949918317e-12;
-    12: p_c_core = 1.6429016798984347e-12;
-    13: p_c_core = 1.6335308346630717e-12;
-    14: p_c_core = 1.6270154866696269e-12;
-    15: p_c_core = 1.6252279893812014e-12;
-    16: p_c_core = 1.5562156462056148e-12;
-    17: p_c_core = 1.5513042819351488e-12;
-    18: p_c_core = 1.5449013610563646e-12;
-    19: p_c_core = 1.5427219622386524e-12;
-    20: p_c_core = 1.3955559033940024e-12;
-    21: p_c_core = 1.4033354540753514e-12;
-    22: p_c_core = 1.4100093602160324e-12;
-    23: p_c_core = 1.4224480550328626e-12;
-    24: p_c_core = 1.3193029438744876e-12;
-    25: p_c_core = 1.3257213129380976e-12;
-    26: p_c_core = 1.3329220285156776e-12;
-    27: p_c_core = 1.345345582780232e-12;
+    0: p_c_core = 1.6887220167563255e-12;
+    1: p_c_core = 1.6805174697578814e-12;
+    2: p_c_core = 1.6772407606811598e-12;
+    3: p_c_core = 1.6792457937443201e-12;
+    4: p_c_core = 1.6811024387531297e-12;
+    5: p_c_core = 1.67296569423558e-12;
+    6: p_c_core = 1.6695479135106262e-12;
+    7: p_c_core = 1.671377665069212e-12;
+    8: p_c_core = 1.6676503570058895e-12;
+    9: p_c_core = 1.6596437119883223e-12;
+    10: p_c_core = 1.6559318414819585e-12;
+    11: p_c_core = 1.657252320898718e-12;
+    12: p_c_core = 1.6426023871485612e-12;
+    13: p_c_core = 1.6331521463991445e-12;
+    14: p_c_core = 1.6265273347517447e-12;
+    15: p_c_core = 1.6246159662209263e-12;
+    16: p_c_core = 1.5552651119238458e-12;
+    17: p_c_core = 1.5501300453002177e-12;
+    18: p_c_core = 1.5434392930749636e-12;
+    19: p_c_core = 1.5410478820151055e-12;
+    20: p_c_core = 1.395520640222962e-12;
+    21: p_c_core = 1.4030500866514886e-12;
+    22: p_c_core = 1.4094640209333776e-12;
+    23: p_c_core = 1.4217685230738658e-12;
+    24: p_c_core = 1.3197577718501057e-12;
+    25: p_c_core = 1.3262211897555956e-12;
+    26: p_c_core = 1.333410077800136e-12;
+    27: p_c_core = 1.345778134862984e-12;
     default: p_c_core = -1.0;
   endcase
 endfunction
 function automatic real p_g_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_g_core = -0.0030880717809414833;
-    1: p_g_core = -0.0027795636188982253;
-    2: p_g_core = -0.0023698221918524074;
-    3: p_g_core = -0.002013269602483881;
-    4: p_g_core = -0.0030772525817556826;
-    5: p_g_core = -0.0027723234549040833;
-    6: p_g_core = -0.002364169622930543;
-    7: p_g_core = -0.002008866874647834;
-    8: p_g_core = -0.0030592852513118348;
-    9: p_g_core = -0.0027596620865132033;
-    10: p_g_core = -0.002353179935565932;
-    11: p_g_core = -0.001998341872487926;
-    12: p_g_core = -0.0030141416794942206;
-    13: p_g_core = -0.002711754225865183;
-    14: p_g_core = -0.0022927102563208923;
-    15: p_g_core = -0.0019271597676533282;
-    16: p_g_core = -0.002893082487653084;
-    17: p_g_core = -0.0025492370606932987;
-    18: p_g_core = -0.002096029049112839;
-    19: p_g_core = -0.001718153003853954;
-    20: p_g_core = -0.0030541326898879924;
-    21: p_g_core = -0.0026015296324987574;
-    22: p_g_core = -0.0020862864975198865;
-    23: p_g_core = -0.0016913762124058282;
-    24: p_g_core = -0.003163201762532;
-    25: p_g_core = -0.0027937618591459806;
-    26: p_g_core = -0.0023542462048409566;
-    27: p_g_core = -0.001985776131364573;
+    0: p_g_core = -0.0031246217412718544;
+    1: p_g_core = -0.002816592483746723;
+    2: p_g_core = -0.0024072196195925014;
+    3: p_g_core = -0.0020509754076785207;
+    4: p_g_core = -0.003114682605416777;
+    5: p_g_core = -0.0028102734146043325;
+    6: p_g_core = -0.0024025171449491797;
+    7: p_g_core = -0.002047545069142363;
+    8: p_g_core = -0.003098317352425503;
+    9: p_g_core = -0.0027992881176435655;
+    10: p_g_core = -0.002393258747732511;
+    11: p_g_core = -0.0020388088803656107;
+    12: p_g_core = -0.0030562064104418868;
+    13: p_g_core = -0.002754931283373739;
+    14: p_g_core = -0.0023367982769224352;
+    15: p_g_core = -0.0019719953927841475;
+    16: p_g_core = -0.0029481038075805806;
+    17: p_g_core = -0.0026046254909445773;
+    18: p_g_core = -0.002151200486305406;
+    19: p_g_core = -0.0017732934407751972;
+    20: p_g_core = -0.0031398762728299975;
+    21: p_g_core = -0.00268580476316206;
+    22: p_g_core = -0.0021690600028751953;
+    23: p_g_core = -0.0017728635054119137;
+    24: p_g_core = -0.0032638499312094052;
+    25: p_g_core = -0.002891780995675887;
+    26: p_g_core = -0.0024491621840931387;
+    27: p_g_core = -0.002077229930207404;
     default: p_g_core = -1.0;
   endcase
 endfunction
 function automatic real p_c_core_small(input integer tune);
   case (tune)
-    0: p_c_core_small = 1.75171e-12;
-    1: p_c_core_small = 1.74206e-12;
-    2: p_c_core_small = 1.7249e-12;
-    3: p_c_core_small = 1.69504e-12;
-    4: p_c_core_small = 1.55112e-12;
-    5: p_c_core_small = 1.34281e-12;
-    6: p_c_core_small = 1.27339e-12;
+    0: p_c_core_small = 1.75163e-12;
+    1: p_c_core_small = 1.74197e-12;
+    2: p_c_core_small = 1.72481e-12;
+    3: p_c_core_small = 1.69496e-12;
+    4: p_c_core_small = 1.55101e-12;
+    5: p_c_core_small = 1.34265e-12;
+    6: p_c_core_small = 1.27321e-12;
     default: p_c_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_g_core_small(input integer tune);
   case (tune)
-    0: p_g_core_small = -0.00105486;
-    1: p_g_core_small = -0.00105465;
-    2: p_g_core_small = -0.00105411;
-    3: p_g_core_small = -0.00105272;
-    4: p_g_core_small = -0.00103775;
-    5: p_g_core_small = -0.000992651;
-    6: p_g_core_small = -0.000973628;
+    0: p_g_core_small = -0.00109384;
+    1: p_g_core_small = -0.0010947;
+    2: p_g_core_small = -0.0010961;
+    3: p_g_core_small = -0.0010982;
+    4: p_g_core_small = -0.00110203;
+    5: p_g_core_small = -0.00108988;
+    6: p_g_core_small = -0.00108334;
     default: p_g_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_c_start(input integer amp);
   case (amp)
-    0: p_c_start = 1.7218203578560883e-12;
-    1: p_c_start = 1.662248720811975e-12;
-    2: p_c_start = 1.680541378123683e-12;
-    3: p_c_start = 1.7614220046863107e-12;
+    0: p_c_start = 1.7217278250780506e-12;
+    1: p_c_start = 1.6620936013629046e-12;
+    2: p_c_start = 1.6803153761948299e-12;
+    3: p_c_start = 1.7609940258121054e-12;
     default: p_c_start = -1.0;
   endcase
 endfunction
 function automatic real p_g_start(input integer amp);
   case (amp)
-    0: p_g_start = -0.017750702518426312;
-    1: p_g_start = -0.006922981502282311;
-    2: p_g_start = -0.003311784611695774;
-    3: p_g_start = -0.0014786888142442512;
+    0: p_g_start = -0.017795468369292522;
+    1: p_g_start = -0.006964498807362888;
+    2: p_g_start = -0.0033559718248569598;
+    3: p_g_start = -0.0015264616801476684;
     default: p_g_start = -1.0;
   endcase
 endfunction
 function automatic real p_c_band(input integer code);
   case (code)
     0: p_c_band = 0.0;
-    1: p_c_band = 3.607387484522138e-14;
-    2: p_c_band = 7.546947485569594e-14;
-    3: p_c_band = 1.120591400973723e-13;
-    4: p_c_band = 1.560603591657075e-13;
-    5: p_c_band = 1.9361246034888474e-13;
-    6: p_c_band = 2.3442716044140617e-13;
-    7: p_c_band = 2.7213069362960864e-13;
+    1: p_c_band = 3.6053240716353764e-14;
+    2: p_c_band = 7.542440377202378e-14;
+    3: p_c_band = 1.1200151883576505e-13;
+    4: p_c_band = 1.5598463288098384e-13;
+    5: p_c_band = 1.935322449099275e-13;
+    6: p_c_band = 2.343430584827559e-13;
+    7: p_c_band = 2.72047420556374e-13;
     default: p_c_band = -1.0;
   endcase
 endfunction
 function automatic real p_g_band(input integer code);
   case (code)
     0: p_g_band = 0.0;
-    1: p_g_band = -6.498954124344817e-06;
-    2: p_g_band = -1.848972151551921e-05;
-    3: p_g_band = -2.1748211713640362e-05;
-    4: p_g_band = -3.911049761917262e-05;
-    5: p_g_band = -3.8516964804521155e-05;
-    6: p_g_band = -4.264363998885681e-05;
-    7: p_g_band = -3.931832875101685e-05;
+    1: p_g_band = -6.783881343447231e-06;
+    2: p_g_band = -1.909642755505269e-05;
+    3: p_g_band = -2.2599114936712808e-05;
+    4: p_g_band = -4.0301088366843756e-05;
+    5: p_g_band = -3.991480532897999e-05;
+    6: p_g_band = -4.4285892407879175e-05;
+    7: p_g_band = -4.113517944206611e-05;
     default: p_g_band = -1.0;
   endcase
 endfunction

@@ -9,23 +9,23 @@ localparam real P_C_WIRE = 1.5000000000000002e-14;
 localparam real P_C_BUF = 5.480698101287127e-15;
 localparam real P_G_BUF = 2.1885884458832248e-05;
 localparam real P_A_BUF = 0.05;
-localparam real P_C_OFF = 1.561639290225081e-12;
-localparam real P_G_OFF = 0.000658964262899159;
+localparam real P_C_OFF = 1.5615058564333828e-12;
+localparam real P_G_OFF = 0.0006149960600504624;
 localparam integer P_N_TUNE = 7;
 localparam real P_TUNE_STEP = 0.3;
 localparam integer P_N_AMP = 4;
 localparam integer P_N_START = 4;
 localparam integer P_N_BAND = 8;
 localparam integer P_BAND_NOMINAL = 0;
-localparam real P_DC_DVDD = -1.670078461758916e-14;
-localparam real P_DG_DVDD = -0.00020611333704663969;
+localparam real P_DC_DVDD = -1.6666753551012366e-14;
+localparam real P_DG_DVDD = -0.00020593435047898054;
 localparam real P_T_HANDOVER = 5.2510746810511485e-08;
-localparam real P_T_TAIL = 2.7039363308504618e-08;
+localparam real P_T_TAIL = 2.703936283446648e-08;
 localparam real P_TAU_BIAS = 1.3442193976530336e-08;
 localparam real P_T_DETECT = 1.4561850143245745e-08;
-localparam real P_I_PD = 2.7286916761951004e-10;
-localparam real P_I_START = 0.004017350400592048;
-localparam real P_I_RUN = 0.0036927714140486587;
+localparam real P_I_PD = 2.7299799805041685e-10;
+localparam real P_I_START = 0.004017109054467105;
+localparam real P_I_RUN = 0.0036921674831531565;
 function automatic real p_amp(input integer index);
   case (index)
     0: p_amp = 0.55;
@@ -46,135 +46,135 @@ function automatic real p_start_amp(input integer index);
 endfunction
 function automatic real p_c_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_c_core = 1.6187886227245619e-12;
-    1: p_c_core = 1.6132211008511615e-12;
-    2: p_c_core = 1.6105127223589374e-12;
-    3: p_c_core = 1.6093285081575927e-12;
-    4: p_c_core = 1.6137615025709232e-12;
-    5: p_c_core = 1.608226316035479e-12;
-    6: p_c_core = 1.605452732616274e-12;
-    7: p_c_core = 1.6041680791428567e-12;
-    8: p_c_core = 1.6045400545411737e-12;
-    9: p_c_core = 1.5990632042163039e-12;
-    10: p_c_core = 1.5961775701076425e-12;
-    11: p_c_core = 1.59471914309494e-12;
-    12: p_c_core = 1.5888947551209706e-12;
-    13: p_c_core = 1.5832196605869213e-12;
-    14: p_c_core = 1.5793693391615455e-12;
-    15: p_c_core = 1.576225732936718e-12;
-    16: p_c_core = 1.541834892730461e-12;
-    17: p_c_core = 1.5335172237240363e-12;
-    18: p_c_core = 1.5248895029000426e-12;
-    19: p_c_core = 1.5164540864084288e-12;
-    20: p_c_core = 1.3946546830537223e-12;
-    21: p_c_core = 1.3959729777835632e-12;
-    22: p_c_core = 1.3948832423593239e-12;
-    23: p_c_core = 1.3956477627791772e-12;
-    24: p_c_core = 1.2879652996321148e-12;
-    25: p_c_core = 1.2872933395463497e-12;
-    26: p_c_core = 1.2923263265320018e-12;
-    27: p_c_core = 1.304489123784327e-12;
+    0: p_c_core = 1.6186393569157115e-12;
+    1: p_c_core = 1.6130706179053356e-12;
+    2: p_c_core = 1.6103619198762061e-12;
+    3: p_c_core = 1.6091774097094149e-12;
+    4: p_c_core = 1.6136127926915455e-12;
+    5: p_c_core = 1.6080751276638457e-12;
+    6: p_c_core = 1.6052995648112028e-12;
+    7: p_c_core = 1.6040124813330652e-12;
+    8: p_c_core = 1.604394287340593e-12;
+    9: p_c_core = 1.5989128480250929e-12;
+    10: p_c_core = 1.5960222774857525e-12;
+    11: p_c_core = 1.5945574226216604e-12;
+    12: p_c_core = 1.5887582226276494e-12;
+    13: p_c_core = 1.5830742906404606e-12;
+    14: p_c_core = 1.5792061791843486e-12;
+    15: p_c_core = 1.5760285047047768e-12;
+    16: p_c_core = 1.5415032532329277e-12;
+    17: p_c_core = 1.5330795055294288e-12;
+    18: p_c_core = 1.5242930106061507e-12;
+    19: p_c_core = 1.5156405473446686e-12;
+    20: p_c_core = 1.3947000912731407e-12;
+    21: p_c_core = 1.395749285302119e-12;
+    22: p_c_core = 1.3943291107953186e-12;
+    23: p_c_core = 1.394848927382264e-12;
+    24: p_c_core = 1.2885585954980506e-12;
+    25: p_c_core = 1.287892031318237e-12;
+    26: p_c_core = 1.2928901904550111e-12;
+    27: p_c_core = 1.305006851266319e-12;
     default: p_c_core = -1.0;
   endcase
 endfunction
 function automatic real p_g_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_g_core = -0.0032814800583798103;
-    1: p_g_core = -0.002804900150003103;
-    2: p_g_core = -0.002367389419118705;
-    3: p_g_core = -0.0020274927164458255;
-    4: p_g_core = -0.00327770091608437;
-    5: p_g_core = -0.002802208526957612;
-    6: p_g_core = -0.002365068587714106;
-    7: p_g_core = -0.0020254793290841715;
-    8: p_g_core = -0.0032715671074387324;
-    9: p_g_core = -0.0027976769878934756;
-    10: p_g_core = -0.0023609536854235958;
-    11: p_g_core = -0.0020215812595630414;
-    12: p_g_core = -0.0032624133094618316;
-    13: p_g_core = -0.002788040515555702;
-    14: p_g_core = -0.00234611416613818;
-    15: p_g_core = -0.0019983397579748214;
-    16: p_g_core = -0.0032247661264745873;
-    17: p_g_core = -0.002714227924622253;
-    18: p_g_core = -0.002239084001561323;
-    19: p_g_core = -0.0018604760566486933;
-    20: p_g_core = -0.003282836873891556;
-    21: p_g_core = -0.002650994929352655;
-    22: p_g_core = -0.002106420421768309;
-    23: p_g_core = -0.0016997630084668825;
-    24: p_g_core = -0.003455487632038512;
-    25: p_g_core = -0.0028659860779971257;
-    26: p_g_core = -0.0023652528782491427;
-    27: p_g_core = -0.0019858899881346204;
+    0: p_g_core = -0.0033167963649966777;
+    1: p_g_core = -0.00284075912946427;
+    2: p_g_core = -0.0024036210188310104;
+    3: p_g_core = -0.0020640344702488097;
+    4: p_g_core = -0.003313802261100399;
+    5: p_g_core = -0.002838880148144114;
+    6: p_g_core = -0.002402128967374691;
+    7: p_g_core = -0.0020628681308631413;
+    8: p_g_core = -0.003309147198564558;
+    9: p_g_core = -0.0028358682936570315;
+    10: p_g_core = -0.00239956329787531;
+    11: p_g_core = -0.0020605509218917344;
+    12: p_g_core = -0.0033026483012105687;
+    13: p_g_core = -0.002829114556593934;
+    14: p_g_core = -0.0023879380252693413;
+    15: p_g_core = -0.0020409431423068494;
+    16: p_g_core = -0.0032744972522022863;
+    17: p_g_core = -0.002765277068954402;
+    18: p_g_core = -0.002290773963857905;
+    19: p_g_core = -0.0019122707392079275;
+    20: p_g_core = -0.003364184986870607;
+    21: p_g_core = -0.0027305845602361638;
+    22: p_g_core = -0.002184015372470242;
+    23: p_g_core = -0.0017757829640480146;
+    24: p_g_core = -0.003562063398234143;
+    25: p_g_core = -0.002970232988696869;
+    26: p_g_core = -0.0024661631197918123;
+    27: p_g_core = -0.002082822391478538;
     default: p_g_core = -1.0;
   endcase
 endfunction
 function automatic real p_c_core_small(input integer tune);
   case (tune)
-    0: p_c_core_small = 1.67019e-12;
-    1: p_c_core_small = 1.66315e-12;
-    2: p_c_core_small = 1.65027e-12;
-    3: p_c_core_small = 1.62854e-12;
-    4: p_c_core_small = 1.56251e-12;
-    5: p_c_core_small = 1.33326e-12;
-    6: p_c_core_small = 1.23918e-12;
+    0: p_c_core_small = 1.6701e-12;
+    1: p_c_core_small = 1.66306e-12;
+    2: p_c_core_small = 1.65018e-12;
+    3: p_c_core_small = 1.62844e-12;
+    4: p_c_core_small = 1.5624e-12;
+    5: p_c_core_small = 1.33308e-12;
+    6: p_c_core_small = 1.23895e-12;
     default: p_c_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_g_core_small(input integer tune);
   case (tune)
-    0: p_g_core_small = -0.0010379;
-    1: p_g_core_small = -0.00103733;
-    2: p_g_core_small = -0.00103615;
-    3: p_g_core_small = -0.00103387;
-    4: p_g_core_small = -0.00102451;
-    5: p_g_core_small = -0.000964459;
-    6: p_g_core_small = -0.000928163;
+    0: p_g_core_small = -0.00107607;
+    1: p_g_core_small = -0.00107641;
+    2: p_g_core_small = -0.00107696;
+    3: p_g_core_small = -0.00107765;
+    4: p_g_core_small = -0.00107798;
+    5: p_g_core_small = -0.00105906;
+    6: p_g_core_small = -0.00104302;
     default: p_g_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_c_start(input integer amp);
   case (amp)
-    0: p_c_start = 1.658554511400308e-12;
-    1: p_c_start = 1.6106574360775156e-12;
-    2: p_c_start = 1.6169764258684714e-12;
-    3: p_c_start = 1.6803611484561023e-12;
+    0: p_c_start = 1.6584630622398022e-12;
+    1: p_c_start = 1.6105967221745834e-12;
+    2: p_c_start = 1.6168314807786475e-12;
+    3: p_c_start = 1.6801233605059447e-12;
     default: p_c_start = -1.0;
   endcase
 endfunction
 function automatic real p_g_start(input integer amp);
   case (amp)
-    0: p_g_start = -0.019778842466432276;
-    1: p_g_start = -0.0071468289813431535;
-    2: p_g_start = -0.003441270388975436;
-    3: p_g_start = -0.0015380735649691412;
+    0: p_g_start = -0.019821803027012953;
+    1: p_g_start = -0.007186454174901773;
+    2: p_g_start = -0.0034832961425095062;
+    3: p_g_start = -0.001583571335798799;
     default: p_g_start = -1.0;
   endcase
 endfunction
 function automatic real p_c_band(input integer code);
   case (code)
     0: p_c_band = 0.0;
-    1: p_c_band = 2.805322369871354e-14;
-    2: p_c_band = 5.922469477142074e-14;
-    3: p_c_band = 8.822591016841331e-14;
-    4: p_c_band = 1.2395976071981712e-13;
-    5: p_c_band = 1.543133334290618e-13;
-    6: p_c_band = 1.8772638360479557e-13;
-    7: p_c_band = 2.1860675837926282e-13;
+    1: p_c_band = 2.8016339647397647e-14;
+    2: p_c_band = 5.914929050632735e-14;
+    3: p_c_band = 8.812558376648923e-14;
+    4: p_c_band = 1.238283567733702e-13;
+    5: p_c_band = 1.5416762568381743e-13;
+    6: p_c_band = 1.8756669316522863e-13;
+    7: p_c_band = 2.1844042658520548e-13;
     default: p_c_band = -1.0;
   endcase
 endfunction
 function automatic real p_g_band(input integer code);
   case (code)
     0: p_g_band = 0.0;
-    1: p_g_band = -1.6831920674510725e-05;
-    2: p_g_band = -3.443840242638857e-05;
-    3: p_g_band = -5.0174767950967626e-05;
-    4: p_g_band = -7.085825688162711e-05;
-    5: p_g_band = -8.494291180809101e-05;
-    6: p_g_band = -9.934956569118301e-05;
-    7: p_g_band = -0.00011149397401745854;
+    1: p_g_band = -1.7041307692403865e-05;
+    2: p_g_band = -3.487800204907696e-05;
+    3: p_g_band = -5.081104539581731e-05;
+    4: p_g_band = -7.173546965028206e-05;
+    5: p_g_band = -8.59936811962842e-05;
+    6: p_g_band = -0.00010058379081206688;
+    7: p_g_band = -0.00011287264669211173;
     default: p_g_band = -1.0;
   endcase
 endfunction

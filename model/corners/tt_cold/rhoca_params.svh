@@ -9,23 +9,23 @@ localparam real P_C_WIRE = 1.5000000000000002e-14;
 localparam real P_C_BUF = 5.353400750428297e-15;
 localparam real P_G_BUF = 2.3357739934155522e-05;
 localparam real P_A_BUF = 0.05;
-localparam real P_C_OFF = 1.5699991760924193e-12;
-localparam real P_G_OFF = 0.0006524359296017363;
+localparam real P_C_OFF = 1.5698778006663894e-12;
+localparam real P_G_OFF = 0.0006092542586859745;
 localparam integer P_N_TUNE = 7;
 localparam real P_TUNE_STEP = 0.3;
 localparam integer P_N_AMP = 4;
 localparam integer P_N_START = 4;
 localparam integer P_N_BAND = 8;
 localparam integer P_BAND_NOMINAL = 0;
-localparam real P_DC_DVDD = -1.7501869515551966e-14;
-localparam real P_DG_DVDD = -0.0002856280218633579;
-localparam real P_T_HANDOVER = 5.340636803847534e-08;
-localparam real P_T_TAIL = 2.7036495282444328e-08;
-localparam real P_TAU_BIAS = 1.3748457955791668e-08;
+localparam real P_DC_DVDD = -1.744349777046186e-14;
+localparam real P_DG_DVDD = -0.00023514882560127064;
+localparam real P_T_HANDOVER = 5.34063680385014e-08;
+localparam real P_T_TAIL = 2.703649478967548e-08;
+localparam real P_TAU_BIAS = 1.3748457955765609e-08;
 localparam real P_T_DETECT = 1.416170916922831e-08;
-localparam real P_I_PD = 1.3487919176269525e-10;
-localparam real P_I_START = 0.003978982242919677;
-localparam real P_I_RUN = 0.0035071887004762426;
+localparam real P_I_PD = 1.3493834292827239e-10;
+localparam real P_I_START = 0.003978730337608091;
+localparam real P_I_RUN = 0.0036027882046650857;
 function automatic real p_amp(input integer index);
   case (index)
     0: p_amp = 0.55;
@@ -46,135 +46,135 @@ function automatic real p_start_amp(input integer index);
 endfunction
 function automatic real p_c_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_c_core = 1.6133341196510472e-12;
-    1: p_c_core = 1.6087280759300197e-12;
-    2: p_c_core = 1.6070290237291413e-12;
-    3: p_c_core = 1.6065968043027585e-12;
-    4: p_c_core = 1.6095326985470123e-12;
-    5: p_c_core = 1.6049524588896306e-12;
-    6: p_c_core = 1.6031908325237703e-12;
-    7: p_c_core = 1.6026693187157486e-12;
-    8: p_c_core = 1.6022123323164622e-12;
-    9: p_c_core = 1.5976750891793252e-12;
-    10: p_c_core = 1.5957970470458469e-12;
-    11: p_c_core = 1.5951168416544423e-12;
-    12: p_c_core = 1.5895795877685921e-12;
-    13: p_c_core = 1.5851290575906966e-12;
-    14: p_c_core = 1.5830383152798472e-12;
-    15: p_c_core = 1.5819111232698685e-12;
-    16: p_c_core = 1.5655713620317563e-12;
-    17: p_c_core = 1.5586178040052247e-12;
-    18: p_c_core = 1.5523465880966634e-12;
-    19: p_c_core = 1.5463200727076794e-12;
-    20: p_c_core = 1.4554914084207759e-12;
-    21: p_c_core = 1.452424666732664e-12;
-    22: p_c_core = 1.4445139633359427e-12;
-    23: p_c_core = 1.4382259448206907e-12;
-    24: p_c_core = 1.3038300194544319e-12;
-    25: p_c_core = 1.3011671345155105e-12;
-    26: p_c_core = 1.3059867601861752e-12;
-    27: p_c_core = 1.319015868213266e-12;
+    0: p_c_core = 1.6131800670148906e-12;
+    1: p_c_core = 1.6085739172063712e-12;
+    2: p_c_core = 1.6068760155013694e-12;
+    3: p_c_core = 1.6064445142886665e-12;
+    4: p_c_core = 1.60937861419903e-12;
+    5: p_c_core = 1.6047972211114334e-12;
+    6: p_c_core = 1.6030354351024806e-12;
+    7: p_c_core = 1.6025129691372626e-12;
+    8: p_c_core = 1.6020599570628214e-12;
+    9: p_c_core = 1.5975198326536578e-12;
+    10: p_c_core = 1.595639292226553e-12;
+    11: p_c_core = 1.5949550744321101e-12;
+    12: p_c_core = 1.5894335813534176e-12;
+    13: p_c_core = 1.5849776775391267e-12;
+    14: p_c_core = 1.5828808285044037e-12;
+    15: p_c_core = 1.5817426591041714e-12;
+    16: p_c_core = 1.5654281084516172e-12;
+    17: p_c_core = 1.5584281108994223e-12;
+    18: p_c_core = 1.5520763614661548e-12;
+    19: p_c_core = 1.5459262189177475e-12;
+    20: p_c_core = 1.4551060526634386e-12;
+    21: p_c_core = 1.4518490587248014e-12;
+    22: p_c_core = 1.443609103073375e-12;
+    23: p_c_core = 1.4369798779981112e-12;
+    24: p_c_core = 1.3043947407720651e-12;
+    25: p_c_core = 1.3015836392216965e-12;
+    26: p_c_core = 1.3061550798130055e-12;
+    27: p_c_core = 1.3190289986234896e-12;
     default: p_c_core = -1.0;
   endcase
 endfunction
 function automatic real p_g_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_g_core = -0.003166647322058781;
-    1: p_g_core = -0.0027567889589641113;
-    2: p_g_core = -0.0023315001784101814;
-    3: p_g_core = -0.0019978071201132933;
-    4: p_g_core = -0.0031635216019289887;
-    5: p_g_core = -0.00275487631933522;
-    6: p_g_core = -0.0023299603153973648;
-    7: p_g_core = -0.00199656416340668;
-    8: p_g_core = -0.0031581865354034094;
-    9: p_g_core = -0.002751504862751738;
-    10: p_g_core = -0.0023271034418123537;
-    11: p_g_core = -0.0019940564391357266;
-    12: p_g_core = -0.0031504093733404448;
-    13: p_g_core = -0.002746234030022109;
-    14: p_g_core = -0.0023218135400736627;
-    15: p_g_core = -0.001986923476743506;
-    16: p_g_core = -0.0031344971121434763;
-    17: p_g_core = -0.0027147603193843164;
-    18: p_g_core = -0.002269531009107464;
-    19: p_g_core = -0.001913129918763885;
-    20: p_g_core = -0.0030957113788298756;
-    21: p_g_core = -0.002565681870092424;
-    22: p_g_core = -0.0020592015727709696;
-    23: p_g_core = -0.001669594598079834;
-    24: p_g_core = -0.003329967378542461;
-    25: p_g_core = -0.002745978356922157;
-    26: p_g_core = -0.0022104077638516392;
-    27: p_g_core = -0.0018047741925543955;
+    0: p_g_core = -0.0032021054699502612;
+    1: p_g_core = -0.002792923265107314;
+    2: p_g_core = -0.0023680393832060157;
+    3: p_g_core = -0.002034667326925853;
+    4: p_g_core = -0.003199584062030626;
+    5: p_g_core = -0.0027916414232275004;
+    6: p_g_core = -0.00236714442182146;
+    7: p_g_core = -0.0020340848251862867;
+    8: p_g_core = -0.0031954350089880537;
+    9: p_g_core = -0.0027894969401925673;
+    10: p_g_core = -0.0023655440570150444;
+    11: p_g_core = -0.002032859305095277;
+    12: p_g_core = -0.003189769781862089;
+    13: p_g_core = -0.0027864209067211413;
+    14: p_g_core = -0.002362509749171278;
+    15: p_g_core = -0.002028108225920693;
+    16: p_g_core = -0.003178803604990345;
+    17: p_g_core = -0.0027609117024376788;
+    18: p_g_core = -0.0023169139621678114;
+    19: p_g_core = -0.001961337809673055;
+    20: p_g_core = -0.003162777757210734;
+    21: p_g_core = -0.0026322399227498338;
+    22: p_g_core = -0.002124501985292104;
+    23: p_g_core = -0.001733772149725955;
+    24: p_g_core = -0.0034327836145923436;
+    25: p_g_core = -0.0028469012401642177;
+    26: p_g_core = -0.0023084408743109415;
+    27: p_g_core = -0.0018997840751898885;
     default: p_g_core = -1.0;
   endcase
 endfunction
 function automatic real p_c_core_small(input integer tune);
   case (tune)
-    0: p_c_core_small = 1.65435e-12;
-    1: p_c_core_small = 1.64892e-12;
-    2: p_c_core_small = 1.63854e-12;
-    3: p_c_core_small = 1.62056e-12;
-    4: p_c_core_small = 1.59133e-12;
-    5: p_c_core_small = 1.38096e-12;
-    6: p_c_core_small = 1.24145e-12;
+    0: p_c_core_small = 1.65425e-12;
+    1: p_c_core_small = 1.64882e-12;
+    2: p_c_core_small = 1.63844e-12;
+    3: p_c_core_small = 1.62047e-12;
+    4: p_c_core_small = 1.59122e-12;
+    5: p_c_core_small = 1.3808e-12;
+    6: p_c_core_small = 1.24123e-12;
     default: p_c_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_g_core_small(input integer tune);
   case (tune)
-    0: p_g_core_small = 0.000268277;
-    1: p_g_core_small = 0.000268741;
-    2: p_g_core_small = 0.000269708;
-    3: p_g_core_small = 0.000271595;
-    4: p_g_core_small = 0.000275217;
-    5: p_g_core_small = 0.000322562;
-    6: p_g_core_small = 0.000373991;
+    0: p_g_core_small = 0.000229769;
+    1: p_g_core_small = 0.000229514;
+    2: p_g_core_small = 0.000229089;
+    3: p_g_core_small = 0.00022851;
+    4: p_g_core_small = 0.000227964;
+    5: p_g_core_small = 0.00023965;
+    6: p_g_core_small = 0.000261939;
     default: p_g_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_c_start(input integer amp);
   case (amp)
-    0: p_c_start = 1.671627710930635e-12;
-    1: p_c_start = 1.6111466950591173e-12;
-    2: p_c_start = 1.6140779438764447e-12;
-    3: p_c_start = 1.6813280406127925e-12;
+    0: p_c_start = 1.6715370065499233e-12;
+    1: p_c_start = 1.6110797876098257e-12;
+    2: p_c_start = 1.613931579458013e-12;
+    3: p_c_start = 1.681123123534796e-12;
     default: p_c_start = -1.0;
   endcase
 endfunction
 function automatic real p_g_start(input integer amp);
   case (amp)
-    0: p_g_start = -0.022057031972119175;
-    1: p_g_start = -0.007169664789244079;
-    2: p_g_start = -0.003504565207429037;
-    3: p_g_start = -0.0015808549603086085;
+    0: p_g_start = -0.022099096323811948;
+    1: p_g_start = -0.007208530601036342;
+    2: p_g_start = -0.003545565109052822;
+    3: p_g_start = -0.0016253934059398056;
     default: p_g_start = -1.0;
   endcase
 endfunction
 function automatic real p_c_band(input integer code);
   case (code)
     0: p_c_band = 0.0;
-    1: p_c_band = 2.7167477504911236e-14;
-    2: p_c_band = 5.769243247373245e-14;
-    3: p_c_band = 8.610955604552005e-14;
-    4: p_c_band = 1.2082363913048402e-13;
-    5: p_c_band = 1.5089677761154697e-13;
-    6: p_c_band = 1.8421530152560086e-13;
-    7: p_c_band = 2.149962980276689e-13;
+    1: p_c_band = 2.758183213199124e-14;
+    2: p_c_band = 5.860204726091655e-14;
+    3: p_c_band = 8.743003902219346e-14;
+    4: p_c_band = 1.2278243579257643e-13;
+    5: p_c_band = 1.5323979609643911e-13;
+    6: p_c_band = 1.8699077853376206e-13;
+    7: p_c_band = 2.1810626836210504e-13;
     default: p_c_band = -1.0;
   endcase
 endfunction
 function automatic real p_g_band(input integer code);
   case (code)
     0: p_g_band = 0.0;
-    1: p_g_band = -2.5198602401719367e-05;
-    2: p_g_band = -5.243621782285079e-05;
-    3: p_g_band = -7.688424893650698e-05;
-    4: p_g_band = -0.00010775438477138516;
-    5: p_g_band = -0.00013090025479596708;
-    6: p_g_band = -0.00015504858061347318;
-    7: p_g_band = -0.00017569820532437616;
+    1: p_g_band = -1.8962418889074007e-05;
+    2: p_g_band = -3.8941465127950714e-05;
+    3: p_g_band = -5.6738286679239996e-05;
+    4: p_g_band = -7.906091014081877e-05;
+    5: p_g_band = -9.531585818668134e-05;
+    6: p_g_band = -0.00011186932368159814;
+    7: p_g_band = -0.00012590645943970878;
     default: p_g_band = -1.0;
   endcase
 endfunction

@@ -9,23 +9,23 @@ localparam real P_C_WIRE = 1.5000000000000002e-14;
 localparam real P_C_BUF = 5.5686967134805424e-15;
 localparam real P_G_BUF = 2.06955869849591e-05;
 localparam real P_A_BUF = 0.05;
-localparam real P_C_OFF = 1.548598468505527e-12;
-localparam real P_G_OFF = 0.0006640105729032208;
+localparam real P_C_OFF = 1.548396512481056e-12;
+localparam real P_G_OFF = 0.0006186828449576262;
 localparam integer P_N_TUNE = 7;
 localparam real P_TUNE_STEP = 0.3;
 localparam integer P_N_AMP = 4;
 localparam integer P_N_START = 4;
 localparam integer P_N_BAND = 8;
 localparam integer P_BAND_NOMINAL = 0;
-localparam real P_DC_DVDD = -1.631142812769548e-14;
-localparam real P_DG_DVDD = -0.0001861687045363273;
+localparam real P_DC_DVDD = -1.6269408949512967e-14;
+localparam real P_DG_DVDD = -0.0001860547990087391;
 localparam real P_T_HANDOVER = 5.212696771175769e-08;
-localparam real P_T_TAIL = 2.7028731601219943e-08;
+localparam real P_T_TAIL = 2.702873117851011e-08;
 localparam real P_TAU_BIAS = 1.3184865551330941e-08;
 localparam real P_T_DETECT = 1.4699659288062406e-08;
-localparam real P_I_PD = 6.768909573316432e-09;
-localparam real P_I_START = 0.004051635470128143;
-localparam real P_I_RUN = 0.0037620176978064804;
+localparam real P_I_PD = 6.7690258340580385e-09;
+localparam real P_I_START = 0.004051309118329415;
+localparam real P_I_RUN = 0.003761243523706417;
 function automatic real p_amp(input integer index);
   case (index)
     0: p_amp = 0.55;
@@ -46,135 +46,135 @@ function automatic real p_start_amp(input integer index);
 endfunction
 function automatic real p_c_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_c_core = 1.6235467342871045e-12;
-    1: p_c_core = 1.6170878240078428e-12;
-    2: p_c_core = 1.6134897575467073e-12;
-    3: p_c_core = 1.61165199717804e-12;
-    4: p_c_core = 1.6172324802298993e-12;
-    5: p_c_core = 1.6108273238763319e-12;
-    6: p_c_core = 1.6071710113392258e-12;
-    7: p_c_core = 1.6052296102213192e-12;
-    8: p_c_core = 1.6060314167913302e-12;
-    9: p_c_core = 1.5997089557774713e-12;
-    10: p_c_core = 1.5959085315834778e-12;
-    11: p_c_core = 1.5936672595139412e-12;
-    12: p_c_core = 1.5850461951480346e-12;
-    13: p_c_core = 1.5775176228557311e-12;
-    14: p_c_core = 1.5713843328153708e-12;
-    15: p_c_core = 1.5661302383546614e-12;
-    16: p_c_core = 1.503999670071827e-12;
-    17: p_c_core = 1.4979413839727982e-12;
-    18: p_c_core = 1.4900683658384024e-12;
-    19: p_c_core = 1.48256886106096e-12;
-    20: p_c_core = 1.3544296418799762e-12;
-    21: p_c_core = 1.3561905017623977e-12;
-    22: p_c_core = 1.3595529493171774e-12;
-    23: p_c_core = 1.3661584252271663e-12;
-    24: p_c_core = 1.289975656699087e-12;
-    25: p_c_core = 1.2917489103996521e-12;
-    26: p_c_core = 1.296624088105164e-12;
-    27: p_c_core = 1.3056226681368259e-12;
+    0: p_c_core = 1.6234026593505434e-12;
+    1: p_c_core = 1.616941694719458e-12;
+    2: p_c_core = 1.613342304669549e-12;
+    3: p_c_core = 1.6115035005853282e-12;
+    4: p_c_core = 1.6170894794574255e-12;
+    5: p_c_core = 1.6106807984379623e-12;
+    6: p_c_core = 1.607021114186271e-12;
+    7: p_c_core = 1.60507602661423e-12;
+    8: p_c_core = 1.6058924970527114e-12;
+    9: p_c_core = 1.59956386823632e-12;
+    10: p_c_core = 1.5957558815717174e-12;
+    11: p_c_core = 1.5935040571011898e-12;
+    12: p_c_core = 1.5849052659273722e-12;
+    13: p_c_core = 1.5773475316394784e-12;
+    14: p_c_core = 1.5711623572140716e-12;
+    15: p_c_core = 1.5658295764347613e-12;
+    16: p_c_core = 1.5035265410307154e-12;
+    17: p_c_core = 1.4973028470007955e-12;
+    18: p_c_core = 1.4892133828576005e-12;
+    19: p_c_core = 1.4814538166746369e-12;
+    20: p_c_core = 1.3547326438081922e-12;
+    21: p_c_core = 1.3563289009770703e-12;
+    22: p_c_core = 1.359466066504341e-12;
+    23: p_c_core = 1.3659069482908114e-12;
+    24: p_c_core = 1.2904639852520097e-12;
+    25: p_c_core = 1.2922388212689591e-12;
+    26: p_c_core = 1.2970888976322826e-12;
+    27: p_c_core = 1.306065972923704e-12;
     default: p_c_core = -1.0;
   endcase
 endfunction
 function automatic real p_g_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_g_core = -0.0033403149568266297;
-    1: p_g_core = -0.0028329126402077192;
-    2: p_g_core = -0.0023899490989823563;
-    3: p_g_core = -0.0020471361018431595;
-    4: p_g_core = -0.0033357287690855466;
-    5: p_g_core = -0.002829369967222434;
-    6: p_g_core = -0.002386775122897202;
-    7: p_g_core = -0.0020442715311598057;
-    8: p_g_core = -0.0033286427591642013;
-    9: p_g_core = -0.0028234921283097577;
-    10: p_g_core = -0.002380862474075529;
-    11: p_g_core = -0.0020376976615453925;
-    12: p_g_core = -0.003313391624819809;
-    13: p_g_core = -0.0028013379112685616;
-    14: p_g_core = -0.002346225276920977;
-    15: p_g_core = -0.0019883156691661466;
-    16: p_g_core = -0.003264244866486366;
-    17: p_g_core = -0.002694046575768643;
-    18: p_g_core = -0.0021954926790253805;
-    19: p_g_core = -0.001804082713811519;
-    20: p_g_core = -0.0034138722262655077;
-    21: p_g_core = -0.00277011847151697;
-    22: p_g_core = -0.0022245293002927918;
-    23: p_g_core = -0.0018135821209848571;
-    24: p_g_core = -0.003503403323781116;
-    25: p_g_core = -0.002921349876876318;
-    26: p_g_core = -0.0024349716899308123;
-    27: p_g_core = -0.0020640196378360286;
+    0: p_g_core = -0.003375363113355618;
+    1: p_g_core = -0.002868431536430319;
+    2: p_g_core = -0.0024258124063542413;
+    3: p_g_core = -0.0020832973231775195;
+    4: p_g_core = -0.0033717462604246013;
+    5: p_g_core = -0.0028658782487433546;
+    6: p_g_core = -0.00242364709511056;
+    7: p_g_core = -0.0020814619581858837;
+    8: p_g_core = -0.003366421671517353;
+    9: p_g_core = -0.0028618110219869103;
+    10: p_g_core = -0.002419595171704258;
+    11: p_g_core = -0.002076821845703107;
+    12: p_g_core = -0.003354874310354635;
+    13: p_g_core = -0.002843909941711673;
+    14: p_g_core = -0.0023897484617578565;
+    15: p_g_core = -0.0020326581338914185;
+    16: p_g_core = -0.0033214155482870203;
+    17: p_g_core = -0.002751420346367275;
+    18: p_g_core = -0.0022526478069679985;
+    19: p_g_core = -0.0018607460223820991;
+    20: p_g_core = -0.003503795382252084;
+    21: p_g_core = -0.0028579599138117886;
+    22: p_g_core = -0.0023100887293112473;
+    23: p_g_core = -0.0018970415337539318;
+    24: p_g_core = -0.0036084630524813727;
+    25: p_g_core = -0.003023671545201467;
+    26: p_g_core = -0.0025339550104694175;
+    27: p_g_core = -0.002159287745237963;
     default: p_g_core = -1.0;
   endcase
 endfunction
 function automatic real p_c_core_small(input integer tune);
   case (tune)
-    0: p_c_core_small = 1.67699e-12;
-    1: p_c_core_small = 1.66832e-12;
-    2: p_c_core_small = 1.65294e-12;
-    3: p_c_core_small = 1.62553e-12;
-    4: p_c_core_small = 1.48739e-12;
-    5: p_c_core_small = 1.30549e-12;
-    6: p_c_core_small = 1.24547e-12;
+    0: p_c_core_small = 1.6769e-12;
+    1: p_c_core_small = 1.66823e-12;
+    2: p_c_core_small = 1.65285e-12;
+    3: p_c_core_small = 1.62543e-12;
+    4: p_c_core_small = 1.48726e-12;
+    5: p_c_core_small = 1.3053e-12;
+    6: p_c_core_small = 1.24525e-12;
     default: p_c_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_g_core_small(input integer tune);
   case (tune)
-    0: p_g_core_small = -0.00254043;
-    1: p_g_core_small = -0.00253975;
-    2: p_g_core_small = -0.0025384;
-    3: p_g_core_small = -0.00253552;
-    4: p_g_core_small = -0.00251173;
-    5: p_g_core_small = -0.00245751;
-    6: p_g_core_small = -0.0024361;
+    0: p_g_core_small = -0.00257819;
+    1: p_g_core_small = -0.00257864;
+    2: p_g_core_small = -0.00257932;
+    3: p_g_core_small = -0.00258018;
+    4: p_g_core_small = -0.00257775;
+    5: p_g_core_small = -0.00255802;
+    6: p_g_core_small = -0.00254957;
     default: p_g_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_c_start(input integer amp);
   case (amp)
-    0: p_c_start = 1.6456418597375565e-12;
-    1: p_c_start = 1.6075587938353317e-12;
-    2: p_c_start = 1.616109721887325e-12;
-    3: p_c_start = 1.6741318996804604e-12;
+    0: p_c_start = 1.6455503070667928e-12;
+    1: p_c_start = 1.6075058411225443e-12;
+    2: p_c_start = 1.615946256863299e-12;
+    3: p_c_start = 1.67375935209171e-12;
     default: p_c_start = -1.0;
   endcase
 endfunction
 function automatic real p_g_start(input integer amp);
   case (amp)
-    0: p_g_start = -0.017919727556462244;
-    1: p_g_start = -0.007110382562145238;
-    2: p_g_start = -0.003396765678219653;
-    3: p_g_start = -0.0015123982308890558;
+    0: p_g_start = -0.01796369258642665;
+    1: p_g_start = -0.0071509308288114455;
+    2: p_g_start = -0.003440151490246363;
+    3: p_g_start = -0.00155952087921594;
     default: p_g_start = -1.0;
   endcase
 endfunction
 function automatic real p_c_band(input integer code);
   case (code)
     0: p_c_band = 0.0;
-    1: p_c_band = 2.8252576528546446e-14;
-    2: p_c_band = 5.932111154090027e-14;
-    3: p_c_band = 8.824633903552859e-14;
-    4: p_c_band = 1.2374812673659146e-13;
-    5: p_c_band = 1.5381327857445018e-13;
-    6: p_c_band = 1.8670349838524954e-13;
-    7: p_c_band = 2.1719233555590397e-13;
+    1: p_c_band = 2.8208151874855427e-14;
+    2: p_c_band = 5.922428615550099e-14;
+    3: p_c_band = 8.811645089200665e-14;
+    4: p_c_band = 1.2357331249451724e-13;
+    5: p_c_band = 1.5361407751851063e-13;
+    6: p_c_band = 1.864769280265057e-13;
+    7: p_c_band = 2.1694977764291947e-13;
     default: p_c_band = -1.0;
   endcase
 endfunction
 function automatic real p_g_band(input integer code);
   case (code)
     0: p_g_band = 0.0;
-    1: p_g_band = -1.334551130088759e-05;
-    2: p_g_band = -2.7891033563086712e-05;
-    3: p_g_band = -4.074142993590064e-05;
-    4: p_g_band = -5.888269084507267e-05;
-    5: p_g_band = -7.053721247315611e-05;
-    6: p_g_band = -8.311904500397536e-05;
-    7: p_g_band = -9.33075739984776e-05;
+    1: p_g_band = -1.3554151006193484e-05;
+    2: p_g_band = -2.8343759161394023e-05;
+    3: p_g_band = -4.1402487322911036e-05;
+    4: p_g_band = -5.981693432782287e-05;
+    5: p_g_band = -7.167191288847546e-05;
+    6: p_g_band = -8.447593177833947e-05;
+    7: p_g_band = -9.484255736762724e-05;
     default: p_g_band = -1.0;
   endcase
 endfunction

@@ -62,7 +62,7 @@ in the band that it chooses itself.
 
 The calibration chooses code 4 at tt and code 7 at ff (tune bench), and gives no value at ss.
 In the chosen band the loop locks at 2.50 GHz near vtune 1.3 to 1.4 V, where the tuning gain is
-about 350 MHz/V, and the tuning gain over the band varies by a factor of about 20 against a
+about 350 MHz/V, and the tuning gain over the band varies by a factor of 20 to 35 against a
 target of 3, because the varactors sit in accumulation below about 0.9 V. The locked row
 osc_typ asks for 2.45 to 2.55 GHz at mid tune (0.9 V) at tt, and in the chosen band mid tune runs
 near 2.40 GHz, so the whole-circuit benches run in code 0, where it is about 2.51 GHz. Both are
