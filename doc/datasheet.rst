@@ -31,9 +31,10 @@ Where each figure comes from
 
 Every transistor figure below is from ngspice on the extracted core (Magic, capacitance only,
 fingers regrouped into the schematic's devices) with every other block from its schematic, and
-says which run made it. The CI run is ``signoff run signoff/rhoca.toml`` made on commit 62d1774
-(nominal runs at tt, ss and ff, mismatch samples where a row asks for them), which ended SIGNOFF
-PASS. The circuits and benches have not changed since, and .ci/run repeats that run. Records outside CI
+says which run made it. The CI run is ``signoff run signoff/rhoca.toml`` made by .ci/run on a
+clean clone of commit 7464a52 (nominal runs at tt, ss and ff, mismatch samples where a row asks
+for them), which ended SIGNOFF OPEN with the frequency-plan rows at ss pending. The circuits and
+benches have not changed since, and .ci/run repeats that run. Records outside CI
 are make targets, named where they are used. Model figures come from model/rhoca.sv with the
 parameters committed under model/corners.
 
@@ -151,65 +152,95 @@ mismatch samples where the row has them. Typ is the nominal run at tt.
      - 2.506
      -
      - GHz
-   * - Frequency at mid tune in code 0, every corner (osc bench)
-     -
-     - 2.448 (ss)
-     - 2.506
-     - 2.572 (ff)
-     - GHz
    * - Divider ratio (osc_all)
      - 0.995 to 1.005
+     - 1.000 (tt)
      - 1.000
-     - 1.000
-     - 1.000
+     - 1.000 (ss)
      -
-   * - Lowest frequency over tune 0 to 1.8 V (tune_low)
+   * - Lowest frequency of the chosen band (tune_low)
      - at most 2.45
-     - 2.350 (ss)
-     - 2.396
-     - 2.448 (ff)
+     - 2.373 (tt)
+     - 2.373
+     - 2.384 (ff)
      - GHz
-   * - Highest frequency over tune (tune_high)
+   * - Highest frequency of the chosen band (tune_high)
      - at least 2.55
-     - 2.760 (ss)
-     - 2.806
-     - 2.855 (ff)
+     - 2.641 (ff)
+     - 2.656
+     - 2.656 (tt)
      - GHz
+   * - Lowest frequency of the chosen band, own margin row (tune_low_margin)
+     - at most 2.413
+     - 2.373 (tt)
+     - 2.373
+     - 2.384 (ff)
+     - GHz
+   * - Highest frequency of the chosen band, own margin row (tune_high_margin)
+     - at least 2.588
+     - 2.641 (ff)
+     - 2.656
+     - 2.656 (tt)
+     - GHz
+   * - Smallest overlap of adjacent bands, own row (band_overlap)
+     - at least 0
+     - 9.9 (ff)
+     - 10.4
+     - 10.4 (tt)
+     - %
+   * - Range less one step in code 7, own row (band_range)
+     - at least 7
+     - 10.0 (ff)
+     - 10.5
+     - 10.5 (tt)
+     - %
+   * - Stand-in against an ideal vtune source, own row (vtune_standin)
+     - at most 0.2
+     - 0.005 (ff)
+     - 0.007
+     - 0.007 (tt)
+     - %
+   * - Tuning gain ratio over the chosen band, stretch (kvco_ratio)
+     - at most 3
+     - 28.0 (ff)
+     - 35.2
+     - 35.2 (tt)
+     -
    * - Amplitude at ss, -40 and 85 C, 4 samples each (amplitude)
      - at least 0.6
-     - 0.674
+     - 0.692 (ss, -40 s4)
      -
-     - 0.756
+     - 0.764 (ss, 85 s2)
      - V
    * - Wake-up (wake)
      - at most 150
      - 26.3 (ss)
-     - 58.9
-     - 58.9 (tt)
+     - 60.1
+     - 60.1 (tt)
      - ns
    * - Wake-up, 6 samples at tt (wake_mismatch)
      - at most 150
-     - 56.8
+     - 58.0 (tt s2)
      -
-     - 60.4
+     - 61.4 (tt s5)
      - ns
    * - Wake-up after a 20 ns power-down (rewake)
      - at most 150
      - 24.7 (ss)
-     - 58.8
-     - 58.8 (tt)
+     - 60.0
+     - 60.0 (tt)
      - ns
    * - Start-up margin before the hand-over (startup)
      - at least 0
-     - 17.3 (ff)
+     - 17.4 (ff)
      - 29.1
      - 54.2 (ss)
      - ns
    * - Start-up margin, 6 samples at tt (startup_mismatch)
      - at least 0
-     - 28.0
+     - 28.0 (tt s2)
      -
-     - 30.9
+     - 30.9 (tt s5)
      - ns
    * - Hand-over time (handover)
      - 10 to 120
@@ -219,9 +250,9 @@ mismatch samples where the row has them. Typ is the nominal run at tt.
      - ns
    * - Static supply pushing, 1.62 to 1.98 V (pushing)
      - at most 40
-     - 14.6 (ss)
+     - 14.5 (ss)
      - 16.6
-     - 19.3 (ff)
+     - 19.4 (ff)
      - MHz/V
    * - Power at tt (power)
      - at most 12
@@ -231,67 +262,139 @@ mismatch samples where the row has them. Typ is the nominal run at tt.
      - mW
    * - Power-down current at ff, every pin (pd_current)
      - at most 2
-     -
-     -
      - 0.028
+     -
+     -
      - uA
    * - Model frequency error at mid tune (model)
      - at most 1
-     - 0.085 (ff)
+     - 0.086 (ff)
      - 0.111
-     - 0.265 (ss)
+     - 0.278 (ss)
      - %
    * - Phase noise at 1 MHz, estimate in code 0, stretch (phase_noise)
      - -112
      -
-     - -120.3
+     - -120.5
      -
      - dBc/Hz
    * - Amplitude gain of the hand-over, stretch (technique_gain)
      - at least 1.15
-     - 1.038 (ss)
-     - 1.134
-     - 1.188 (ff)
+     - 1.055 (ss)
+     - 1.146
+     - 1.201 (ff)
      -
    * - Restart after a 15 ns drain short, own row (restart)
      - at most 150
-     - 41.1 (ss)
-     - 60.1
-     - 60.1 (tt)
+     - 39.4 (ss)
+     - 61.3
+     - 61.3 (tt)
      - ns
    * - Varactor gate peak in the whole circuit (varactor_gate_wake)
      - at most 1.98
-     - 0.922 (ff)
-     - 0.930
-     - 0.931 (ss)
+     - 0.925 (ff)
+     - 0.932
+     - 0.934 (ss)
      - V
-   * - Varactor gate peak over the tune range at the largest swing, -40 and 85 C (varactor_gate)
+   * - Varactor gate peak at the largest swing, -40 and 85 C (varactor_gate)
      - at most 1.98
-     - 1.912 (ff)
+     - 1.912 (ff, -40)
      -
      - 1.933 (ss, 85 C)
      - V
    * - Tank resistance at resonance in code 7 (tank_resistance)
      - at least 500
-     - 548 (ss)
-     - 584
-     - 620 (ff)
+     - 555 (ss)
+     - 591
+     - 629 (ff)
      - ohm
    * - Buffer input capacitance (buffer_load)
      - at most 30
-     - 5.25
+     - 5.25 (ss)
      - 5.36
-     - 5.36
+     - 5.36 (tt)
      - fF
-@TUNEROWS@
 
-Every row is met, and the technique gain misses its stretch row at ss (1.055 against 1.15),
-because there the tail node sits near 0.18 V and the tail leaves saturation at the class-C
-current peaks. The rows varactor_fold (no slope sign change of the varactor C-V at either
-temperature end), restart_rearmed, pd_outputs (outp 0 V and outn 1.98 V in power-down at ff)
-and buffer_cycles (the buffer clocks its divider on every cycle at 0.6 V and 2.55 GHz) are met
-at every corner they name. The tune range below mid tune is short at ff (2.448 GHz against
-2.45 GHz), where 3 % of the range lies under mid tune.
+
+Every row is met at tt and ff. At ss the tune bench gives no value, because the class-C
+oscillation at vtune 0 V in the upper codes does not survive the calibration's fall of vtune, so
+the frequency-plan rows stand in signoff/pending for ss. The calibration chooses code 4 at tt and
+code 7 at ff. The technique gain misses its stretch row at ss (1.055 against 1.15), because
+there the tail node sits near 0.17 V and the tail leaves saturation at the class-C current peaks,
+and the tuning gain ratio misses its stretch target of 3 everywhere. The rows varactor_fold (no
+slope sign change of the varactor C-V at either temperature end), restart_rearmed, pd_outputs
+(outp 0 V and outn 1.98 V in power-down at ff) and buffer_cycles (the buffer clocks its divider
+on every cycle at 0.6 V and 2.55 GHz) are met at every corner they name.
+
+Frequency plan
+--------------
+
+The tune bench runs every band code at vtune 1.8 V and 0 V and chooses the band with the most
+balanced margins among those with f(0) at most 2.413 GHz and f(1.8 V) at least 2.588 GHz (CI run,
+drawn core, GHz):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt, 0 V
+     - tt, 1.8 V
+     - ff, 0 V
+     - ff, 1.8 V
+   * - 0
+     - 2.477
+     - 2.795
+     - 2.536
+     - 2.848
+   * - 1
+     - 2.451
+     - 2.760
+     - 2.514
+     - 2.817
+   * - 2
+     - 2.424
+     - 2.724
+     - 2.490
+     - 2.784
+   * - 3
+     - 2.400
+     - 2.693
+     - 2.469
+     - 2.755
+   * - 4
+     - 2.373
+     - 2.656
+     - 2.443
+     - 2.720
+   * - 5
+     - 2.351
+     - 2.627
+     - 2.423
+     - 2.694
+   * - 6
+     - 2.327
+     - 2.597
+     - 2.402
+     - 2.666
+   * - 7
+     - 2.307
+     - 2.570
+     - 2.384
+     - 2.641
+
+The chosen band at tt is code 4 (2.373 to 2.656 GHz, 1.7 % and 2.6 % of margin) and at ff code 7
+(2.384 to 2.641 GHz, 1.2 % and 2.1 %). In the chosen band the loop locks at 2.50 GHz at 1.37 V
+(tt) and 1.27 V (ff), where the large-signal tuning gain is 358 and 343 MHz/V; over the band it
+varies by a factor of 35 (tt) and 28 (ff), because the varactors sit in accumulation below about
+0.9 V. The stand-in and an ideal source on the vtune pin agree within 0.007 %. The whole-circuit
+benches run in code 0, where mid tune sits at 2.506 GHz at tt, because mid tune in the chosen band
+lies under the osc_typ window. The curves of every band on the transistors are in the figure
+below (``make band-curves``, ``make band-plot``, doc/crossings.rst), and the inductor crossings in
+doc/crossings.rst.
+
+.. figure:: bands.png
+
+   Tuning curves of every band at tt, ss and ff, drawn core
 
 Adaptive bias
 -------------
@@ -310,25 +413,25 @@ tail current.
      - vbias settling after the hand-over (ns)
      - vref kick (mV)
    * - tt
-     - 0.697
-     - 0.790
-     - 1.13
+     - 0.702
+     - 0.805
+     - 1.15
      - 78
      - 1022
    * - ss
-     - 0.672
-     - 0.697
-     - 1.04
+     - 0.677
+     - 0.714
+     - 1.05
      - 91
-     - 872
+     - 871
    * - ff
-     - 0.713
-     - 0.847
-     - 1.19
+     - 0.719
+     - 0.864
+     - 1.20
      - 68
      - 1167
 
-The class-C swing is 4 to 19 % larger than the start-up swing at the same tail current, which is
+The class-C swing is 5 to 20 % larger than the start-up swing at the same tail current, which is
 what the technique buys (band code 0). The start-up overshoot is at most 1.10 times the final
 swing (ss).
 
@@ -351,26 +454,26 @@ is above 1.98 V:
      - Varactor gate to body
      - Pair above 1.98 V
    * - tt
-     - 2.72
+     - 2.75
      - 2.18
      - 0.86
-     - 0.25
+     - 0.26
      - 0.71
-     - 0.87
+     - 0.88
      - 38 %
    * - ss
-     - 2.38
-     - 2.02
-     - 0.90
-     - 0.16
-     - 0.76
+     - 2.41
+     - 2.03
+     - 0.91
+     - 0.17
+     - 0.75
      - 0.86
-     - 25 %
+     - 26 %
    * - ff
-     - 2.98
+     - 3.01
      - 2.33
      - 0.81
-     - 0.34
+     - 0.35
      - 0.67
      - 0.89
      - 44 %
@@ -415,59 +518,59 @@ takes the power-down current. It then runs the model in Icarus and the whole cir
      - Model amplitude (V)
      - Transistor amplitude (V)
    * - tt, 27 C (CI run)
-     - 2.5028
-     - 2.5056
+     - 2.5032
+     - 2.5060
      - 0.11
-     - 2.4661
-     - 0.785
-     - 0.790
+     - 2.4662
+     - 0.799
+     - 0.805
    * - ss, -40 C (CI run)
-     - 2.4542
-     - 2.4477
-     - 0.26
-     - 2.4243
-     - 0.686
-     - 0.699
+     - 2.4550
+     - 2.4482
+     - 0.28
+     - 2.4244
+     - 0.713
+     - 0.716
    * - ff, 85 C (CI run)
-     - 2.5740
-     - 2.5718
+     - 2.5744
+     - 2.5722
      - 0.09
-     - 2.5275
-     - 0.833
+     - 2.5276
      - 0.847
+     - 0.864
    * - tt, -40 C
-     - 2.4342
-     - 2.4335
-     - 0.03
-     - 2.4426
-     - 0.800
-     - 0.789
-   * - tt, 85 C
-     - 2.4804
-     - 2.4764
-     - 0.16
-     - 2.4468
-     - 0.821
-     - 0.845
-   * - ss, 85 C
-     - 2.4350
-     - 2.4305
-     - 0.19
-     - 2.4062
-     - 0.786
-     - 0.793
-   * - ff, -40 C
-     - 2.4867
-     - 2.4845
+     - 2.5007
+     - 2.5030
      - 0.09
-     - 2.4847
+     - 2.4723
+     - 0.786
+     - 0.788
+   * - tt, 85 C
+     - 2.5091
+     - 2.5128
+     - 0.15
+     - 2.4684
+     - 0.806
+     - 0.818
+   * - ss, 85 C
+     - 2.4642
+     - 2.4591
+     - 0.21
+     - 2.4173
+     - 0.751
+     - 0.763
+   * - ff, -40 C
+     - 2.5688
+     - 2.5647
+     - 0.16
+     - 2.5259
      - 0.839
-     - 0.845
+     - 0.843
 
 The temperature ends are from ``make model-params``, the same bench with ``--at temp``. The
 transistor amplitude is the peak of the drain waveform, which carries a second-harmonic common
 mode, and the model's is the fundamental. Fed with the small-signal capacitance, the model would
-miss by up to 1.3 % (ff), over the 1 % row.
+miss by up to 1.7 % (ff), over the 1 % row.
 
 On the model, over vtune 0 to 1.8 V in 20 mV steps (``make model-records``), the lowest and
 highest frequencies are 2.404 and 2.803 GHz at tt, 2.351 and 2.768 GHz at ss and 2.451 and
@@ -489,6 +592,10 @@ doesn't reproduce. The model's swing is then within 10 % of its class-C swing, s
 
 Curves
 ------
+
+The four curves below were drawn on the design before the band bank (single band, 3 kohm varactor
+bias, 44 varactor units) and have not been redrawn; the band curves of the drawn core are in the
+frequency plan above.
 
 .. figure:: tuning.png
 
@@ -546,32 +653,32 @@ and sidebands near -43 dBc, so the supply must be filtered above about 10 MHz.
 Phase noise
 -----------
 
-The phase noise at 1 MHz offset is an estimate, -120.3 dBc/Hz at tt in band code 0 (pn bench, CI
+The phase noise at 1 MHz offset is an estimate, -120.5 dBc/Hz at tt in band code 0 (pn bench, CI
 run), because
 ngspice has no periodic noise analysis and its devices are silent in transient. It adds three
-terms in Leeson's form with the tank's Q (7.96 at tt from an AC run), and states a fourth:
+terms in Leeson's form with the tank's Q (8.08 at tt from an AC run), and states a fourth:
 
-- Tank, -127.1 dBc/Hz: the differential noise density at resonance from a .noise run at the
+- Tank, -127.4 dBc/Hz: the differential noise density at resonance from a .noise run at the
   class-C operating point, over the measured swing, multiplied by a device noise factor of 2
   (1 plus gamma, gamma taken as 1 for the 0.15 um pair). The pair is off at the class-C DC
   point, so its channel noise is absent from the .noise run and is carried by that factor.
-- Varactor bias, -141.4 dBc/Hz: the noise of the varactor bias resistors and the return's
+- Varactor bias, -140.1 dBc/Hz: the noise of the varactor bias resistors and the return's
   117 ohm at 1 MHz, converted through the large-signal tuning gain where the band runs at
-  2.50 GHz, found in the bench's own transient (24.8 MHz/V at vtune 0.36 V in code 0; the
+  2.50 GHz, found in the bench's own transient (24.1 MHz/V at vtune 0.35 V in code 0; the
   small-signal gain there is 75 MHz/V).
-- Tail, -121.4 dBc/Hz: the tail node's noise current at twice the resonance, from a .noise run
+- Tail, -121.6 dBc/Hz: the tail node's noise current at twice the resonance, from a .noise run
   with the tail current on and the gates at the start-up level, where the tail node sits at
   0.264 V against its class-C average of 0.260 V. The pair's switching folds each sideband into
   the tank as a differential current of density S/pi^2. The share of that current taken by the
   3.6 pF tail capacitor is not credited, so the term is an upper bound.
 
-- Loop filter, -143.5 dBc/Hz and included: the thermal noise of the stand-in's 1 kohm through
+- Loop filter, -143.7 dBc/Hz and included: the thermal noise of the stand-in's 1 kohm through
   the same tuning gain. A user's loop filter has its own resistor, so the 1 kohm is an
   assumption.
 
 In code 0 the loop locks on the flat part of the tuning curve. In the band that the calibration
-chooses at tt (code 4) it locks near 1.4 V with about 350 MHz/V (tune bench), which raises the two
-tuning-gain terms by about 23 dB to roughly -118 and -120 dBc/Hz and the total to about
+chooses at tt (code 4) it locks at 1.37 V with 358 MHz/V (tune bench), which raises the two
+tuning-gain terms by about 23 dB to roughly -117 and -120 dBc/Hz and the total to about
 -115 dBc/Hz. That figure is scaled from the two runs, not simulated.
 
 Layout

@@ -218,7 +218,7 @@ signoff runs named in the README (extracted core from finding 12 on) unless anot
      - serious
      - The model-wiring fault aims at osc_typ and the layout fault at a 2.5 GHz AC row on the drawn core (core_cap_balance).
      - .ci/run prints its wall time and CPU seconds; the README lists each bench's CPU time.
-     - @CI@
+     - .ci/run on a clean clone of 7464a52: 1800 s on 8 cores and 8749 CPU seconds, under the 10,000 budget and about 73 minutes on 2 cores. The faults took 102 s and 9 s. The wall time misses the 25-minute aim because the tune run at ss takes about 1300 s and ends with no value (29).
    * - 31
      - Every hand-over and restart lifts the vref pin by about 1 V.
      - moderate
@@ -266,4 +266,4 @@ signoff runs named in the README (extracted core from finding 12 on) unless anot
      - serious
      - One tune run per corner serves the band search, the margins, every band's ends, the tuning gain and the stand-in check; faults aim at short rows.
      - .ci/run prints wall and CPU seconds; the README lists each bench's CPU time.
-     - @CI@
+     - Met for CPU: 8749 CPU seconds with the band search, the stand-in check and the tuning gain in one tune run per corner. The README lists each bench's CPU time.

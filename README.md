@@ -50,7 +50,8 @@ real-number SystemVerilog model, and doc/datasheet.rst is the datasheet.
 
 ## Results
 
-The figures are from `signoff run signoff/rhoca.toml` on commit @COMMIT@ (@VERDICT@), on the
+The figures are from `signoff run signoff/rhoca.toml` made by .ci/run on a clean clone of
+commit 7464a52 (SIGNOFF OPEN, with the frequency-plan rows at ss pending), on the
 extracted core with every other block from its schematic, nominal runs of each corner.
 Worst is over the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V,
 85 C, res and cap low). The mismatch rows (amplitude on 4 samples at ss, -40 and 85 C, wake-up
@@ -58,7 +59,29 @@ and start-up margin on 6 samples at tt) are in the datasheet, which gives every 
 minimum, typical and maximum. The whole-circuit benches run in band code 0, and the tune bench
 in the band that it chooses itself.
 
-@TABLE@
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| frequency at mid tune, code 0 (GHz) | 2.45 to 2.55 at tt | 2.506 |  |  |
+| divider ratio | 0.995 to 1.005 | 1.000 | 1.000 | 1.000 |
+| lowest frequency, chosen band (GHz) | at most 2.45; own row at most 2.413 | 2.373 | no value (pending) | 2.384 |
+| highest frequency, chosen band (GHz) | at least 2.55; own row at least 2.588 | 2.656 | no value (pending) | 2.641 |
+| smallest overlap of adjacent bands (%), own row | at least 0 | 10.4 | no value (pending) | 9.9 |
+| range less one step in code 7 (%), own row | at least 7 | 10.5 | no value (pending) | 10.0 |
+| stand-in against an ideal vtune source (%), own row | at most 0.2 | 0.007 | no value (pending) | 0.005 |
+| amplitude (V), row at ss, -40 and 85 C | at least 0.6 |  | 0.692 worst sample |  |
+| wake-up (ns) | at most 150 | 60.1 | 26.3 | 49.5 |
+| wake-up after a 20 ns power-down (ns) | at most 150 | 60.0 | 24.7 | 49.5 |
+| start-up margin before the hand-over (ns) | at least 0 | 29.1 | 54.2 | 17.4 |
+| hand-over time (ns) | 10 to 120 | 52.5 | 79.6 | 38.4 |
+| static supply pushing (MHz/V) | at most 40 | 16.6 | 14.5 | 19.4 |
+| power at tt (mW) | at most 12 | 6.16 |  |  |
+| power-down current at ff, every pin (uA) | at most 2 |  |  | 0.028 |
+| restart after a stopped oscillation (ns), own row | at most 150 | 61.3 | 39.4 | 44.7 |
+| model frequency error (%) | at most 1 | 0.111 | 0.278 | 0.086 |
+| tank resistance in code 7 (ohm), own row | at least 500 | 591 | 555 | 629 |
+| varactor gate at the largest swing (V), own row | at most 1.98 | 1.927 to 1.929 | 1.931 to 1.933 | 1.912 to 1.914 |
+| phase noise at 1 MHz, estimate, code 0 (dBc/Hz) | -112, stretch | -120.5 |  |  |
+| tuning gain ratio over the chosen band | 3, stretch | 35.2 | no value (pending) | 28.0 |
 
 The calibration chooses code 4 at tt and code 7 at ff (tune bench), and gives no value at ss.
 In the chosen band the loop locks at 2.50 GHz near vtune 1.3 to 1.4 V, where the tuning gain is
@@ -74,16 +97,20 @@ restart path re-arms it, it collapses again after each hand-over. The tune bench
 window on for 240 ns past a restart, twice at most, and then gives no value, so the frequency-plan
 rows at ss stand in signoff/pending with the operating point's margin, which comes next.
 
+Under supply ripple the deviation rose from 17 MHz/V at 1 MHz to 272 MHz/V at 200 MHz on the
+design before the band bank (`make ripple`), so the supply must be filtered above about 10 MHz
+until the centre-tap regulator is in. The datasheet gives the curve.
+
 ### Adaptive bias
 
 | Corner | Amplitude before the hand-over (V) | After (V) | Gain | vbias settling (ns) | vref kick (mV) |
 |---|---|---|---|---|---|
-| tt | 0.704 | 0.824 | 1.17 | 78 | 1022 |
-| ss | 0.676 | 0.713 | 1.06 | 91 | 871 |
-| ff | 0.726 | 0.890 | 1.23 | 68 | 1165 |
+| tt | 0.702 | 0.805 | 1.15 | 78 | 1022 |
+| ss | 0.677 | 0.714 | 1.05 | 91 | 871 |
+| ff | 0.719 | 0.864 | 1.20 | 68 | 1167 |
 
 The start-up swing is limited by the supply and the class-C swing by the current. At ss the
-class-C swing is the smallest, because the tail node sits near 0.18 V and the tail leaves
+class-C swing is the smallest, because the tail node sits near 0.17 V and the tail leaves
 saturation at the current peaks, so the gain misses the 1.15 stretch row there.
 
 ### Pushing terms
@@ -104,12 +131,14 @@ window of osc (V), and the share of the period in which any voltage of a pair de
 
 | Corner | Pair Vdg | Pair Vds | Pair Vgs | Tail Vds | Varactor gate to body | Pair above 1.98 V |
 |---|---|---|---|---|---|---|
-| tt | 2.74 | 2.22 | 0.90 | 0.29 | 1.01 | 36 % |
-| ss | 2.37 | 2.05 | 0.93 | 0.19 | 0.97 | 26 % |
-| ff | 3.01 | 2.38 | 0.85 | 0.39 | 1.04 | 41 % |
+| tt | 2.75 | 2.18 | 0.86 | 0.26 | 0.88 | 38 % |
+| ss | 2.41 | 2.03 | 0.91 | 0.17 | 0.86 | 26 % |
+| ff | 3.01 | 2.33 | 0.81 | 0.35 | 0.89 | 44 % |
 
-The start-up overshoot is 1.00 to 1.09 times the final swing (wake). Over the whole tune range
-the varactor's gate reaches 1.96 V against its body (varactor bench, row varactor_gate).
+These are in band code 0. The start-up overshoot is 1.00 to 1.10 times the final swing (wake).
+Over the whole tune range, at each corner's largest swing with ibias and vref at the top of
+their ranges, the varactor's gate reaches 1.93 V against its body (varactor bench, row
+varactor_gate).
 
 ### Model
 
@@ -122,7 +151,7 @@ the bias settling and the restart. Its band input adds each code's capacitance a
 per drain, taken from one more driven run of the core at every code at mid tune. The model bench (row model, `python3 -m
 rhoca_measure.model_bench`) makes every parameter in its own run folder, writes them as
 rhoca_params.svh, runs the model in Icarus and then the whole circuit at mid tune. Fed with the
-small-signal capacitance instead, the model would miss by up to 1.3 % (design review, finding 9).
+small-signal capacitance instead, the model would miss by up to 1.7 % (design review, finding 9).
 The committed parameter files under model/corners were made by `make model-params` at tt, ss,
 ff and the other temperature end of each. model/rhoca_tb.sv is the self-checking testbench that
 `make check` runs in Icarus. It fails on any unknown output or NaN after the power-down reset,
@@ -136,13 +165,17 @@ row, because a fault reruns its row and the model row costs three model benches.
 ### Phase noise
 
 The phase noise is an estimate from .noise and the tank's Q (pn bench), because ngspice has no
-periodic noise analysis. It sums three terms at 1 MHz in Leeson's form: the tank's noise at
-resonance from a .noise run at the class-C DC point, times a device noise factor of 2 (1 plus
-gamma, gamma taken as 1 for the 0.15 um pair, whose channel noise is absent at that DC point
-because the pair is off there), -127.8 dBc/Hz; the varactor bias resistors through KVCO,
--127.2 dBc/Hz; and the tail node's noise at twice the resonance folded by the pair's switching,
--122.0 dBc/Hz, an upper bound that gives the tail capacitor no credit. The total is -120.0 dBc/Hz
-at tt. The loop filter's resistor on vtune is outside the macro and not included.
+periodic noise analysis. It sums four terms at 1 MHz in Leeson's form, in band code 0 at tt: the
+tank's noise at resonance from a .noise run at the class-C DC point, times a device noise factor
+of 2 (1 plus gamma, gamma taken as 1 for the 0.15 um pair, whose channel noise is absent at that
+DC point because the pair is off there), -127.4 dBc/Hz; the tail node's noise at twice the
+resonance folded by the pair's switching, -121.6 dBc/Hz, an upper bound that gives the tail
+capacitor no credit; and the varactor bias resistors with the return's 117 ohm (-140.1 dBc/Hz)
+and the stand-in's 1 kohm loop-filter resistor (-143.7 dBc/Hz), both through the large-signal
+tuning gain where the band runs at 2.50 GHz, found in the bench's own run (24.1 MHz/V at
+0.35 V; 75 MHz/V small-signal). The total is -120.5 dBc/Hz. In the band that the calibration
+chooses at tt the loop locks at 1.37 V with 358 MHz/V, which raises the last two terms by about
+23 dB and the total to about -115 dBc/Hz, a figure scaled from the two runs, not simulated.
 
 ## Testbenches
 
@@ -204,15 +237,33 @@ command installed on the machine. Only the
 verdict SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that
 every failing item stands in signoff/pending, which lists what is not met or not built yet.
 
-CPU time of the extracted runs, from earlier signoff sim runs that shared the machine (upper
-bounds): osc at tt 119 s with the regrouped netlist and 274 s with Magic's per-finger netlist;
-tune 441 s, wake 507 s per finger. The core bench of rhoca_core.toml took 183 s at tt on one
-thread. The model bench takes about 5.5 minutes of one core a corner, 3.6 for its block runs and
-1.4 for its whole-circuit run (tt, in the signoff run above). In that run the rows took 844 s and
-the two planted faults 305 s on 8 cores. The whole `.ci/run` took 1431 s on 8 cores on a clean
-clone of commit 0841c4c with an empty HOME. There `signoff run signoff/rhoca.toml` took 645 s for
-its rows and 294 s for its two faults and ended SIGNOFF PASS, and `signoff run
-signoff/rhoca_core.toml` ended SIGNOFF PASS.
+The whole `.ci/run` took 1800 s of wall time and 8749 CPU seconds on 8 cores on a clean clone of
+commit 7464a52 with an empty HOME. There `signoff run signoff/rhoca.toml` took 1319 s for its
+rows and 102 s for its two faults and ended SIGNOFF OPEN (the frequency-plan rows at ss pending),
+and `signoff run signoff/rhoca_core.toml` ended SIGNOFF PASS (240 s of rows, 9 s for its fault).
+The wall time is over the 25-minute aim because the tune run at ss, which ends with no value,
+takes about 1300 s on its own. Each bench's CPU seconds in that run, summed over its runs (each
+run on one thread, taken from its files' times):
+
+| Bench | Runs | CPU (s) |
+|---|---|---|
+| tune | 3 | 1979 (ss about 1300) |
+| wake | 9 | 1717 |
+| osc | 11 | 1077 |
+| model | 3 | 1055 |
+| push | 3 | 541 |
+| restart | 3 | 483 |
+| varactor | 6 | 309 |
+| pd | 1 | 96 |
+| pn | 1 | 76 |
+| handover | 3 | 53 |
+| buf | 3 | 25 |
+| tank | 3 | 1 |
+| core (rhoca_core.toml) | 5 | 1110 |
+| core_ac (rhoca_core.toml) | 3 | 4 |
+
+The faults rerun osc at tt (model-wiring fault), handover at every corner (delay-generator fault)
+and the drawn core's 2.5 GHz AC run (layout fault).
 
 ## Layout of the repository
 
