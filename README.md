@@ -190,20 +190,21 @@ pushing, restart, stress and phase-noise figures are computed by rhoca_measure f
 that each deck writes. osc, push and wake refuse a figure when the amplitude, the tail node
 (5 mV) or the tank frequency (0.5 MHz) still moves between the last two 10 ns stretches.
 
-The tune bench calibrates as a PLL would. After one wake-up it runs every band code at vtune 0 V
-and then at 1.8 V, chooses in its own control script the band with the most balanced margins among
-those with f(0) at most 2.413 GHz and f(1.8 V) at least 2.588 GHz (the largest smaller margin
-if none qualifies), and then runs that band's tuning curve in 0.3 V steps down. vtune crosses its whole range only
-upwards, in code 0, because a fall from 1.8 V to 0 V stopped the class-C oscillation at ss (see
-the design failures). At 0.9 V and 0 V the
-calibration driver, an ideal source with a 10 ns edge, is switched off the pin so that the
-loop-filter stand-in alone holds it. rhoca_measure reads the band bits and the driver's level
-from the waveform, takes the frequency over the last 5 ns of every window with a settle check
-(1 MHz between the last two 5 ns stretches at the band ends and the stand-in points, 5 MHz at the
-curve's inner points, which set only the tuning gain), makes the same choice and refuses the run if the deck chose another band.
-vvar is stiffened to about 50 ohm in this bench, because each vtune step pushes charge from the
-varactor gates into that pin. The other whole-circuit benches run in band code 0 (benches/lib/band.spice), because in the band
-chosen at tt mid tune lies under the osc_typ window.
+The tune bench calibrates as a PLL would. After one wake-up it runs every band code at vtune
+1.8 V and then at 0 V, in gray order so that each change flips one bit, with vtune falling across
+its range once. It then chooses in its own control script the band with the most balanced
+margins among those with f(0) at most 2.413 GHz and f(1.8 V) at least 2.588 GHz (the largest
+smaller margin if none qualifies), and runs that band's tuning curve in 0.3 V steps up. At 0 V
+and 0.9 V the calibration driver, an ideal source with a 10 ns edge, is switched off the pin so
+that the loop-filter stand-in alone holds it. A window in which the oscillation stopped and
+restarted is held on for 240 ns, twice at most. rhoca_measure reads the band bits and the
+driver's level from the waveform, takes the frequency over the last 5 ns of every window with a
+settle check (1 MHz between the last two 5 ns stretches at the band ends and the stand-in points,
+5 MHz at the curve's inner points, which set only the tuning gain), makes the same choice and
+refuses the run if the deck chose another band. vvar is stiffened to about 50 ohm in this bench,
+because each vtune step pushes charge from the varactor gates into that pin. The other
+whole-circuit benches run in band code 0 (benches/lib/band.spice), because in the band chosen at
+tt mid tune lies under the osc_typ window.
 
 The restart bench shorts the drains through a bench switch for 15 ns at 150 ns, in class C, and
 times the restart from the end of the short. Without the restart block the oscillation stayed
