@@ -3,13 +3,14 @@ from pathlib import Path
 import numpy as np
 
 from .measures import settled_frequency
+from .phase_noise import LOCK_FREQUENCY
 from .waveform import MeasureError, read_wrdata
 
 CODES = 8
 LOW_TARGET = 2.413e9
 HIGH_TARGET = 2.588e9
-LOCK_FREQUENCY = 2.5e9
 TUNE_TOP = 1.8
+MID_TUNE = 0.9
 STRETCH = 5e-9
 
 # 1 MHz between the last two 5 ns stretches is 0.04 % of the frequency, a fifth of the
@@ -86,6 +87,9 @@ def measure_tune(directory, vdd):
     time = record.time
     differential = record["dp"] - record["dn"]
 
+    top_level = round(TUNE_TOP / LEVEL_RESOLUTION)
+    mid_level = round(MID_TUNE / LEVEL_RESOLUTION)
+
     windows = {}
     for start, stop, state in _segments(time, _control_states(record, vdd)):
         code, level, driven = state
@@ -94,7 +98,7 @@ def measure_tune(directory, vdd):
                 f"tune.dat: code {code} at {level * LEVEL_RESOLUTION:g} V lasts only "
                 f"{(stop - start) * 1e9:.1f} ns")
         label = f"code {code} at {level * LEVEL_RESOLUTION:g} V{'' if driven else ' on the stand-in'}"
-        inner = driven and level not in (0, round(TUNE_TOP / LEVEL_RESOLUTION), round(0.9 / LEVEL_RESOLUTION))
+        inner = driven and level not in (0, top_level, mid_level)
         bound = CURVE_DRIFT if inner else FREQUENCY_DRIFT
         try:
             value = settled_frequency(time, differential, stop, bound, STRETCH)
@@ -102,7 +106,6 @@ def measure_tune(directory, vdd):
             raise MeasureError(f"tune.dat {label}: {error}") from None
         windows.setdefault(state, []).append(value)
 
-    top_level = round(TUNE_TOP / LEVEL_RESOLUTION)
     tops, bottoms = {}, {}
     for code in range(CODES):
         for level, ends in ((top_level, tops), (0, bottoms)):
