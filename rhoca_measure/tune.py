@@ -1,8 +1,9 @@
+import sys
 from pathlib import Path
 
 import numpy as np
 
-from .measures import settled_frequency
+from .measures import edges, settled_frequency
 from .phase_noise import LOCK_FREQUENCY
 from .waveform import MeasureError, read_wrdata
 
@@ -24,6 +25,17 @@ CURVE_DRIFT = 5e6
 # a level under 1 mV is the same drive level
 LEVEL_RESOLUTION = 1e-3
 
+# a window counts only with class c settled over its last 20 ns (or the whole of a shorter one):
+# done high, vbias within 10 mV of the reference and the tank swinging, and with no restart since
+# the window opened
+SETTLE_SPAN = 20e-9
+BIAS_ERROR = 10e-3
+MIN_SWING = 1.0
+
+# the swing over the last 5 ns against the first 5 ns of the last 20 ns, which catches a class-c
+# point that is still dying once vbias has settled
+SWING_DRIFT = 0.01
+
 
 def _segments(time, states):
     """(start, stop, state) of each stretch over which the control state holds"""
@@ -39,6 +51,30 @@ def _control_states(record, vdd):
     levels = np.round(record["drive"] / LEVEL_RESOLUTION).astype(int)
     driven = record["driver_on"] > 0.5
     return list(zip(codes.tolist(), levels.tolist(), driven.tolist()))
+
+
+def window_fault(record, start, stop, vdd):
+    """Why the window from start to stop does not count, or None where it does."""
+    time = record.time
+    opened = (time >= start) & (time <= stop)
+    if np.max(record["restart"][opened]) > vdd / 2:
+        return "a restart fired"
+    if np.min(record["done"][(time >= max(stop - SETTLE_SPAN, start)) & (time <= stop)]) < vdd / 2:
+        return "done low"
+    differential = record["dp"] - record["dn"]
+    last = np.ptp(differential[(time >= stop - STRETCH) & (time <= stop)])
+    if last < MIN_SWING:
+        return f"{last:.2f} V peak to peak across the drains"
+    earliest = max(stop - SETTLE_SPAN, start)
+    settled = (time >= earliest) & (time <= stop)
+    error = record["vbias"][settled] - record["vref"][settled]
+    worst = error[np.argmax(np.abs(error))]
+    if abs(worst) > BIAS_ERROR:
+        return f"vbias {worst * 1e3:+.1f} mV from vref"
+    earlier = np.ptp(differential[(time >= earliest) & (time <= earliest + STRETCH)])
+    if abs(last - earlier) > SWING_DRIFT * last:
+        return f"swing moved {100 * (last - earlier) / last:+.1f} % in 15 ns"
+    return None
 
 
 def choose_band(bottoms, tops):
@@ -83,13 +119,15 @@ def locking_gain(levels, frequencies, target=LOCK_FREQUENCY):
 
 def measure_tune(directory, vdd):
     record = read_wrdata(Path(directory) / "tune.dat")
-    record.require("dp", "dn", "band0", "band1", "band2", "drive", "driver_on")
+    record.require("dp", "dn", "band0", "band1", "band2", "drive", "driver_on",
+                   "done", "restart", "vbias", "vref")
     time = record.time
     differential = record["dp"] - record["dn"]
 
     top_level = round(TUNE_TOP / LEVEL_RESOLUTION)
     mid_level = round(MID_TUNE / LEVEL_RESOLUTION)
 
+    # every window's frequency, or None for one that does not count
     windows = {}
     for start, stop, state in _segments(time, _control_states(record, vdd)):
         code, level, driven = state
@@ -98,14 +136,21 @@ def measure_tune(directory, vdd):
                 f"tune.dat: code {code} at {level * LEVEL_RESOLUTION:g} V lasts only "
                 f"{(stop - start) * 1e9:.1f} ns")
         label = f"code {code} at {level * LEVEL_RESOLUTION:g} V{'' if driven else ' on the stand-in'}"
-        inner = driven and level not in (0, top_level, mid_level)
-        bound = CURVE_DRIFT if inner else FREQUENCY_DRIFT
-        try:
-            value = settled_frequency(time, differential, stop, bound, STRETCH)
-        except MeasureError as error:
-            raise MeasureError(f"tune.dat {label}: {error}") from None
+        fault = window_fault(record, start, stop, vdd)
+        value = None
+        if fault is None:
+            inner = driven and level not in (0, top_level, mid_level)
+            bound = CURVE_DRIFT if inner else FREQUENCY_DRIFT
+            try:
+                value = settled_frequency(time, differential, stop, bound, STRETCH)
+            except MeasureError as error:
+                fault = str(error)
+        if fault is not None:
+            print(f"tune.dat {label}, {start * 1e9:.1f} to {stop * 1e9:.1f} ns, does not count: "
+                  f"{fault}", file=sys.stderr)
         windows.setdefault(state, []).append(value)
 
+    # the search's windows come first, each code once at either end
     tops, bottoms = {}, {}
     for code in range(CODES):
         for level, ends in ((top_level, tops), (0, bottoms)):
@@ -113,51 +158,70 @@ def measure_tune(directory, vdd):
             if not found:
                 raise MeasureError(
                     f"tune.dat: code {code} never runs at {level * LEVEL_RESOLUTION:g} V")
-            ends[code] = found[0]
+            if found[0] is not None:
+                ends[code] = found[0]
 
-    chosen, covers = choose_band(bottoms, tops)
+    held = sorted(set(tops) & set(bottoms))
+    figures = {"restarts": len(edges(time, record["restart"], vdd, "rising")),
+               "windows_missed": sum(value is None for values in windows.values() for value in values),
+               "bands_held": len(held)}
+    if not held:
+        raise MeasureError("tune.dat: no code held class c at both ends of the tune range")
+    chosen, covers = choose_band({code: bottoms[code] for code in held},
+                                 {code: tops[code] for code in held})
     curve_codes = {code for (code, level, driven) in windows if level not in (0, top_level)}
     if curve_codes != {chosen}:
         raise MeasureError(
             f"tune.dat: the tuning curve runs in code {sorted(curve_codes)}, "
             f"the search chooses code {chosen}")
+    figures.update({"band": chosen, "band_covers": int(covers)})
+    for code in range(CODES):
+        if code in bottoms:
+            figures[f"f_code{code}_low_ghz"] = bottoms[code] * 1e-9
+        if code in tops:
+            figures[f"f_code{code}_high_ghz"] = tops[code] * 1e-9
 
-    curve = {level: values[-1] for (code, level, driven), values in windows.items()
-             if code == chosen and driven}
+    # band figures only where every band end held
+    if len(held) == CODES:
+        figures["overlap_min_pct"] = min(
+            100 * (tops[code + 1] - bottoms[code]) / bottoms[code] for code in range(CODES - 1))
+        last = CODES - 1
+        figures["lowest_range_less_step_pct"] = 100 * (
+            tops[last] / bottoms[last] - bottoms[last - 1] / bottoms[last])
+
+    # the chosen band's figures only where every one of its windows counted
+    chosen_windows = {(level, driven): values for (code, level, driven), values in windows.items()
+                      if code == chosen}
+    missed = sum(value is None for values in chosen_windows.values() for value in values)
+    figures["band_windows_missed"] = missed
+    if missed:
+        return figures
+
+    curve = {level: values[-1] for (level, driven), values in chosen_windows.items() if driven}
     levels = sorted(curve)
     frequencies = [curve[level] for level in levels]
     volts = [level * LEVEL_RESOLUTION for level in levels]
+    figures["f_low_ghz"] = min(frequencies) * 1e-9
+    figures["f_high_ghz"] = max(frequencies) * 1e-9
+
     # a band that misses the window may not reach the locking frequency at all
-    lock = None
     if min(frequencies) <= LOCK_FREQUENCY <= max(frequencies):
         lock, gain, ratio = locking_gain(volts, frequencies)
+        figures["vtune_lock_v"] = lock
+        figures["kvco_lock_mhz_per_v"] = gain * 1e-6
+        figures["kvco_ratio"] = ratio
 
     deviations = []
-    for (code, level, driven), values in windows.items():
+    for (level, driven), values in chosen_windows.items():
         if not driven:
-            ideal = windows.get((code, level, True))
+            ideal = chosen_windows.get((level, True))
             if not ideal:
                 raise MeasureError(
-                    f"tune.dat: code {code} at {level * LEVEL_RESOLUTION:g} V runs on the "
+                    f"tune.dat: code {chosen} at {level * LEVEL_RESOLUTION:g} V runs on the "
                     "stand-in but never from the driver")
             deviations.append((level, 100 * (values[-1] - ideal[-1]) / ideal[-1]))
     if len(deviations) < 2:
         raise MeasureError("tune.dat: the stand-in runs at fewer than two vtune levels")
-
-    figures = {"band": chosen, "band_covers": int(covers),
-               "f_low_ghz": min(frequencies) * 1e-9, "f_high_ghz": max(frequencies) * 1e-9}
-    for code in range(CODES):
-        figures[f"f_code{code}_low_ghz"] = bottoms[code] * 1e-9
-        figures[f"f_code{code}_high_ghz"] = tops[code] * 1e-9
-    figures["overlap_min_pct"] = min(
-        100 * (tops[code + 1] - bottoms[code]) / bottoms[code] for code in range(CODES - 1))
-    last = CODES - 1
-    figures["lowest_range_less_step_pct"] = 100 * (
-        tops[last] / bottoms[last] - bottoms[last - 1] / bottoms[last])
-    if lock is not None:
-        figures["vtune_lock_v"] = lock
-        figures["kvco_lock_mhz_per_v"] = gain * 1e-6
-        figures["kvco_ratio"] = ratio
     for level, deviation in sorted(deviations):
         volts = f"{level * LEVEL_RESOLUTION:.1f}".replace(".", "v")
         figures[f"standin_dev_{volts}_pct"] = deviation

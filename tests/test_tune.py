@@ -79,7 +79,11 @@ def schedule(phase_code=3, standin_shift=0.001):
     return rows
 
 
-def write_run(path, rows, segment=SEGMENT, drop=None, creep=None):
+def write_run(path, rows, segment=SEGMENT, drop=None, creep=None, restart=(), bias=None,
+              sink=None):
+    """restart: segments with a restart pulse at their middle; bias: (segment, offset in V) held
+    on vbias over that segment's second half; sink: (segment, share) by which the swing falls
+    over that segment's last 5 ns"""
     step = 2e-12
     time = np.arange(0, segment * len(rows), step)
     index = np.minimum((time // segment).astype(int), len(rows) - 1)
@@ -91,11 +95,25 @@ def write_run(path, rows, segment=SEGMENT, drop=None, creep=None):
         inside = index == number
         frequency = frequency + inside * rate * (time - number * segment)
     phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(frequency[:-1] * step)))
+    into = time - index * segment
+    pulse = np.zeros_like(time)
+    for number in restart:
+        pulse[(index == number) & (np.abs(into - segment / 2) < 0.5 * NS)] = VDD
+    vbias = np.full_like(time, 0.552)
+    if bias:
+        number, offset = bias
+        vbias[(index == number) & (into > segment / 2)] += offset
+    amplitude = np.full_like(time, 0.7)
+    if sink:
+        number, share = sink
+        amplitude[(index == number) & (into > segment - 5 * NS)] *= 1 - share
     vectors = {
-        "dp": VDD + 0.7 * np.sin(phase), "dn": VDD - 0.7 * np.sin(phase),
+        "dp": VDD + amplitude * np.sin(phase), "dn": VDD - amplitude * np.sin(phase),
         "vtune_pin": level,
         "band0": VDD * (code % 2), "band1": VDD * ((code // 2) % 2), "band2": VDD * (code // 4),
         "drive": level, "driver_on": driven,
+        "done": np.full_like(time, VDD), "restart": pulse, "vbias": vbias,
+        "vref": np.full_like(time, 0.55),
     }
     if drop:
         del vectors[drop]
@@ -181,6 +199,95 @@ def test_tune_command_drift_bounds(tmp_path, level, accepted):
     # 2 MHz per 5 ns: inside the inner points' bound, outside the band ends'
     write_run(tmp_path / "tune.dat", rows, creep=(number, 2e6 / 5e-9))
     result = command(tmp_path)
-    assert (result.returncode == 0) == accepted, result.stderr
+    values = figures(result)
+    assert values["band_windows_missed"] == (0 if accepted else 1)
+    assert ("f_low_ghz" in values) == accepted
     if not accepted:
         assert "not settled" in result.stderr
+
+
+# windows that do not count
+
+def search_row(rows, code, level):
+    return next(k for k, row in enumerate(rows) if row[:3] == (code, level, True))
+
+
+def test_tune_command_drops_a_window_with_a_restart(tmp_path):
+    rows = schedule(phase_code=4)
+    write_run(tmp_path / "tune.dat", rows, restart=[search_row(rows, 3, 0.0)])
+    values = figures(command(tmp_path))
+    # code 3, the most balanced, no longer holds its low end, so code 4 is chosen
+    assert values["band"] == 4
+    assert values["restarts"] == 1
+    assert values["windows_missed"] == 1
+    assert values["bands_held"] == 7
+    assert "f_code3_low_ghz" not in values
+    assert values["f_code3_high_ghz"] == pytest.approx(2.62, rel=2e-4)
+    assert values["f_low_ghz"] == pytest.approx(2.37, rel=2e-4)
+    assert "overlap_min_pct" not in values
+    assert "lowest_range_less_step_pct" not in values
+
+
+@pytest.mark.parametrize("offset, counted", [(0.005, True), (-0.005, True), (0.009, False),
+                                             (-0.015, False)])
+def test_tune_command_bias_bound(tmp_path, offset, counted):
+    rows = schedule(phase_code=3 if counted else 4)
+    # vbias sits 2 mV over vref throughout
+    write_run(tmp_path / "tune.dat", rows, bias=(search_row(rows, 3, 0.0), offset))
+    values = figures(command(tmp_path))
+    assert values["band"] == (3 if counted else 4)
+    assert values["windows_missed"] == (0 if counted else 1)
+
+
+def test_tune_command_keeps_no_band_figure_after_a_restart_in_the_band(tmp_path):
+    rows = schedule()
+    curve_row = next(k for k, row in enumerate(rows) if row[:3] == (3, 0.6, True))
+    write_run(tmp_path / "tune.dat", rows, restart=[curve_row])
+    values = figures(command(tmp_path))
+    assert values["band"] == 3
+    assert values["band_windows_missed"] == 1
+    for name in ("f_low_ghz", "f_high_ghz", "kvco_ratio", "standin_dev_pct"):
+        assert name not in values
+    assert values["overlap_min_pct"] == pytest.approx(100 * (2.62 - 2.44) / 2.44, rel=1e-3)
+
+
+def test_tune_command_fails_when_no_band_holds(tmp_path):
+    rows = schedule()
+    write_run(tmp_path / "tune.dat", rows,
+              restart=[search_row(rows, code, 0.0) for code in range(8)])
+    result = command(tmp_path)
+    assert result.returncode != 0
+    assert "no code held" in result.stderr
+
+
+@pytest.mark.parametrize("share, counted", [(0.005, True), (-0.005, True), (0.015, False),
+                                            (-0.015, False)])
+def test_tune_command_swing_drift(tmp_path, share, counted):
+    rows = schedule(phase_code=3 if counted else 4)
+    write_run(tmp_path / "tune.dat", rows, sink=(search_row(rows, 3, 0.0), share))
+    values = figures(command(tmp_path))
+    assert values["band"] == (3 if counted else 4)
+    assert values["windows_missed"] == (0 if counted else 1)
+
+
+def test_tune_command_drops_a_window_with_done_low(tmp_path):
+    rows = schedule(phase_code=4)
+    path = tmp_path / "tune.dat"
+    write_run(path, rows)
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    column = names.index("done")
+    number = search_row(rows, 3, 0.0)
+    # done low over the last 2 ns of code 3's window at 0 V
+    kept = [lines[0]]
+    for line in lines[1:]:
+        fields = line.split()
+        time = float(fields[0])
+        if number * SEGMENT + SEGMENT - 2 * NS < time < (number + 1) * SEGMENT:
+            fields[column] = "0"
+        kept.append(" ".join(fields))
+    path.write_text("\n".join(kept) + "\n")
+    values = figures(command(tmp_path))
+    assert values["band"] == 4
+    assert values["windows_missed"] == 1
+    assert values["restarts"] == 0
