@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit work, a second review of the plan added one case, a
 review of the first landed circuit added findings 13 to 24, a review of the signed-off circuit
-added 25 to 33, and a review of the plan's next steps added 34 to 38.
+added 25 to 33, a review of the plan's next steps added 34 to 38, a review of the banked core
+added 39 to 43, and a review of the plan for the tank's repairs and the amplitude calibration
+added 44 to 48.
 Each finding below gives the failing case as found, its severity, the fix or the reason for none,
 the test or run that covers it, and its outcome so far. Figures are from the schematic, from the
 signoff runs named in the README (extracted core from finding 12 on) unless another run is named.
@@ -188,19 +190,19 @@ signoff runs named in the README (extracted core from finding 12 on) unless anot
      - serious
      - An operating point with margin against vref 0.55 V +/-10 % and ibias 110 uA +/-15 % at every corner.
      - Rows at both pin ends with the tail's headroom and the restart count.
-     - Open. It belongs to the work on the operating point's margin and the supply, which comes next; listed in signoff/pending.
+     - Open. It belongs to the work on the operating point's margin and the supply, which comes after the tank's repairs and the amplitude calibration; listed in signoff/pending.
    * - 26
      - A 10 % supply droop in 1 ns stops the oscillation at every corner for 20 to 38 ns.
      - serious
      - A regulated centre tap (rhoca_supply).
      - Supply step rows, down and up, at every corner.
-     - Open. It belongs to the work on the operating point's margin and the supply, which comes next; listed in signoff/pending.
+     - Open. It belongs to the work on the operating point's margin and the supply, which comes after the tank's repairs and the amplitude calibration; listed in signoff/pending.
    * - 27
      - Supply ripple moves the frequency up to 272 MHz/V at 200 MHz.
      - serious
      - The same regulator, with the band bank's lower tuning gain.
      - Ripple rows at 10, 30, 100 and 200 MHz at tt.
-     - Open. It belongs to the work on the operating point's margin and the supply, which comes next; listed in signoff/pending.
+     - Open. It belongs to the work on the operating point's margin and the supply, which comes after the tank's repairs and the amplitude calibration; listed in signoff/pending.
    * - 28
      - The frequency depends on the loop filter's impedance at 2f0: 50 pF on the vtune pin moved the ff low end from 2.448 to 2.490 GHz.
      - serious
@@ -224,13 +226,13 @@ signoff runs named in the README (extracted core from finding 12 on) unless anot
      - moderate
      - A local discharge of vbias towards the class-C level before the transmission gate makes.
      - Row on the vref pin's peak deviation.
-     - Open. It belongs to the work on the operating point's margin and the supply, which comes next; listed in signoff/pending.
+     - Open. It belongs to the work on the operating point's margin and the supply, which comes after the tank's repairs and the amplitude calibration; listed in signoff/pending.
    * - 32
      - A restart overshoots to 1.55 times the final swing.
      - moderate
      - Bound the start-up swing on every path into class C.
      - Row on the overshoot from the restart bench.
-     - Open. It belongs to the work on the operating point's margin and the supply, which comes next; listed in signoff/pending.
+     - Open. It belongs to the work on the operating point's margin and the supply, which comes after the tank's repairs and the amplitude calibration; listed in signoff/pending.
    * - 33
      - The pn estimate used a small-signal tuning gain of 109 MHz/V, and the tune bench had no settle check.
      - moderate
@@ -248,7 +250,7 @@ signoff runs named in the README (extracted core from finding 12 on) unless anot
      - serious
      - Transmission gate open in power-down, a discharge that stops at vref by a MOS comparison.
      - wake with pd raised during start-up; row on the vref pin's deviation.
-     - Open. It belongs to the work on the operating point's margin and the supply, which comes next; listed in signoff/pending.
+     - Open. It belongs to the work on the operating point's margin and the supply, which comes after the tank's repairs and the amplitude calibration; listed in signoff/pending.
    * - 36
      - With ibias 15 % high the varactor gate would reach 2.03 V.
      - serious
@@ -260,10 +262,70 @@ signoff runs named in the README (extracted core from finding 12 on) unless anot
      - serious
      - A regulator referred to vvar.
      - Ripple and push rows; the regulator's stability.
-     - Open. It belongs to the work on the operating point's margin and the supply, which comes next; listed in signoff/pending.
+     - Open. It belongs to the work on the operating point's margin and the supply, which comes after the tank's repairs and the amplitude calibration; listed in signoff/pending.
    * - 38
      - The next steps would add about 3,900 CPU seconds to CI.
      - serious
      - One tune run per corner serves the band search, the margins, every band's ends, the tuning gain and the stand-in check; faults aim at short rows.
      - .ci/run prints wall and CPU seconds; the README lists each bench's CPU time.
      - Met for CPU: 8749 CPU seconds with the band search, the stand-in check and the tuning gain in one tune run per corner. The README lists each bench's CPU time.
+   * - 39
+     - At ss, -40 C in code 7 at vtune 0 class C has no stable point with nominal pins: the tail's headroom falls below zero as vbias settles to vref, the oscillation dies about 210 ns after pd falls and the restart re-arms it into the same collapse.
+     - serious
+     - Tail current that follows the band code, so that the weakest state (the lowest frequency, where the tank's resistance is lowest) keeps its swing and headroom.
+     - osc-type runs in the weakest state at every corner, 600 ns with no restart; rows on the swing and the tail's headroom there.
+     - Open. It belongs to the tank's repairs, which come next; listed in signoff/pending. The tune run at ss on commit 2f56d19 (``signoff sim signoff/rhoca.toml tune --corner ss``) shows the same collapse: every code holds at vtune 1.8 V, only code 1 holds at 0 V, with 7 restarts and 9 windows missed.
+   * - 40
+     - No row sees the weakest state, and the tune bench counted a window once done had been high for 100 ns, so it could read a state about to collapse; its 240 ns extensions cost about 1,300 s at ss.
+     - serious
+     - A tune window counts only with no restart since it opened, vbias within 10 mV of vref, a swing over 1 V that drifts less than 1 % over 20 ns and a settled frequency; the extensions are gone. Rows at the weakest state belong to the tank's repairs.
+     - tune prints restarts, windows_missed and bands_held; tests/test_tune.py plants a restart, a vbias off vref, a sinking swing and done low.
+     - The window rules are built and their tests pass. In the tune runs on commit 2f56d19 at tt and ff every window counted with no restart and none missed, and at ss the bench printed 7 restarts and 9 windows missed and gave no value, as it must. The tune run at ss took 1,126 CPU seconds, against about 1,300 with the extensions. The rows at the weakest state are open with 39.
+   * - 41
+     - The pending rows' best figure at ss came from a refused run on an earlier tree with 1.7 kohm varactor bias.
+     - moderate
+     - Best figures restated from a run of the built design, with the run named.
+     - signoff/pending, from the tune run at ss named there.
+     - Met: the seven frequency-plan rows at ss give the built core's best figure from that run.
+   * - 42
+     - The chosen band's tuning gain varies 20 to 35 times and its mid tune sits near its bottom, because with source, drain and well tied the varactor unit's C-V forces vvar to 1.52 V and puts the transition above vtune 0.9 V; the whole-circuit benches run in code 0.
+     - serious
+     - Varactors with source and drain on vss and the well on vtune, in groups on staggered gate levels; band chosen at a fixed vtune.
+     - varactor bench per group at every corner; kvco_ratio as an own row; osc_typ in the band chosen at tt.
+     - Open. It belongs to the tank's repairs, which come next; listed in signoff/pending (kvco_ratio_target, nominal_band).
+   * - 43
+     - The 40.5 pF return takes about 10,100 um2, and behind the stand-in's 1 kohm it is a time constant near 51 ns that the port table doesn't state.
+     - moderate
+     - Size the return by the vtune_standin row; state the pin's capacitance and series resistance.
+     - vtune_standin with the smaller return; a vtune-step row at tt.
+     - Open. It belongs to the tank's repairs, which come next.
+   * - 44
+     - A tail segment switched on by a band step or the calibration's search pulls vtail about 0.1 V down while ibias refills the tail gate node, and class C dies.
+     - serious
+     - Switch the ratio on the mirror's diode side, or precharge each segment's gate before it joins.
+     - Class-C run stepping each band bit both ways at tt, ss and ff, printing vtail's dip and the lowest swing, passing only with no restart.
+     - Open. It belongs to the tank's repairs (the band's tail), which come next, and to the amplitude calibration (its code).
+   * - 45
+     - A single-ended peak detector reads the centre tap plus the swing, and the 2f0 common mode moves it by up to 23 %.
+     - serious
+     - Detect the peak of dp - dn, AC-coupled and biased from vvar.
+     - amp bench with the centre tap moved and the 2f0 at two phases; cal bench at 1.62 and 1.98 V.
+     - Open. It belongs to the amplitude calibration, which comes after the tank's repairs.
+   * - 46
+     - The calibrated code moves the frequency by more than the band margin (about -41 MHz at ff with the pins high).
+     - serious
+     - Choose the band, calibrate in it, re-check the band; margins judged at both codes.
+     - tune or cal bench printing both codes' ends at ff (pins high) and ss (pins low).
+     - Open. It belongs to the amplitude calibration, which comes after the tank's repairs.
+   * - 47
+     - At ss with the pins low the calibration's trials leave the tail without headroom and kill class C.
+     - serious
+     - A comparison of the tail node against a replica of its saturation voltage plus 50 mV; trials never under the last code that passed.
+     - cal bench at ss with the pins low, then vtune stepped to 0 V, with no restart and 50 mV of headroom.
+     - Open. It belongs to the amplitude calibration, which comes after the tank's repairs.
+   * - 48
+     - With source and drain on vss the varactor's gate-to-source is the whole gate voltage and would pass 1.98 V at a reset code that holds ss.
+     - serious
+     - Upper gate level at or below about 1.4 V; the reset code bounded at ff.
+     - varactor bench at vtune 0 and 1.8 V at each corner's largest swing printing gate-to-source; osc at ff with the pins high printing the pair's drain-to-gate.
+     - Open. It belongs to the tank's repairs (the varactors) and to the amplitude calibration (the reset code).

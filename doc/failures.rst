@@ -205,3 +205,17 @@ Differential measure in a control script
 ----------------------------------------
 ngspice rejects ``meas ... when v(xdut.dp,xdut.dn)=0`` with hierarchical nodes in a control
 script. The tune and pn benches measure a vector made with ``let`` instead.
+
+Tune windows counted on a dying class-C point
+---------------------------------------------
+The tune bench accepted a window once done had been high for 100 ns with more than 1 V of
+differential swing. At ss, -40 C, after each re-arm and hand-over, vbias settles from the
+start-up level towards vref, the swing sinks by about 1.5 % in 15 ns and class C dies 150 to
+200 ns after the hand-over; a window read in that time gives a frequency of a state that does
+not last. The 240 ns extensions past a restart made the ss run about 1,300 CPU seconds and still
+gave no value. A window now counts only if the restart has not fired since it opened, done is
+high, vbias is within 10 mV of vref, the swing is over 1 V and has drifted less than 1 % over its
+last 20 ns, and the frequency is settled; a window that fails is held on for 40 ns at most five
+times, and a restart gives it up at once. At ss the bench now reports which codes hold at both
+ends and the restart count instead of a frequency from a collapsing state; the collapse itself
+is finding 39 of the design review and belongs to the tank's repairs.

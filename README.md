@@ -196,15 +196,20 @@ its range once. It then chooses in its own control script the band with the most
 margins among those with f(0) at most 2.413 GHz and f(1.8 V) at least 2.588 GHz (the largest
 smaller margin if none qualifies), and runs that band's tuning curve in 0.3 V steps up. At 0 V
 and 0.9 V the calibration driver, an ideal source with a 10 ns edge, is switched off the pin so
-that the loop-filter stand-in alone holds it. A window in which the oscillation stopped and
-restarted is held on for 240 ns, twice at most. rhoca_measure reads the band bits and the
-driver's level from the waveform, takes the frequency over the last 5 ns of every window with a
-settle check (1 MHz between the last two 5 ns stretches at the band ends and the stand-in points,
-5 MHz at the curve's inner points, which set only the tuning gain), makes the same choice and
-refuses the run if the deck chose another band. vvar is stiffened to about 50 ohm in this bench,
-because each vtune step pushes charge from the varactor gates into that pin. The other
-whole-circuit benches run in band code 0 (benches/lib/band.spice), because in the band chosen at
-tt mid tune lies under the osc_typ window.
+that the loop-filter stand-in alone holds it. A window counts only when class C has settled over
+its last 20 ns (done high, vbias within 10 mV of the reference, the swing within 1 % of its value
+15 ns earlier) and no restart has fired since it opened. An unsettled window is held on in 40 ns
+steps, five at most, and a window with a restart is given up at once, so a band whose class-C
+point dies at one end is left out of the choice. rhoca_measure reads the band bits, the driver's
+level, done, the restart pulse and vbias from the waveform, judges every window in the same way,
+takes the frequency over the last 5 ns of every window that counts with a settle check (1 MHz
+between the last two 5 ns stretches at the band ends and the stand-in points, 5 MHz at the
+curve's inner points, which set only the tuning gain), makes the same choice and refuses the run
+if the deck chose another band. It prints the restart count, the windows that did not count,
+and the band figures only where every window that they need counted. vvar is stiffened to
+about 50 ohm in this bench, because each vtune step pushes charge from the varactor gates into
+that pin. The other whole-circuit benches run in band code 0 (benches/lib/band.spice), because
+in the band chosen at tt mid tune lies under the osc_typ window.
 
 The restart bench shorts the drains through a bench switch for 15 ns at 150 ns, in class C, and
 times the restart from the end of the short. Without the restart block the oscillation stayed
