@@ -5,7 +5,7 @@ tune: band search and tuning curve of the chosen band, one wake-up
 
 vsup vdd 0 {vdd}
 vpd pd_src 0 pwl(0 {vdd} 2n {vdd} 2.2n 0)
-vtune vtune_src 0 1.8
+vtune vtune_src 0 0.9
 .csparam vsupply={vdd}
 
 * the varactor reference stiffened to about 50 ohm, because each vtune step kicks vvar through the
@@ -15,7 +15,7 @@ rvar_stiff vvar_ideal vvar_out 50
 * calibration driver, an ideal source switched onto the vtune pin beside the loop-filter stand-in
 * its level moves with a 10 ns time constant, as a calibration dac's output would; a step of 1.8 V
 * in a few ps stopped the class-c oscillation at ss
-vdrive drive_set 0 1.8
+vdrive drive_set 0 0.9
 rdrive drive_set drive_src 1k
 cdrive drive_src 0 10p
 edrive drive_out 0 drive_src 0 1
@@ -23,10 +23,10 @@ vdrive_on drive_on 0 1
 sdrive drive_out vtune drive_on 0 drive_switch
 .model drive_switch sw vt=0.5 vh=0.1 ron=0.1 roff=1e12
 
-* the search runs as a coarse calibration would: every code at vtune 1.8 V and then at 0 V, the
-* band with the most balanced margins among those that hold both ends chosen here, then its tuning
-* curve and the stand-in checks
-* codes follow a gray sequence, so a change flips one bit, and vtune falls across its range once
+* the band is chosen as a coarse calibration would choose it: every code at vtune 0.9 V, the code
+* nearest 2.50 GHz there; then every code at 0 V and at 1.8 V for the band table, and the chosen
+* band's curve downwards from 1.6 V with the stand-in checks at 0.9 V and 0 V
+* codes follow a gray sequence, so a change flips one bit, and vtune crosses its range once each way
 * a window counts only with class c settled over its last 20 ns (done high, vbias within 10 mV of
 * vref, the swing within 1 % of its value 15 ns earlier, the frequency settled) and no restart
 * since it opened; an unsettled one is held on in 40 ns steps, five at most, as a calibration waits
@@ -44,26 +44,31 @@ save drive_set drive_on
 alter vband0 dc = 0
 alter vband1 dc = 0
 alter vband2 dc = 0
+alter vtune dc = 0.9
+alter vdrive dc = 0.9
 compose gray values 0 1 3 2 6 7 5 4
-compose curve_levels values 0 0 0.3 0.6 0.9 0.9 1.2 1.5
-compose curve_driven values 1 0 1 1 1 0 1 1
-compose curve_lengths values 35n 20n 35n 35n 75n 20n 45n 45n
+compose curve_levels values 1.6 1.25 0.9 0.9 0.55 0.2 0 0
+compose curve_driven values 1 1 1 0 1 1 1 0
+compose curve_lengths values 45n 45n 45n 20n 45n 45n 45n 20n
 let codes = 8
+let f_mid = 0*vector(codes)
 let f_top = 0*vector(codes)
 let f_bottom = 0*vector(codes)
+let held_mid = 0*vector(codes)
 let held_top = 0*vector(codes)
 let held_bottom = 0*vector(codes)
 let half = vsupply/2
 let chosen = -1
 
-* windows 0 to 15 search, code gray[k] at 1.8 V and then gray[15 - k] at 0 V; 16 to 23 the curve
+* windows 0 to 7 search at 0.9 V in gray order, 8 to 15 the bottom ends back, 16 to 23 the top
+* ends, 24 to 31 the chosen band's curve
 let opened = 0
 let until = 130n
 let bound = 1e6
 stop when time > 130n
 tran 5p 5000n 0 4p
 let k = 0
-while k lt 24
+while k lt 32
   let holds = 0
   let valid = 0
   while holds le 5
@@ -124,69 +129,55 @@ while k lt 24
 
   * frequency over the window's last 12 ns, from whole periods of dp - dn
   if valid eq 1
-    if k lt 16
+    if k lt 24
       let from = until - 12n
       let differential = v(xdut.dp) - v(xdut.dn)
       meas tran first when differential=0 rise=1 from=$&from
       meas tran last when differential=0 rise=25 from=$&from
       if k lt 8
         let code = gray[k]
-        let f_top[code] = 24/(last - first)
-        let held_top[code] = 1
+        let f_mid[code] = 24/(last - first)
+        let held_mid[code] = 1
       else
-        let code = gray[15 - k]
-        let f_bottom[code] = 24/(last - first)
-        let held_bottom[code] = 1
+        if k lt 16
+          let code = gray[15 - k]
+          let f_bottom[code] = 24/(last - first)
+          let held_bottom[code] = 1
+        else
+          let code = gray[k - 16]
+          let f_top[code] = 24/(last - first)
+          let held_top[code] = 1
+        end
       end
     end
   end
 
-  * most balanced margins among the bands that held both ends and cover, else the largest
-  * smaller margin among those that held
-  if k eq 15
-    let best = 1e9
-    let fallback = -1
-    let fallback_margin = -1e9
+  * the code nearest 2.50 GHz at 0.9 V among those that held there
+  if k eq 7
+    let best = 1e12
     let code = 0
     while code lt codes
-      if held_top[code] * held_bottom[code] eq 1
-        let margin_low = (2.413e9 - f_bottom[code])/2.413e9
-        let margin_high = (f_top[code] - 2.588e9)/2.588e9
-        if margin_low ge 0
-          if margin_high ge 0
-            if abs(margin_low - margin_high) lt best
-              let best = abs(margin_low - margin_high)
-              let chosen = code
-            end
-          end
-        end
-        let smaller = margin_low
-        if margin_high lt margin_low
-          let smaller = margin_high
-        end
-        if smaller gt fallback_margin
-          let fallback_margin = smaller
-          let fallback = code
+      if held_mid[code] eq 1
+        if abs(f_mid[code] - 2.5e9) lt best
+          let best = abs(f_mid[code] - 2.5e9)
+          let chosen = code
         end
       end
       let code = code + 1
     end
-    if chosen lt 0
-      let chosen = fallback
-    end
-    print f_top f_bottom held_top held_bottom chosen
+    print f_mid held_mid chosen
     if chosen lt 0
       break
     end
   end
 
   * the next window's code and vtune
-  if k lt 23
-    let level = 1.8
+  if k lt 31
     let on = 1
     let length = 24n
     if k lt 7
       let next_code = gray[k + 1]
+      let level = 0.9
     else
       if k lt 15
         let next_code = gray[14 - k]
@@ -195,10 +186,18 @@ while k lt 24
           let length = 90n
         end
       else
-        let next_code = chosen
-        let level = curve_levels[k - 15]
-        let on = curve_driven[k - 15]
-        let length = curve_lengths[k - 15]
+        if k lt 23
+          let next_code = gray[k - 15]
+          let level = 1.8
+          if k eq 15
+            let length = 60n
+          end
+        else
+          let next_code = chosen
+          let level = curve_levels[k - 23]
+          let on = curve_driven[k - 23]
+          let length = curve_lengths[k - 23]
+        end
       end
     end
 

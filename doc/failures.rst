@@ -219,3 +219,18 @@ last 20 ns, and the frequency is settled; a window that fails is held on for 40 
 times, and a restart gives it up at once. At ss the bench now reports which codes hold at both
 ends and the restart count instead of a frequency from a collapsing state; the collapse itself
 is finding 39 of the design review and belongs to the tank's repairs.
+
+Power-down pulse stopping ngspice at tt
+---------------------------------------
+A 10 ns pd pulse from 51.2 to 61.2 ns (pd source corners at 51.0, 51.2, 61.2 and 61.4 ns) stopped
+ngspice at tt with 'timestep too small' at 61.2 ns, the start of the pulse's second edge. The node
+named in the message changed from run to run (the divider's reset source, the body node of the
+hand-over switch, the start-up inverter, the supply source), and every circuit node was inside the
+rails and still at that moment. The run stopped in the same way with the edge five times slower,
+with gear integration, without the divider load, and with the edge moved to 60.9 or 61.5 ns. It
+ran through with the bench's tank noise source removed, and with the edge moved by 5 ps to
+61.205 ns. The cause is the noise source (trrandom, a new value every 10 ps): a pwl corner that
+falls on its 10 ps grid gives two breakpoints a rounding error apart, and the step between them
+is too small for ngspice. No circuit node is at fault. The same pulse at ss had run through in
+the stress run that found the stop, which was not repeated here. Bench sources keep their corners off the 10 ps grid
+(odd picoseconds), and a bench run that stops fails its rows.

@@ -12,6 +12,11 @@ LOW_TARGET = 2.413e9
 HIGH_TARGET = 2.588e9
 TUNE_TOP = 1.8
 MID_TUNE = 0.9
+TARGET = 2.5e9
+
+# the tuning gain's spread is judged where the loop may lock, away from the curve's ends
+RATIO_LOW = 0.2
+RATIO_HIGH = 1.6
 STRETCH = 5e-9
 
 # 1 MHz between the last two 5 ns stretches is 0.04 % of the frequency, a fifth of the
@@ -77,28 +82,20 @@ def window_fault(record, start, stop, vdd):
     return None
 
 
-def choose_band(bottoms, tops):
-    """The code whose margins at both ends are closest among the covering codes, else the code
-    with the largest smaller margin, and whether it covers."""
-    covering, fallback = None, None
-    for code in sorted(bottoms):
-        low = (LOW_TARGET - bottoms[code]) / LOW_TARGET
-        high = (tops[code] - HIGH_TARGET) / HIGH_TARGET
-        if low >= 0 and high >= 0:
-            balance = abs(low - high)
-            if covering is None or balance < covering[0]:
-                covering = (balance, code)
-        smaller = min(low, high)
-        if fallback is None or smaller > fallback[0]:
-            fallback = (smaller, code)
-    if covering is not None:
-        return covering[1], True
-    return fallback[1], False
+def choose_band(middles, target=TARGET):
+    """The code whose frequency at the fixed mid-tune level lies nearest the target."""
+    if not middles:
+        raise MeasureError("no code held class c at mid tune")
+    return min(sorted(middles), key=lambda code: abs(middles[code] - target))
 
 
-def locking_gain(levels, frequencies, target=LOCK_FREQUENCY):
+def covers(bottom, top):
+    return bottom <= LOW_TARGET and top >= HIGH_TARGET
+
+
+def locking_gain(levels, frequencies, target=LOCK_FREQUENCY, low=RATIO_LOW, high=RATIO_HIGH):
     """vtune at the target frequency, the slope of the curve's segment there, and the ratio of
-    the largest to the smallest segment slope"""
+    the largest to the smallest segment slope between low and high"""
     order = np.argsort(levels)
     levels = np.asarray(levels, dtype=float)[order]
     frequencies = np.asarray(frequencies, dtype=float)[order]
@@ -114,7 +111,10 @@ def locking_gain(levels, frequencies, target=LOCK_FREQUENCY):
             f"{frequencies[0] * 1e-9:.4f} to {frequencies[-1] * 1e-9:.4f} GHz")
     segment = inside[0]
     lock = levels[segment] + (target - frequencies[segment]) / slopes[segment]
-    return lock, slopes[segment], slopes.max() / slopes.min()
+    span = (levels[:-1] >= low - LEVEL_RESOLUTION) & (levels[1:] <= high + LEVEL_RESOLUTION)
+    if np.count_nonzero(span) < 2:
+        raise MeasureError(f"the tuning curve has fewer than two segments within {low:g} to {high:g} V")
+    return lock, slopes[segment], slopes[span].max() / slopes[span].min()
 
 
 def measure_tune(directory, vdd):
@@ -150,34 +150,36 @@ def measure_tune(directory, vdd):
                   f"{fault}", file=sys.stderr)
         windows.setdefault(state, []).append(value)
 
-    # the search's windows come first, each code once at either end
-    tops, bottoms = {}, {}
+    # each code's first window at mid tune, then at either end
+    middles, tops, bottoms = {}, {}, {}
     for code in range(CODES):
-        for level, ends in ((top_level, tops), (0, bottoms)):
+        for level, found_at in ((mid_level, middles), (top_level, tops), (0, bottoms)):
             found = windows.get((code, level, True))
             if not found:
                 raise MeasureError(
                     f"tune.dat: code {code} never runs at {level * LEVEL_RESOLUTION:g} V")
             if found[0] is not None:
-                ends[code] = found[0]
+                found_at[code] = found[0]
 
     held = sorted(set(tops) & set(bottoms))
     figures = {"restarts": len(edges(time, record["restart"], vdd, "rising")),
                "windows_missed": sum(value is None for values in windows.values() for value in values),
                "bands_held": len(held)}
-    if not held:
-        raise MeasureError("tune.dat: no code held class c at both ends of the tune range")
-    chosen, covers = choose_band({code: bottoms[code] for code in held},
-                                 {code: tops[code] for code in held})
-    curve_codes = {code for (code, level, driven) in windows if level not in (0, top_level)}
+    chosen = choose_band(middles)
+    curve_codes = {code for (code, level, driven) in windows
+                   if level not in (0, top_level, mid_level) or not driven}
     if curve_codes != {chosen}:
         raise MeasureError(
             f"tune.dat: the tuning curve runs in code {sorted(curve_codes)}, "
             f"the search chooses code {chosen}")
-    figures.update({"band": chosen, "band_covers": int(covers)})
+    figures["band"] = chosen
+    if chosen in held:
+        figures["band_covers"] = int(covers(bottoms[chosen], tops[chosen]))
     for code in range(CODES):
         if code in bottoms:
             figures[f"f_code{code}_low_ghz"] = bottoms[code] * 1e-9
+        if code in middles:
+            figures[f"f_code{code}_mid_ghz"] = middles[code] * 1e-9
         if code in tops:
             figures[f"f_code{code}_high_ghz"] = tops[code] * 1e-9
 

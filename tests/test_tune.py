@@ -13,11 +13,16 @@ ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.8
 NS = 1e-9
 SEGMENT = 12 * NS
+GRAY = (0, 1, 3, 2, 6, 7, 5, 4)
 
-# band ends in GHz: codes 3, 4 and 5 cover 2.413 to 2.588, code 3 the most evenly
-BOTTOMS = {0: 2.52, 1: 2.48, 2: 2.44, 3: 2.39, 4: 2.37, 5: 2.34, 6: 2.31, 7: 2.28}
-TOPS = {0: 2.85, 1: 2.80, 2: 2.76, 3: 2.62, 4: 2.60, 5: 2.59, 6: 2.58, 7: 2.55}
-CURVE = {0.3: 2.41, 0.6: 2.43, 0.9: 2.46, 1.2: 2.52, 1.5: 2.60}
+# band frequencies in GHz at vtune 0, 0.9 and 1.8 V: code 5 lies nearest 2.50 GHz at 0.9 V
+BOTTOMS = {0: 2.52, 1: 2.48, 2: 2.45, 3: 2.42, 4: 2.39, 5: 2.36, 6: 2.33, 7: 2.30}
+MIDDLES = {0: 2.66, 1: 2.62, 2: 2.585, 3: 2.55, 4: 2.515, 5: 2.49, 6: 2.46, 7: 2.43}
+TOPS = {0: 2.80, 1: 2.76, 2: 2.72, 3: 2.68, 4: 2.64, 5: 2.60, 6: 2.57, 7: 2.54}
+
+# code 5's inner points: steeper from 0 to 0.2 V and flatter from 1.6 to 1.8 V than anywhere
+# inside, so a ratio that took in the ends would read 4 instead of 1.25
+CURVE = {0.2: 2.40, 0.55: 2.44, 0.9: 2.49, 1.25: 2.54, 1.6: 2.59}
 
 
 def ghz(table):
@@ -26,51 +31,60 @@ def ghz(table):
 
 # band choice
 
-def test_choice_takes_the_most_balanced_covering_band():
-    assert choose_band(ghz(BOTTOMS), ghz(TOPS)) == (3, True)
+def test_choice_takes_the_code_nearest_the_target_at_mid_tune():
+    assert choose_band(ghz(MIDDLES)) == 5
 
 
-def test_choice_in_either_order_of_balance():
-    bottoms, tops = ghz(BOTTOMS), ghz(TOPS)
-    # code 2 made the more balanced one
-    bottoms[2], tops[2] = 2.395e9, 2.615e9
-    bottoms[3], tops[3] = 2.41e9, 2.75e9
-    assert choose_band(bottoms, tops) == (2, True)
-    bottoms[2], bottoms[3] = 2.41e9, 2.395e9
-    tops[2], tops[3] = 2.75e9, 2.615e9
-    assert choose_band(bottoms, tops) == (3, True)
+def test_choice_in_either_order_and_either_side():
+    middles = ghz(MIDDLES)
+    middles[4], middles[5] = 2.507e9, 2.49e9
+    assert choose_band(middles) == 4
+    middles[4], middles[5] = 2.49e9, 2.507e9
+    assert choose_band(middles) == 5
+    # 6 MHz under the target against 7 MHz over it, and the reverse
+    middles[4], middles[5] = 2.507e9, 2.494e9
+    assert choose_band(middles) == 5
+    middles[4], middles[5] = 2.506e9, 2.493e9
+    assert choose_band(middles) == 4
 
 
-def test_choice_falls_back_to_the_largest_smaller_margin():
-    bottoms = {0: 2.50e9, 1: 2.45e9, 2: 2.42e9}
-    tops = {0: 2.80e9, 1: 2.75e9, 2: 2.58e9}
-    # code 1 misses 2.413 by 1.5 %, code 2 by 0.3 % at the low end and 0.3 % at the top
-    assert choose_band(bottoms, tops) == (2, False)
+def test_choice_needs_a_code():
+    with pytest.raises(MeasureError, match="no code held"):
+        choose_band({})
 
 
 # tuning gain at the locking point
 
 def test_locking_gain_known_curve():
-    lock, gain, ratio = locking_gain([1.8, 0.0, 0.9], [2.70e9, 2.40e9, 2.45e9])
-    assert gain == pytest.approx(0.25e9 / 0.9, rel=1e-9)
-    assert lock == pytest.approx(0.9 + 0.05e9 / (0.25e9 / 0.9), rel=1e-9)
-    assert ratio == pytest.approx(5.0, rel=1e-9)
+    levels = [1.8, 0.0, 0.9, 0.2, 1.6]
+    frequencies = [2.62e9, 2.30e9, 2.45e9, 2.40e9, 2.60e9]
+    lock, gain, ratio = locking_gain(levels, frequencies)
+    # 0.9 to 1.6 V carries 2.5 GHz with 150/0.7 MHz/V, against 50/0.7 from 0.2 to 0.9 V
+    assert gain == pytest.approx(0.15e9 / 0.7, rel=1e-9)
+    assert lock == pytest.approx(0.9 + 0.05e9 / (0.15e9 / 0.7), rel=1e-9)
+    assert ratio == pytest.approx(3.0, rel=1e-9)
 
 
-def test_locking_gain_refuses_a_fold_and_a_missed_target():
+def test_locking_gain_refuses_a_fold_a_missed_target_and_a_short_span():
     with pytest.raises(MeasureError, match="not monotonic"):
         locking_gain([0.0, 0.9, 1.8], [2.40e9, 2.55e9, 2.52e9])
     with pytest.raises(MeasureError, match="outside"):
         locking_gain([0.0, 1.8], [2.51e9, 2.70e9])
+    with pytest.raises(MeasureError, match="fewer than two segments"):
+        locking_gain([0.0, 0.9, 1.8], [2.40e9, 2.45e9, 2.70e9])
 
 
 # tune command on a made-up calibration run
 
-def schedule(phase_code=3, standin_shift=0.001):
+def schedule(phase_code=5, standin_shift=0.001):
     """(code, vtune, driven, frequency) for every window of a calibration run"""
-    rows = [(code, 0.0, True, BOTTOMS[code]) for code in reversed(range(8))]
-    rows += [(code, 1.8, True, TOPS[code]) for code in range(8)]
-    for level, frequency in sorted(CURVE.items(), reverse=True):
+    rows = [(code, 0.9, True, MIDDLES[code]) for code in GRAY]
+    rows += [(code, 0.0, True, BOTTOMS[code]) for code in reversed(GRAY)]
+    rows += [(code, 1.8, True, TOPS[code]) for code in GRAY]
+    curve = dict(CURVE) if phase_code == 5 else {
+        level: BOTTOMS[phase_code] + (TOPS[phase_code] - BOTTOMS[phase_code]) * level / 1.8
+        for level in CURVE}
+    for level, frequency in sorted(curve.items(), reverse=True):
         rows.append((phase_code, level, True, frequency))
         if level == 0.9:
             rows.append((phase_code, level, False, frequency * (1 + standin_shift)))
@@ -141,21 +155,22 @@ def figures(result):
 def test_tune_command(tmp_path):
     write_run(tmp_path / "tune.dat", schedule())
     values = figures(command(tmp_path))
-    assert values["band"] == 3
+    assert values["band"] == 5
     assert values["band_covers"] == 1
-    assert values["f_low_ghz"] == pytest.approx(2.39, rel=2e-4)
-    assert values["f_high_ghz"] == pytest.approx(2.62, rel=2e-4)
-    assert values["f_code6_low_ghz"] == pytest.approx(2.31, rel=2e-4)
-    assert values["f_code6_high_ghz"] == pytest.approx(2.58, rel=2e-4)
-    # code 3 topping 2.62 against code 2 bottoming at 2.44 is the narrowest overlap
-    assert values["overlap_min_pct"] == pytest.approx(100 * (2.62 - 2.44) / 2.44, rel=1e-3)
+    assert values["f_low_ghz"] == pytest.approx(2.36, rel=2e-4)
+    assert values["f_high_ghz"] == pytest.approx(2.60, rel=2e-4)
+    assert values["f_code6_low_ghz"] == pytest.approx(2.33, rel=2e-4)
+    assert values["f_code6_mid_ghz"] == pytest.approx(2.46, rel=2e-4)
+    assert values["f_code6_high_ghz"] == pytest.approx(2.57, rel=2e-4)
+    # code 5 topping 2.60 against code 4 bottoming at 2.39 is the narrowest overlap
+    assert values["overlap_min_pct"] == pytest.approx(100 * (2.60 - 2.39) / 2.39, rel=1e-3)
     assert values["lowest_range_less_step_pct"] == pytest.approx(
-        100 * (2.55 / 2.28 - 2.31 / 2.28), rel=1e-3)
-    # 2.5 GHz lies between 0.9 V (2.46) and 1.2 V (2.52)
-    assert values["kvco_lock_mhz_per_v"] == pytest.approx(200, rel=2e-3)
-    assert values["vtune_lock_v"] == pytest.approx(0.9 + 0.04 / 0.2, rel=2e-3)
-    # 1.2 to 1.5 V against 0 to 0.3 V
-    assert values["kvco_ratio"] == pytest.approx(0.08 / 0.02, rel=5e-3)
+        100 * (2.54 / 2.30 - 2.33 / 2.30), rel=1e-3)
+    # 2.5 GHz lies between 0.9 V (2.49) and 1.25 V (2.54)
+    assert values["kvco_lock_mhz_per_v"] == pytest.approx(50 / 0.35, rel=2e-3)
+    assert values["vtune_lock_v"] == pytest.approx(0.9 + 0.01 / (0.05 / 0.35), rel=2e-3)
+    # 0.05 GHz against 0.04 GHz per 0.35 V, the ends left out
+    assert values["kvco_ratio"] == pytest.approx(1.25, rel=5e-3)
     assert values["standin_dev_0v0_pct"] == pytest.approx(-0.1, abs=2e-3)
     assert values["standin_dev_0v9_pct"] == pytest.approx(0.1, abs=2e-3)
     assert values["standin_dev_pct"] == pytest.approx(0.1, abs=2e-3)
@@ -165,7 +180,7 @@ def test_tune_command_refuses_a_curve_in_another_band(tmp_path):
     write_run(tmp_path / "tune.dat", schedule(phase_code=4))
     result = command(tmp_path)
     assert result.returncode != 0
-    assert "chooses code 3" in result.stderr
+    assert "chooses code 5" in result.stderr
 
 
 def test_tune_command_refuses_missing_and_short_windows(tmp_path):
@@ -179,23 +194,23 @@ def test_tune_command_refuses_missing_and_short_windows(tmp_path):
     assert command(tmp_path).returncode != 0
 
 
-def test_tune_command_when_no_band_covers(tmp_path):
+def test_tune_command_when_the_chosen_band_misses(tmp_path):
     shift = 0.3
     rows = [(code, level, driven, frequency + shift)
             for code, level, driven, frequency in schedule(phase_code=7)]
     write_run(tmp_path / "tune.dat", rows)
     values = figures(command(tmp_path))
-    # every bottom end lies above 2.413 GHz, code 7 misses it by the least
+    # every code lies above 2.50 GHz at 0.9 V, code 7 the least
     assert values["band"] == 7
     assert values["band_covers"] == 0
-    assert values["f_low_ghz"] == pytest.approx(2.28 + shift, rel=2e-4)
+    assert values["f_low_ghz"] == pytest.approx(2.30 + shift, rel=2e-4)
     assert "kvco_ratio" not in values
 
 
-@pytest.mark.parametrize("level, accepted", [(1.2, True), (0.0, False)])
+@pytest.mark.parametrize("level, accepted", [(1.25, True), (0.0, False)])
 def test_tune_command_drift_bounds(tmp_path, level, accepted):
     rows = schedule()
-    number = next(k for k, row in enumerate(rows[16:], start=16) if row[1] == level and row[2])
+    number = next(k for k, row in enumerate(rows[24:], start=24) if row[1] == level and row[2])
     # 2 MHz per 5 ns: inside the inner points' bound, outside the band ends'
     write_run(tmp_path / "tune.dat", rows, creep=(number, 2e6 / 5e-9))
     result = command(tmp_path)
@@ -212,18 +227,28 @@ def search_row(rows, code, level):
     return next(k for k, row in enumerate(rows) if row[:3] == (code, level, True))
 
 
-def test_tune_command_drops_a_window_with_a_restart(tmp_path):
+def test_tune_command_drops_a_search_window_with_a_restart(tmp_path):
     rows = schedule(phase_code=4)
-    write_run(tmp_path / "tune.dat", rows, restart=[search_row(rows, 3, 0.0)])
+    write_run(tmp_path / "tune.dat", rows, restart=[search_row(rows, 5, 0.9)])
     values = figures(command(tmp_path))
-    # code 3, the most balanced, no longer holds its low end, so code 4 is chosen
+    # code 5 no longer counts at mid tune, so code 4 (15 MHz off) wins over code 6 (40 MHz)
     assert values["band"] == 4
     assert values["restarts"] == 1
     assert values["windows_missed"] == 1
+    assert values["bands_held"] == 8
+    assert "f_code5_mid_ghz" not in values
+    assert values["f_low_ghz"] == pytest.approx(2.39, rel=2e-4)
+
+
+def test_tune_command_drops_an_end_with_a_restart(tmp_path):
+    rows = schedule()
+    write_run(tmp_path / "tune.dat", rows, restart=[search_row(rows, 3, 0.0)])
+    values = figures(command(tmp_path))
+    assert values["band"] == 5
     assert values["bands_held"] == 7
     assert "f_code3_low_ghz" not in values
-    assert values["f_code3_high_ghz"] == pytest.approx(2.62, rel=2e-4)
-    assert values["f_low_ghz"] == pytest.approx(2.37, rel=2e-4)
+    assert values["f_code3_high_ghz"] == pytest.approx(2.68, rel=2e-4)
+    assert values["f_low_ghz"] == pytest.approx(2.36, rel=2e-4)
     assert "overlap_min_pct" not in values
     assert "lowest_range_less_step_pct" not in values
 
@@ -231,30 +256,30 @@ def test_tune_command_drops_a_window_with_a_restart(tmp_path):
 @pytest.mark.parametrize("offset, counted", [(0.005, True), (-0.005, True), (0.009, False),
                                              (-0.015, False)])
 def test_tune_command_bias_bound(tmp_path, offset, counted):
-    rows = schedule(phase_code=3 if counted else 4)
+    rows = schedule(phase_code=5 if counted else 4)
     # vbias sits 2 mV over vref throughout
-    write_run(tmp_path / "tune.dat", rows, bias=(search_row(rows, 3, 0.0), offset))
+    write_run(tmp_path / "tune.dat", rows, bias=(search_row(rows, 5, 0.9), offset))
     values = figures(command(tmp_path))
-    assert values["band"] == (3 if counted else 4)
+    assert values["band"] == (5 if counted else 4)
     assert values["windows_missed"] == (0 if counted else 1)
 
 
 def test_tune_command_keeps_no_band_figure_after_a_restart_in_the_band(tmp_path):
     rows = schedule()
-    curve_row = next(k for k, row in enumerate(rows) if row[:3] == (3, 0.6, True))
+    curve_row = next(k for k, row in enumerate(rows) if row[:3] == (5, 1.25, True))
     write_run(tmp_path / "tune.dat", rows, restart=[curve_row])
     values = figures(command(tmp_path))
-    assert values["band"] == 3
+    assert values["band"] == 5
     assert values["band_windows_missed"] == 1
     for name in ("f_low_ghz", "f_high_ghz", "kvco_ratio", "standin_dev_pct"):
         assert name not in values
-    assert values["overlap_min_pct"] == pytest.approx(100 * (2.62 - 2.44) / 2.44, rel=1e-3)
+    assert values["overlap_min_pct"] == pytest.approx(100 * (2.60 - 2.39) / 2.39, rel=1e-3)
 
 
 def test_tune_command_fails_when_no_band_holds(tmp_path):
     rows = schedule()
     write_run(tmp_path / "tune.dat", rows,
-              restart=[search_row(rows, code, 0.0) for code in range(8)])
+              restart=[search_row(rows, code, 0.9) for code in range(8)])
     result = command(tmp_path)
     assert result.returncode != 0
     assert "no code held" in result.stderr
@@ -263,10 +288,10 @@ def test_tune_command_fails_when_no_band_holds(tmp_path):
 @pytest.mark.parametrize("share, counted", [(0.005, True), (-0.005, True), (0.015, False),
                                             (-0.015, False)])
 def test_tune_command_swing_drift(tmp_path, share, counted):
-    rows = schedule(phase_code=3 if counted else 4)
-    write_run(tmp_path / "tune.dat", rows, sink=(search_row(rows, 3, 0.0), share))
+    rows = schedule(phase_code=5 if counted else 4)
+    write_run(tmp_path / "tune.dat", rows, sink=(search_row(rows, 5, 0.9), share))
     values = figures(command(tmp_path))
-    assert values["band"] == (3 if counted else 4)
+    assert values["band"] == (5 if counted else 4)
     assert values["windows_missed"] == (0 if counted else 1)
 
 
@@ -277,8 +302,8 @@ def test_tune_command_drops_a_window_with_done_low(tmp_path):
     lines = path.read_text().splitlines()
     names = lines[0].split()
     column = names.index("done")
-    number = search_row(rows, 3, 0.0)
-    # done low over the last 2 ns of code 3's window at 0 V
+    number = search_row(rows, 5, 0.9)
+    # done low over the last 2 ns of code 5's window at mid tune
     kept = [lines[0]]
     for line in lines[1:]:
         fields = line.split()
