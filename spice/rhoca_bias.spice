@@ -1,6 +1,6 @@
 * tail mirror, start-up pull-up and hand-over switch
 
-.subckt rhoca_bias ibias vtail vbias vref pd done vdd vss
+.subckt rhoca_bias ibias vtail vbias vref pd done vdd vss vvar vlow
 
 * control: startup = !(pd | done)
 * small gates, they drive only the switches below; pfets off in power-down use l=0.18 for leakage
@@ -44,4 +44,16 @@ xch vbias vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * wire load estimates
 cwvb vbias vss 10f
 cwvt vtail vss 20f
+
+* lower varactor level, a source follower from vvar, so the pin sees a gate only
+* lvt and 20/0.5 bring the level to about 0.6 V under vvar despite the body effect
+* the sink mirrors the tail gate, about 10 uA, and stops in power-down with vtail at vss
+* the supply switch keeps the follower from drawing current into the pull-down in power-down
+xlow_sw low_drain pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlow_follow low_drain vvar vlow vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xlow_sink vlow vtail vss vss sky130_fd_pr__nfet_01v8 w=3.9 l=0.6 ad=1.131 as=1.131 pd=8.38 ps=8.38
+xlow_pd vlow pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1 pF holds the level against the charge that vtune steps and the 2f0 ripple push through the gate resistors
+xlow_cap vlow vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+cwlow vlow vss 10f
 .ends rhoca_bias
