@@ -4,11 +4,11 @@
 
 * tank and core
 xind dp dn vdd rhoca_ind
-xcore dp dn vbias vtail vtune vvar band0 band1 band2 vss rhoca_core
+xcore dp dn vbias vtail vtune vvar band0 band1 band2 vss vlow rhoca_core
 
 * adaptive bias
 xdelay pd restart done done_b vdd vss rhoca_delaygen
-xbias ibias vtail vbias vref pd done vdd vss rhoca_bias
+xbias ibias vtail vbias vref pd done vdd vss vvar vlow rhoca_bias
 
 * one buffer per drain
 xbufp dp outp pd vss vdd vss rhoca_buf
@@ -22,6 +22,7 @@ cwdp dp vss 15f
 cwdn dn vss 15f
 cwvbias vbias vss 30f
 cwvtail vtail vss 30f
+cwvlow vlow vss 20f
 cwdone done vss 10f
 cwrestart restart vss 10f
 .ends rhoca
