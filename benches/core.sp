@@ -4,7 +4,8 @@ core: drawn core and its inductor at mid tune, class-c bias after a start-up at 
 vsup vdd 0 {vdd}
 * rhoca_ind is not drawn and comes from the configuration's spice.include
 xind dp dn vdd rhoca_ind
-xcore dp dn vbias vtail vtune vvar band0 band1 band2 0 rhoca_core
+xcore dp dn vbias vtail vtune vvar band0 band1 band2 0 vlow rhoca_core
+.include lib/vlow.spice
 * nominal band
 .include lib/band.spice
 vband0 band0 0 {band0*vdd}
@@ -23,7 +24,7 @@ xmirror vtail vtail 0 0 sky130_fd_pr__nfet_01v8 w=39 l=0.6 nf=3 ad=7.54 as=7.54 
 vtune_src vtune_ideal 0 0.9
 rloop vtune_ideal vtune 1k
 cloop vtune 0 5p
-vvar_src vvar_ideal 0 1.52
+vvar_src vvar_ideal 0 1.3
 rvar vvar_ideal vvar 1k
 cvar vvar 0 20p
 

@@ -14,8 +14,8 @@ rpd pd_src pd 1k
 
 * the blocks as the top level wires them, drains held at vdd
 xdelay pd 0 done done_b vdd_delay 0 rhoca_delaygen
-xbias ibias vtail vbias vref pd done vdd 0 rhoca_bias
-xcore vdd vdd vbias vtail vtune vvar band0 band1 band2 0 rhoca_core
+xbias ibias vtail vbias vref pd done vdd 0 vvar vlow rhoca_bias
+xcore vdd vdd vbias vtail vtune vvar band0 band1 band2 0 vlow rhoca_core
 * nominal band
 .include lib/band.spice
 vband0 band0 0 {band0*vdd}
@@ -24,7 +24,7 @@ vband2 band2 0 {band2*vdd}
 
 vref_src vref_ideal 0 0.55
 rref vref_ideal vref 2k
-vvar vvar 0 1.52
+vvar vvar 0 1.3
 vtune vtune 0 0.9
 vib_sup vdd_ib 0 {vdd}
 iref_ib ib_diode 0 110u

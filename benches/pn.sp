@@ -5,7 +5,8 @@ pn: phase-noise estimate of the core, .noise at the class-c bias with the tank's
 * core with its tank, class-c bias from the bench: start-up level for 40 ns, then vref
 vsup vdd 0 {vdd}
 xind dp dn vdd rhoca_ind
-xcore dp dn vbias vtail vtune vvar band0 band1 band2 0 rhoca_core
+xcore dp dn vbias vtail vtune vvar band0 band1 band2 0 vlow rhoca_core
+.include lib/vlow.spice
 * nominal band
 .include lib/band.spice
 vband0 band0 0 {band0*vdd}
@@ -23,7 +24,7 @@ vtune vtune_src 0 0.9
 rloop vtune_src vtune 1k
 cloop vtune 0 5p
 
-vvar_src vvar_ideal 0 1.52
+vvar_src vvar_ideal 0 1.3
 rvar vvar_ideal vvar 1k
 cvar vvar 0 20p
 inoise_tank dp dn dc 0 trrandom(2 10p 0 1.7u 0)
@@ -38,7 +39,7 @@ set wr_vecnames
 * class-c steady state at mid tune, then the lock at 2.50 GHz in the same run
 * three secant steps of 30 ns from mid tune steer vtune, then three points 0.1 V apart around the
 * estimate, held 60 ns each, give the lock and the large-signal kvco
-* vtune and vvar are driven directly in this run, because the return's 45 pF behind the 1 kohm
+* vtune and vvar are driven directly in this run, because the return behind the 1 kohm
 * stand-in and the 20 pF on vvar would take 20 to 50 ns to settle after each step. The static
 * tuning curve draws no current from either pin.
 alter rloop = 1m

@@ -18,7 +18,7 @@ rpd pd_src pd 1k
 vref_src vref_ideal 0 0.55
 rref vref_ideal vref_out 2k
 vref_meter vref_out vref 0
-vvar_src vvar_ideal 0 1.52
+vvar_src vvar_ideal 0 1.3
 rvar vvar_ideal vvar_out 1k
 cvar vvar_out 0 20p
 vvar_meter vvar_out vvar 0
