@@ -258,9 +258,9 @@ module rhoca (
       warned_vref = 1'b1;
       $warning("rhoca: vref %.3f V is more than 10 %% away from 0.55 V", vref - vss);
     end
-    if (!warned_vvar && (vvar - vss < 1.368 || vvar - vss > 1.672)) begin
+    if (!warned_vvar && (vvar - vss < 1.17 || vvar - vss > 1.43)) begin
       warned_vvar = 1'b1;
-      $warning("rhoca: vvar %.3f V is more than 10 %% away from 1.52 V", vvar - vss);
+      $warning("rhoca: vvar %.3f V is more than 10 %% away from 1.3 V", vvar - vss);
     end
     if (!warned_ibias && (ibias < 99e-6 || ibias > 121e-6)) begin
       warned_ibias = 1'b1;

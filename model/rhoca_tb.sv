@@ -12,7 +12,7 @@ module rhoca_tb;
   real vss = 0.0;
   real vtune = 0.9;
   real vref = 0.55;
-  real vvar = 1.52;
+  real vvar = 1.3;
   real ibias = 110e-6;
   logic [2:0] band = 3'd0;
   logic pd = 1'b1;
