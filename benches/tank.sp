@@ -1,18 +1,20 @@
-tank: differential resistance of the passive tank at resonance, mid tune, class-c bias
+tank: differential resistance of the passive tank at resonance, code 7 at vtune 0, class-c bias
 .include ../spice/rhoca_core.spice
 .include ../spice/rhoca_ind.spice
 
 vsup vdd 0 {vdd}
 xind dp dn vdd rhoca_ind
-xcore dp dn vbias vtail vtune vvar band0 band1 band2 0 rhoca_core
-* band with the most capacitance, where the bank's switches load the tank most
+xcore dp dn vbias vtail vtune vvar band0 band1 band2 0 vlow rhoca_core
+.include lib/vlow.spice
+* the weakest state: the band with the most capacitance, where the bank's switches load the tank
+* most, at vtune 0, the lowest frequency
 vband0 band0 0 {vdd}
 vband1 band1 0 {vdd}
 vband2 band2 0 {vdd}
 vbias vbias 0 0.55
 vtail vtail 0 0
-vtune vtune 0 0.9
-vvar vvar 0 1.52
+vtune vtune 0 0
+vvar vvar 0 1.3
 itest dn dp dc 0 ac 1
 
 .control
