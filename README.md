@@ -2,8 +2,10 @@
 
 RHOCA is a 2.5 GHz class-C LC VCO hard macro in SKY130 for the clock-multiplier PLL of a
 network SerDes. A cross-coupled nfet_01v8 pair drives a 5.0 nH centre-tapped inductor, and
-pfet_01v8 varactors, coupled to the tank through MIM capacitors and biased from the vvar pin,
-tune it. A 3-bit bank of switched MIM capacitors between the drains selects one of eight bands,
+pfet_01v8 varactors, coupled to the tank through MIM capacitors, tune it. Their sources and drains
+sit on vss and their wells on vtune, and they are split into two groups a side whose gates are
+biased about 0.6 V apart, from the vvar pin and from a lower level that the bias block derives
+from it, so that the tuning gain stays within a factor of about 2 over the tune range. A 3-bit bank of switched MIM capacitors between the drains selects one of eight bands,
 and a local MIM return on the varactor wells keeps the loop filter's impedance at twice the
 oscillation frequency out of the tuning. The gate bias of the pair is adaptive. When pd falls, the bias block pulls the gates
 to vdd, far above threshold, so the core starts as a conventional cross-coupled oscillator whose
@@ -41,10 +43,10 @@ real-number SystemVerilog model, and doc/datasheet.rst is the datasheet.
 | vdd | supply | 1.62 to 1.98 V, also the inductor's centre tap |
 | vss | ground | |
 | pd | input | power-down, active high; hold it high while vdd ramps and until ibias, vref and vvar are valid |
-| vtune | input | 0 to 1.8 V from the loop filter, frequency rises with vtune. The pin feeds the varactor wells through about 117 ohm with 40.5 pF on the wells, a pole near 34 MHz in the loop; the frequency with an ideal source and with the bench's 1 kohm, 5 pF stand-in agree within the vtune_standin row |
-| band[2:0] | input | band select, CMOS levels, static while locked; a higher code adds capacitance and lowers the frequency by about 1.1 % per step |
+| vtune | input | 0 to 1.8 V from the loop filter, frequency rises with vtune. The pin feeds the varactor wells through about 117 ohm with 10 pF on the wells, a pole near 130 MHz in the loop; the frequency with an ideal source and with the bench's 1 kohm, 5 pF stand-in agree within the vtune_standin row |
+| band[2:0] | input | band select, CMOS levels, static while locked; a higher code adds capacitance and lowers the frequency by about 1.6 % per step |
 | vref | input | class-C gate bias, 0.55 V, source impedance 2 kohm or less, no DC current in any state. At the hand-over vbias is discharged into the pin, which is kicked up by 0.87 to 1.17 V and settles in 70 to 90 ns (wake bench), so vref must be a private reference |
-| vvar | input | varactor gate reference, 1.52 V, fixed and not derived from vdd, no DC current |
+| vvar | input | varactor gate reference, 1.3 V, fixed and not derived from vdd, no DC current. It sets the upper varactor level, and the bias block derives the lower level from it through a follower (0.64 V at ss, 0.70 V at tt, 0.75 V at ff) |
 | ibias | input | 110 uA into the pin, open in power-down. The pin sits at 0.89 V (ff), 0.99 V (tt) and 1.11 V (ss, -40 C, 1.62 V), so the source needs at least 0.5 V of compliance below a 1.62 V supply |
 | outp, outn | output | CMOS clocks at the tank frequency, each loaded by a divider input; in power-down outp is low and outn high |
 
@@ -56,7 +58,7 @@ extracted core with every other block from its schematic, nominal runs of each c
 Worst is over the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V,
 85 C, res and cap low). The mismatch rows (amplitude on 4 samples at ss, -40 and 85 C, wake-up
 and start-up margin on 6 samples at tt) are in the datasheet, which gives every row with its
-minimum, typical and maximum. The whole-circuit benches run in band code 0, and the tune bench
+minimum, typical and maximum. The whole-circuit benches run in band code 3, the band chosen at tt, and the tune bench
 in the band that it chooses itself.
 
 | Row | Limit | tt | ss | ff |
