@@ -81,8 +81,10 @@ Ports
        private reference.
    * - vvar
      - input
-     - Varactor gate reference, 1.52 V, fixed and not derived from vdd, no DC current. The
-       benches feed it through 1 kohm with 20 pF.
+     - Varactor gate reference, 1.3 V, fixed and not derived from vdd, no DC current. It sets
+       the upper varactor level, and a follower in the bias block derives the lower level from
+       it (0.64 V at ss, 0.70 V at tt, 0.75 V at ff). The benches feed it through 1 kohm with
+       20 pF.
    * - ibias
      - input
      - 110 uA into the pin, open in power-down. The pin sits at 0.89 V (ff), 0.99 V (tt) and
@@ -113,7 +115,7 @@ Operating range
    * - vref
      - 0.55 V from 2 kohm or less
    * - vvar
-     - 1.52 V
+     - 1.3 V
    * - ibias
      - 110 uA
 
