@@ -34,3 +34,4 @@ from .measures import (
     window_minimum,
 )
 from .waveform import MeasureError, Record, read_wrdata
+from .weak import measure_weak

@@ -18,9 +18,10 @@ from .benches import (
 from .ripple import measure_ripple
 from .tune import measure_tune
 from .waveform import MeasureError
+from .weak import measure_weak
 
-BENCHES = ("osc", "tune", "wake", "push", "pd", "pn", "restart", "core", "ripple")
-SUPPLIED = ("osc", "tune", "wake", "pd", "restart")
+BENCHES = ("osc", "tune", "wake", "push", "pd", "pn", "restart", "core", "ripple", "weak")
+SUPPLIED = ("osc", "tune", "wake", "pd", "restart", "weak")
 
 
 def format_figure(name, value):
@@ -76,6 +77,8 @@ def measure(bench, directory, vdd=None, ripple=None):
         return measure_restart(directory, vdd)
     if bench == "ripple":
         return measure_ripple(directory, ripple)
+    if bench == "weak":
+        return measure_weak(directory, vdd)
     return measure_core(directory)
 
 
