@@ -14,7 +14,7 @@ rpd pd_src pd 1k
 
 * the blocks as the top level wires them, drains held at vdd
 xdelay pd 0 done done_b vdd_delay 0 rhoca_delaygen
-xbias ibias vtail vbias vref pd done vdd 0 rhoca_bias
+xbias ibias vtail vbias vref pd done vdd 0 band0 band1 band2 rhoca_bias
 xcore vdd vdd vbias vtail vtune vvar band0 band1 band2 0 rhoca_core
 * nominal band
 .include lib/band.spice

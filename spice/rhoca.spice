@@ -8,7 +8,7 @@ xcore dp dn vbias vtail vtune vvar band0 band1 band2 vss rhoca_core
 
 * adaptive bias
 xdelay pd restart done done_b vdd vss rhoca_delaygen
-xbias ibias vtail vbias vref pd done vdd vss rhoca_bias
+xbias ibias vtail vbias vref pd done vdd vss band0 band1 band2 rhoca_bias
 
 * one buffer per drain
 xbufp dp outp pd vss vdd vss rhoca_buf

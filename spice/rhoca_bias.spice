@@ -1,6 +1,6 @@
 * tail mirror, start-up pull-up and hand-over switch
 
-.subckt rhoca_bias ibias vtail vbias vref pd done vdd vss
+.subckt rhoca_bias ibias vtail vbias vref pd done vdd vss band0 band1 band2
 
 * control: startup = !(pd | done)
 * small gates, they drive only the switches below; pfets off in power-down use l=0.18 for leakage
@@ -16,9 +16,10 @@ xin startup_b startup vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 * its gate sits at vss, so the pin sits a pmos threshold above vss, about 1.1 V at ss, -40 C;
 * 120/0.18 keeps the overdrive small, and l=0.18 keeps its power-down leakage in the nA
 xsw_in vtail pd ibias vdd sky130_fd_pr__pfet_01v8 w=120 l=0.18 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
-* mirror unit, l=0.6 like the tail, whose output resistance holds the current at the class-c tail level
-* 39 um keeps the tail's vdsat near 0.15 V at ss, -40 C, where the class-c tail node sits near 0.2 V
-xmd vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=39 l=0.6 nf=3 ad=7.54 as=7.54 pd=53.16 ps=53.16
+* mirror base, l=0.6 like the tail, whose output resistance holds the current at the class-c tail level
+* the base alone is the diode in code 7; 30.8 um gives 3.9 mA there, which keeps the tail 74 mV out
+* of triode at ss, -40 C at vtune 0, the lowest frequency and the weakest tank
+xmd vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=31.4 l=0.6 nf=3 ad=6.071 as=6.071 pd=43.03 ps=43.03
 * holds the tail gate at vss in power-down
 xpd_tail vtail pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 0.2 pF decouples the tail gate from the tail's drain swing
@@ -40,6 +41,32 @@ xtg_p vbias startup vref vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9
 
 * hold capacitor against the gate-feed charge at the hand-over, 1 pF keeps the start-up ramp short
 xch vbias vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+
+* band segments of the mirror diode
+* a segment joins the diode while its band bit is low, so a higher code leaves a smaller diode and
+* a larger tail current; the switch sits in the drain and the gate stays on vtail, because a gate
+* switched onto vtail dumps its charge there and cuts the tail for several ns
+* 1.1 um a unit step tracks the tank's resistance, which falls about 2.2 % a band step; the narrow
+* segments carry about 15 % less current a micron than the base
+xmb0 seg0 vtail vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmb1a seg1 vtail vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmb1b seg1 vtail vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmb2a seg2 vtail vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmb2b seg2 vtail vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmb2c seg2 vtail vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmb2d seg2 vtail vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* a few uA flow through each switch, so a minimum device drops only mV; its gate from vdd clears
+* vtail by a threshold at ss, -40 C, 1.62 V
+xsb0 vtail band0_b seg0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsb1 vtail band1_b seg1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsb2 vtail band2_b seg2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* inverters of minimum size drive only the switch gates; l=0.18 keeps the pfet leakage low
+xib0p band0_b band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xib0n band0_b band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xib1p band1_b band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xib1n band1_b band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xib2p band2_b band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xib2n band2_b band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire load estimates
 cwvb vbias vss 10f

@@ -24,7 +24,7 @@ bdrive_n cm dn v = v(amp)*sin(2*pi*@FDRIVE@*time)
 * bias block after the hand-over (done high), in start-up (done low) or in power-down (pd high)
 vpd pd 0 {@PD@*(vdd+@SUPPLY_STEP@)}
 vdone done 0 {@DONE@*(vdd+@SUPPLY_STEP@)}
-xbias ibias vtail vbias vref pd done vdd 0 rhoca_bias
+xbias ibias vtail vbias vref pd done vdd 0 band0 band1 band2 rhoca_bias
 
 * pins as the fixture feeds them
 vref_src vref_ideal 0 0.55

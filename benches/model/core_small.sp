@@ -15,7 +15,7 @@ vband2 band2 0 {band2*vdd}
 
 vpd pd 0 0
 vdone done 0 {vdd}
-xbias ibias vtail vbias vref pd done vdd 0 rhoca_bias
+xbias ibias vtail vbias vref pd done vdd 0 band0 band1 band2 rhoca_bias
 
 vref_src vref_ideal 0 0.55
 rref vref_ideal vref 2k

@@ -10,7 +10,7 @@ rpd pd_src pd 1k
 
 * the blocks as the top level wires them, drains held at vdd
 xdelay pd restart done done_b vdd 0 rhoca_delaygen
-xbias ibias vtail vbias vref pd done vdd 0 rhoca_bias
+xbias ibias vtail vbias vref pd done vdd 0 band0 band1 band2 rhoca_bias
 xcore vdd vdd vbias vtail vtune vvar band0 band1 band2 0 rhoca_core
 xrestart clock done_b restart vdd 0 rhoca_restart
 
