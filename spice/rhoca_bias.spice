@@ -17,8 +17,8 @@ xin startup_b startup vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 * 120/0.18 keeps the overdrive small, and l=0.18 keeps its power-down leakage in the nA
 xsw_in vtail pd ibias vdd sky130_fd_pr__pfet_01v8 w=120 l=0.18 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
 * mirror base, l=0.6 like the tail, whose output resistance holds the current at the class-c tail level
-* the base alone is the diode in code 7; 30.8 um gives 3.9 mA there, which keeps the tail 74 mV out
-* of triode at ss, -40 C at vtune 0, the lowest frequency and the weakest tank
+* the base alone is the diode in code 7; 31.4 um gives 3.86 mA there (tt), which keeps the tail
+* 67 mV out of triode at ss, -40 C at vtune 0, the lowest frequency and the weakest tank
 xmd vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=31.4 l=0.6 nf=3 ad=6.071 as=6.071 pd=43.03 ps=43.03
 * holds the tail gate at vss in power-down
 xpd_tail vtail pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -46,8 +46,8 @@ xch vbias vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * a segment joins the diode while its band bit is low, so a higher code leaves a smaller diode and
 * a larger tail current; the switch sits in the drain and the gate stays on vtail, because a gate
 * switched onto vtail dumps its charge there and cuts the tail for several ns
-* 1.1 um a unit step tracks the tank's resistance, which falls about 2.2 % a band step; the narrow
-* segments carry about 15 % less current a micron than the base
+* one minimum unit a step adds about 1.1 % of tail current a code, which holds the swing at mid tune
+* within 1 % from code 0 to 7; the bits repeat the unit, so their narrow-width error is the same
 xmb0 seg0 vtail vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmb1a seg1 vtail vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmb1b seg1 vtail vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -9,7 +9,8 @@
 xm1 dp gp tail vss sky130_fd_pr__nfet_01v8 w=256 l=0.15 nf=64 ad=37.12 as=38.28 pd=274.6 ps=283.1
 xm2 dn gn tail vss sky130_fd_pr__nfet_01v8 w=256 l=0.15 nf=64 ad=37.12 as=38.28 pd=274.6 ps=283.1
 
-* tail source, mirrored from the band-switched diode in rhoca_bias: 3.2 mA in code 0 to 3.9 mA in code 7
+* tail source, mirrored from the band-switched diode in rhoca_bias
+* 3.56 mA in code 0 to 3.86 mA in code 7 at tt
 * l=0.6 holds the current as the tail node falls from about 0.9 V in start-up to 0.2 V in class c
 xmt tail vtail vss vss sky130_fd_pr__nfet_01v8 w=1170 l=0.6 nf=90 ad=169.7 as=171.6 pd=1205.9 ps=1219.5
 
