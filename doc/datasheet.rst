@@ -33,8 +33,9 @@ Every transistor figure below is from ngspice on the extracted core (Magic, capa
 fingers regrouped into the schematic's devices) with every other block from its schematic, and
 says which run made it. The CI run is ``signoff run signoff/rhoca.toml`` made by .ci/run on a
 clean clone of commit 7464a52 (nominal runs at tt, ss and ff, mismatch samples where a row asks
-for them), which ended SIGNOFF OPEN with the frequency-plan rows at ss pending. The circuits and
-benches have not changed since, and .ci/run repeats that run. Records outside CI
+for them), which ended SIGNOFF OPEN with the frequency-plan rows at ss pending. The tail current
+that follows the band code came later. Its figures, in the section Weakest state, are from
+``signoff sim`` runs on the extracted core, and the other figures predate it. Records outside CI
 are make targets, named where they are used. Model figures come from model/rhoca.sv with the
 parameters committed under model/corners.
 
@@ -71,8 +72,9 @@ Ports
        (1 kohm, 5 pF) agree within the vtune_standin row (tune bench).
    * - band[2:0]
      - input
-     - Band select, CMOS levels, static while the loop is locked. A higher code adds capacitance
-       and lowers the frequency by about 1.1 % per step. The pins drive MOS gates only.
+     - Band select, CMOS levels, static while the loop is locked. A higher code adds capacitance,
+       which lowers the frequency by about 1.1 % per step, and about 1.1 % of tail current per
+       step. The pins drive MOS gates only.
    * - vref
      - input
      - Class-C gate bias, 0.55 V, source impedance 2 kohm or less, no DC current in any state.
@@ -395,6 +397,81 @@ doc/crossings.rst.
 .. figure:: bands.png
 
    Tuning curves of every band at tt, ss and ff, drawn core
+
+Weakest state
+-------------
+
+The weakest state is code 7 at vtune 0, where the frequency and the tank's resistance are
+lowest. The tail current rises with the band code: the mirror diode is a 31.4/0.6 base with
+seven 0.42/0.6 units in groups of 1, 2 and 4, and a group leaves the diode while its band bit is
+high. The units' gates stay on vtail, so a band step puts no gate charge onto the tail gate.
+Tail current at tt with 110 uA into ibias and the tail node at 0.3 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - Tail current (mA)
+     - 3.564
+     - 3.603
+     - 3.643
+     - 3.684
+     - 3.725
+     - 3.768
+     - 3.812
+     - 3.856
+
+At mid tune at tt the swing is 0.953 V in code 0, 0.952 V in code 3 and 0.950 V in code 7, and
+the power in code 0 is 7.05 mW (osc). The weak bench holds code 7 at vtune 0 for 600 ns after
+pd falls, then steps each band bit down and back for 30 ns each in class C. Nominal pins,
+extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Swing (V)
+     - Tail headroom (mV)
+     - Restarts
+     - Largest vtail dip at a step (mV)
+     - Lowest swing during the steps (V)
+   * - tt
+     - 0.924
+     - 146
+     - 0
+     - 2.8
+     - 0.831
+   * - ss, -40 C
+     - 0.809
+     - 67
+     - 0
+     - 5.3
+     - 0.690
+   * - ss, 85 C
+     - 0.819
+     - 63
+     - 0
+     - 5.0
+     - 0.717
+   * - ff
+     - 1.004
+     - 218
+     - 0
+     - 2.0
+     - 0.887
+
+The rows are weak_swing (at least 0.6 V), weak_headroom (at least 50 mV), both also at ss, 85 C,
+band_step_dip (at most 10 mV) and weak_restarts (none over either phase). The swing during the
+steps falls mostly through the band bank's own switching, because the tail current changes by
+only about 1 % a step.
 
 Adaptive bias
 -------------

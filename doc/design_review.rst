@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit work, a second review of the plan added one case, a
 review of the first landed circuit added findings 13 to 24, a review of the signed-off circuit
-added 25 to 33, and a review of the plan's next steps added 34 to 38.
+added 25 to 33, and a review of the plan's next steps added 34 to 38. Findings 39 and 44 come from
+the reviews of the banked core and of the plan for the tank's repairs.
 Each finding below gives the failing case as found, its severity, the fix or the reason for none,
 the test or run that covers it, and its outcome so far. Figures are from the schematic, from the
 signoff runs named in the README (extracted core from finding 12 on) unless another run is named.
@@ -267,3 +268,15 @@ signoff runs named in the README (extracted core from finding 12 on) unless anot
      - One tune run per corner serves the band search, the margins, every band's ends, the tuning gain and the stand-in check; faults aim at short rows.
      - .ci/run prints wall and CPU seconds; the README lists each bench's CPU time.
      - Met for CPU: 8749 CPU seconds with the band search, the stand-in check and the tuning gain in one tune run per corner. The README lists each bench's CPU time.
+   * - 39
+     - At ss, -40 C in code 7 at vtune 0 class C has no stable point with nominal pins: the tail headroom falls to -21 mV as vbias settles on vref, and the restart re-arms it again and again.
+     - serious
+     - The tail current follows the band code, switched on the mirror's diode side (3.56 mA in code 0 to 3.86 mA in code 7 at tt); the class-C bias stays vref.
+     - weak bench at tt, ss (-40 and 85 C) and ff, 600 ns in code 7 at vtune 0; rows weak_swing, weak_headroom, weak_restarts and their hot rows at ss.
+     - Met with nominal pins in signoff sim runs on the extracted core: headroom 63 mV (ss, 85 C) to 218 mV (ff), swing 0.809 to 1.004 V, no restart. The pin-tolerance corners are not run yet.
+   * - 44
+     - A tail segment's gate switched from vss onto the tail gate node dumps up to 1.2 pC there and stops class C.
+     - serious
+     - The band segments sit on the diode side with their gates on vtail and a switch in each drain, so a band step moves only the diode's width.
+     - weak bench steps each band bit both ways in class C; rows band_step_dip and weak_restarts.
+     - Met for the band bits: the largest vtail dip is 5.3 mV (ss, -40 C) against 10 mV, with no restart. The amplitude code's steps come with the calibration.

@@ -22,7 +22,7 @@ loss-of-oscillation detector re-arms it when the oscillation stops in class C.
  vtune, vvar ---> rhoca_core  pair, tail, tail cap, gate feed, varactors,  ---> rhoca_buf x2 ---> outp, outn
  band[2:0] ----->             band bank, 2f0 return on the varactor wells
                      ^ vbias      ^ vtail                                                      |
- vref, ibias ---> rhoca_bias  tail mirror, start-up pull-up, hand-over switch                  |
+ vref, ibias ---> rhoca_bias  tail mirror, band segments, start-up pull-up, hand-over switch   |
                      ^ done                                                                    |
  pd ------------> rhoca_delaygen  gated 3-stage ring, RC rectifier, Schmitt trigger <-- rhoca_restart
 ```
@@ -42,7 +42,7 @@ real-number SystemVerilog model, and doc/datasheet.rst is the datasheet.
 | vss | ground | |
 | pd | input | power-down, active high; hold it high while vdd ramps and until ibias, vref and vvar are valid |
 | vtune | input | 0 to 1.8 V from the loop filter, frequency rises with vtune. The pin feeds the varactor wells through about 117 ohm with 40.5 pF on the wells, a pole near 34 MHz in the loop; the frequency with an ideal source and with the bench's 1 kohm, 5 pF stand-in agree within the vtune_standin row |
-| band[2:0] | input | band select, CMOS levels, static while locked; a higher code adds capacitance and lowers the frequency by about 1.1 % per step |
+| band[2:0] | input | band select, CMOS levels, static while locked; a higher code adds capacitance, which lowers the frequency by about 1.1 % per step, and about 1.1 % of tail current per step |
 | vref | input | class-C gate bias, 0.55 V, source impedance 2 kohm or less, no DC current in any state. At the hand-over vbias is discharged into the pin, which is kicked up by 0.87 to 1.17 V and settles in 70 to 90 ns (wake bench), so vref must be a private reference |
 | vvar | input | varactor gate reference, 1.52 V, fixed and not derived from vdd, no DC current |
 | ibias | input | 110 uA into the pin, open in power-down. The pin sits at 0.89 V (ff), 0.99 V (tt) and 1.11 V (ss, -40 C, 1.62 V), so the source needs at least 0.5 V of compliance below a 1.62 V supply |
@@ -100,6 +100,39 @@ rows at ss stand in signoff/pending with the operating point's margin, which com
 Under supply ripple the deviation rose from 17 MHz/V at 1 MHz to 272 MHz/V at 200 MHz on the
 design before the band bank (`make ripple`), so the supply must be filtered above about 10 MHz
 until the centre-tap regulator is in. The datasheet gives the curve.
+
+### Weakest state
+
+The tank's resistance falls as the square of the frequency, so the weakest state is code 7 at
+vtune 0, the lowest frequency. The tail current follows the band code. The mirror diode in
+rhoca_bias is a 31.4/0.6 base with seven 0.42/0.6 units beside it in groups of 1, 2 and 4, and
+each group is in series with a switch that opens while its band bit is high, so a higher code
+leaves a smaller diode and a larger tail current. The units' gates stay on vtail, so a band step
+changes only the diode's width and never puts gate charge onto the tail gate. With 110 uA into
+ibias and the tail node at 0.3 V, the tail current at tt is:
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| Tail current (mA) | 3.564 | 3.603 | 3.643 | 3.684 | 3.725 | 3.768 | 3.812 | 3.856 |
+
+At mid tune at tt the class-C swing is 0.953 V in code 0, 0.952 V in code 3 and 0.950 V in
+code 7. The power at tt in code 0 is 7.05 mW (osc), and code 7 draws about 0.3 mA more.
+
+The weak bench holds the weakest state for 600 ns after pd falls and then steps each band bit
+down and back in class C. Its figures below are from `signoff sim` runs of this circuit on the
+extracted core with nominal pins, later than the CI run of the table above.
+
+| Corner | Swing (V) | Tail headroom (mV) | Restarts | Largest vtail dip at a step (mV) | Lowest swing during the steps (V) |
+|---|---|---|---|---|---|
+| tt | 0.924 | 146 | 0 | 2.8 | 0.831 |
+| ss, -40 C | 0.809 | 67 | 0 | 5.3 | 0.690 |
+| ss, 85 C | 0.819 | 63 | 0 | 5.0 | 0.717 |
+| ff | 1.004 | 218 | 0 | 2.0 | 0.887 |
+
+The swing during the steps falls mostly because the band bank's own switching moves the tank's
+energy, while the tail current changes by about 1 % a step. The larger current raises the
+swing at ff as well (1.00 V in code 7 at vtune 0 with nominal pins), which the amplitude
+calibration is to bound.
 
 ### Adaptive bias
 
@@ -206,6 +239,17 @@ because each vtune step pushes charge from the varactor gates into that pin. The
 whole-circuit benches run in band code 0 (benches/lib/band.spice), because in the band chosen at
 tt mid tune lies under the osc_typ window.
 
+The weak bench runs code 7 at vtune 0 for 600 ns after pd falls and then steps band0, band1 and
+band2 low and back in turn (codes 7, 6, 7, 5, 7, 3, 7, 30 ns each) through the fixture's band
+drivers. rhoca_measure finds the steps from the band pins and refuses a run whose first step
+comes less than 600 ns after pd falls or whose code before it is not 7. The swing and the tail
+headroom (the tail node less the vdsat of a replica of the tail, as in osc) are taken over the
+last 40 ns before the first step. A restart is a pulse on the restart net or done falling after
+its first rise, counted over both phases. At each step, vtail averaged over 1 ns is compared
+with the lower of its settled levels (5 ns averages before the step and before the next one).
+The swing during the steps is the smallest half peak-to-peak of either drain over 1 ns slices,
+so a stopped tank reads near zero.
+
 The restart bench shorts the drains through a bench switch for 15 ns at 150 ns, in class C, and
 times the restart from the end of the short. Without the restart block the oscillation stayed
 dead to the end of the 450 ns run.
@@ -249,6 +293,7 @@ run on one thread, taken from its files' times):
 | Bench | Runs | CPU (s) |
 |---|---|---|
 | tune | 3 | 1979 (ss about 1300) |
+| weak (signoff sim runs of this circuit, not yet in a CI run) | 4 | 1738 |
 | wake | 9 | 1717 |
 | osc | 11 | 1077 |
 | model | 3 | 1055 |
