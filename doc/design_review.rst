@@ -270,11 +270,11 @@ signoff runs named in the README (extracted core from finding 12 on) unless anot
      - .ci/run prints wall and CPU seconds; the README lists each bench's CPU time.
      - Met for CPU: 8749 CPU seconds with the band search, the stand-in check and the tuning gain in one tune run per corner. The README lists each bench's CPU time.
    * - 39
-     - At ss, -40 C in code 7 at vtune 0 class C has no stable point with nominal pins: the tail's headroom falls below zero as vbias settles to vref, the oscillation dies about 210 ns after pd falls and the restart re-arms it into the same collapse.
+     - At ss, -40 C in code 7 at vtune 0 class C has no stable point with nominal pins: the tail headroom falls to -21 mV as vbias settles on vref, and the restart re-arms it again and again.
      - serious
-     - Tail current that follows the band code, so that the weakest state (the lowest frequency, where the tank's resistance is lowest) keeps its swing and headroom.
-     - osc-type runs in the weakest state at every corner, 600 ns with no restart; rows on the swing and the tail's headroom there.
-     - Open. It belongs to the tank's repairs, which come next; listed in signoff/pending. The tune run at ss on commit 2f56d19 (``signoff sim signoff/rhoca.toml tune --corner ss``) shows the same collapse: every code holds at vtune 1.8 V, only code 1 holds at 0 V, with 7 restarts and 9 windows missed.
+     - The tail current follows the band code, switched on the mirror's diode side (3.56 mA in code 0 to 3.86 mA in code 7 at tt); the class-C bias stays vref.
+     - weak bench at tt, ss (-40 and 85 C) and ff, 600 ns in code 7 at vtune 0; rows weak_swing, weak_headroom, weak_restarts and their hot rows at ss.
+     - Met with nominal pins in signoff sim runs on the extracted core: headroom 63 mV (ss, 85 C) to 218 mV (ff), swing 0.809 to 1.004 V, no restart. The pin-tolerance corners are not run yet.
    * - 40
      - No row sees the weakest state, and the tune bench counted a window once done had been high for 100 ns, so it could read a state about to collapse; its 240 ns extensions cost about 1,300 s at ss.
      - serious
@@ -300,11 +300,11 @@ signoff runs named in the README (extracted core from finding 12 on) unless anot
      - vtune_standin with the smaller return; a vtune-step row at tt.
      - Open. It belongs to the tank's repairs, which come next.
    * - 44
-     - A tail segment switched on by a band step or the calibration's search pulls vtail about 0.1 V down while ibias refills the tail gate node, and class C dies.
+     - A tail segment's gate switched from vss onto the tail gate node dumps up to 1.2 pC there and stops class C.
      - serious
-     - Switch the ratio on the mirror's diode side, or precharge each segment's gate before it joins.
-     - Class-C run stepping each band bit both ways at tt, ss and ff, printing vtail's dip and the lowest swing, passing only with no restart.
-     - Open. It belongs to the tank's repairs (the band's tail), which come next, and to the amplitude calibration (its code).
+     - The band segments sit on the diode side with their gates on vtail and a switch in each drain, so a band step moves only the diode's width.
+     - weak bench steps each band bit both ways in class C; rows band_step_dip and weak_restarts.
+     - Met for the band bits: the largest vtail dip is 5.3 mV (ss, -40 C) against 10 mV, with no restart. The amplitude code's steps come with the calibration.
    * - 45
      - A single-ended peak detector reads the centre tap plus the swing, and the 2f0 common mode moves it by up to 23 %.
      - serious
