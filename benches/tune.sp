@@ -23,6 +23,11 @@ vdrive_on drive_on 0 1
 sdrive drive_out vtune drive_on 0 drive_switch
 .model drive_switch sw vt=0.5 vh=0.1 ron=0.1 roff=1e12
 
+* replica of the tail device at the tail's own bias, for its vdsat
+erep_g rep_g 0 xdut.vtail 0 1
+erep_d rep_d 0 xdut.xcore.tail 0 1
+xrep rep_d rep_g 0 0 sky130_fd_pr__nfet_01v8 w=1170 l=0.6 nf=90 ad=169.7 as=171.6 pd=1205.9 ps=1219.5
+
 * the band is chosen as a coarse calibration would choose it: every code at vtune 0.9 V, the code
 * nearest 2.50 GHz there; then every code at 0 V and at 1.8 V for the band table, and the chosen
 * band's curve downwards from 1.6 V with the stand-in checks at 0.9 V and 0 V
@@ -39,7 +44,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 save xdut.dp xdut.dn xdut.done xdut.restart xdut.vbias vref_ideal vtune band0_src band1_src band2_src
-save drive_set drive_on
+save drive_set drive_on xdut.xcore.tail @m.xrep.msky130_fd_pr__nfet_01v8[vdsat]
 
 alter vband0 dc = 0
 alter vband1 dc = 0
@@ -242,6 +247,8 @@ let done = v(xdut.done)
 let restart = v(xdut.restart)
 let vbias = v(xdut.vbias)
 let vref = v(vref_ideal)
-wrdata tune.dat dp dn vtune_pin band0 band1 band2 drive driver_on done restart vbias vref
+let tail = v(xdut.xcore.tail)
+let vdsat_tail = @m.xrep.msky130_fd_pr__nfet_01v8[vdsat]
+wrdata tune.dat dp dn vtune_pin band0 band1 band2 drive driver_on done restart vbias vref tail vdsat_tail
 .endc
 .end

@@ -82,6 +82,17 @@ def window_fault(record, start, stop, vdd):
     return None
 
 
+def weakest_state(record, start, stop):
+    """The tail's lowest headroom over the window's last 20 ns and the smaller drain's swing
+    (half its peak to peak) over the last 5 ns."""
+    time = record.time
+    settled = (time >= max(stop - SETTLE_SPAN, start)) & (time <= stop)
+    headroom = np.min(record["tail"][settled] - record["vdsat_tail"][settled])
+    last = (time >= stop - STRETCH) & (time <= stop)
+    swing = min(np.ptp(record[drain][last]) / 2 for drain in ("dp", "dn"))
+    return headroom, swing
+
+
 def choose_band(middles, target=TARGET):
     """The code whose frequency at the fixed mid-tune level lies nearest the target."""
     if not middles:
@@ -120,7 +131,7 @@ def locking_gain(levels, frequencies, target=LOCK_FREQUENCY, low=RATIO_LOW, high
 def measure_tune(directory, vdd):
     record = read_wrdata(Path(directory) / "tune.dat")
     record.require("dp", "dn", "band0", "band1", "band2", "drive", "driver_on",
-                   "done", "restart", "vbias", "vref")
+                   "done", "restart", "vbias", "vref", "tail", "vdsat_tail")
     time = record.time
     differential = record["dp"] - record["dn"]
 
@@ -128,7 +139,7 @@ def measure_tune(directory, vdd):
     mid_level = round(MID_TUNE / LEVEL_RESOLUTION)
 
     # every window's frequency, or None for one that does not count
-    windows = {}
+    windows, spans = {}, {}
     for start, stop, state in _segments(time, _control_states(record, vdd)):
         code, level, driven = state
         if stop - start < 2 * STRETCH:
@@ -149,6 +160,7 @@ def measure_tune(directory, vdd):
             print(f"tune.dat {label}, {start * 1e9:.1f} to {stop * 1e9:.1f} ns, does not count: "
                   f"{fault}", file=sys.stderr)
         windows.setdefault(state, []).append(value)
+        spans.setdefault(state, []).append((start, stop))
 
     # each code's first window at mid tune, then at either end
     middles, tops, bottoms = {}, {}, {}
@@ -198,6 +210,10 @@ def measure_tune(directory, vdd):
     figures["band_windows_missed"] = missed
     if missed:
         return figures
+
+    # the chosen band's weakest state, its last window at vtune 0 from the driver
+    start, stop = spans[(chosen, 0, True)][-1]
+    figures["low_headroom_v"], figures["low_swing_v"] = weakest_state(record, start, stop)
 
     curve = {level: values[-1] for (level, driven), values in chosen_windows.items() if driven}
     levels = sorted(curve)

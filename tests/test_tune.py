@@ -94,7 +94,7 @@ def schedule(phase_code=5, standin_shift=0.001):
 
 
 def write_run(path, rows, segment=SEGMENT, drop=None, creep=None, restart=(), bias=None,
-              sink=None):
+              sink=None, tail_level=0.25, dn_share=1.0):
     """restart: segments with a restart pulse at their middle; bias: (segment, offset in V) held
     on vbias over that segment's second half; sink: (segment, share) by which the swing falls
     over that segment's last 5 ns"""
@@ -122,12 +122,13 @@ def write_run(path, rows, segment=SEGMENT, drop=None, creep=None, restart=(), bi
         number, share = sink
         amplitude[(index == number) & (into > segment - 5 * NS)] *= 1 - share
     vectors = {
-        "dp": VDD + amplitude * np.sin(phase), "dn": VDD - amplitude * np.sin(phase),
+        "dp": VDD + amplitude * np.sin(phase), "dn": VDD - dn_share * amplitude * np.sin(phase),
         "vtune_pin": level,
         "band0": VDD * (code % 2), "band1": VDD * ((code // 2) % 2), "band2": VDD * (code // 4),
         "drive": level, "driver_on": driven,
         "done": np.full_like(time, VDD), "restart": pulse, "vbias": vbias,
         "vref": np.full_like(time, 0.55),
+        "tail": tail_level + 0.02 * np.sin(2 * phase), "vdsat_tail": np.full_like(time, 0.15),
     }
     if drop:
         del vectors[drop]
@@ -174,6 +175,16 @@ def test_tune_command(tmp_path):
     assert values["standin_dev_0v0_pct"] == pytest.approx(-0.1, abs=2e-3)
     assert values["standin_dev_0v9_pct"] == pytest.approx(0.1, abs=2e-3)
     assert values["standin_dev_pct"] == pytest.approx(0.1, abs=2e-3)
+    # tail at 0.25 V with 20 mV of 2f0 ripple over a 0.15 V vdsat
+    assert values["low_headroom_v"] == pytest.approx(0.08, abs=1e-3)
+    assert values["low_swing_v"] == pytest.approx(0.7, rel=1e-3)
+
+
+@pytest.mark.parametrize("share", [0.9, 1.1])
+def test_tune_command_takes_the_smaller_drain(tmp_path, share):
+    write_run(tmp_path / "tune.dat", schedule(), dn_share=share)
+    values = figures(command(tmp_path))
+    assert values["low_swing_v"] == pytest.approx(0.7 * min(1.0, share), rel=1e-3)
 
 
 def test_tune_command_refuses_a_curve_in_another_band(tmp_path):
@@ -184,9 +195,10 @@ def test_tune_command_refuses_a_curve_in_another_band(tmp_path):
 
 
 def test_tune_command_refuses_missing_and_short_windows(tmp_path):
-    write_run(tmp_path / "tune.dat", schedule(), drop="driver_on")
-    result = command(tmp_path)
-    assert result.returncode != 0 and "driver_on" in result.stderr
+    for column in ("driver_on", "vdsat_tail"):
+        write_run(tmp_path / "tune.dat", schedule(), drop=column)
+        result = command(tmp_path)
+        assert result.returncode != 0 and column in result.stderr
     write_run(tmp_path / "tune.dat", schedule(), segment=8 * NS)
     result = command(tmp_path)
     assert result.returncode != 0 and "lasts only" in result.stderr
