@@ -90,9 +90,9 @@ model-params: extract
 		set_name=$${entry%%:*}; temp=$${entry#*:}; corner=$${set_name%%_*}; \
 		at=""; folder=$$corner; \
 		if [ -n "$$temp" ]; then at="--at temp=$$temp"; folder=$${corner}_temp_$$temp.0; fi; \
-		$(SIGNOFF) sim $(MAIN) model --corner $$corner --samples 0 $$at --out build/model/params.$$set_name; \
+		$(SIGNOFF) sim $(MAIN) model_params --corner $$corner --samples 0 $$at --out build/model/params.$$set_name; \
 		mkdir -p model/corners/$$set_name; \
-		cp build/model/params.$$set_name/spec/model/$$folder/rhoca_params.svh model/corners/$$set_name/; \
+		cp build/model/params.$$set_name/spec/model_params/$$folder/rhoca_params.svh model/corners/$$set_name/; \
 	done
 
 # records on the model: tuning curves in 20 mV steps with kvco, in the nominal band (<set>.csv) and in

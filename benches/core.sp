@@ -35,7 +35,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save dp dn
-tran 5p 300n 0 4p
+tran 5p 200n 0 4p
 wrdata core.dat dp dn
 .endc
 .end

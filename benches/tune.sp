@@ -29,7 +29,7 @@ sdrive drive_out vtune drive_on 0 drive_switch
 * codes follow a gray sequence, so a change flips one bit, and vtune falls across its range once
 * a window counts only with class c settled over its last 20 ns (done high, vbias within 10 mV of
 * vref, the swing within 1 % of its value 15 ns earlier, the frequency settled) and no restart
-* since it opened; an unsettled one is held on in 40 ns steps, five at most, as a calibration waits
+* since it opened; an unsettled one is held on in 40 ns steps, three at most, as a calibration waits
 * for its count, and one with a restart is given up at once
 * the swing's drift catches a class-c point that is dying: at ss in the weakest codes the swing
 * sinks for 50 ns or more after vbias has settled, until the oscillation stops
@@ -66,7 +66,7 @@ let k = 0
 while k lt 24
   let holds = 0
   let valid = 0
-  while holds le 5
+  while holds le 3
     let checked = until - 20n
     if checked lt opened
       let checked = opened
@@ -112,7 +112,7 @@ while k lt 24
         break
       end
     end
-    if holds eq 5
+    if holds eq 3
       break
     end
     let until = until + 40n

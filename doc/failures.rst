@@ -215,7 +215,22 @@ start-up level towards vref, the swing sinks by about 1.5 % in 15 ns and class C
 not last. The 240 ns extensions past a restart made the ss run about 1,300 CPU seconds and still
 gave no value. A window now counts only if the restart has not fired since it opened, done is
 high, vbias is within 10 mV of vref, the swing is over 1 V and has drifted less than 1 % over its
-last 20 ns, and the frequency is settled; a window that fails is held on for 40 ns at most five
-times, and a restart gives it up at once. At ss the bench now reports which codes hold at both
+last 20 ns, and the frequency is settled; a window that fails is held on for 40 ns at most three
+times (no window at tt or ff needed more than two), and a restart gives it up at once. At ss the bench now reports which codes hold at both
 ends and the restart count instead of a frequency from a collapsing state; the collapse itself
 is finding 39 of the design review and belongs to the tank's repairs.
+
+CI over its CPU budget
+----------------------
+The clean-clone CI on commit 02699a3 took 11,681 CPU seconds on an idle 8-core machine against
+the 10,000 budget, where the same benches had taken 8,749 on 7464a52. Every bench ran 25 to 50 %
+longer than in that run, so the machine was slower, and the budget had no room for it. The
+biggest costs were the tune runs (2,405 s, of which about 1,150 at ss in windows that never
+count), the wake runs (2,157 s over nine), the drawn core's runs (1,701 s over five, two of them
+the same ss, -40 C run) and the model bench (about 1,500 s, mostly block runs that remake
+parameters which are committed anyway). The model row now runs the committed parameter set of
+its corner against the whole circuit, and the block runs moved to a bench of their own that
+`make model-params` runs. The drawn core's run ends at 200 ns instead of 300 ns (the amplitude
+and symmetry at ss, -40 C moved from 0.811 to 0.814 V and from 0.0088 to 0.0096 %). The tune bench holds an unsettled
+window at most three times instead of five. A wake run shortened from 500 to 430 or 470 ns
+left the tail not settled at ss before the end of a wake-up, so it stays at 500 ns.

@@ -148,12 +148,14 @@ driven runs of the extracted core with its inductor and bias block at the corner
 functions over vtune and amplitude), with the buffer's load and the top-level wiring added. It
 reproduces the power-down state and current, the tail delay, the start-up growth, the hand-over,
 the bias settling and the restart. Its band input adds each code's capacitance and conductance
-per drain, taken from one more driven run of the core at every code at mid tune. The model bench (row model, `python3 -m
-rhoca_measure.model_bench`) makes every parameter in its own run folder, writes them as
-rhoca_params.svh, runs the model in Icarus and then the whole circuit at mid tune. Fed with the
-small-signal capacitance instead, the model would miss by up to 1.7 % (design review, finding 9).
-The committed parameter files under model/corners were made by `make model-params` at tt, ss,
-ff and the other temperature end of each. model/rhoca_tb.sv is the self-checking testbench that
+per drain, taken from one more driven run of the core at every code at mid tune. The bench
+model_params (`python3 -m rhoca_measure.model_bench`, run by `make model-params`) makes every
+parameter in its own run folder and writes them as rhoca_params.svh, and the files under
+model/corners are committed copies made at tt, ss, ff and the other temperature end of each.
+The row model (`python3 -m rhoca_measure.model_check`) runs the committed parameter set of the
+corner's process, supply and temperature in Icarus and then the whole circuit at mid tune, so a
+circuit change that the parameters do not follow shows as a frequency error. Fed with the
+small-signal capacitance instead, the model would miss by up to 1.7 % (design review, finding 9). model/rhoca_tb.sv is the self-checking testbench that
 `make check` runs in Icarus. It fails on any unknown output or NaN after the power-down reset,
 and checks power-down, the wake-up sequence, a short pd pulse, supply and tune steps and the
 restart after a drain short, and steps through every band code (each step 0.7 to 2.1 %, no
@@ -199,7 +201,7 @@ and 0.9 V the calibration driver, an ideal source with a 10 ns edge, is switched
 that the loop-filter stand-in alone holds it. A window counts only when class C has settled over
 its last 20 ns (done high, vbias within 10 mV of the reference, the swing within 1 % of its value
 15 ns earlier) and no restart has fired since it opened. An unsettled window is held on in 40 ns
-steps, five at most, and a window with a restart is given up at once, so a band whose class-C
+steps, three at most, and a window with a restart is given up at once, so a band whose class-C
 point dies at one end is left out of the choice. rhoca_measure reads the band bits, the driver's
 level, done, the restart pulse and vbias from the waveform, judges every window in the same way,
 takes the frequency over the last 5 ns of every window that counts with a settle check (1 MHz
