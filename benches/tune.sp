@@ -34,7 +34,7 @@ xrep rep_d rep_g 0 0 sky130_fd_pr__nfet_01v8 w=1170 l=0.6 nf=90 ad=169.7 as=171.
 * codes follow a gray sequence, so a change flips one bit, and vtune crosses its range once each way
 * a window counts only with class c settled over its last 20 ns (done high, vbias within 10 mV of
 * vref, the swing within 1 % of its value 15 ns earlier, the frequency settled) and no restart
-* since it opened; an unsettled one is held on in 40 ns steps, five at most, as a calibration waits
+* since it opened; an unsettled one is held on in 40 ns steps, three at most, as a calibration waits
 * for its count, and one with a restart is given up at once
 * the swing's drift catches a class-c point that is dying: at ss in the weakest codes the swing
 * sinks for 50 ns or more after vbias has settled, until the oscillation stops
@@ -76,7 +76,7 @@ let k = 0
 while k lt 32
   let holds = 0
   let valid = 0
-  while holds le 5
+  while holds le 3
     let checked = until - 20n
     if checked lt opened
       let checked = opened
@@ -122,7 +122,7 @@ while k lt 32
         break
       end
     end
-    if holds eq 5
+    if holds eq 3
       break
     end
     let until = until + 40n
