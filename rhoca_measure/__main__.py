@@ -10,7 +10,6 @@ from .benches import (
     measure_core,
     measure_osc,
     measure_pd,
-    measure_pdpulse,
     measure_pn,
     measure_push,
     measure_restart,
@@ -22,8 +21,8 @@ from .waveform import MeasureError
 from .vstep import measure_vstep
 from .weak import measure_weak
 
-BENCHES = ("osc", "tune", "wake", "push", "pd", "pn", "restart", "core", "ripple", "weak", "vstep", "pdpulse")
-SUPPLIED = ("osc", "tune", "wake", "pd", "restart", "weak", "vstep", "pdpulse")
+BENCHES = ("osc", "tune", "wake", "push", "pd", "pn", "restart", "core", "ripple", "weak", "vstep")
+SUPPLIED = ("osc", "tune", "wake", "pd", "restart", "weak", "vstep")
 
 
 def format_figure(name, value):
@@ -81,8 +80,6 @@ def measure(bench, directory, vdd=None, ripple=None):
         return measure_ripple(directory, ripple)
     if bench == "weak":
         return measure_weak(directory, vdd)
-    if bench == "pdpulse":
-        return measure_pdpulse(directory, vdd)
     if bench == "vstep":
         return measure_vstep(directory, vdd)
     return measure_core(directory)

@@ -152,31 +152,6 @@ def measure_osc(directory, vdd):
     return figures
 
 
-def measure_pdpulse(directory, vdd):
-    record = _load(directory, "pdpulse.dat", ("dp", "dn", "pd", "done", "restart", "tail"))
-    time = record.time
-    falls = edges(time, record["pd"], vdd, "falling")
-    rises = edges(time, record["pd"], vdd, "rising")
-    handovers = edges(time, record["done"], vdd, "rising")
-    if falls.size != 2 or rises.size != 1 or not falls[0] < rises[0] < falls[1]:
-        raise MeasureError(
-            f"pdpulse.dat: pd falls {falls.size} and rises {rises.size} times, "
-            "one pulse between two falls is needed")
-    if handovers.size == 0 or handovers[0] > rises[0]:
-        raise MeasureError("pdpulse.dat: done does not rise before the pulse")
-
-    differential = record["dp"] - record["dn"]
-    after = _wake_segment(record, differential, falls[1], time[-1], handovers, 2)
-    restarts = edges(time, record["restart"], vdd, "rising")
-    return {
-        "pulse_after_handover_ns": (rises[0] - handovers[0]) * 1e9,
-        "pulse_ns": (falls[1] - rises[0]) * 1e9,
-        "t_wake_ns": after["wake"] * 1e9,
-        "startup_margin_ns": after["margin"] * 1e9,
-        "restarts": int(np.count_nonzero(restarts > falls[1])),
-    }
-
-
 def _mean_envelope(record, differential, start, stop):
     time = record.time
     cycle_times, amplitude_p = envelope(

@@ -2,6 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .benches import _wake_segment
 from .measures import check_window, edges, envelope, envelope_mean, window_minimum
 from .waveform import MeasureError, read_wrdata
 
@@ -107,6 +108,24 @@ def band_steps(time, record, vdd, after):
     return sorted(steps)
 
 
+def pulse_figures(record, vdd, pd_falls, stop):
+    """The pd pulse's place against the first hand-over and the wake-up after it."""
+    time = record.time
+    if pd_falls.size != 2:
+        raise MeasureError(f"weak.dat: pd falls {pd_falls.size} times, once or twice expected")
+    rises = edges(time, record["pd"], vdd, "rising")
+    rises = rises[(rises > pd_falls[0]) & (rises < pd_falls[1])]
+    handovers = edges(time, record["done"], vdd, "rising")
+    if rises.size != 1 or handovers.size == 0 or handovers[0] > rises[0]:
+        raise MeasureError("weak.dat: the pd pulse must come after done first rises")
+    after = _wake_segment(record, record["dp"] - record["dn"], pd_falls[1], stop, handovers, 2)
+    return {
+        "pulse_after_handover_ns": (rises[0] - handovers[0]) * 1e9,
+        "pulse_ns": (pd_falls[1] - rises[0]) * 1e9,
+        "pulse_wake_ns": after["wake"] * 1e9,
+    }
+
+
 def measure_weak(directory, vdd):
     path = Path(directory) / "weak.dat"
     record = read_wrdata(path)
@@ -114,10 +133,11 @@ def measure_weak(directory, vdd):
     time = record.time
     name = path.name
 
+    # the weakest state is judged from the last wake-up, after the pd pulse at the hand-over
     pd_falls = edges(time, record["pd"], vdd, "falling")
     if pd_falls.size == 0:
         raise MeasureError(f"{name}: pd never falls")
-    wake = pd_falls[0]
+    wake = pd_falls[-1]
     steps = band_steps(time, record, vdd, wake)
     first = steps[0][0]
     if first - wake < WEAK_SPAN:
@@ -160,14 +180,17 @@ def measure_weak(directory, vdd):
         restart_count(time, record["restart"], record["done"], vdd, a, b)
         for a, b in ((wake, first), (first, stop + 1e-15))]
 
-    figures = {
+    figures = {}
+    if pd_falls.size > 1:
+        figures.update(pulse_figures(record, vdd, pd_falls, first))
+    figures.update({
         "amp_min_v": min(swings),
         "headroom_v": headroom,
         "restarts": sum(restarts),
         "restarts_wake": restarts[0],
         "restarts_steps": restarts[1],
         "band_step_dip_mv": max(dips) * 1e3,
-    }
+    })
     figures.update({f"dip_bit{bit}_mv": dip * 1e3 for bit, dip in enumerate(dips)})
     figures["step_amp_min_v"] = step_swing
     return figures

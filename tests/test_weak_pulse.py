@@ -2,7 +2,9 @@ import numpy as np
 import pytest
 
 from rhoca_measure import MeasureError
-from rhoca_measure.benches import measure_pdpulse
+from rhoca_measure.measures import edges
+from rhoca_measure.waveform import read_wrdata
+from rhoca_measure.weak import pulse_figures
 
 NS = 1e-9
 VDD = 1.8
@@ -29,36 +31,37 @@ def write_run(path, tau=20 * NS, handover=55 * NS, second_handover=125 * NS, pul
                "tail": np.full_like(time, 0.3)}
     if drop:
         del vectors[drop]
-    with open(path / "pdpulse.dat", "w") as handle:
+    with open(path / "weak.dat", "w") as handle:
         handle.write(" ".join(["time", *vectors]) + "\n")
         np.savetxt(handle, np.column_stack([time, *vectors.values()])[::2], fmt="% .10e")
+
+
+def pulse_of(path, vdd):
+    record = read_wrdata(path / "weak.dat")
+    record.require("dp", "dn", "pd", "done", "restart", "tail")
+    falls = edges(record.time, record["pd"], vdd, "falling")
+    return pulse_figures(record, vdd, falls, record.time[-1])
 
 
 @pytest.mark.parametrize("tau", [10 * NS, 20 * NS])
 def test_wake_after_the_pulse(tmp_path, tau):
     write_run(tmp_path, tau=tau)
-    figures = measure_pdpulse(tmp_path, VDD)
+    figures = pulse_of(tmp_path, VDD)
     # within 10 % of the final swing after ln(10) time constants
-    assert figures["t_wake_ns"] == pytest.approx(tau * np.log(10) * 1e9, abs=1.0)
+    assert figures["pulse_wake_ns"] == pytest.approx(tau * np.log(10) * 1e9, abs=1.0)
     assert figures["pulse_after_handover_ns"] == pytest.approx(5, abs=0.1)
     assert figures["pulse_ns"] == pytest.approx(10, abs=0.1)
-    assert figures["restarts"] == 0
-
-
-def test_restarts_after_the_pulse_are_counted(tmp_path):
-    write_run(tmp_path, restart_at=300 * NS)
-    assert measure_pdpulse(tmp_path, VDD)["restarts"] == 1
 
 
 def test_refuses_missing_inputs_and_a_wrong_sequence(tmp_path):
     with pytest.raises(MeasureError):
-        measure_pdpulse(tmp_path, VDD)
+        pulse_of(tmp_path, VDD)
     write_run(tmp_path, drop="restart")
     with pytest.raises(MeasureError, match="restart"):
-        measure_pdpulse(tmp_path, VDD)
-    write_run(tmp_path, pulses=())
-    with pytest.raises(MeasureError, match="one pulse"):
-        measure_pdpulse(tmp_path, VDD)
+        pulse_of(tmp_path, VDD)
+    write_run(tmp_path, pulses=(PULSE, (80 * NS, 90 * NS)))
+    with pytest.raises(MeasureError, match="falls 3 times"):
+        pulse_of(tmp_path, VDD)
     write_run(tmp_path, handover=65 * NS)
-    with pytest.raises(MeasureError, match="done does not rise"):
-        measure_pdpulse(tmp_path, VDD)
+    with pytest.raises(MeasureError, match="after done first rises"):
+        pulse_of(tmp_path, VDD)
