@@ -21,24 +21,25 @@ FEED_RES_L = 3.4
 VAR_W = 10.0
 VAR_L = 0.5
 VAR_NF = 2
-VAR_UNITS = 52
-VAR_CAP_W = 18.8
-VAR_CAP_L = 18.8
-VAR_CAPS = 2
+UPPER_UNITS = 34
+LOWER_UNITS = 34
+UPPER_CAP = 12.8
+LOWER_CAP = 16.8
 VAR_RES_W = 0.5
-VAR_RES_L = 3.4
+VAR_RES_L = 8.0
 BANK_BITS = 3
-BANK_CAP = 4.5
-SWITCH_W = 8.0
+BANK_CAP = 5.3
+SWITCH_W = 10.0
 SWITCH_L = 0.15
 SWITCH_NF = 2
 PULL_UP_W = {0: 0.42, 1: 0.84, 2: 1.68}
 PULL_UP_L = 0.3
 PULL_DOWN_W = {0: 2.0, 1: 4.0, 2: 8.0}
 PULL_DOWN_L = 0.15
+FIXED_CAP = 3.8
 RETURN_W = 38.0
 RETURN_L = 66.6
-RETURN_STACKS = 4
+RETURN_STACKS = 1
 RETURN_RES_W = 2.85
 RETURN_RES_L = 0.8
 RETURN_RESISTORS = 2
@@ -47,14 +48,21 @@ RETURN_RESISTORS = 2
 PAIR_GROUP = "ABBA"
 PAIR_DUMMIES = 2
 CENTRE_SOURCE = 5.0
-VAR_COLUMNS = 13
+SPINE_X = 16.4
+SPINE_WIDTH = 5.6
+
+# varactor array beside the coupling capacitors, lower group nearest the pair
+VAR_COLUMNS = 17
 VAR_PITCH_X = 2.4
 VAR_PITCH_Y = 8.0
-SPINE_X = 16.0
-SPINE_WIDTH = 5.6
-TOP = 80.0
+ARRAY_Y = 27.0
+UPPER_ROWS = -(-UPPER_UNITS // VAR_COLUMNS)
+LOWER_ROWS = -(-LOWER_UNITS // VAR_COLUMNS)
+ARRAY_TOP = ARRAY_Y + (UPPER_ROWS + LOWER_ROWS) * VAR_PITCH_Y
+BIAS_RES_Y = ARRAY_TOP + 7.0
+TOP = BIAS_RES_Y + 14.0
 
-# band bank beside the axis, largest bit nearest the pair
+# band bank beside the axis, largest bit nearest the pair, the fixed capacitors above it
 BANK_Y = 11.5
 SWITCH_X = 1.0
 PULL_DOWN_X = 3.6
@@ -62,17 +70,20 @@ PULL_UP_X = 5.45
 VVAR_X = 9.3
 BAND_X = {2: 10.1, 1: 10.9, 0: 11.7}
 PLATE_X = 12.75
+FIXED_GAP = 4.0
 
-# 2f0 return below the tail capacitors, the vwell strap up the outer edge
-RETURN_X = 3.0
-RETURN_GAP = 4.5
-RETURN_TOP = -59.0
-STRAP_X = 85.0
+# 2f0 return under the tail between the tail capacitors, the vwell strap up the outer edge
+# with the varactors' vss strap under it on met1 and met2
+TAIL_CAP_X = 35.5
+RETURN_TOP = -28.6
+STRAP_X = 85.6
 STRAP_W = 4.0
 RETURN_RES_X = 80.0
 
 # half width of the vss strap on the axis
 AXIS_STRAP = 2.0
+
+PORTS = "dp dn vbias vtail vtune vvar band0 band1 band2 vss vlow".split()
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -257,15 +268,6 @@ def drop(d, centre, bar):
     d.cuts("via1", centre - 0.075, bar[0] + 0.05, centre + 0.075, bar[1] - 0.05)
 
 
-def stacked_mim(d, x, y, width, length):
-    """cap_mim_m3_2 over a cap_mim_m3_1 of the same size, the shared plate on met4"""
-    mim(d, x, y, width, length)
-    d.box("met4", x - 0.3, y - 0.3, x + width + 0.3, y + length + 0.3)
-    d.box("capm2", x, y, x + width, y + length)
-    d.box("met5", x - 0.3, y - 0.3, x + width + 0.3, y + length + 0.3)
-    d.cuts("via4", x + 0.5, y + 0.5, x + width - 0.5, y + length - 0.5)
-
-
 def draw_pair(d):
     units = PAIR_NF // 2
     half = [PAIR_GROUP[i % len(PAIR_GROUP)] for i in range(units)]
@@ -364,9 +366,6 @@ def draw_tail(d, outer):
         d.cuts("via1", centre - 0.075, y0 - 0.42, centre + 0.075, y0 - 0.27)
     d.box("met2", pads[0] - 0.2, y0 - 0.53, pads[-1] + 0.2, y0 - 0.16)
 
-    # vtail down towards the bottom edge
-    d.box("met2", -0.5, BAR - 34.9, 0.5, y0 - 0.16)
-
     # vss bar over a substrate tap row
     bar = outer + 0.7
     tap(d, -bar, BAR + 0.4, bar, BAR + 1.0)
@@ -379,15 +378,13 @@ def draw_side(d, side, outer):
     """the half of the core on one side of the axis; side -1 is the dp side"""
     d.mirror = side
 
-    # tail capacitor beside the tail, plate to the tail bar, bottom to the vss bar
-    d.stack("met1", "met4", 27.0, -7.2, 31.0, -5.7)
-    cap_x = 30.0
-    mim(d, cap_x, BAR - 2.9 - TAIL_CAP_L, TAIL_CAP_W, TAIL_CAP_L)
-    d.box("met4", 28.5, BAR - 3.1, 31.0, -5.7)
-    d.box("met4", 28.5, BAR - 3.1, 31.5, BAR - 2.1)
-    d.stack("met1", "met3", 32.0, BAR, 35.0, BAR + 1.4)
-    d.box("met1", outer, BAR, 35.0, BAR + 1.4)
-    d.box("met3", 32.0, BAR - 2.6, 35.0, BAR + 1.4)
+    # tail capacitor beside the return, plate to the tail bar, bottom to the vss bar
+    cap_top = BAR - 2.9
+    d.stack("met1", "met4", TAIL_CAP_X, -7.2, TAIL_CAP_X + 4.0, -5.7)
+    mim(d, TAIL_CAP_X, cap_top - TAIL_CAP_L, TAIL_CAP_W, TAIL_CAP_L)
+    d.box("met4", TAIL_CAP_X, cap_top - 0.4, TAIL_CAP_X + 2.2, -5.7)
+    d.stack("met1", "met3", TAIL_CAP_X + 4.5, BAR, TAIL_CAP_X + 7.5, BAR + 1.4)
+    d.box("met3", TAIL_CAP_X + 4.5, cap_top, TAIL_CAP_X + 7.5, BAR + 1.4)
 
     # gate-feed capacitor beside the pair, bottom plate on the far half-bus
     feed_x = max(40.0, TAIL_HALF + 3.0)
@@ -395,70 +392,115 @@ def draw_side(d, side, outer):
     d.box("met3", 30.0, -4.1, feed_x, -3.3)
     d.label("met3", 35.0, -3.7, "gp" if side > 0 else "gn")
 
-    # gate-feed resistor below it, vbias along the bottom edge
+    # gate-feed resistor below it, vbias along the bottom under the tail capacitor
     res_x = feed_x + 30.0
+    vbias_y = RETURN_TOP - RETURN_W + 6.0
     top_head, bottom_head = resistor(d, res_x, -26.0, FEED_RES_W, FEED_RES_L)
     d.stack("met1", "met3", res_x - 0.6, top_head - 0.6, res_x + 0.6, top_head + 0.6)
     d.box("met3", res_x - 0.6, top_head, res_x + 0.6, -15.5)
-    d.box("met1", res_x - 0.4, BAR - 33.9, res_x + 0.4, bottom_head)
-    d.box("met1", 0.0, BAR - 33.9, res_x + 0.4, BAR - 33.1)
+    d.box("met1", res_x - 0.4, vbias_y, res_x + 0.4, bottom_head)
+    d.box("met1", 0.0, vbias_y, res_x + 0.4, vbias_y + 0.8)
 
     # drain spine on met4 and met5 from the upper half-bus to the top edge
     s1, s2 = SPINE_X - SPINE_WIDTH / 2, SPINE_X + SPINE_WIDTH / 2
     # no via4 over the bank's capacitors, because Magic can't hold a via4 on a mim contact
-    rows = bank_rows()
+    fixed_y = bank_rows()[0][1] + FIXED_GAP
     d.stack("met3", "met4", s1, 8.6, s2, 9.4)
     d.box("met4", s1, 8.6, s2, TOP)
     d.box("met5", s1, 9.4, s2, TOP)
-    d.stack("met4", "met5", s1, rows[0][1] + 0.8, s2, TOP)
+    d.stack("met4", "met5", s1, fixed_y + FIXED_CAP + 3.0, s2, TOP)
 
-    # coupling capacitors stacked beside the spine, top plates strapped to it
-    couple_x = s2 + 1.2
-    for index in range(VAR_CAPS):
-        y = 12.5 + index * (VAR_CAP_L + 2.0)
-        mim(d, couple_x, y, VAR_CAP_W, VAR_CAP_L)
-        d.box("met4", s2, y + 2.0, couple_x + 1.0, y + 6.0)
-    d.box("met3", couple_x - 0.3, 12.2, couple_x + 0.3, 12.5 + VAR_CAPS * (VAR_CAP_L + 2.0))
+    # spine to the gate-feed capacitor's top plate
+    d.box("met4", s2 - 0.5, 14.5, feed_x + 1.0, 18.5)
 
-    # strap from the coupling capacitor to the gate-feed capacitor plate
-    d.box("met4", couple_x + VAR_CAP_W - 1.0, 14.5, feed_x + 1.0, 18.5)
+    # fixed capacitor under the spine, bottom plate over to the far spine
+    # the dp side's route runs above the pair of capacitors and the dn side's below, so the two
+    # routes never cross and each drain carries one top plate, one bottom plate and one route
+    draw_fixed(d, fixed_y, above=side < 0)
 
-    # varactor array
-    array_x = couple_x + VAR_CAP_W + 4.5
-    array_y = 27.0
-    well_x, well_y = draw_varactors(d, array_x, array_y, couple_x + VAR_CAP_W)
-    d.label("met3", array_x - 1.8, array_y + 4.0, "varp" if side < 0 else "varn")
+    # varactor array, its two groups and their coupling capacitors
+    couple_x = s2 + 1.8
+    array_x = couple_x + LOWER_CAP + 5.3
+    lower_rows = [ARRAY_Y + row * VAR_PITCH_Y for row in range(LOWER_ROWS)]
+    upper_rows = [ARRAY_Y + (LOWER_ROWS + row) * VAR_PITCH_Y for row in range(UPPER_ROWS)]
+    join_x = draw_varactors(d, array_x, lower_rows + upper_rows, LOWER_UNITS, UPPER_UNITS)
+    spine = (array_x - 2.2, array_x - 1.4)
+    lower_y = lower_rows[0] - 0.5
+    upper_y = max(upper_rows[0] - 0.5, lower_y + LOWER_CAP + 2.0)
+    for cap_y, size, rows, name in ((lower_y, LOWER_CAP, lower_rows, "varl"),
+                                    (upper_y, UPPER_CAP, upper_rows, "varu")):
+        mim(d, couple_x, cap_y, size, size)
+        d.box("met4", s2 - 0.5, cap_y + 2.0, couple_x + 1.0, cap_y + 6.0)
+        d.box("met3", spine[0], rows[0] - 0.8, spine[1], rows[-1] + 0.1)
+        tie = rows[0] - 0.8 if rows is lower_rows else cap_y + 0.5
+        d.box("met3", couple_x + size - 0.3, tie, spine[1], tie + 0.8)
+        d.label("met3", sum(spine) / 2, rows[0] + 4.0, name + ("p" if side < 0 else "n"))
 
-    # vwell out to the strap on the outer edge, a plate on met3 to met5 below the well taps
+    # vwell from the well taps out to the strap on the outer edge, on met3 to met5
     # the plate's met3 keeps 1.2 um from the gate-feed capacitor's bottom plate
     plate_y = 25.2
-    for metal in METALS:
-        d.box(metal, well_x[0], plate_y if metal in ("met3", "met4", "met5") else well_y[0],
-              STRAP_X + STRAP_W, well_y[0] + 0.9)
-    d.stack("met1", "met3", well_x[1] + 0.3, well_y[0], STRAP_X - 0.3, well_y[0] + 0.9)
-    d.stack("met3", "met5", well_x[1] + 0.3, plate_y, STRAP_X - 0.3, well_y[0] + 0.9)
+    plate_top = ARRAY_Y + VAR_W / VAR_NF + 1.45
+    for metal in ("met3", "met4", "met5"):
+        d.box(metal, join_x, plate_y, STRAP_X + STRAP_W, plate_top)
+    d.stack("met3", "met5", join_x + 1.3, plate_y, STRAP_X - 0.3, plate_top)
     d.label("met4", STRAP_X + STRAP_W / 2, 0.0, "vwell")
 
     # return resistor from vtune down to the top row of wells
-    top_head, bottom_head = resistor(d, RETURN_RES_X, 72.0, RETURN_RES_W, RETURN_RES_L)
-    d.box("met1", well_x[0], well_y[1] - 0.9, RETURN_RES_X + 0.4, well_y[1])
-    d.box("met1", RETURN_RES_X - 0.4, well_y[1] - 0.9, RETURN_RES_X + 0.4, bottom_head)
+    top_tap = upper_rows[-1] + VAR_W / VAR_NF + 0.85
+    top_head, bottom_head = resistor(d, RETURN_RES_X, TOP - 8.0, RETURN_RES_W, RETURN_RES_L)
+    d.box("met1", RETURN_RES_X - 0.4, top_tap, RETURN_RES_X + 0.4, bottom_head)
     d.box("met1", RETURN_RES_X - 0.4, top_head, RETURN_RES_X + 0.4, TOP - 1.6)
 
-    # varactor bias resistor above the coupling capacitors, vvar and vtune along the top edge
-    bias_x = couple_x + 3.0
-    top_head, bottom_head = resistor(d, bias_x, 71.0, VAR_RES_W, VAR_RES_L)
-    d.stack("met1", "met3", bias_x - 0.6, bottom_head - 0.6, bias_x + 0.6, bottom_head + 0.6)
-    d.box("met3", bias_x - 0.6, 12.5 + VAR_CAPS * (VAR_CAP_L + 2.0) - 2.0, bias_x + 0.6, bottom_head)
-    d.box("met1", bias_x - 0.4, top_head, bias_x + 0.4, TOP - 3.6)
-    d.stack("met1", "met2", bias_x - 0.4, TOP - 4.4, bias_x + 0.4, TOP - 3.6)
-    d.box("met2", 0.0, TOP - 4.4, bias_x + 0.4, TOP - 3.6)
-    d.stack("met1", "met2", RETURN_RES_X - 0.4, TOP - 2.4, RETURN_RES_X + 0.4, TOP - 1.6)
-    d.box("met2", 0.0, TOP - 2.4, RETURN_RES_X + 0.4, TOP - 1.6)
+    # bias resistors above the array: vvar to the upper group over its capacitor, vlow to the
+    # lower group down the gap between the capacitors and the array, on met1
+    upper_x = couple_x + 3.0
+    top_head, bottom_head = resistor(d, upper_x, BIAS_RES_Y, VAR_RES_W, VAR_RES_L)
+    d.stack("met1", "met3", upper_x - 0.6, bottom_head - 0.6, upper_x + 0.6, bottom_head + 0.6)
+    d.box("met3", upper_x - 0.6, upper_y + UPPER_CAP, upper_x + 0.6, bottom_head)
+    bar_to(d, upper_x, top_head, TOP - 4.4)
+
+    lower_x = spine[0] - 1.6
+    top_head, bottom_head = resistor(d, lower_x, BIAS_RES_Y, VAR_RES_W, VAR_RES_L)
+    tap_y = lower_y + LOWER_CAP - 4.0
+    d.box("met1", lower_x - 0.4, tap_y, lower_x + 0.4, bottom_head)
+    d.box("met3", couple_x + LOWER_CAP - 0.3, tap_y, lower_x + 0.4, tap_y + 1.2)
+    d.stack("met1", "met3", couple_x + LOWER_CAP + 0.5, tap_y, lower_x + 0.4, tap_y + 1.2)
+    bar_to(d, lower_x, top_head, TOP - 6.4)
+    bar_to(d, RETURN_RES_X, TOP - 1.6, TOP - 2.4)
+
+    # vss strap under the vwell strap, fed from the tail capacitor's bottom plate
+    feed_y = BAR - 2.9 - TAIL_CAP_L + 6.0
+    cap_edge = TAIL_CAP_X + TAIL_CAP_W
+    d.box("met3", cap_edge - 0.3, feed_y, cap_edge + 3.0, feed_y + 2.0)
+    d.box("met2", cap_edge + 0.5, feed_y, STRAP_X + STRAP_W, feed_y + 2.0)
+    d.cuts("via2", cap_edge + 0.6, feed_y + 0.1, cap_edge + 2.9, feed_y + 1.9)
+    d.box("met1", STRAP_X, feed_y, STRAP_X + STRAP_W, ARRAY_TOP - 2.0)
+    d.box("met2", STRAP_X, feed_y, STRAP_X + STRAP_W, ARRAY_TOP - 2.0)
+    d.cuts("via1", STRAP_X + 0.1, feed_y + 0.1, STRAP_X + STRAP_W - 0.1, ARRAY_TOP - 2.1)
 
     draw_bank(d)
     draw_return(d)
     d.mirror = 1
+
+
+def bar_to(d, x, head, bar):
+    """met1 from a resistor head up to a met2 line along the top edge, and the line to the axis"""
+    d.box("met1", x - 0.4, min(head, bar), x + 0.4, max(head, bar + 0.8))
+    d.stack("met1", "met2", x - 0.4, bar, x + 0.4, bar + 0.8)
+    d.box("met2", 0.0, bar, x + 0.4, bar + 0.8)
+
+
+def draw_fixed(d, y, above):
+    """3.8 um mim under this side's spine, its bottom plate taken on met2 to the far spine"""
+    s1, s2 = SPINE_X - SPINE_WIDTH / 2, SPINE_X + SPINE_WIDTH / 2
+    mim(d, PLATE_X + 1.0, y, FIXED_CAP, FIXED_CAP)
+    d.box("met3", PLATE_X, y - 0.3, PLATE_X + 1.0 + FIXED_CAP + 0.3, y + FIXED_CAP + 0.3)
+    middle = y + FIXED_CAP / 2
+    d.cuts("via2", PLATE_X + 0.1, middle - 0.4, PLATE_X + 0.85, middle + 0.4)
+    track = (y + FIXED_CAP + 1.5, y + FIXED_CAP + 2.3) if above else (y - 2.3, y - 1.5)
+    d.box("met2", PLATE_X, min(middle - 0.5, track[0]), PLATE_X + 0.95, max(middle + 0.5, track[1]))
+    d.box("met2", PLATE_X, track[0], -s2, track[1])
+    d.stack("met2", "met4", -s2, track[0], -s1, track[1])
 
 
 def bank_rows():
@@ -473,7 +515,8 @@ def bank_rows():
 
 
 def row_bars(y0):
-    supply, own, other = (y0 + 4.5, y0 + 4.9), (y0 + 5.4, y0 + 5.8), (y0 + 6.3, y0 + 6.7)
+    top = y0 + SWITCH_W / SWITCH_NF
+    supply, own, other = (top + 0.5, top + 0.9), (top + 1.4, top + 1.8), (top + 2.3, top + 2.7)
     return supply, own, other
 
 
@@ -546,7 +589,7 @@ def draw_bank(d):
 
 
 def band_bar(bit):
-    return TOP - 6.4 - 2.0 * bit, TOP - 5.6 - 2.0 * bit
+    return TOP - 8.4 - 2.0 * bit, TOP - 7.6 - 2.0 * bit
 
 
 def draw_bank_axis(d):
@@ -564,7 +607,7 @@ def draw_bank_axis(d):
         d.cuts("via2", 0.2, own[0], 0.6, own[1])
 
         # vss plate onto the axis line and the strap
-        d.cuts("via1", -0.35, y0 + 0.6, 0.35, supply[1])
+        d.cuts("via1", -0.35, y0 + 0.7, 0.35, supply[1] - 0.1)
         d.stack("met2", "met4", -AXIS_STRAP, y0 + 0.6, AXIS_STRAP, supply[1])
         tap(d, -0.2, y0, 0.2, y0 + SWITCH_W / SWITCH_NF)
 
@@ -579,83 +622,89 @@ def draw_bank_axis(d):
 
 
 def draw_return(d):
-    """two stacks on the drawn side, vss on met3 and met5, vwell on the shared met4 plate"""
-    bottom = RETURN_TOP - RETURN_L
-    outer_x = RETURN_X + RETURN_W + RETURN_GAP
-    for x in (RETURN_X, outer_x):
-        stacked_mim(d, x, bottom, RETURN_W, RETURN_L)
-    right = outer_x + RETURN_W + 0.3
-    d.box("met3", RETURN_X - 0.3, bottom - 0.3, right, RETURN_TOP + 0.3)
-    d.box("met5", RETURN_X - 0.3, bottom - 0.3, right, RETURN_TOP + 0.3)
+    """the drawn side's half of the stack on the axis, vss on met3 and met5, vwell on the shared met4"""
+    bottom = RETURN_TOP - RETURN_W
+    half = RETURN_L / 2
+    d.box("capm", 0.0, bottom, half, RETURN_TOP)
+    d.box("capm2", 0.0, bottom, half, RETURN_TOP)
+    d.box("met3", 0.0, bottom - 0.3, half + 0.3, BAR - 0.6)
+    d.box("met4", 0.0, bottom - 0.3, half + 0.3, RETURN_TOP + 0.3)
+    d.box("met5", 0.0, bottom - 0.3, half + 0.3, BAR - 0.6)
+    d.cuts("via3", 0.35, bottom + 0.35, half - 0.35, RETURN_TOP - 0.35, space=0.6)
+    d.cuts("via4", 0.5, bottom + 0.5, half - 0.5, RETURN_TOP - 0.5)
 
-    # met5 down to met3 through an island in the gap
-    island = (RETURN_X + RETURN_W + 1.4, outer_x - 1.4)
-    d.box("met4", island[0], bottom + 1.0, island[1], RETURN_TOP - 1.0)
-    d.cuts("via3", island[0] + 0.09, bottom + 1.09, island[1] - 0.09, RETURN_TOP - 1.09, space=0.6)
-    d.cuts("via4", island[0] + 0.31, bottom + 1.31, island[1] - 0.31, RETURN_TOP - 1.31)
+    # met5 down to met3 through an island above the stack, met3 up to the vss bar
+    island = (RETURN_TOP + 1.5, BAR - 0.6)
+    d.box("met4", 4.0, island[0], half - 2.0, island[1])
+    d.cuts("via3", 4.09, island[0] + 0.09, half - 2.09, island[1] - 0.09, space=0.6)
+    d.cuts("via4", 4.31, island[0] + 0.31, half - 2.31, island[1] - 0.31)
+    d.box("met1", 4.0, BAR - 1.6, half - 2.0, BAR)
+    d.stack("met1", "met3", 4.0, BAR - 1.6, half - 2.0, BAR - 0.6)
 
-    # vss plate up to the tail capacitor's plate
-    d.box("met3", 30.0, RETURN_TOP, 30.0 + TAIL_CAP_W, BAR - 2.6 - TAIL_CAP_L)
-
-    # vwell along the bottom, into the outer stack's side and up the outer edge
-    d.box("met4", 0.0, bottom - 2.8, STRAP_X + STRAP_W, bottom - 0.3)
-    d.box("met4", RETURN_X + RETURN_W, bottom - 2.8, outer_x, bottom + 0.6)
-    d.box("met4", right - 1.0, bottom - 0.3, STRAP_X + 0.5, RETURN_TOP + 0.3)
-    d.stack("met3", "met4", STRAP_X, bottom - 2.8, STRAP_X + STRAP_W, 33.2)
-
-    # met5 on the strap only above the return's vss met5, for its 1.6 um spacing
-    d.stack("met4", "met5", STRAP_X, RETURN_TOP + 2.2, STRAP_X + STRAP_W, 33.2)
+    # vwell along the bottom into the stack's side, and up the outer edge
+    d.box("met4", half - 0.3, bottom - 0.3, STRAP_X + STRAP_W, bottom + 3.7)
+    d.stack("met3", "met5", STRAP_X, bottom - 0.3, STRAP_X + STRAP_W, 25.2)
 
 
-def draw_varactors(d, x0, y0, plate_edge):
+def draw_varactors(d, x0, rows, lower_units, upper_units):
+    """rows of 10/0.5 units in one well, the lower group first; returns the x of the well join"""
     finger_w = VAR_W / VAR_NF
-    rows = -(-VAR_UNITS // VAR_COLUMNS)
     regions = [SD] * (VAR_NF + 1)
     unit_width = sum(regions) + VAR_L * VAR_NF
-    for row in range(rows):
-        y = y0 + row * VAR_PITCH_Y
-        count = min(VAR_COLUMNS, VAR_UNITS - row * VAR_COLUMNS)
+    full_end = x0 + (VAR_COLUMNS - 1) * VAR_PITCH_X + unit_width
+    join_x = full_end + 0.4
+    counts = []
+    for units in (lower_units, upper_units):
+        while units > 0:
+            counts.append(min(VAR_COLUMNS, units))
+            units -= VAR_COLUMNS
+    for y, count in zip(rows, counts):
         for column in range(count):
             x = x0 + column * VAR_PITCH_X
             xs, pads = mos_row(d, x, y, finger_w, VAR_L, regions, "p")
             for left, right in xs:
-                sd_strip(d, left, right, y + 0.15, y + finger_w + 1.2)
+                sd_strip(d, left, right, y + 0.15, y + finger_w + 0.55)
             d.cuts("via1", pads[0] - 0.075, y - 0.42, pads[0] + 0.075, y - 0.27)
         right_end = x0 + (count - 1) * VAR_PITCH_X + unit_width
-
         d.box("psdm", x0 - 0.125, y - 0.125, right_end + 0.125, y + finger_w + 0.125)
 
-        # gate bus on met2, vtune bar on met1 over the well tap
+        # gate bus on met2, sources and drains on a met1 bar out to the vss strap
         d.box("met2", x0 - 1.5, y - 0.53, right_end, y - 0.16)
         d.stack("met2", "met3", x0 - 2.2, y - 0.8, x0 - 1.4, y + 0.1)
-        tap_y = y + finger_w + 0.4
-        d.box("tap", x0, tap_y, right_end, tap_y + 0.4)
-        d.box("nsdm", x0 - 0.125, tap_y - 0.125, right_end + 0.125, tap_y + 0.525)
-        d.cuts("licon", x0 + 0.06, tap_y + 0.06, right_end - 0.06, tap_y + 0.34)
-        d.box("li", x0, tap_y, right_end, tap_y + 0.4)
-        d.cuts("mcon", x0 + 0.06, tap_y + 0.06, right_end - 0.06, tap_y + 0.34)
-        d.box("met1", x0, y + finger_w + 0.3, right_end + 1.0, y + finger_w + 1.2)
-    d.box("nwell", x0 - 1.0, y0 - 1.0, x0 + VAR_COLUMNS * VAR_PITCH_X + 1.0, y0 + rows * VAR_PITCH_Y)
+        d.box("met1", x0, y + finger_w + 0.15, STRAP_X + STRAP_W, y + finger_w + 0.55)
 
-    # well taps joined at the right end
-    bottom = y0 + finger_w + 0.3
-    top = y0 + (rows - 1) * VAR_PITCH_Y + finger_w + 1.2
-    d.stack("met1", "met5", right_end + 0.2, bottom, right_end + 3.0, top)
+        # well tap above the bar, on met1 into the join
+        tap_y = y + finger_w + 0.95
+        d.box("tap", x0, tap_y, full_end, tap_y + 0.4)
+        d.box("nsdm", x0 - 0.125, tap_y - 0.125, full_end + 0.125, tap_y + 0.525)
+        d.cuts("licon", x0 + 0.06, tap_y + 0.06, full_end - 0.06, tap_y + 0.34)
+        d.box("li", x0, tap_y, full_end, tap_y + 0.4)
+        d.cuts("mcon", x0 + 0.06, tap_y + 0.06, full_end - 0.06, tap_y + 0.34)
+        d.box("met1", x0, tap_y - 0.1, join_x + 1.0, tap_y + 0.5)
+        d.cuts("via1", join_x + 0.1, tap_y, join_x + 0.9, tap_y + 0.4)
+        d.stack("met2", "met3", join_x, tap_y - 0.1, join_x + 1.0, tap_y + 0.5)
+    d.box("nwell", x0 - 1.0, rows[0] - 1.0, full_end + 1.0, rows[-1] + VAR_PITCH_Y)
 
-    # varp spine on met3 into the coupling capacitors' bottom plate
-    d.box("met3", x0 - 2.2, y0 - 0.8, x0 - 1.4, y0 + (rows - 1) * VAR_PITCH_Y + 0.1)
-    d.box("met3", plate_edge, y0 - 0.8, x0 - 1.4, y0)
-    return (right_end + 0.2, right_end + 3.0), (bottom, top)
+    # well join on met2 and met3 beside the last column
+    first_tap, last_tap = rows[0] + finger_w + 0.85, rows[-1] + finger_w + 1.45
+    d.box("met2", join_x, first_tap, join_x + 1.0, last_tap)
+    d.box("met3", join_x, 25.2, join_x + 1.0, last_tap)
+    return join_x
 
 
 def check_schematic(path):
-    """stop when a size or count here differs from the schematic"""
-    devices, models = {}, {}
+    """stop when a size, count or varactor net here differs from the schematic"""
+    devices, models, nets, ports = {}, {}, {}, []
     for line in Path(path).read_text().splitlines():
         words = line.lower().split()
+        if words and words[0] == ".subckt":
+            ports = words[2:]
         if words and words[0].startswith("x") and "=" in line:
             devices[words[0]] = {k: float(v) for k, v in (w.split("=") for w in words if "=" in w)}
             models[words[0]] = next(w for w in words if w.startswith("sky130_"))
+            nets[words[0]] = words[1:words.index(models[words[0]])]
+    if ports != PORTS:
+        sys.exit(f"ports {' '.join(ports)} in {path}, {' '.join(PORTS)} here")
 
     def size(name, model=None, **expected):
         if name not in devices:
@@ -675,6 +724,11 @@ def check_schematic(path):
             sys.exit(f"{len(found)} {prefix} devices in {path}, {number} here")
         for name in found:
             size(name, **expected)
+        return found
+
+    def wired(name, *expected):
+        if nets[name] != list(expected):
+            sys.exit(f"{name} on {' '.join(nets[name])} in {path}, {' '.join(expected)} here")
 
     for name in ("xm1", "xm2"):
         size(name, w=PAIR_W, l=PAIR_L, nf=PAIR_NF)
@@ -683,13 +737,18 @@ def check_schematic(path):
         size(name, w=FEED_CAP_W, l=FEED_CAP_L)
     for name in ("xrgp", "xrgn"):
         size(name, w=FEED_RES_W, l=FEED_RES_L)
-    for name in ("xrvp", "xrvn"):
-        size(name, w=VAR_RES_W, l=VAR_RES_L)
     count("xct", TAIL_CAPS, w=TAIL_CAP_W, l=TAIL_CAP_L)
-    for prefix in ("xccp", "xccn"):
-        count(prefix, VAR_CAPS, w=VAR_CAP_W, l=VAR_CAP_L)
-    for prefix in ("xvp", "xvn"):
-        count(prefix, VAR_UNITS, w=VAR_W, l=VAR_L, nf=VAR_NF)
+
+    # varactor groups, their coupling and bias
+    for group, units, cap, bias in (("u", UPPER_UNITS, UPPER_CAP, "vvar"), ("l", LOWER_UNITS, LOWER_CAP, "vlow")):
+        for half, drain in (("p", "dp"), ("n", "dn")):
+            gate = f"var{group}{half}"
+            for name in count(f"xv{group}{half}", units, model="pfet_01v8", w=VAR_W, l=VAR_L, nf=VAR_NF):
+                wired(name, "vss", gate, "vss", "vwell")
+            size(f"xcc{group}{half}", model="cap_mim_m3_1", w=cap, l=cap)
+            wired(f"xcc{group}{half}", drain, gate)
+            size(f"xrv{group}{half}", model="res_high_po", w=VAR_RES_W, l=VAR_RES_L)
+            wired(f"xrv{group}{half}", bias, gate, "vss")
 
     # band bank
     bank = [name for name in devices if re.fullmatch(r"x(cb|sw|pu|pd)\d.*", name)]
@@ -704,6 +763,11 @@ def check_schematic(path):
         for half in ("a", "b"):
             size(f"xpu{bit}{half}", model="pfet_01v8", w=PULL_UP_W[bit], l=PULL_UP_L, nf=1)
             size(f"xpd{bit}{half}", model="nfet_01v8", w=PULL_DOWN_W[bit], l=PULL_DOWN_L, nf=1)
+
+    # fixed capacitors, one top plate on each drain
+    for name, top, bottom in (("xcfp", "dp", "dn"), ("xcfn", "dn", "dp")):
+        size(name, model="cap_mim_m3_1", w=FIXED_CAP, l=FIXED_CAP)
+        wired(name, top, bottom)
 
     # 2f0 return, stacked
     count("xcr", RETURN_STACKS, model="cap_mim_m3_1", w=RETURN_W, l=RETURN_L)
@@ -720,18 +784,20 @@ def main(path):
         draw_side(d, side, outer)
     draw_bank_axis(d)
 
-    # vtail and vbias out through the gap between the return stacks
-    bottom = RETURN_TOP - RETURN_L - 2.8
-    d.box("met2", -0.5, bottom, 0.5, BAR - 34.9)
-    d.box("met1", 1.0, bottom, 1.8, BAR - 33.1)
+    # vtail and vbias out under the return
+    bottom = RETURN_TOP - RETURN_W - 0.3
+    vbias_y = RETURN_TOP - RETURN_W + 6.0
+    d.box("met2", -0.5, bottom, 0.5, -21.16)
+    d.box("met1", 1.0, bottom, 1.8, vbias_y + 0.8)
 
     # ports
     d.label("met5", -SPINE_X, TOP - 1.0, "dp")
     d.label("met5", SPINE_X, TOP - 1.0, "dn")
     d.label("met2", 0.0, bottom + 0.5, "vtail")
     d.label("met1", 1.4, bottom + 0.5, "vbias")
-    d.label("met2", 0.0, TOP - 4.0, "vvar")
     d.label("met2", 0.0, TOP - 2.0, "vtune")
+    d.label("met2", 0.0, TOP - 4.0, "vvar")
+    d.label("met2", 0.0, TOP - 6.0, "vlow")
     for bit in range(BANK_BITS):
         d.label("met2", 0.0, sum(band_bar(bit)) / 2, f"band{bit}")
 
