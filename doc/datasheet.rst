@@ -763,16 +763,31 @@ tuning-gain terms by about 23 dB to roughly -117 and -120 dBc/Hz and the total t
 Layout
 ------
 
-The core is drawn by layout/rhoca_core.py and measures 182 by 208.4 um (37,095 um2). The 40.5 pF
-2f0 return takes most of it, stacked in both MIM layers (cap_mim_m3_1 under cap_mim_m3_2) below
-the tail capacitors. The band bank's capacitors sit under the drain spines and its switches and
+The core is drawn by layout/rhoca_core.py and measures 179.2 by 146.9 um (26,324 um2). The
+2f0 return is one stack on the axis under the tail (cap_mim_m3_1 under cap_mim_m3_2), between the
+two tail capacitors. The band bank's capacitors sit under the drain spines and its switches and
 pull devices in three rows beside the axis, drawn on one side and mirrored. The pair is
 interdigitated in common centroid with dummies, the gate and drain wiring is mirrored about the
-core's axis, the tail and its capacitor sit under the pair, and the varactor arrays with their
-coupling capacitors and bias resistors are mirror images. The inductor's two ports are at the
-top edge. signoff/rhoca_core.toml signs the core off alone (DRC in KLayout and Magic, LVS,
-extraction and the rows core_amplitude, core_symmetry and core_cap_balance).
+core's axis, and the tail sits under the pair.
+
+The two fixed capacitors across the drains sit under the spines above the bank, with the top plate
+of each on its own drain. Each bottom plate is taken on metal2 to the other spine, one route above
+the capacitors and one below, so the routes never cross and each drain carries one top plate, one
+bottom plate and one route of the same length.
+
+Each side holds one varactor array in a single n-well, with the lower group in the rows nearest
+the pair and the upper group above it, each beside its own coupling capacitor. The two sides are
+mirror images, so every group matches its counterpart on the other drain without interleaving, and
+the gate wiring of a group stays short. The sources and drains of every row are tied by a metal1
+bar that runs out to a vss strap on the outer edge, under the vwell strap on metal3 to metal5 that
+feeds the return. The bias resistors sit above the array, and the lower group's resistor reaches
+its capacitor on metal1 in the gap beside the array. The unit counts and the array's columns are
+constants at the top of the script, and the rows, the capacitors and the top edge follow them.
+
+The inductor's two ports are at the top edge. signoff/rhoca_core.toml signs the core off alone (DRC
+in KLayout and Magic, LVS, extraction and the rows core_amplitude, core_symmetry and
+core_cap_balance).
 
 .. figure:: rhoca_core_layout.png
 
-   rhoca_core, 182 by 208.4 um
+   rhoca_core, 179.2 by 146.9 um

@@ -414,8 +414,8 @@ def draw_side(d, side, outer):
     d.box("met4", s2 - 0.5, 14.5, feed_x + 1.0, 18.5)
 
     # fixed capacitor under the spine, bottom plate over to the far spine
-    # the dp side's route runs above the pair of capacitors and the dn side's below, so the two
-    # routes never cross and each drain carries one top plate, one bottom plate and one route
+    # the dp side's route runs above the two capacitors and the dn side's below, so the routes
+    # never cross and each drain carries one top plate, one bottom plate and one route
     draw_fixed(d, fixed_y, above=side < 0)
 
     # varactor array, its two groups and their coupling capacitors
@@ -427,12 +427,11 @@ def draw_side(d, side, outer):
     spine = (array_x - 2.2, array_x - 1.4)
     lower_y = lower_rows[0] - 0.5
     upper_y = max(upper_rows[0] - 0.5, lower_y + LOWER_CAP + 2.0)
-    for cap_y, size, rows, name in ((lower_y, LOWER_CAP, lower_rows, "varl"),
-                                    (upper_y, UPPER_CAP, upper_rows, "varu")):
+    for cap_y, size, rows, tie, name in ((lower_y, LOWER_CAP, lower_rows, lower_rows[0] - 0.8, "varl"),
+                                         (upper_y, UPPER_CAP, upper_rows, upper_y + 0.5, "varu")):
         mim(d, couple_x, cap_y, size, size)
         d.box("met4", s2 - 0.5, cap_y + 2.0, couple_x + 1.0, cap_y + 6.0)
         d.box("met3", spine[0], rows[0] - 0.8, spine[1], rows[-1] + 0.1)
-        tie = rows[0] - 0.8 if rows is lower_rows else cap_y + 0.5
         d.box("met3", couple_x + size - 0.3, tie, spine[1], tie + 0.8)
         d.label("met3", sum(spine) / 2, rows[0] + 4.0, name + ("p" if side < 0 else "n"))
 
@@ -794,7 +793,7 @@ def main(path):
     d.label("met5", -SPINE_X, TOP - 1.0, "dp")
     d.label("met5", SPINE_X, TOP - 1.0, "dn")
     d.label("met2", 0.0, bottom + 0.5, "vtail")
-    d.label("met1", 1.4, bottom + 0.5, "vbias")
+    d.label("met1", 20.0, vbias_y + 0.4, "vbias")
     d.label("met2", 0.0, TOP - 2.0, "vtune")
     d.label("met2", 0.0, TOP - 4.0, "vvar")
     d.label("met2", 0.0, TOP - 6.0, "vlow")

@@ -29,8 +29,7 @@ loss-of-oscillation detector re-arms it when the oscillation stops in class C.
  pd ------------> rhoca_delaygen  gated 3-stage ring, RC rectifier, Schmitt trigger <-- rhoca_restart
 ```
 
-The core is drawn by layout/rhoca_core.py (182 by 208.4 um, 37,095 um2, most of the growth
-being the 40.5 pF return stacked in both MIM layers) and every
+The core is drawn by layout/rhoca_core.py (179.2 by 146.9 um, 26,324 um2) and every
 whole-circuit bench simulates its extracted netlist. model/rhoca.sv is the chip-level timed
 real-number SystemVerilog model, and doc/datasheet.rst is the datasheet.
 
