@@ -62,6 +62,9 @@ ARRAY_TOP = ARRAY_Y + (UPPER_ROWS + LOWER_ROWS) * VAR_PITCH_Y
 BIAS_RES_Y = ARRAY_TOP + 7.0
 TOP = BIAS_RES_Y + 14.0
 
+# lower edges of the 0.8 um met2 lines along the top edge
+LINES = {"vtune": TOP - 2.4, "vvar": TOP - 4.0, "vlow": TOP - 5.6}
+
 # band bank beside the axis, largest bit nearest the pair, the fixed capacitors above it
 BANK_Y = 11.5
 SWITCH_X = 1.0
@@ -448,7 +451,7 @@ def draw_side(d, side, outer):
     top_tap = upper_rows[-1] + VAR_W / VAR_NF + 0.85
     top_head, bottom_head = resistor(d, RETURN_RES_X, TOP - 8.0, RETURN_RES_W, RETURN_RES_L)
     d.box("met1", RETURN_RES_X - 0.4, top_tap, RETURN_RES_X + 0.4, bottom_head)
-    d.box("met1", RETURN_RES_X - 0.4, top_head, RETURN_RES_X + 0.4, TOP - 1.6)
+    bar_to(d, RETURN_RES_X, top_head, LINES["vtune"])
 
     # bias resistors above the array: vvar to the upper group over its capacitor, vlow to the
     # lower group down the gap between the capacitors and the array, on met1
@@ -456,7 +459,7 @@ def draw_side(d, side, outer):
     top_head, bottom_head = resistor(d, upper_x, BIAS_RES_Y, VAR_RES_W, VAR_RES_L)
     d.stack("met1", "met3", upper_x - 0.6, bottom_head - 0.6, upper_x + 0.6, bottom_head + 0.6)
     d.box("met3", upper_x - 0.6, upper_y + UPPER_CAP, upper_x + 0.6, bottom_head)
-    bar_to(d, upper_x, top_head, TOP - 4.4)
+    bar_to(d, upper_x, top_head, LINES["vvar"])
 
     lower_x = spine[0] - 1.6
     top_head, bottom_head = resistor(d, lower_x, BIAS_RES_Y, VAR_RES_W, VAR_RES_L)
@@ -464,8 +467,7 @@ def draw_side(d, side, outer):
     d.box("met1", lower_x - 0.4, tap_y, lower_x + 0.4, bottom_head)
     d.box("met3", couple_x + LOWER_CAP - 0.3, tap_y, lower_x + 0.4, tap_y + 1.2)
     d.stack("met1", "met3", couple_x + LOWER_CAP + 0.5, tap_y, lower_x + 0.4, tap_y + 1.2)
-    bar_to(d, lower_x, top_head, TOP - 6.4)
-    bar_to(d, RETURN_RES_X, TOP - 1.6, TOP - 2.4)
+    bar_to(d, lower_x, top_head, LINES["vlow"])
 
     # vss strap under the vwell strap, fed from the tail capacitor's bottom plate
     feed_y = BAR - 2.9 - TAIL_CAP_L + 6.0
@@ -583,12 +585,12 @@ def draw_bank(d):
     # pull-up well, vvar line up to the vvar bar
     low, high = rows[BANK_BITS - 1][2], rows[0][2]
     d.box("nwell", PULL_UP_X - 0.35, low - 0.3, PULL_UP_X + 2 * SD + PULL_UP_L + 0.29 + 0.42 + 0.18, high + 0.72)
-    d.box("met3", VVAR_X, row_bars(low)[0][0], VVAR_X + 0.5, TOP - 3.6)
-    d.cuts("via2", VVAR_X, TOP - 4.4, VVAR_X + 0.5, TOP - 3.6)
+    d.box("met3", VVAR_X, row_bars(low)[0][0], VVAR_X + 0.5, LINES["vvar"] + 0.8)
+    d.cuts("via2", VVAR_X, LINES["vvar"], VVAR_X + 0.5, LINES["vvar"] + 0.8)
 
 
 def band_bar(bit):
-    return TOP - 8.4 - 2.0 * bit, TOP - 7.6 - 2.0 * bit
+    return TOP - 7.2 - 1.6 * bit, TOP - 6.4 - 1.6 * bit
 
 
 def draw_bank_axis(d):
@@ -794,9 +796,8 @@ def main(path):
     d.label("met5", SPINE_X, TOP - 1.0, "dn")
     d.label("met2", 0.0, bottom + 0.5, "vtail")
     d.label("met1", 20.0, vbias_y + 0.4, "vbias")
-    d.label("met2", 0.0, TOP - 2.0, "vtune")
-    d.label("met2", 0.0, TOP - 4.0, "vvar")
-    d.label("met2", 0.0, TOP - 6.0, "vlow")
+    for name, line in LINES.items():
+        d.label("met2", 0.0, line + 0.4, name)
     for bit in range(BANK_BITS):
         d.label("met2", 0.0, sum(band_bar(bit)) / 2, f"band{bit}")
 
