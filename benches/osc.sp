@@ -17,7 +17,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdd xdut.dp xdut.dn div xdut.xcore.tail vsup#branch vib_meter#branch @m.xrep.msky130_fd_pr__nfet_01v8[vdsat]
-save xdut.xcore.gp xdut.xcore.gn xdut.vtail xdut.xcore.varp vtune ibias
+save xdut.xcore.gp xdut.xcore.gn xdut.vtail xdut.xcore.varup xdut.xcore.varlp xdut.xcore.vwell vtune ibias
 tran 5p 250n 0 4p
 let dp = v(xdut.dp)
 let dn = v(xdut.dn)
@@ -28,9 +28,11 @@ let vsup = v(vdd)
 let gp = v(xdut.xcore.gp)
 let gn = v(xdut.xcore.gn)
 let vtail = v(xdut.vtail)
-let varp = v(xdut.xcore.varp)
+let varup = v(xdut.xcore.varup)
+let varlp = v(xdut.xcore.varlp)
+let vwell = v(xdut.xcore.vwell)
 let ibias_current = i(vib_meter)
 let ibias_voltage = v(ibias)
-wrdata osc.dat dp dn div tail vdsat_tail ivdd vsup gp gn vtail varp vtune ibias_current ibias_voltage
+wrdata osc.dat dp dn div tail vdsat_tail ivdd vsup gp gn vtail varup varlp vwell vtune ibias_current ibias_voltage
 .endc
 .end

@@ -163,7 +163,10 @@ let s_tank = onoise_spectrum^2
 echo "s_tank $&s_tank" > pn_noise.txt
 
 * varactor bias noise at one varactor gate, 1 MHz
-noise v(xcore.varp) itest lin 1 1e6 1e6
+* both groups' gates sit behind equal resistors, and the tuning gain splits between them, so one
+* gate's noise through the whole gain bounds the sum; vlow comes from an ideal source here, so the
+* level buffer's own noise is not in it
+noise v(xcore.varlp) itest lin 1 1e6 1e6
 let s_gate = onoise_spectrum^2
 echo "s_gate $&s_gate" >> pn_noise.txt
 echo "f_res $&const.f_res" >> pn_noise.txt

@@ -12,7 +12,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save xdut.dp xdut.dn pd xdut.done xdut.vbias
-save xdut.xcore.gp xdut.xcore.gn xdut.xcore.tail xdut.vtail xdut.xcore.varp vtune vref vref_ideal
+save xdut.xcore.gp xdut.xcore.gn xdut.xcore.tail xdut.vtail xdut.xcore.varup xdut.xcore.varlp xdut.xcore.vwell vtune vref vref_ideal
 tran 5p 500n 0 4p
 let dp = v(xdut.dp)
 let dn = v(xdut.dn)
@@ -22,9 +22,11 @@ let gp = v(xdut.xcore.gp)
 let gn = v(xdut.xcore.gn)
 let tail = v(xdut.xcore.tail)
 let vtail = v(xdut.vtail)
-let varp = v(xdut.xcore.varp)
+let varup = v(xdut.xcore.varup)
+let varlp = v(xdut.xcore.varlp)
+let vwell = v(xdut.xcore.vwell)
 let vref_pin = v(vref)
 let vref_source = v(vref_ideal)
-wrdata wake.dat dp dn pd done vbias gp gn tail vtail varp vtune vref_pin vref_source
+wrdata wake.dat dp dn pd done vbias gp gn tail vtail varup varlp vwell vtune vref_pin vref_source
 .endc
 .end

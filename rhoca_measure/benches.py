@@ -109,7 +109,9 @@ def _stress(record, start, stop, steady_start, steady_stop):
     time = record.time
     pair = _pair(record)
     tail, vtail = record["tail"], record["vtail"]
-    varactor = record["varp"] - record["vtune"]
+    # with sources and drains on vss a gate's peak against the channel is the larger of its
+    # peak against the well and its peak against vss
+    gates = (record["varup"], record["varlp"])
 
     def peak(value):
         return peak_magnitude(time, value, start, stop)
@@ -120,7 +122,9 @@ def _stress(record, start, stop, steady_start, steady_stop):
     figures["tail_vdg_peak_v"] = peak(tail - vtail)
     figures["tail_vds_peak_v"] = peak(tail)
     figures["tail_vgs_peak_v"] = peak(vtail)
-    figures["var_vgb_peak_v"] = peak(varactor)
+    figures["var_vgw_peak_v"] = max(peak(gate - record["vwell"]) for gate in gates)
+    figures["var_vgs_peak_v"] = max(peak(gate) for gate in gates)
+    figures["var_vgb_peak_v"] = max(figures["var_vgw_peak_v"], figures["var_vgs_peak_v"])
     figures["pair_over_198_pct"] = 100 * max(
         share_above(time, device.values(), STRESS_LIMIT, steady_start, steady_stop)
         for device in pair)
@@ -129,7 +133,7 @@ def _stress(record, start, stop, steady_start, steady_stop):
 
 def measure_osc(directory, vdd):
     record = _load(directory, "osc.dat", (
-        "dp", "dn", "div", "tail", "vdsat_tail", "ivdd", "vsup", "gp", "gn", "vtail", "varp",
+        "dp", "dn", "div", "tail", "vdsat_tail", "ivdd", "vsup", "gp", "gn", "vtail", "varup", "varlp", "vwell",
         "vtune", "ibias_current", "ibias_voltage"))
     time = record.time
     start, stop, tank, amplitudes = _steady(record)
@@ -188,7 +192,8 @@ def _wake_segment(record, differential, start, stop, handovers, number):
 
 def measure_wake(directory, vdd):
     record = _load(directory, "wake.dat", (
-        "dp", "dn", "pd", "done", "vbias", "gp", "gn", "tail", "vtail", "varp", "vtune",
+        "dp", "dn", "pd", "done", "vbias", "gp", "gn", "tail", "vtail", "varup", "varlp", "vwell",
+        "vtune",
         "vref_pin", "vref_source"))
     time = record.time
 

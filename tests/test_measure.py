@@ -83,7 +83,9 @@ def osc_nodes(time, amplitude_p=0.7, amplitude_n=0.65, gate_p=0.6, gate_n=0.45, 
         "gp": GATE_BIAS - gate_p * swing,
         "gn": GATE_BIAS + gate_n * swing,
         "vtail": np.full_like(time, 0.75),
-        "varp": 1.45 + 0.5 * swing,
+        "varup": 1.30 + 0.30 * swing,
+        "varlp": 0.70 + 0.55 * swing,
+        "vwell": np.full_like(time, 0.9),
         "vtune": np.full_like(time, 0.9),
         "ibias_current": 110e-6 + 2e-6 * np.sin(2 * phase),
         "ibias_voltage": np.full_like(time, 1.05),
@@ -170,7 +172,9 @@ def wake_nodes(time, segments):
         "gn": vbias + 0.8 * swing,
         "tail": active * (0.35 + 0.05 * np.sin(2 * phase)),
         "vtail": 0.75 * active,
-        "varp": 1.45 + 0.7 * swing,
+        "varup": 1.30 + 0.3 * swing,
+        "varlp": 0.70 + 0.6 * swing,
+        "vwell": np.full_like(time, 0.9),
         "vtune": np.full_like(time, 0.9),
         "vref_pin": vref,
         "vref_source": np.full_like(time, 0.55),
@@ -393,7 +397,8 @@ def test_osc_command(tmp_path):
     assert list(values) == [
         "f_mid_ghz", "div_ratio", "amp_min_v", "p_mw", "tail_margin_v",
         "pair_vdg_peak_v", "pair_vds_peak_v", "pair_vgs_peak_v",
-        "tail_vdg_peak_v", "tail_vds_peak_v", "tail_vgs_peak_v", "var_vgb_peak_v",
+        "tail_vdg_peak_v", "tail_vds_peak_v", "tail_vgs_peak_v", "var_vgw_peak_v",
+        "var_vgs_peak_v", "var_vgb_peak_v",
         "pair_over_198_pct", "ibias_ua", "ibias_pin_v"]
     assert values["f_mid_ghz"] == pytest.approx(2.5, rel=5e-4)
     assert values["div_ratio"] == pytest.approx(1.0, abs=5e-4)
@@ -462,7 +467,10 @@ def test_osc_stress_worse_device_either_order(tmp_path, options):
     assert values["tail_vdg_peak_v"] == pytest.approx(0.45, abs=1e-3)
     assert values["tail_vds_peak_v"] == pytest.approx(0.40, abs=1e-3)
     assert values["tail_vgs_peak_v"] == pytest.approx(0.75, abs=1e-3)
-    assert values["var_vgb_peak_v"] == pytest.approx(1.05, abs=1e-3)
+    # the upper group sets the peak against vss and the lower group the peak against the well
+    assert values["var_vgs_peak_v"] == pytest.approx(1.60, abs=1e-3)
+    assert values["var_vgw_peak_v"] == pytest.approx(0.75, abs=1e-3)
+    assert values["var_vgb_peak_v"] == pytest.approx(1.60, abs=1e-3)
 
 
 def test_osc_ibias_pin(tmp_path):
@@ -541,7 +549,8 @@ def test_wake_stress_and_overshoot(tmp_path, gates, monkeypatch):
     assert values["pair_over_198_pct"] == pytest.approx(max(share_p, share_n), abs=0.1)
 
     peak = wake_truth(segments[0])["peak"]
-    assert values["var_vgb_peak_v"] == pytest.approx(0.55 + 0.7 * peak, abs=3e-3)
+    assert values["var_vgb_peak_v"] == pytest.approx(
+        max(1.3 + 0.3 * peak, 0.7 + 0.6 * peak), abs=3e-3)
     assert values["tail_vds_peak_v"] == pytest.approx(0.40, abs=1e-3)
     assert values["tail_vgs_peak_v"] == pytest.approx(0.75, abs=1e-3)
     assert values["overshoot_ratio"] == pytest.approx(peak / 0.7, rel=5e-3)
