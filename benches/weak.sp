@@ -44,7 +44,7 @@ alter vpulse dc = 0
 compose bits values 0 0 1 1 2 2
 compose levels values 0 1 0 1 0 1
 let k = 0
-let until = until + 600n
+let until = until + 605n
 while k lt 6
   delete all
   stop when time > $&until
