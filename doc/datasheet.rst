@@ -33,8 +33,10 @@ Every transistor figure below is from ngspice on the extracted core (Magic, capa
 fingers regrouped into the schematic's devices) with every other block from its schematic, and
 says which run made it. The CI run is ``signoff run signoff/rhoca.toml`` made by .ci/run on a
 clean clone of commit 7464a52 (nominal runs at tt, ss and ff, mismatch samples where a row asks
-for them), which ended SIGNOFF OPEN with the frequency-plan rows at ss pending. The circuits and
-benches have not changed since, and .ci/run repeats that run. Records outside CI
+for them), which ended SIGNOFF OPEN with the frequency-plan rows at ss pending. The circuits have
+not changed since. The clean-clone CI run on commit f97067d gave the same figures for every row
+shown here, with the drawn core's run shortened to 200 ns and the model row running the committed
+parameters (the README gives its times). Records outside CI
 are make targets, named where they are used. Model figures come from model/rhoca.sv with the
 parameters committed under model/corners.
 
@@ -498,14 +500,15 @@ delay while the mirror gate charges, a start-up growth from the tank's thermal l
 start-up bias's conductance, the hand-over after the delay generator's time, a settling of the
 swing with the bias time constant, and the restart when no edge has come for the detector's time.
 
-The model bench (row model) makes every parameter at the corner it judges. It drives the
+The bench model_params makes every parameter at the corner it runs. It drives the
 extracted core with its inductor, bias block and the bench's pin impedances by a differential
 sinusoid at 0.55, 0.7, 0.85 and 1.0 V over vtune in 0.3 V steps, takes the fundamental current
 over a whole number of periods in 10 ns, and does the same at the start-up bias, in power-down
 and 50 mV off the supply. It also drives both buffers with their divider, measures the inductor,
 runs the delay generator, bias block and restart detector through a wake-up and a lost clock, and
-takes the power-down current. It then runs the model in Icarus and the whole circuit at mid tune.
-``make model-params`` repeats it at both temperature ends of each corner.
+takes the power-down current. ``make model-params`` runs it at tt, ss and ff and at both
+temperature ends of each, and commits the parameter files. The row model runs the committed set
+of its corner in Icarus and the whole circuit at mid tune.
 
 .. list-table::
    :header-rows: 1

@@ -220,7 +220,7 @@ signoff runs named in the README (extracted core from finding 12 on) unless anot
      - serious
      - The model-wiring fault aims at osc_typ and the layout fault at a 2.5 GHz AC row on the drawn core (core_cap_balance).
      - .ci/run prints its wall time and CPU seconds; the README lists each bench's CPU time.
-     - .ci/run on a clean clone of 7464a52: 1800 s on 8 cores and 8749 CPU seconds, under the 10,000 budget and about 73 minutes on 2 cores. The faults took 102 s and 9 s. The wall time misses the 25-minute aim because the tune run at ss takes about 1300 s and ends with no value (29).
+     - .ci/run on a clean clone of f97067d: 1614 s on 8 cores and 8037 CPU seconds, under the 10,000 budget. On commit 02699a3 the same benches had taken 11,681 CPU seconds on a slower machine, so the model row now runs the committed parameters against the whole circuit, the drawn core's run ends at 200 ns and a tune window is held at most three times (design failures). The faults took 116 s and 9 s. The wall time misses the 25-minute aim by about 2 minutes.
    * - 31
      - Every hand-over and restart lifts the vref pin by about 1 V.
      - moderate
@@ -268,7 +268,7 @@ signoff runs named in the README (extracted core from finding 12 on) unless anot
      - serious
      - One tune run per corner serves the band search, the margins, every band's ends, the tuning gain and the stand-in check; faults aim at short rows.
      - .ci/run prints wall and CPU seconds; the README lists each bench's CPU time.
-     - Met for CPU: 8749 CPU seconds with the band search, the stand-in check and the tuning gain in one tune run per corner. The README lists each bench's CPU time.
+     - Met for CPU: 8037 CPU seconds on f97067d with the band search, the stand-in check and the tuning gain in one tune run per corner. The README lists each bench's time.
    * - 39
      - At ss, -40 C in code 7 at vtune 0 class C has no stable point with nominal pins: the tail's headroom falls below zero as vbias settles to vref, the oscillation dies about 210 ns after pd falls and the restart re-arms it into the same collapse.
      - serious
@@ -280,7 +280,7 @@ signoff runs named in the README (extracted core from finding 12 on) unless anot
      - serious
      - A tune window counts only with no restart since it opened, vbias within 10 mV of vref, a swing over 1 V that drifts less than 1 % over 20 ns and a settled frequency; the extensions are gone. Rows at the weakest state belong to the tank's repairs.
      - tune prints restarts, windows_missed and bands_held; tests/test_tune.py plants a restart, a vbias off vref, a sinking swing and done low.
-     - The window rules are built and their tests pass. In the tune runs on commit 2f56d19 at tt and ff every window counted with no restart and none missed, and at ss the bench printed 7 restarts and 9 windows missed and gave no value, as it must. The tune run at ss took 1,126 CPU seconds, against about 1,300 with the extensions. The rows at the weakest state are open with 39.
+     - The window rules are built and their tests pass. In the tune runs on commit 2f56d19 at tt and ff every window counted with no restart and none missed, and at ss the bench printed 7 restarts and 9 windows missed and gave no value, as it must. The tune run at ss took 1,126 CPU seconds with five holds, against about 1,300 with the extensions, and 723 s with three holds on 68f3b56. The rows at the weakest state are open with 39.
    * - 41
      - The pending rows' best figure at ss came from a refused run on an earlier tree with 1.7 kohm varactor bias.
      - moderate

@@ -51,7 +51,8 @@ real-number SystemVerilog model, and doc/datasheet.rst is the datasheet.
 ## Results
 
 The figures are from `signoff run signoff/rhoca.toml` made by .ci/run on a clean clone of
-commit 7464a52 (SIGNOFF OPEN, with the frequency-plan rows at ss pending), on the
+commit 7464a52 (SIGNOFF OPEN, with the frequency-plan rows at ss pending), repeated on f97067d
+with the same figures for the unchanged circuit, on the
 extracted core with every other block from its schematic, nominal runs of each corner.
 Worst is over the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V,
 85 C, res and cap low). The mismatch rows (amplitude on 4 samples at ss, -40 and 85 C, wake-up
@@ -245,30 +246,30 @@ command installed on the machine. Only the
 verdict SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that
 every failing item stands in signoff/pending, which lists what is not met or not built yet.
 
-The whole `.ci/run` took 1800 s of wall time and 8749 CPU seconds on 8 cores on a clean clone of
-commit 7464a52 with an empty HOME. There `signoff run signoff/rhoca.toml` took 1319 s for its
-rows and 102 s for its two faults and ended SIGNOFF OPEN (the frequency-plan rows at ss pending),
-and `signoff run signoff/rhoca_core.toml` ended SIGNOFF PASS (240 s of rows, 9 s for its fault).
-The wall time is over the 25-minute aim because the tune run at ss, which ends with no value,
-takes about 1300 s on its own. Each bench's CPU seconds in that run, summed over its runs (each
-run on one thread, taken from its files' times):
+The whole `.ci/run` took 1614 s of wall time and 8037 CPU seconds on 8 cores on a clean clone of
+commit f97067d with an empty HOME. There `signoff run signoff/rhoca.toml` took 1152 s for its
+rows and 116 s for its two faults and ended SIGNOFF OPEN (the frequency-plan rows at ss and the
+calibration logic's rows, all in signoff/pending), and `signoff run signoff/rhoca_core.toml`
+ended SIGNOFF PASS (171 s of rows, 9 s for its fault). Each bench's time in that run, summed over
+its runs, is in the table. It is wall time from each run folder's file times with eight runs
+sharing the cores, so it is an upper bound of the bench's CPU time.
 
-| Bench | Runs | CPU (s) |
+| Bench | Runs | Time (s) |
 |---|---|---|
-| tune | 3 | 1979 (ss about 1300) |
-| wake | 9 | 1717 |
-| osc | 11 | 1077 |
-| model | 3 | 1055 |
-| push | 3 | 541 |
-| restart | 3 | 483 |
-| varactor | 6 | 309 |
-| pd | 1 | 96 |
-| pn | 1 | 76 |
-| handover | 3 | 53 |
-| buf | 3 | 25 |
-| tank | 3 | 1 |
-| core (rhoca_core.toml) | 5 | 1110 |
-| core_ac (rhoca_core.toml) | 3 | 4 |
+| tune | 3 | 2242 |
+| wake | 9 | 2177 |
+| osc | 11 | 1655 |
+| core (rhoca_core.toml) | 5 | 799 |
+| push | 3 | 627 |
+| restart | 3 | 550 |
+| varactor | 6 | 376 |
+| model | 3 | 323 |
+| pd | 1 | 110 |
+| pn | 1 | 88 |
+| handover | 3 | 69 |
+| buf | 3 | 34 |
+| core_ac (rhoca_core.toml) | 3 | 6 |
+| tank | 3 | 2 |
 
 The faults rerun osc at tt (model-wiring fault), handover at every corner (delay-generator fault)
 and the drawn core's 2.5 GHz AC run (layout fault).
