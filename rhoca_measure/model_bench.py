@@ -363,6 +363,16 @@ def svh(parameters, tables, small, start, bands, corner):
     return "\n".join(lines) + "\n"
 
 
+def compare_with_transistors(runner, vdd, f_model):
+    """The whole circuit at mid tune, and the model's frequency error against it."""
+    runner.run("osc", runner.localise("osc.sp"))
+    whole = measure_osc(runner.directory, vdd)
+    f_transistor = whole["f_mid_ghz"]
+    print(f"f_transistor_ghz = {f_transistor:.6g}")
+    print(f"amp_transistor_v = {whole['amp_min_v']:.6g}")
+    print(f"f_err_pct = {abs(f_model / f_transistor - 1) * 100:.6g}")
+
+
 def main():
 
     environment = os.environ
@@ -481,12 +491,7 @@ def main():
         print(f"t_wake_model_ns = {printed(output, 't_wake_ns'):.6g}")
         sys.stdout.flush()
 
-        runner.run("osc", runner.localise("osc.sp"))
-        whole = measure_osc(directory, vdd)
-        f_transistor = whole["f_mid_ghz"]
-        print(f"f_transistor_ghz = {f_transistor:.6g}")
-        print(f"amp_transistor_v = {whole['amp_min_v']:.6g}")
-        print(f"f_err_pct = {abs(f_model / f_transistor - 1) * 100:.6g}")
+        compare_with_transistors(runner, vdd, f_model)
     except (BenchError, MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -4,8 +4,14 @@ import shutil
 import sys
 from pathlib import Path
 
-from .benches import measure_osc
-from .model_bench import MID_TUNE, BenchError, Runner, printed, run_model
+from .model_bench import (
+    MID_TUNE,
+    BenchError,
+    Runner,
+    compare_with_transistors,
+    printed,
+    run_model,
+)
 from .waveform import MeasureError
 
 PARAMETER_DIR = Path("model/corners")
@@ -54,12 +60,7 @@ def main():
         print(f"amp_model_v = {printed(output, 'amp_model_v'):.6g}")
         sys.stdout.flush()
 
-        runner.run("osc", runner.localise("osc.sp"))
-        whole = measure_osc(directory, vdd)
-        f_transistor = whole["f_mid_ghz"]
-        print(f"f_transistor_ghz = {f_transistor:.6g}")
-        print(f"amp_transistor_v = {whole['amp_min_v']:.6g}")
-        print(f"f_err_pct = {abs(f_model / f_transistor - 1) * 100:.6g}")
+        compare_with_transistors(runner, vdd, f_model)
     except (BenchError, MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
