@@ -18,7 +18,7 @@ from .measures import crossings, edges
 from .waveform import MeasureError, read_wrdata
 
 TUNES = [round(0.3 * index, 1) for index in range(7)]
-AMPLITUDES = [0.55, 0.7, 0.85, 1.0]
+AMPLITUDES = [0.55, 0.7, 0.85, 1.0, 1.15]
 START_AMPLITUDES = [0.05, 0.3, 0.6, 0.9]
 BUFFER_AMPLITUDES = [0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.8]
 MID_TUNE = 0.9

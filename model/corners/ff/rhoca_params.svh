@@ -9,29 +9,30 @@ localparam real P_C_WIRE = 1.5000000000000002e-14;
 localparam real P_C_BUF = 5.44933973050231e-15;
 localparam real P_G_BUF = 2.4784288651314312e-05;
 localparam real P_A_BUF = 0.05;
-localparam real P_C_OFF = 1.4771422928097604e-12;
-localparam real P_G_OFF = 0.0006419211916041167;
+localparam real P_C_OFF = 1.3892618229054314e-12;
+localparam real P_G_OFF = 0.0005812318614960844;
 localparam integer P_N_TUNE = 7;
 localparam real P_TUNE_STEP = 0.3;
-localparam integer P_N_AMP = 4;
+localparam integer P_N_AMP = 5;
 localparam integer P_N_START = 4;
 localparam integer P_N_BAND = 8;
-localparam integer P_BAND_NOMINAL = 0;
-localparam real P_DC_DVDD = -1.6077911035896854e-14;
-localparam real P_DG_DVDD = -0.00017514991263665493;
-localparam real P_T_HANDOVER = 3.844968674955656e-08;
-localparam real P_T_TAIL = 2.463034102037442e-08;
-localparam real P_TAU_BIAS = 1.2405036847340687e-08;
-localparam real P_T_DETECT = 8.253354693817341e-09;
-localparam real P_I_PD = 2.7895781624583186e-08;
-localparam real P_I_START = 0.004323192671238124;
-localparam real P_I_RUN = 0.003924180682612309;
+localparam integer P_BAND_NOMINAL = 3;
+localparam real P_DC_DVDD = -3.367156419464174e-14;
+localparam real P_DG_DVDD = -0.0002737632658899973;
+localparam real P_T_HANDOVER = 3.8449829142991985e-08;
+localparam real P_T_TAIL = 2.5438371933927693e-08;
+localparam real P_TAU_BIAS = 1.2388563340273572e-08;
+localparam real P_T_DETECT = 8.253357104139484e-09;
+localparam real P_I_PD = 2.9963425990843275e-08;
+localparam real P_I_START = 0.004902878572882732;
+localparam real P_I_RUN = 0.004602530450684399;
 function automatic real p_amp(input integer index);
   case (index)
     0: p_amp = 0.55;
     1: p_amp = 0.7;
     2: p_amp = 0.85;
     3: p_amp = 1.0;
+    4: p_amp = 1.15;
     default: p_amp = -1.0;
   endcase
 endfunction
@@ -46,135 +47,149 @@ function automatic real p_start_amp(input integer index);
 endfunction
 function automatic real p_c_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_c_core = 1.536076402600397e-12;
-    1: p_c_core = 1.5319057180412735e-12;
-    2: p_c_core = 1.5299043452129538e-12;
-    3: p_c_core = 1.5291867578867966e-12;
-    4: p_c_core = 1.5306396842200286e-12;
-    5: p_c_core = 1.526455322468547e-12;
-    6: p_c_core = 1.5243822861348231e-12;
-    7: p_c_core = 1.5235708526293123e-12;
-    8: p_c_core = 1.5210291312770673e-12;
-    9: p_c_core = 1.516813383170886e-12;
-    10: p_c_core = 1.5145875960036608e-12;
-    11: p_c_core = 1.513540427417822e-12;
-    12: p_c_core = 1.5030479384928883e-12;
-    13: p_c_core = 1.497862147857078e-12;
-    14: p_c_core = 1.493921657688123e-12;
-    15: p_c_core = 1.4906500033993796e-12;
-    16: p_c_core = 1.4320755901656226e-12;
-    17: p_c_core = 1.4286861429339654e-12;
-    18: p_c_core = 1.424343987401569e-12;
-    19: p_c_core = 1.4198801643970813e-12;
-    20: p_c_core = 1.3049144224933094e-12;
-    21: p_c_core = 1.3056170266014267e-12;
-    22: p_c_core = 1.3088276234542594e-12;
-    23: p_c_core = 1.314976870540416e-12;
-    24: p_c_core = 1.2518607049129113e-12;
-    25: p_c_core = 1.2517206925240604e-12;
-    26: p_c_core = 1.2547424541502593e-12;
-    27: p_c_core = 1.26090467143319e-12;
+    0: p_c_core = 1.6245143828202505e-12;
+    1: p_c_core = 1.6187716939287485e-12;
+    2: p_c_core = 1.6144637241435604e-12;
+    3: p_c_core = 1.6111424490541201e-12;
+    4: p_c_core = 1.609108315319591e-12;
+    5: p_c_core = 1.6069746165045132e-12;
+    6: p_c_core = 1.6006365737759215e-12;
+    7: p_c_core = 1.5953510795219935e-12;
+    8: p_c_core = 1.591017330050564e-12;
+    9: p_c_core = 1.5881762324739674e-12;
+    10: p_c_core = 1.5532783005700382e-12;
+    11: p_c_core = 1.5496997802778209e-12;
+    12: p_c_core = 1.5468713613833549e-12;
+    13: p_c_core = 1.544934297619351e-12;
+    14: p_c_core = 1.5444625042509328e-12;
+    15: p_c_core = 1.5056858917913365e-12;
+    16: p_c_core = 1.4996216363861786e-12;
+    17: p_c_core = 1.4942470137664993e-12;
+    18: p_c_core = 1.4904737444809746e-12;
+    19: p_c_core = 1.4892769430703356e-12;
+    20: p_c_core = 1.456241524074052e-12;
+    21: p_c_core = 1.448848856135475e-12;
+    22: p_c_core = 1.4420086983926266e-12;
+    23: p_c_core = 1.4370394652288773e-12;
+    24: p_c_core = 1.4349939392301722e-12;
+    25: p_c_core = 1.4236390420141811e-12;
+    26: p_c_core = 1.4143396187133383e-12;
+    27: p_c_core = 1.4056071598474409e-12;
+    28: p_c_core = 1.3990138526591657e-12;
+    29: p_c_core = 1.3956001029901803e-12;
+    30: p_c_core = 1.4025729282165367e-12;
+    31: p_c_core = 1.3920986433311347e-12;
+    32: p_c_core = 1.3822378543594603e-12;
+    33: p_c_core = 1.3746624797035486e-12;
+    34: p_c_core = 1.370339118364436e-12;
     default: p_c_core = -1.0;
   endcase
 endfunction
 function automatic real p_g_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_g_core = -0.00354877749622321;
-    1: p_g_core = -0.002898910204719754;
-    2: p_g_core = -0.0024241973683218356;
-    3: p_g_core = -0.002068359861953842;
-    4: p_g_core = -0.0035459521619769312;
-    5: p_g_core = -0.0028965501652712593;
-    6: p_g_core = -0.002422117967096132;
-    7: p_g_core = -0.0020665349488774125;
-    8: p_g_core = -0.003541624463272858;
-    9: p_g_core = -0.0028927226563080573;
-    10: p_g_core = -0.0024183147462707904;
-    11: p_g_core = -0.0020623754817713632;
-    12: p_g_core = -0.0035311815400484777;
-    13: p_g_core = -0.0028767907912190466;
-    14: p_g_core = -0.0023936324078492497;
-    15: p_g_core = -0.002027090034972916;
-    16: p_g_core = -0.0034904855650706094;
-    17: p_g_core = -0.0027996133450261026;
-    18: p_g_core = -0.0022851174672382283;
-    19: p_g_core = -0.0018917125458170411;
-    20: p_g_core = -0.0036396617889445366;
-    21: p_g_core = -0.0028981920360122756;
-    22: p_g_core = -0.0023427888949587557;
-    23: p_g_core = -0.0019262024720858343;
-    24: p_g_core = -0.003730776086899745;
-    25: p_g_core = -0.0030256574121344222;
-    26: p_g_core = -0.0025121861660446997;
-    27: p_g_core = -0.0021290031000092717;
+    0: p_g_core = -0.004326969691443318;
+    1: p_g_core = -0.003600955105579913;
+    2: p_g_core = -0.0030414733264496757;
+    3: p_g_core = -0.0026150001837904847;
+    4: p_g_core = -0.002275783669983181;
+    5: p_g_core = -0.004337219571964236;
+    6: p_g_core = -0.0036064837294046445;
+    7: p_g_core = -0.0030424047277382996;
+    8: p_g_core = -0.0026120565204396143;
+    9: p_g_core = -0.0022707092756389844;
+    10: p_g_core = -0.004366123124538309;
+    11: p_g_core = -0.0036210470774165914;
+    12: p_g_core = -0.0030454558159307425;
+    13: p_g_core = -0.0026064389253938063;
+    14: p_g_core = -0.002259831544966253;
+    15: p_g_core = -0.004409464258299019;
+    16: p_g_core = -0.0036554230176419258;
+    17: p_g_core = -0.003071621156962908;
+    18: p_g_core = -0.0026244231843962343;
+    19: p_g_core = -0.0022696286667446635;
+    20: p_g_core = -0.004456266644327794;
+    21: p_g_core = -0.0036890195754533963;
+    22: p_g_core = -0.00309610661833943;
+    23: p_g_core = -0.0026430936384178945;
+    24: p_g_core = -0.0022850247836768514;
+    25: p_g_core = -0.004488692433265554;
+    26: p_g_core = -0.0037148275161259683;
+    27: p_g_core = -0.003117832595356592;
+    28: p_g_core = -0.002662503667202615;
+    29: p_g_core = -0.002302989551122942;
+    30: p_g_core = -0.004509129176042215;
+    31: p_g_core = -0.0037301900823939354;
+    32: p_g_core = -0.00313008558191086;
+    33: p_g_core = -0.0026729994090448216;
+    34: p_g_core = -0.0023124528760649;
     default: p_g_core = -1.0;
   endcase
 endfunction
 function automatic real p_c_core_small(input integer tune);
   case (tune)
-    0: p_c_core_small = 1.59633e-12;
-    1: p_c_core_small = 1.58865e-12;
-    2: p_c_core_small = 1.57507e-12;
-    3: p_c_core_small = 1.55014e-12;
-    4: p_c_core_small = 1.42015e-12;
-    5: p_c_core_small = 1.26308e-12;
-    6: p_c_core_small = 1.21201e-12;
+    0: p_c_core_small = 1.64974e-12;
+    1: p_c_core_small = 1.62683e-12;
+    2: p_c_core_small = 1.54968e-12;
+    3: p_c_core_small = 1.49644e-12;
+    4: p_c_core_small = 1.43855e-12;
+    5: p_c_core_small = 1.4042e-12;
+    6: p_c_core_small = 1.38211e-12;
     default: p_c_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_g_core_small(input integer tune);
   case (tune)
-    0: p_g_core_small = -0.00545214;
-    1: p_g_core_small = -0.00545231;
-    2: p_g_core_small = -0.00545249;
-    3: p_g_core_small = -0.00545246;
-    4: p_g_core_small = -0.00544465;
-    5: p_g_core_small = -0.00541885;
-    6: p_g_core_small = -0.00540899;
+    0: p_g_core_small = -0.00574626;
+    1: p_g_core_small = -0.00574511;
+    2: p_g_core_small = -0.00573481;
+    3: p_g_core_small = -0.00572334;
+    4: p_g_core_small = -0.00570804;
+    5: p_g_core_small = -0.00569583;
+    6: p_g_core_small = -0.00568694;
     default: p_g_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_c_start(input integer amp);
   case (amp)
-    0: p_c_start = 1.563127715096881e-12;
-    1: p_c_start = 1.5285132095551994e-12;
-    2: p_c_start = 1.5432328916484127e-12;
-    3: p_c_start = 1.604405455681488e-12;
+    0: p_c_start = 1.5150473606061722e-12;
+    1: p_c_start = 1.5268008894748556e-12;
+    2: p_c_start = 1.5141530034989563e-12;
+    3: p_c_start = 1.520192249202813e-12;
     default: p_c_start = -1.0;
   endcase
 endfunction
 function automatic real p_g_start(input integer amp);
   case (amp)
-    0: p_g_start = -0.018119278139570604;
-    1: p_g_start = -0.0072169454137635865;
-    2: p_g_start = -0.0034359213865608577;
-    3: p_g_start = -0.0015730535659450823;
+    0: p_g_start = -0.020689385135594665;
+    1: p_g_start = -0.00877534767950712;
+    2: p_g_start = -0.004226404840636425;
+    3: p_g_start = -0.0018641912686514794;
     default: p_g_start = -1.0;
   endcase
 endfunction
 function automatic real p_c_band(input integer code);
   case (code)
-    0: p_c_band = 0.0;
-    1: p_c_band = 2.2604992147105706e-14;
-    2: p_c_band = 4.8017979756751866e-14;
-    3: p_c_band = 7.13281731687839e-14;
-    4: p_c_band = 1.0164243730676563e-13;
-    5: p_c_band = 1.260576404750694e-13;
-    6: p_c_band = 1.532300603172309e-13;
-    7: p_c_band = 1.7813224697012148e-13;
+    0: p_c_band = -1.1374891219521583e-13;
+    1: p_c_band = -7.601098351282623e-14;
+    2: p_c_band = -3.571384896853471e-14;
+    3: p_c_band = 0.0;
+    4: p_c_band = 4.344965655274587e-14;
+    5: p_c_band = 7.877426856684242e-14;
+    6: p_c_band = 1.1701791920669442e-13;
+    7: p_c_band = 1.519948803861874e-13;
     default: p_c_band = -1.0;
   endcase
 endfunction
 function automatic real p_g_band(input integer code);
   case (code)
-    0: p_g_band = 0.0;
-    1: p_g_band = -2.1833174934085195e-05;
-    2: p_g_band = -4.39404401879691e-05;
-    3: p_g_band = -6.588480136916416e-05;
-    4: p_g_band = -9.118766269342266e-05;
-    5: p_g_band = -0.00011257500971928545;
-    6: p_g_band = -0.00013357855394209714;
-    7: p_g_band = -0.00015382453862849456;
+    0: p_g_band = 4.866790451942384e-05;
+    1: p_g_band = 3.514995640553631e-05;
+    2: p_g_band = 2.125682537291616e-05;
+    3: p_g_band = 0.0;
+    4: p_g_band = -2.039173565914496e-05;
+    5: p_g_band = -4.6490278974297816e-05;
+    6: p_g_band = -7.24222066766163e-05;
+    7: p_g_band = -0.00010271522414913694;
     default: p_g_band = -1.0;
   endcase
 endfunction

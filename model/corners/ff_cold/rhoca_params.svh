@@ -9,29 +9,30 @@ localparam real P_C_WIRE = 1.5000000000000002e-14;
 localparam real P_C_BUF = 5.403230488275717e-15;
 localparam real P_G_BUF = 2.8491617964936278e-05;
 localparam real P_A_BUF = 0.05;
-localparam real P_C_OFF = 1.4969758630587906e-12;
-localparam real P_G_OFF = 0.0006385588299465118;
+localparam real P_C_OFF = 1.4040273437082257e-12;
+localparam real P_G_OFF = 0.0005266830332260053;
 localparam integer P_N_TUNE = 7;
 localparam real P_TUNE_STEP = 0.3;
-localparam integer P_N_AMP = 4;
+localparam integer P_N_AMP = 5;
 localparam integer P_N_START = 4;
 localparam integer P_N_BAND = 8;
-localparam integer P_BAND_NOMINAL = 0;
-localparam real P_DC_DVDD = -1.646543572456185e-14;
-localparam real P_DG_DVDD = -0.00019151973080986685;
-localparam real P_T_HANDOVER = 3.769112302942999e-08;
-localparam real P_T_TAIL = 2.423632468444096e-08;
-localparam real P_TAU_BIAS = 1.2565022970889586e-08;
-localparam real P_T_DETECT = 7.317948724034879e-09;
-localparam real P_I_PD = 2.0819879831541695e-10;
-localparam real P_I_START = 0.004249096700017242;
-localparam real P_I_RUN = 0.0037577605478574957;
+localparam integer P_BAND_NOMINAL = 3;
+localparam real P_DC_DVDD = -2.2886022368175282e-14;
+localparam real P_DG_DVDD = -0.00024870351430999506;
+localparam real P_T_HANDOVER = 3.769379407689769e-08;
+localparam real P_T_TAIL = 2.4636300702708548e-08;
+localparam real P_TAU_BIAS = 1.2546145450653009e-08;
+localparam real P_T_DETECT = 7.317948481389242e-09;
+localparam real P_I_PD = 2.120084993770487e-10;
+localparam real P_I_START = 0.004834177342005865;
+localparam real P_I_RUN = 0.004428913610571809;
 function automatic real p_amp(input integer index);
   case (index)
     0: p_amp = 0.55;
     1: p_amp = 0.7;
     2: p_amp = 0.85;
     3: p_amp = 1.0;
+    4: p_amp = 1.15;
     default: p_amp = -1.0;
   endcase
 endfunction
@@ -46,135 +47,149 @@ function automatic real p_start_amp(input integer index);
 endfunction
 function automatic real p_c_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_c_core = 1.5229033143672647e-12;
-    1: p_c_core = 1.5211183936206651e-12;
-    2: p_c_core = 1.5212589929720358e-12;
-    3: p_c_core = 1.522210569405223e-12;
-    4: p_c_core = 1.5196839413136592e-12;
-    5: p_c_core = 1.5178602874191263e-12;
-    6: p_c_core = 1.517926620723931e-12;
-    7: p_c_core = 1.5187902311621857e-12;
-    8: p_c_core = 1.5135181492389524e-12;
-    9: p_c_core = 1.5116171218627634e-12;
-    10: p_c_core = 1.5115435634994356e-12;
-    11: p_c_core = 1.5122463539415385e-12;
-    12: p_c_core = 1.5029172261627815e-12;
-    13: p_c_core = 1.5008976686384886e-12;
-    14: p_c_core = 1.5005923883675939e-12;
-    15: p_c_core = 1.5009590303800301e-12;
-    16: p_c_core = 1.4834814474304388e-12;
-    17: p_c_core = 1.4793144938182338e-12;
-    18: p_c_core = 1.475839965095069e-12;
-    19: p_c_core = 1.4725230035579041e-12;
-    20: p_c_core = 1.389566764364227e-12;
-    21: p_c_core = 1.3888324084470335e-12;
-    22: p_c_core = 1.3845052701571829e-12;
-    23: p_c_core = 1.3801085118821153e-12;
-    24: p_c_core = 1.2653352982099117e-12;
-    25: p_c_core = 1.2593795249907257e-12;
-    26: p_c_core = 1.2610714433202648e-12;
-    27: p_c_core = 1.2711806846280883e-12;
+    0: p_c_core = 1.6111295632395085e-12;
+    1: p_c_core = 1.6073628621780999e-12;
+    2: p_c_core = 1.6050143879264091e-12;
+    3: p_c_core = 1.6033181023643641e-12;
+    4: p_c_core = 1.6025562486683291e-12;
+    5: p_c_core = 1.6043361117301343e-12;
+    6: p_c_core = 1.6002066742742445e-12;
+    7: p_c_core = 1.5972031144572088e-12;
+    8: p_c_core = 1.5946612029193775e-12;
+    9: p_c_core = 1.5929822403293893e-12;
+    10: p_c_core = 1.5709186219716025e-12;
+    11: p_c_core = 1.5682177493434253e-12;
+    12: p_c_core = 1.5657006265165099e-12;
+    13: p_c_core = 1.5634133406689164e-12;
+    14: p_c_core = 1.5621055416693487e-12;
+    15: p_c_core = 1.51758322621889e-12;
+    16: p_c_core = 1.5140930618815775e-12;
+    17: p_c_core = 1.5117240136671947e-12;
+    18: p_c_core = 1.5109079696788555e-12;
+    19: p_c_core = 1.5121382912238834e-12;
+    20: p_c_core = 1.4781517438883352e-12;
+    21: p_c_core = 1.4718125916838105e-12;
+    22: p_c_core = 1.4658112169435449e-12;
+    23: p_c_core = 1.4613445475186685e-12;
+    24: p_c_core = 1.4594715650047125e-12;
+    25: p_c_core = 1.4348294859809587e-12;
+    26: p_c_core = 1.4259888324509356e-12;
+    27: p_c_core = 1.4179853486323861e-12;
+    28: p_c_core = 1.4124068101133234e-12;
+    29: p_c_core = 1.4100914334427214e-12;
+    30: p_c_core = 1.4094984062968856e-12;
+    31: p_c_core = 1.3984350051596374e-12;
+    32: p_c_core = 1.3884512771703736e-12;
+    33: p_c_core = 1.3812255645843675e-12;
+    34: p_c_core = 1.3774232806082923e-12;
     default: p_c_core = -1.0;
   endcase
 endfunction
 function automatic real p_g_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_g_core = -0.003465325262762905;
-    1: p_g_core = -0.0028498240458605137;
-    2: p_g_core = -0.0023867009789608467;
-    3: p_g_core = -0.0020358048591386404;
-    4: p_g_core = -0.0034640418287998605;
-    5: p_g_core = -0.0028490595049425454;
-    6: p_g_core = -0.0023861552626282282;
-    7: p_g_core = -0.002035479074174429;
-    8: p_g_core = -0.0034619506555094506;
-    9: p_g_core = -0.002847801039087489;
-    10: p_g_core = -0.0023851862382752815;
-    11: p_g_core = -0.002034779166930451;
-    12: p_g_core = -0.0034591484016879225;
-    13: p_g_core = -0.0028460955790478954;
-    14: p_g_core = -0.002383430542419258;
-    15: p_g_core = -0.002032083233911344;
-    16: p_g_core = -0.0034518454923671118;
-    17: p_g_core = -0.0028297229680188944;
-    18: p_g_core = -0.002353085314428061;
-    19: p_g_core = -0.001986864251092168;
-    20: p_g_core = -0.003421632942396752;
-    21: p_g_core = -0.0027340677545058642;
-    22: p_g_core = -0.0022054987415209663;
-    23: p_g_core = -0.001802720739611004;
-    24: p_g_core = -0.0036319426969936364;
-    25: p_g_core = -0.002913370833177422;
-    26: p_g_core = -0.002362732003658557;
-    27: p_g_core = -0.0019473348224888346;
+    0: p_g_core = -0.004294060827293052;
+    1: p_g_core = -0.0036008221735301226;
+    2: p_g_core = -0.00304913063617221;
+    3: p_g_core = -0.0026260030863262725;
+    4: p_g_core = -0.0022907363199148353;
+    5: p_g_core = -0.004297529631838614;
+    6: p_g_core = -0.003603924503353808;
+    7: p_g_core = -0.0030510520699181315;
+    8: p_g_core = -0.002626560238975365;
+    9: p_g_core = -0.002290284788642186;
+    10: p_g_core = -0.004310516870354436;
+    11: p_g_core = -0.0036080406532525665;
+    12: p_g_core = -0.003047904797432115;
+    13: p_g_core = -0.0026188664795612684;
+    14: p_g_core = -0.0022806922321619086;
+    15: p_g_core = -0.004349616704342428;
+    16: p_g_core = -0.003636597720270379;
+    17: p_g_core = -0.0030652602649349557;
+    18: p_g_core = -0.002625949191991156;
+    19: p_g_core = -0.002278994674354332;
+    20: p_g_core = -0.004388628545282243;
+    21: p_g_core = -0.0036635875017231607;
+    22: p_g_core = -0.0030840747911761554;
+    23: p_g_core = -0.0026401049395187726;
+    24: p_g_core = -0.0022901776843114257;
+    25: p_g_core = -0.004433512519889553;
+    26: p_g_core = -0.00369525983455333;
+    27: p_g_core = -0.003106817474109885;
+    28: p_g_core = -0.0026571557627134996;
+    29: p_g_core = -0.0023035668132620406;
+    30: p_g_core = -0.004461268153863988;
+    31: p_g_core = -0.003715795764301559;
+    32: p_g_core = -0.0031236518742479816;
+    33: p_g_core = -0.00267228589517005;
+    34: p_g_core = -0.0023178107246198715;
     default: p_g_core = -1.0;
   endcase
 endfunction
 function automatic real p_c_core_small(input integer tune);
   case (tune)
-    0: p_c_core_small = 1.58207e-12;
-    1: p_c_core_small = 1.57725e-12;
-    2: p_c_core_small = 1.56808e-12;
-    3: p_c_core_small = 1.55223e-12;
-    4: p_c_core_small = 1.52568e-12;
-    5: p_c_core_small = 1.33304e-12;
-    6: p_c_core_small = 1.21212e-12;
+    0: p_c_core_small = 1.63664e-12;
+    1: p_c_core_small = 1.62741e-12;
+    2: p_c_core_small = 1.56842e-12;
+    3: p_c_core_small = 1.50404e-12;
+    4: p_c_core_small = 1.45382e-12;
+    5: p_c_core_small = 1.40331e-12;
+    6: p_c_core_small = 1.37555e-12;
     default: p_c_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_g_core_small(input integer tune);
   case (tune)
-    0: p_g_core_small = -0.000845423;
-    1: p_g_core_small = -0.000845498;
-    2: p_g_core_small = -0.000845578;
-    3: p_g_core_small = -0.00084556;
-    4: p_g_core_small = -0.000845112;
-    5: p_g_core_small = -0.00082509;
-    6: p_g_core_small = -0.000798016;
+    0: p_g_core_small = -0.00100625;
+    1: p_g_core_small = -0.00100579;
+    2: p_g_core_small = -0.000999675;
+    3: p_g_core_small = -0.00098601;
+    4: p_g_core_small = -0.000973709;
+    5: p_g_core_small = -0.000957437;
+    6: p_g_core_small = -0.00094616;
     default: p_g_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_c_start(input integer amp);
   case (amp)
-    0: p_c_start = 1.5828071389208705e-12;
-    1: p_c_start = 1.5250838171061156e-12;
-    2: p_c_start = 1.5375605702141342e-12;
-    3: p_c_start = 1.6098316395148619e-12;
+    0: p_c_start = 1.5442427867475543e-12;
+    1: p_c_start = 1.5378536054505193e-12;
+    2: p_c_start = 1.5256917899008384e-12;
+    3: p_c_start = 1.5467416967432602e-12;
     default: p_c_start = -1.0;
   endcase
 endfunction
 function automatic real p_g_start(input integer amp);
   case (amp)
-    0: p_g_start = -0.02391261647349699;
-    1: p_g_start = -0.007376546804767927;
-    2: p_g_start = -0.003552168644678581;
-    3: p_g_start = -0.001634826135251763;
+    0: p_g_start = -0.027356530854273517;
+    1: p_g_start = -0.008994800170926253;
+    2: p_g_start = -0.004429812936954056;
+    3: p_g_start = -0.0020381056879137855;
     default: p_g_start = -1.0;
   endcase
 endfunction
 function automatic real p_c_band(input integer code);
   case (code)
-    0: p_c_band = 0.0;
-    1: p_c_band = 2.2030574039158013e-14;
-    2: p_c_band = 4.687644469105695e-14;
-    3: p_c_band = 7.010060032980557e-14;
-    4: p_c_band = 9.79500284513051e-14;
-    5: p_c_band = 1.2282947701498157e-13;
-    6: p_c_band = 1.5052672510580348e-13;
-    7: p_c_band = 1.761426589550347e-13;
+    0: p_c_band = -1.0908918191441609e-13;
+    1: p_c_band = -7.219658930865614e-14;
+    2: p_c_band = -3.3628935041647413e-14;
+    3: p_c_band = 0.0;
+    4: p_c_band = 3.890898598933647e-14;
+    5: p_c_band = 7.176539193252665e-14;
+    6: p_c_band = 1.0751150672563519e-13;
+    7: p_c_band = 1.408203151984984e-13;
     default: p_c_band = -1.0;
   endcase
 endfunction
 function automatic real p_g_band(input integer code);
   case (code)
-    0: p_g_band = 0.0;
-    1: p_g_band = -2.2980776031093688e-05;
-    2: p_g_band = -4.7468187913967536e-05;
-    3: p_g_band = -7.069047718838515e-05;
-    4: p_g_band = -9.338921752927989e-05;
-    5: p_g_band = -0.0001172446975510914;
-    6: p_g_band = -0.00014234289110341865;
-    7: p_g_band = -0.00016468947105289893;
+    0: p_g_band = 7.507150192076961e-05;
+    1: p_g_band = 5.4479715197271704e-05;
+    2: p_g_band = 3.095159123491431e-05;
+    3: p_g_band = 0.0;
+    4: p_g_band = -2.109740585465921e-05;
+    5: p_g_band = -5.858958260319697e-05;
+    6: p_g_band = -9.6570272594825e-05;
+    7: p_g_band = -0.0001372392199775552;
     default: p_g_band = -1.0;
   endcase
 endfunction

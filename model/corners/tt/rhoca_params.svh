@@ -9,29 +9,30 @@ localparam real P_C_WIRE = 1.5000000000000002e-14;
 localparam real P_C_BUF = 5.480698101287127e-15;
 localparam real P_G_BUF = 2.1885884458832248e-05;
 localparam real P_A_BUF = 0.05;
-localparam real P_C_OFF = 1.5615058564333828e-12;
-localparam real P_G_OFF = 0.0006149960600504624;
+localparam real P_C_OFF = 1.487409273088446e-12;
+localparam real P_G_OFF = 0.0005555786903407706;
 localparam integer P_N_TUNE = 7;
 localparam real P_TUNE_STEP = 0.3;
-localparam integer P_N_AMP = 4;
+localparam integer P_N_AMP = 5;
 localparam integer P_N_START = 4;
 localparam integer P_N_BAND = 8;
-localparam integer P_BAND_NOMINAL = 0;
-localparam real P_DC_DVDD = -1.6666753551012366e-14;
-localparam real P_DG_DVDD = -0.00020593435047898054;
-localparam real P_T_HANDOVER = 5.2510746810511485e-08;
-localparam real P_T_TAIL = 2.703936283446648e-08;
-localparam real P_TAU_BIAS = 1.3442193976530336e-08;
-localparam real P_T_DETECT = 1.4561850143245745e-08;
-localparam real P_I_PD = 2.7299799805041685e-10;
-localparam real P_I_START = 0.004017109054467105;
-localparam real P_I_RUN = 0.0036921674831531565;
+localparam integer P_BAND_NOMINAL = 3;
+localparam real P_DC_DVDD = -1.9804742791010185e-14;
+localparam real P_DG_DVDD = -0.000275522694760718;
+localparam real P_T_HANDOVER = 5.2512381803434606e-08;
+localparam real P_T_TAIL = 2.7425254257699058e-08;
+localparam real P_TAU_BIAS = 1.3418446259434014e-08;
+localparam real P_T_DETECT = 1.4561850140186289e-08;
+localparam real P_I_PD = 2.681563221878901e-10;
+localparam real P_I_START = 0.004646588894961425;
+localparam real P_I_RUN = 0.004358703116804602;
 function automatic real p_amp(input integer index);
   case (index)
     0: p_amp = 0.55;
     1: p_amp = 0.7;
     2: p_amp = 0.85;
     3: p_amp = 1.0;
+    4: p_amp = 1.15;
     default: p_amp = -1.0;
   endcase
 endfunction
@@ -46,135 +47,149 @@ function automatic real p_start_amp(input integer index);
 endfunction
 function automatic real p_c_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_c_core = 1.6186393569157115e-12;
-    1: p_c_core = 1.6130706179053356e-12;
-    2: p_c_core = 1.6103619198762061e-12;
-    3: p_c_core = 1.6091774097094149e-12;
-    4: p_c_core = 1.6136127926915455e-12;
-    5: p_c_core = 1.6080751276638457e-12;
-    6: p_c_core = 1.6052995648112028e-12;
-    7: p_c_core = 1.6040124813330652e-12;
-    8: p_c_core = 1.604394287340593e-12;
-    9: p_c_core = 1.5989128480250929e-12;
-    10: p_c_core = 1.5960222774857525e-12;
-    11: p_c_core = 1.5945574226216604e-12;
-    12: p_c_core = 1.5887582226276494e-12;
-    13: p_c_core = 1.5830742906404606e-12;
-    14: p_c_core = 1.5792061791843486e-12;
-    15: p_c_core = 1.5760285047047768e-12;
-    16: p_c_core = 1.5415032532329277e-12;
-    17: p_c_core = 1.5330795055294288e-12;
-    18: p_c_core = 1.5242930106061507e-12;
-    19: p_c_core = 1.5156405473446686e-12;
-    20: p_c_core = 1.3947000912731407e-12;
-    21: p_c_core = 1.395749285302119e-12;
-    22: p_c_core = 1.3943291107953186e-12;
-    23: p_c_core = 1.394848927382264e-12;
-    24: p_c_core = 1.2885585954980506e-12;
-    25: p_c_core = 1.287892031318237e-12;
-    26: p_c_core = 1.2928901904550111e-12;
-    27: p_c_core = 1.305006851266319e-12;
+    0: p_c_core = 1.7441338649549062e-12;
+    1: p_c_core = 1.7378825230499767e-12;
+    2: p_c_core = 1.7329642137962903e-12;
+    3: p_c_core = 1.7292676993597291e-12;
+    4: p_c_core = 1.7295388674295478e-12;
+    5: p_c_core = 1.7299092363949206e-12;
+    6: p_c_core = 1.7226094856133535e-12;
+    7: p_c_core = 1.716072940553727e-12;
+    8: p_c_core = 1.7106441549479895e-12;
+    9: p_c_core = 1.7098990444197478e-12;
+    10: p_c_core = 1.671235705587284e-12;
+    11: p_c_core = 1.6684888201155167e-12;
+    12: p_c_core = 1.6649092768219017e-12;
+    13: p_c_core = 1.6618662789535266e-12;
+    14: p_c_core = 1.6641448839870562e-12;
+    15: p_c_core = 1.6146818759805275e-12;
+    16: p_c_core = 1.609636902778147e-12;
+    17: p_c_core = 1.6040776919168848e-12;
+    18: p_c_core = 1.6004686655649006e-12;
+    19: p_c_core = 1.6040424713669966e-12;
+    20: p_c_core = 1.5575450825449676e-12;
+    21: p_c_core = 1.551217620093547e-12;
+    22: p_c_core = 1.5434670904843305e-12;
+    23: p_c_core = 1.5378754142360537e-12;
+    24: p_c_core = 1.5403996642677098e-12;
+    25: p_c_core = 1.5118515992578946e-12;
+    26: p_c_core = 1.5032240221714182e-12;
+    27: p_c_core = 1.4933394292959319e-12;
+    28: p_c_core = 1.4863681264084307e-12;
+    29: p_c_core = 1.488124297285044e-12;
+    30: p_c_core = 1.4844068786767097e-12;
+    31: p_c_core = 1.474177024700832e-12;
+    32: p_c_core = 1.4627215708412543e-12;
+    33: p_c_core = 1.454385484894995e-12;
+    34: p_c_core = 1.4547851650095324e-12;
     default: p_c_core = -1.0;
   endcase
 endfunction
 function automatic real p_g_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_g_core = -0.0033167963649966777;
-    1: p_g_core = -0.00284075912946427;
-    2: p_g_core = -0.0024036210188310104;
-    3: p_g_core = -0.0020640344702488097;
-    4: p_g_core = -0.003313802261100399;
-    5: p_g_core = -0.002838880148144114;
-    6: p_g_core = -0.002402128967374691;
-    7: p_g_core = -0.0020628681308631413;
-    8: p_g_core = -0.003309147198564558;
-    9: p_g_core = -0.0028358682936570315;
-    10: p_g_core = -0.00239956329787531;
-    11: p_g_core = -0.0020605509218917344;
-    12: p_g_core = -0.0033026483012105687;
-    13: p_g_core = -0.002829114556593934;
-    14: p_g_core = -0.0023879380252693413;
-    15: p_g_core = -0.0020409431423068494;
-    16: p_g_core = -0.0032744972522022863;
-    17: p_g_core = -0.002765277068954402;
-    18: p_g_core = -0.002290773963857905;
-    19: p_g_core = -0.0019122707392079275;
-    20: p_g_core = -0.003364184986870607;
-    21: p_g_core = -0.0027305845602361638;
-    22: p_g_core = -0.002184015372470242;
-    23: p_g_core = -0.0017757829640480146;
-    24: p_g_core = -0.003562063398234143;
-    25: p_g_core = -0.002970232988696869;
-    26: p_g_core = -0.0024661631197918123;
-    27: p_g_core = -0.002082822391478538;
+    0: p_g_core = -0.004021290670218748;
+    1: p_g_core = -0.0035679791734636204;
+    2: p_g_core = -0.003054003068753477;
+    3: p_g_core = -0.0026404330107799123;
+    4: p_g_core = -0.0022711799985011445;
+    5: p_g_core = -0.004030935195136204;
+    6: p_g_core = -0.0035727082097430076;
+    7: p_g_core = -0.003053914684802985;
+    8: p_g_core = -0.0026363285011077923;
+    9: p_g_core = -0.0022694596986018926;
+    10: p_g_core = -0.004061054718145699;
+    11: p_g_core = -0.0035796472170242944;
+    12: p_g_core = -0.0030466849337276794;
+    13: p_g_core = -0.002620348978763531;
+    14: p_g_core = -0.0022566527517558633;
+    15: p_g_core = -0.004114852315579379;
+    16: p_g_core = -0.003621001992753343;
+    17: p_g_core = -0.0030774520237737265;
+    18: p_g_core = -0.0026400831701774434;
+    19: p_g_core = -0.002265488184605416;
+    20: p_g_core = -0.004175564220455166;
+    21: p_g_core = -0.0036556510221511045;
+    22: p_g_core = -0.003098814517986836;
+    23: p_g_core = -0.0026554091801117663;
+    24: p_g_core = -0.002279784559804403;
+    25: p_g_core = -0.0042244359517794846;
+    26: p_g_core = -0.00369106613112644;
+    27: p_g_core = -0.0031277555885289854;
+    28: p_g_core = -0.0026809516784654934;
+    29: p_g_core = -0.002300993499319677;
+    30: p_g_core = -0.004253264387556185;
+    31: p_g_core = -0.003711338271863426;
+    32: p_g_core = -0.003144591115827266;
+    33: p_g_core = -0.002696688375927;
+    34: p_g_core = -0.0023148898246421806;
     default: p_g_core = -1.0;
   endcase
 endfunction
 function automatic real p_c_core_small(input integer tune);
   case (tune)
-    0: p_c_core_small = 1.6701e-12;
-    1: p_c_core_small = 1.66306e-12;
-    2: p_c_core_small = 1.65018e-12;
-    3: p_c_core_small = 1.62844e-12;
-    4: p_c_core_small = 1.5624e-12;
-    5: p_c_core_small = 1.33308e-12;
-    6: p_c_core_small = 1.23895e-12;
+    0: p_c_core_small = 1.76212e-12;
+    1: p_c_core_small = 1.74603e-12;
+    2: p_c_core_small = 1.6579e-12;
+    3: p_c_core_small = 1.59848e-12;
+    4: p_c_core_small = 1.5311e-12;
+    5: p_c_core_small = 1.48405e-12;
+    6: p_c_core_small = 1.45624e-12;
     default: p_c_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_g_core_small(input integer tune);
   case (tune)
-    0: p_g_core_small = -0.00107607;
-    1: p_g_core_small = -0.00107641;
-    2: p_g_core_small = -0.00107696;
-    3: p_g_core_small = -0.00107765;
-    4: p_g_core_small = -0.00107798;
-    5: p_g_core_small = -0.00105906;
-    6: p_g_core_small = -0.00104302;
+    0: p_g_core_small = -0.00118385;
+    1: p_g_core_small = -0.00118354;
+    2: p_g_core_small = -0.00117626;
+    3: p_g_core_small = -0.00116612;
+    4: p_g_core_small = -0.00115331;
+    5: p_g_core_small = -0.00114044;
+    6: p_g_core_small = -0.00113138;
     default: p_g_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_c_start(input integer amp);
   case (amp)
-    0: p_c_start = 1.6584630622398022e-12;
-    1: p_c_start = 1.6105967221745834e-12;
-    2: p_c_start = 1.6168314807786475e-12;
-    3: p_c_start = 1.6801233605059447e-12;
+    0: p_c_start = 1.6364453387401474e-12;
+    1: p_c_start = 1.642468173210485e-12;
+    2: p_c_start = 1.6244973768754245e-12;
+    3: p_c_start = 1.6320106490318513e-12;
     default: p_c_start = -1.0;
   endcase
 endfunction
 function automatic real p_g_start(input integer amp);
   case (amp)
-    0: p_g_start = -0.019821803027012953;
-    1: p_g_start = -0.007186454174901773;
-    2: p_g_start = -0.0034832961425095062;
-    3: p_g_start = -0.001583571335798799;
+    0: p_g_start = -0.02289666131532972;
+    1: p_g_start = -0.008898174646382673;
+    2: p_g_start = -0.004392343804761046;
+    3: p_g_start = -0.0019498319442403226;
     default: p_g_start = -1.0;
   endcase
 endfunction
 function automatic real p_c_band(input integer code);
   case (code)
-    0: p_c_band = 0.0;
-    1: p_c_band = 2.8016339647397647e-14;
-    2: p_c_band = 5.914929050632735e-14;
-    3: p_c_band = 8.812558376648923e-14;
-    4: p_c_band = 1.238283567733702e-13;
-    5: p_c_band = 1.5416762568381743e-13;
-    6: p_c_band = 1.8756669316522863e-13;
-    7: p_c_band = 2.1844042658520548e-13;
+    0: p_c_band = -1.3274586268545814e-13;
+    1: p_c_band = -8.872573594856009e-14;
+    2: p_c_band = -4.197793242845874e-14;
+    3: p_c_band = 0.0;
+    4: p_c_band = 4.952877668314593e-14;
+    5: p_c_band = 9.125709850869059e-14;
+    6: p_c_band = 1.361764859960858e-13;
+    7: p_c_band = 1.7786831834393103e-13;
     default: p_c_band = -1.0;
   endcase
 endfunction
 function automatic real p_g_band(input integer code);
   case (code)
-    0: p_g_band = 0.0;
-    1: p_g_band = -1.7041307692403865e-05;
-    2: p_g_band = -3.487800204907696e-05;
-    3: p_g_band = -5.081104539581731e-05;
-    4: p_g_band = -7.173546965028206e-05;
-    5: p_g_band = -8.59936811962842e-05;
-    6: p_g_band = -0.00010058379081206688;
-    7: p_g_band = -0.00011287264669211173;
+    0: p_g_band = 2.622392243431049e-05;
+    1: p_g_band = 2.0682218134132017e-05;
+    2: p_g_band = 1.3696742921179544e-05;
+    3: p_g_band = 0.0;
+    4: p_g_band = -1.356227601110498e-05;
+    5: p_g_band = -3.210559163836302e-05;
+    6: p_g_band = -5.1304879533877e-05;
+    7: p_g_band = -7.303506396997813e-05;
     default: p_g_band = -1.0;
   endcase
 endfunction

@@ -9,29 +9,30 @@ localparam real P_C_WIRE = 1.5000000000000002e-14;
 localparam real P_C_BUF = 5.353400750428297e-15;
 localparam real P_G_BUF = 2.3357739934155522e-05;
 localparam real P_A_BUF = 0.05;
-localparam real P_C_OFF = 1.5698778006663894e-12;
-localparam real P_G_OFF = 0.0006092542586859745;
+localparam real P_C_OFF = 1.4943482266612018e-12;
+localparam real P_G_OFF = 0.000523170906039043;
 localparam integer P_N_TUNE = 7;
 localparam real P_TUNE_STEP = 0.3;
-localparam integer P_N_AMP = 4;
+localparam integer P_N_AMP = 5;
 localparam integer P_N_START = 4;
 localparam integer P_N_BAND = 8;
-localparam integer P_BAND_NOMINAL = 0;
-localparam real P_DC_DVDD = -1.744349777046186e-14;
-localparam real P_DG_DVDD = -0.00023514882560127064;
-localparam real P_T_HANDOVER = 5.34063680385014e-08;
-localparam real P_T_TAIL = 2.703649478967548e-08;
-localparam real P_TAU_BIAS = 1.3748457955765609e-08;
-localparam real P_T_DETECT = 1.416170916922831e-08;
-localparam real P_I_PD = 1.3493834292827239e-10;
-localparam real P_I_START = 0.003978730337608091;
-localparam real P_I_RUN = 0.0036027882046650857;
+localparam integer P_BAND_NOMINAL = 3;
+localparam real P_DC_DVDD = -1.820156835745631e-14;
+localparam real P_DG_DVDD = -0.0002813509074050483;
+localparam real P_T_HANDOVER = 5.3409638223409814e-08;
+localparam real P_T_TAIL = 2.743089420524621e-08;
+localparam real P_TAU_BIAS = 1.3723143774546236e-08;
+localparam real P_T_DETECT = 1.4161709166287941e-08;
+localparam real P_I_PD = 1.3215863733755694e-10;
+localparam real P_I_START = 0.004612313895979377;
+localparam real P_I_RUN = 0.0042671383639316714;
 function automatic real p_amp(input integer index);
   case (index)
     0: p_amp = 0.55;
     1: p_amp = 0.7;
     2: p_amp = 0.85;
     3: p_amp = 1.0;
+    4: p_amp = 1.15;
     default: p_amp = -1.0;
   endcase
 endfunction
@@ -46,135 +47,149 @@ function automatic real p_start_amp(input integer index);
 endfunction
 function automatic real p_c_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_c_core = 1.6131800670148906e-12;
-    1: p_c_core = 1.6085739172063712e-12;
-    2: p_c_core = 1.6068760155013694e-12;
-    3: p_c_core = 1.6064445142886665e-12;
-    4: p_c_core = 1.60937861419903e-12;
-    5: p_c_core = 1.6047972211114334e-12;
-    6: p_c_core = 1.6030354351024806e-12;
-    7: p_c_core = 1.6025129691372626e-12;
-    8: p_c_core = 1.6020599570628214e-12;
-    9: p_c_core = 1.5975198326536578e-12;
-    10: p_c_core = 1.595639292226553e-12;
-    11: p_c_core = 1.5949550744321101e-12;
-    12: p_c_core = 1.5894335813534176e-12;
-    13: p_c_core = 1.5849776775391267e-12;
-    14: p_c_core = 1.5828808285044037e-12;
-    15: p_c_core = 1.5817426591041714e-12;
-    16: p_c_core = 1.5654281084516172e-12;
-    17: p_c_core = 1.5584281108994223e-12;
-    18: p_c_core = 1.5520763614661548e-12;
-    19: p_c_core = 1.5459262189177475e-12;
-    20: p_c_core = 1.4551060526634386e-12;
-    21: p_c_core = 1.4518490587248014e-12;
-    22: p_c_core = 1.443609103073375e-12;
-    23: p_c_core = 1.4369798779981112e-12;
-    24: p_c_core = 1.3043947407720651e-12;
-    25: p_c_core = 1.3015836392216965e-12;
-    26: p_c_core = 1.3061550798130055e-12;
-    27: p_c_core = 1.3190289986234896e-12;
+    0: p_c_core = 1.7376122201867277e-12;
+    1: p_c_core = 1.7322604473777744e-12;
+    2: p_c_core = 1.7282969425518227e-12;
+    3: p_c_core = 1.7254685778643466e-12;
+    4: p_c_core = 1.7257189643862045e-12;
+    5: p_c_core = 1.7285920027690022e-12;
+    6: p_c_core = 1.722699968424484e-12;
+    7: p_c_core = 1.7176353387462801e-12;
+    8: p_c_core = 1.7134373883745041e-12;
+    9: p_c_core = 1.7124559321080165e-12;
+    10: p_c_core = 1.6841560112372752e-12;
+    11: p_c_core = 1.6812632258708603e-12;
+    12: p_c_core = 1.677167879635901e-12;
+    13: p_c_core = 1.673510756950099e-12;
+    14: p_c_core = 1.6737187977962117e-12;
+    15: p_c_core = 1.61976478835317e-12;
+    16: p_c_core = 1.6171005282922073e-12;
+    17: p_c_core = 1.613902937303497e-12;
+    18: p_c_core = 1.6126875056191252e-12;
+    19: p_c_core = 1.6165533583860868e-12;
+    20: p_c_core = 1.5725182747844486e-12;
+    21: p_c_core = 1.5670736473166364e-12;
+    22: p_c_core = 1.559501858215189e-12;
+    23: p_c_core = 1.5539573041190069e-12;
+    24: p_c_core = 1.55465173152316e-12;
+    25: p_c_core = 1.5180588655213948e-12;
+    26: p_c_core = 1.5110965724464364e-12;
+    27: p_c_core = 1.5021711378917026e-12;
+    28: p_c_core = 1.4962637967585077e-12;
+    29: p_c_core = 1.4972739894545486e-12;
+    30: p_c_core = 1.4868275044324239e-12;
+    31: p_c_core = 1.4777460863899858e-12;
+    32: p_c_core = 1.4666935268914088e-12;
+    33: p_c_core = 1.458950261062577e-12;
+    34: p_c_core = 1.4582146623456005e-12;
     default: p_c_core = -1.0;
   endcase
 endfunction
 function automatic real p_g_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_g_core = -0.0032021054699502612;
-    1: p_g_core = -0.002792923265107314;
-    2: p_g_core = -0.0023680393832060157;
-    3: p_g_core = -0.002034667326925853;
-    4: p_g_core = -0.003199584062030626;
-    5: p_g_core = -0.0027916414232275004;
-    6: p_g_core = -0.00236714442182146;
-    7: p_g_core = -0.0020340848251862867;
-    8: p_g_core = -0.0031954350089880537;
-    9: p_g_core = -0.0027894969401925673;
-    10: p_g_core = -0.0023655440570150444;
-    11: p_g_core = -0.002032859305095277;
-    12: p_g_core = -0.003189769781862089;
-    13: p_g_core = -0.0027864209067211413;
-    14: p_g_core = -0.002362509749171278;
-    15: p_g_core = -0.002028108225920693;
-    16: p_g_core = -0.003178803604990345;
-    17: p_g_core = -0.0027609117024376788;
-    18: p_g_core = -0.0023169139621678114;
-    19: p_g_core = -0.001961337809673055;
-    20: p_g_core = -0.003162777757210734;
-    21: p_g_core = -0.0026322399227498338;
-    22: p_g_core = -0.002124501985292104;
-    23: p_g_core = -0.001733772149725955;
-    24: p_g_core = -0.0034327836145923436;
-    25: p_g_core = -0.0028469012401642177;
-    26: p_g_core = -0.0023084408743109415;
-    27: p_g_core = -0.0018997840751898885;
+    0: p_g_core = -0.0039030125911237866;
+    1: p_g_core = -0.0035405214703433884;
+    2: p_g_core = -0.003039424126201548;
+    3: p_g_core = -0.002632436419598417;
+    4: p_g_core = -0.0022830207759142844;
+    5: p_g_core = -0.003907650585587185;
+    6: p_g_core = -0.003543693092292958;
+    7: p_g_core = -0.0030402448815874126;
+    8: p_g_core = -0.0026308318550978082;
+    9: p_g_core = -0.0022816025709972306;
+    10: p_g_core = -0.003926087204964184;
+    11: p_g_core = -0.003543292868631138;
+    12: p_g_core = -0.003029347834472212;
+    13: p_g_core = -0.0026138922463448773;
+    14: p_g_core = -0.0022678622241161656;
+    15: p_g_core = -0.003980170084045257;
+    16: p_g_core = -0.003579093377569116;
+    17: p_g_core = -0.0030513307069100744;
+    18: p_g_core = -0.0026231857070746103;
+    19: p_g_core = -0.002267368164865311;
+    20: p_g_core = -0.0040350652111442375;
+    21: p_g_core = -0.0036100764465717685;
+    22: p_g_core = -0.003072302312045228;
+    23: p_g_core = -0.0026400428587318205;
+    24: p_g_core = -0.0022823829529591633;
+    25: p_g_core = -0.0040956352100999655;
+    26: p_g_core = -0.00364662958897084;
+    27: p_g_core = -0.0030975669065665154;
+    28: p_g_core = -0.0026592245217183976;
+    29: p_g_core = -0.0022976387612621235;
+    30: p_g_core = -0.004131589763195437;
+    31: p_g_core = -0.0036708486599904876;
+    32: p_g_core = -0.003118157727208852;
+    33: p_g_core = -0.002679049842077143;
+    34: p_g_core = -0.0023161310312563624;
     default: p_g_core = -1.0;
   endcase
 endfunction
 function automatic real p_c_core_small(input integer tune);
   case (tune)
-    0: p_c_core_small = 1.65425e-12;
-    1: p_c_core_small = 1.64882e-12;
-    2: p_c_core_small = 1.63844e-12;
-    3: p_c_core_small = 1.62047e-12;
-    4: p_c_core_small = 1.59122e-12;
-    5: p_c_core_small = 1.3808e-12;
-    6: p_c_core_small = 1.24123e-12;
+    0: p_c_core_small = 1.74719e-12;
+    1: p_c_core_small = 1.73607e-12;
+    2: p_c_core_small = 1.66394e-12;
+    3: p_c_core_small = 1.59248e-12;
+    4: p_c_core_small = 1.53739e-12;
+    5: p_c_core_small = 1.47748e-12;
+    6: p_c_core_small = 1.44563e-12;
     default: p_c_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_g_core_small(input integer tune);
   case (tune)
-    0: p_g_core_small = 0.000229769;
-    1: p_g_core_small = 0.000229514;
-    2: p_g_core_small = 0.000229089;
-    3: p_g_core_small = 0.00022851;
-    4: p_g_core_small = 0.000227964;
-    5: p_g_core_small = 0.00023965;
-    6: p_g_core_small = 0.000261939;
+    0: p_g_core_small = 0.000105358;
+    1: p_g_core_small = 0.000105579;
+    2: p_g_core_small = 0.000110533;
+    3: p_g_core_small = 0.000122116;
+    4: p_g_core_small = 0.000132437;
+    5: p_g_core_small = 0.000147433;
+    6: p_g_core_small = 0.000157751;
     default: p_g_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_c_start(input integer amp);
   case (amp)
-    0: p_c_start = 1.6715370065499233e-12;
-    1: p_c_start = 1.6110797876098257e-12;
-    2: p_c_start = 1.613931579458013e-12;
-    3: p_c_start = 1.681123123534796e-12;
+    0: p_c_start = 1.6529955843633703e-12;
+    1: p_c_start = 1.6481419093919645e-12;
+    2: p_c_start = 1.6318304415967553e-12;
+    3: p_c_start = 1.648543815764054e-12;
     default: p_c_start = -1.0;
   endcase
 endfunction
 function automatic real p_g_start(input integer amp);
   case (amp)
-    0: p_g_start = -0.022099096323811948;
-    1: p_g_start = -0.007208530601036342;
-    2: p_g_start = -0.003545565109052822;
-    3: p_g_start = -0.0016253934059398056;
+    0: p_g_start = -0.025542920410457158;
+    1: p_g_start = -0.008951735098756465;
+    2: p_g_start = -0.004502512803029677;
+    3: p_g_start = -0.0020512412987159644;
     default: p_g_start = -1.0;
   endcase
 endfunction
 function automatic real p_c_band(input integer code);
   case (code)
-    0: p_c_band = 0.0;
-    1: p_c_band = 2.758183213199124e-14;
-    2: p_c_band = 5.860204726091655e-14;
-    3: p_c_band = 8.743003902219346e-14;
-    4: p_c_band = 1.2278243579257643e-13;
-    5: p_c_band = 1.5323979609643911e-13;
-    6: p_c_band = 1.8699077853376206e-13;
-    7: p_c_band = 2.1810626836210504e-13;
+    0: p_c_band = -1.2993850711167612e-13;
+    1: p_c_band = -8.650726931927499e-14;
+    2: p_c_band = -4.076392518877122e-14;
+    3: p_c_band = 0.0;
+    4: p_c_band = 4.767932086751054e-14;
+    5: p_c_band = 8.817083183110982e-14;
+    6: p_c_band = 1.3209427531584722e-13;
+    7: p_c_band = 1.7290584671311195e-13;
     default: p_c_band = -1.0;
   endcase
 endfunction
 function automatic real p_g_band(input integer code);
   case (code)
-    0: p_g_band = 0.0;
-    1: p_g_band = -1.8962418889074007e-05;
-    2: p_g_band = -3.8941465127950714e-05;
-    3: p_g_band = -5.6738286679239996e-05;
-    4: p_g_band = -7.906091014081877e-05;
-    5: p_g_band = -9.531585818668134e-05;
-    6: p_g_band = -0.00011186932368159814;
-    7: p_g_band = -0.00012590645943970878;
+    0: p_g_band = 3.884567587052797e-05;
+    1: p_g_band = 3.0443354602290897e-05;
+    2: p_g_band = 1.8441735101142834e-05;
+    3: p_g_band = 0.0;
+    4: p_g_band = -1.7582409834330463e-05;
+    5: p_g_band = -4.1473634599039754e-05;
+    6: p_g_band = -6.622760316987763e-05;
+    7: p_g_band = -9.272016380067324e-05;
     default: p_g_band = -1.0;
   endcase
 endfunction

@@ -9,29 +9,30 @@ localparam real P_C_WIRE = 1.5000000000000002e-14;
 localparam real P_C_BUF = 5.5686967134805424e-15;
 localparam real P_G_BUF = 2.06955869849591e-05;
 localparam real P_A_BUF = 0.05;
-localparam real P_C_OFF = 1.548396512481056e-12;
-localparam real P_G_OFF = 0.0006186828449576262;
+localparam real P_C_OFF = 1.4780615694709975e-12;
+localparam real P_G_OFF = 0.0005735955548867604;
 localparam integer P_N_TUNE = 7;
 localparam real P_TUNE_STEP = 0.3;
-localparam integer P_N_AMP = 4;
+localparam integer P_N_AMP = 5;
 localparam integer P_N_START = 4;
 localparam integer P_N_BAND = 8;
-localparam integer P_BAND_NOMINAL = 0;
-localparam real P_DC_DVDD = -1.6269408949512967e-14;
-localparam real P_DG_DVDD = -0.0001860547990087391;
-localparam real P_T_HANDOVER = 5.212696771175769e-08;
-localparam real P_T_TAIL = 2.702873117851011e-08;
-localparam real P_TAU_BIAS = 1.3184865551330941e-08;
-localparam real P_T_DETECT = 1.4699659288062406e-08;
-localparam real P_I_PD = 6.7690258340580385e-09;
-localparam real P_I_START = 0.004051309118329415;
-localparam real P_I_RUN = 0.003761243523706417;
+localparam integer P_BAND_NOMINAL = 3;
+localparam real P_DC_DVDD = -2.122312730303276e-14;
+localparam real P_DG_DVDD = -0.00027181540934420774;
+localparam real P_T_HANDOVER = 5.212839735808089e-08;
+localparam real P_T_TAIL = 2.7435555205230937e-08;
+localparam real P_TAU_BIAS = 1.3161259415582807e-08;
+localparam real P_T_DETECT = 1.4699659284626946e-08;
+localparam real P_I_PD = 6.895458421543956e-09;
+localparam real P_I_START = 0.004677844259924064;
+localparam real P_I_RUN = 0.004429686832618306;
 function automatic real p_amp(input integer index);
   case (index)
     0: p_amp = 0.55;
     1: p_amp = 0.7;
     2: p_amp = 0.85;
     3: p_amp = 1.0;
+    4: p_amp = 1.15;
     default: p_amp = -1.0;
   endcase
 endfunction
@@ -46,135 +47,149 @@ function automatic real p_start_amp(input integer index);
 endfunction
 function automatic real p_c_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_c_core = 1.6234026593505434e-12;
-    1: p_c_core = 1.616941694719458e-12;
-    2: p_c_core = 1.613342304669549e-12;
-    3: p_c_core = 1.6115035005853282e-12;
-    4: p_c_core = 1.6170894794574255e-12;
-    5: p_c_core = 1.6106807984379623e-12;
-    6: p_c_core = 1.607021114186271e-12;
-    7: p_c_core = 1.60507602661423e-12;
-    8: p_c_core = 1.6058924970527114e-12;
-    9: p_c_core = 1.59956386823632e-12;
-    10: p_c_core = 1.5957558815717174e-12;
-    11: p_c_core = 1.5935040571011898e-12;
-    12: p_c_core = 1.5849052659273722e-12;
-    13: p_c_core = 1.5773475316394784e-12;
-    14: p_c_core = 1.5711623572140716e-12;
-    15: p_c_core = 1.5658295764347613e-12;
-    16: p_c_core = 1.5035265410307154e-12;
-    17: p_c_core = 1.4973028470007955e-12;
-    18: p_c_core = 1.4892133828576005e-12;
-    19: p_c_core = 1.4814538166746369e-12;
-    20: p_c_core = 1.3547326438081922e-12;
-    21: p_c_core = 1.3563289009770703e-12;
-    22: p_c_core = 1.359466066504341e-12;
-    23: p_c_core = 1.3659069482908114e-12;
-    24: p_c_core = 1.2904639852520097e-12;
-    25: p_c_core = 1.2922388212689591e-12;
-    26: p_c_core = 1.2970888976322826e-12;
-    27: p_c_core = 1.306065972923704e-12;
+    0: p_c_core = 1.7486062224511657e-12;
+    1: p_c_core = 1.7416421828145565e-12;
+    2: p_c_core = 1.7358625416451605e-12;
+    3: p_c_core = 1.731308599365755e-12;
+    4: p_c_core = 1.7315198792580592e-12;
+    5: p_c_core = 1.7254194492365913e-12;
+    6: p_c_core = 1.7178363731099919e-12;
+    7: p_c_core = 1.71077027208287e-12;
+    8: p_c_core = 1.7048994731615206e-12;
+    9: p_c_core = 1.7050213957365095e-12;
+    10: p_c_core = 1.6607130461484722e-12;
+    11: p_c_core = 1.6572936634194631e-12;
+    12: p_c_core = 1.6534879772872405e-12;
+    13: p_c_core = 1.6506229289668799e-12;
+    14: p_c_core = 1.6545352897588043e-12;
+    15: p_c_core = 1.605298063007467e-12;
+    16: p_c_core = 1.5990928255565086e-12;
+    17: p_c_core = 1.5922144030039e-12;
+    18: p_c_core = 1.5872947081479387e-12;
+    19: p_c_core = 1.5913087618708584e-12;
+    20: p_c_core = 1.5460492781960634e-12;
+    21: p_c_core = 1.5389569631593213e-12;
+    22: p_c_core = 1.5307325340697223e-12;
+    23: p_c_core = 1.5248199880036627e-12;
+    24: p_c_core = 1.528687243916334e-12;
+    25: p_c_core = 1.506683336606565e-12;
+    26: p_c_core = 1.4975338012409748e-12;
+    27: p_c_core = 1.4872370942037863e-12;
+    28: p_c_core = 1.479661737015432e-12;
+    29: p_c_core = 1.4821938874133147e-12;
+    30: p_c_core = 1.4817904582754585e-12;
+    31: p_c_core = 1.4713864494461087e-12;
+    32: p_c_core = 1.4598452049314906e-12;
+    33: p_c_core = 1.4511853765472358e-12;
+    34: p_c_core = 1.4526513826442798e-12;
     default: p_c_core = -1.0;
   endcase
 endfunction
 function automatic real p_g_core(input integer tune, input integer amp);
   case (tune*P_N_AMP + amp)
-    0: p_g_core = -0.003375363113355618;
-    1: p_g_core = -0.002868431536430319;
-    2: p_g_core = -0.0024258124063542413;
-    3: p_g_core = -0.0020832973231775195;
-    4: p_g_core = -0.0033717462604246013;
-    5: p_g_core = -0.0028658782487433546;
-    6: p_g_core = -0.00242364709511056;
-    7: p_g_core = -0.0020814619581858837;
-    8: p_g_core = -0.003366421671517353;
-    9: p_g_core = -0.0028618110219869103;
-    10: p_g_core = -0.002419595171704258;
-    11: p_g_core = -0.002076821845703107;
-    12: p_g_core = -0.003354874310354635;
-    13: p_g_core = -0.002843909941711673;
-    14: p_g_core = -0.0023897484617578565;
-    15: p_g_core = -0.0020326581338914185;
-    16: p_g_core = -0.0033214155482870203;
-    17: p_g_core = -0.002751420346367275;
-    18: p_g_core = -0.0022526478069679985;
-    19: p_g_core = -0.0018607460223820991;
-    20: p_g_core = -0.003503795382252084;
-    21: p_g_core = -0.0028579599138117886;
-    22: p_g_core = -0.0023100887293112473;
-    23: p_g_core = -0.0018970415337539318;
-    24: p_g_core = -0.0036084630524813727;
-    25: p_g_core = -0.003023671545201467;
-    26: p_g_core = -0.0025339550104694175;
-    27: p_g_core = -0.002159287745237963;
+    0: p_g_core = -0.004065364489795083;
+    1: p_g_core = -0.00357310348521585;
+    2: p_g_core = -0.0030558500255644396;
+    3: p_g_core = -0.0026400402798457553;
+    4: p_g_core = -0.0022569293957717383;
+    5: p_g_core = -0.004080738861921669;
+    6: p_g_core = -0.0035794270173531385;
+    7: p_g_core = -0.003054626457251336;
+    8: p_g_core = -0.0026331728032502415;
+    9: p_g_core = -0.0022548253242591606;
+    10: p_g_core = -0.004121192085082044;
+    11: p_g_core = -0.0035975223181437727;
+    12: p_g_core = -0.003056966092587611;
+    13: p_g_core = -0.0026245175091081816;
+    14: p_g_core = -0.002246677286609174;
+    15: p_g_core = -0.004177379408820664;
+    16: p_g_core = -0.003640076446271841;
+    17: p_g_core = -0.0030891314072848592;
+    18: p_g_core = -0.002646953187741318;
+    19: p_g_core = -0.0022597444942566787;
+    20: p_g_core = -0.004237511579958059;
+    21: p_g_core = -0.0036793094691629164;
+    22: p_g_core = -0.003116488457005487;
+    23: p_g_core = -0.002668218246820991;
+    24: p_g_core = -0.0022782268613434314;
+    25: p_g_core = -0.00427779304048415;
+    26: p_g_core = -0.0037105076494951426;
+    27: p_g_core = -0.0031433214495360053;
+    28: p_g_core = -0.002693191199517625;
+    29: p_g_core = -0.0022991495735919095;
+    30: p_g_core = -0.004302327883484508;
+    31: p_g_core = -0.0037283535868684165;
+    32: p_g_core = -0.0031579582842584434;
+    33: p_g_core = -0.002706543436477352;
+    34: p_g_core = -0.002310288006896073;
     default: p_g_core = -1.0;
   endcase
 endfunction
 function automatic real p_c_core_small(input integer tune);
   case (tune)
-    0: p_c_core_small = 1.6769e-12;
-    1: p_c_core_small = 1.66823e-12;
-    2: p_c_core_small = 1.65285e-12;
-    3: p_c_core_small = 1.62543e-12;
-    4: p_c_core_small = 1.48726e-12;
-    5: p_c_core_small = 1.3053e-12;
-    6: p_c_core_small = 1.24525e-12;
+    0: p_c_core_small = 1.76812e-12;
+    1: p_c_core_small = 1.73975e-12;
+    2: p_c_core_small = 1.64998e-12;
+    3: p_c_core_small = 1.59158e-12;
+    4: p_c_core_small = 1.52419e-12;
+    5: p_c_core_small = 1.48447e-12;
+    6: p_c_core_small = 1.4594e-12;
     default: p_c_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_g_core_small(input integer tune);
   case (tune)
-    0: p_g_core_small = -0.00257819;
-    1: p_g_core_small = -0.00257864;
-    2: p_g_core_small = -0.00257932;
-    3: p_g_core_small = -0.00258018;
-    4: p_g_core_small = -0.00257775;
-    5: p_g_core_small = -0.00255802;
-    6: p_g_core_small = -0.00254957;
+    0: p_g_core_small = -0.00271015;
+    1: p_g_core_small = -0.00270952;
+    2: p_g_core_small = -0.00270097;
+    3: p_g_core_small = -0.00269134;
+    4: p_g_core_small = -0.00267769;
+    5: p_g_core_small = -0.00266651;
+    6: p_g_core_small = -0.00265844;
     default: p_g_core_small = -1.0;
   endcase
 endfunction
 function automatic real p_c_start(input integer amp);
   case (amp)
-    0: p_c_start = 1.6455503070667928e-12;
-    1: p_c_start = 1.6075058411225443e-12;
-    2: p_c_start = 1.615946256863299e-12;
-    3: p_c_start = 1.67375935209171e-12;
+    0: p_c_start = 1.61852350301831e-12;
+    1: p_c_start = 1.6323274034139958e-12;
+    2: p_c_start = 1.6150979944354301e-12;
+    3: p_c_start = 1.6155737711721423e-12;
     default: p_c_start = -1.0;
   endcase
 endfunction
 function automatic real p_g_start(input integer amp);
   case (amp)
-    0: p_g_start = -0.01796369258642665;
-    1: p_g_start = -0.0071509308288114455;
-    2: p_g_start = -0.003440151490246363;
-    3: p_g_start = -0.00155952087921594;
+    0: p_g_start = -0.02076940513950194;
+    1: p_g_start = -0.008839187669916817;
+    2: p_g_start = -0.004309199993365547;
+    3: p_g_start = -0.0018774935835157102;
     default: p_g_start = -1.0;
   endcase
 endfunction
 function automatic real p_c_band(input integer code);
   case (code)
-    0: p_c_band = 0.0;
-    1: p_c_band = 2.8208151874855427e-14;
-    2: p_c_band = 5.922428615550099e-14;
-    3: p_c_band = 8.811645089200665e-14;
-    4: p_c_band = 1.2357331249451724e-13;
-    5: p_c_band = 1.5361407751851063e-13;
-    6: p_c_band = 1.864769280265057e-13;
-    7: p_c_band = 2.1694977764291947e-13;
+    0: p_c_band = -1.3537616180642014e-13;
+    1: p_c_band = -9.065758125764027e-14;
+    2: p_c_band = -4.2977067871286004e-14;
+    3: p_c_band = 0.0;
+    4: p_c_band = 5.076596874905134e-14;
+    5: p_c_band = 9.342493390917245e-14;
+    6: p_c_band = 1.391279014331698e-13;
+    7: p_c_band = 1.815088991159003e-13;
     default: p_c_band = -1.0;
   endcase
 endfunction
 function automatic real p_g_band(input integer code);
   case (code)
-    0: p_g_band = 0.0;
-    1: p_g_band = -1.3554151006193484e-05;
-    2: p_g_band = -2.8343759161394023e-05;
-    3: p_g_band = -4.1402487322911036e-05;
-    4: p_g_band = -5.981693432782287e-05;
-    5: p_g_band = -7.167191288847546e-05;
-    6: p_g_band = -8.447593177833947e-05;
-    7: p_g_band = -9.484255736762724e-05;
+    0: p_g_band = 1.5847671903872207e-05;
+    1: p_g_band = 1.3020609926425643e-05;
+    2: p_g_band = 9.873679107128257e-06;
+    3: p_g_band = 0.0;
+    4: p_g_band = -9.340589643285196e-06;
+    5: p_g_band = -2.3801553285086527e-05;
+    6: p_g_band = -3.8993290382340756e-05;
+    7: p_g_band = -5.705730544110395e-05;
     default: p_g_band = -1.0;
   endcase
 endfunction

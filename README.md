@@ -227,31 +227,38 @@ pushing, restart, stress and phase-noise figures are computed by rhoca_measure f
 that each deck writes. osc, push and wake refuse a figure when the amplitude, the tail node
 (5 mV) or the tank frequency (0.5 MHz) still moves between the last two 10 ns stretches.
 
-The tune bench calibrates as a PLL would. After one wake-up it runs every band code at vtune
-1.8 V and then at 0 V, in gray order so that each change flips one bit, with vtune falling across
-its range once. It then chooses in its own control script the band with the most balanced
-margins among those with f(0) at most 2.413 GHz and f(1.8 V) at least 2.588 GHz (the largest
-smaller margin if none qualifies), and runs that band's tuning curve in 0.3 V steps up. At 0 V
-and 0.9 V the calibration driver, an ideal source with a 10 ns edge, is switched off the pin so
-that the loop-filter stand-in alone holds it. A window counts only when class C has settled over
-its last 20 ns (done high, vbias within 10 mV of the reference, the swing within 1 % of its value
-15 ns earlier) and no restart has fired since it opened. An unsettled window is held on in 40 ns
-steps, three at most, and a window with a restart is given up at once, so a band whose class-C
-point dies at one end is left out of the choice. rhoca_measure reads the band bits, the driver's
-level, done, the restart pulse and vbias from the waveform, judges every window in the same way,
-takes the frequency over the last 5 ns of every window that counts with a settle check (1 MHz
-between the last two 5 ns stretches at the band ends and the stand-in points, 5 MHz at the
-curve's inner points, which set only the tuning gain), makes the same choice and refuses the run
-if the deck chose another band. It prints the restart count, the windows that did not count,
-and the band figures only where every window that they need counted. vvar is stiffened to
-about 50 ohm in this bench, because each vtune step pushes charge from the varactor gates into
-that pin. The other whole-circuit benches run in band code 0 (benches/lib/band.spice), because
-in the band chosen at tt mid tune lies under the osc_typ window.
+The tune bench calibrates as a PLL's coarse calibration would. After one wake-up it runs every
+band code at vtune 0.9 V and chooses in its own control script the code whose frequency there
+lies nearest 2.50 GHz. It then runs every code at 0 V and at 1.8 V for the band table and the
+rows band_overlap and band_range, in gray order so that each change flips one bit, and the chosen
+band's curve downwards from 1.6 V in 0.35 V steps. At 0 V and 0.9 V the calibration driver, an
+ideal source with a 10 ns edge, is switched off the pin so that the loop-filter stand-in alone
+holds it. A window counts only when class C has settled over its last 20 ns (done high, vbias
+within 10 mV of the reference, the swing within 1 % of its value 15 ns earlier) and no restart
+has fired since it opened. An unsettled window is held on in 40 ns steps, three at most, and a
+window with a restart is given up at once. rhoca_measure reads the band bits, the driver's level,
+done, the restart pulse and vbias from the waveform, judges every window in the same way, takes
+the frequency over the last 5 ns of every window that counts with a settle check (1 MHz between
+the last two 5 ns stretches at the band ends, mid tune and the stand-in points, 5 MHz at the
+curve's inner points), makes the same choice and refuses the run if the deck chose another band.
+It prints every band's three frequencies, the restart count, the windows that did not count, the
+chosen band's ends, its tuning gain where the loop locks at 2.50 GHz and the ratio of its largest
+to smallest gain over 0.2 to 1.6 V, and the swing and tail headroom in the chosen band's window
+at vtune 0. vvar is stiffened to about 50 ohm in this bench, because each vtune step pushes
+charge from the varactor gates into that pin. The other whole-circuit benches run in the band
+chosen at tt (code 3, benches/lib/band.spice).
 
-The weak bench runs code 7 at vtune 0 for 600 ns after pd falls and then steps band0, band1 and
-band2 low and back in turn (codes 7, 6, 7, 5, 7, 3, 7, 30 ns each) through the fixture's band
-drivers. rhoca_measure finds the steps from the band pins and refuses a run whose first step
-comes less than 600 ns after pd falls or whose code before it is not 7. The swing and the tail
+The vstep bench steps the loop-filter stand-in's source from 0.9 to 1.2 V at 200 ns, in the
+nominal band at tt with vvar from its 1 kohm fixture source, and times the frequency until it
+stays within 1 MHz of its final value (eight-period averages).
+
+The weak bench raises pd for 10 ns as done first rises (the control script waits for done, so the
+pulse meets the hand-over at every corner), then runs code 7 at vtune 0 for 605 ns after pd falls
+again, and then steps band0, band1 and band2 low and back in turn (codes 7, 6, 7, 5, 7, 3, 7,
+30 ns each) through the fixture's band drivers. The wake-up after the pulse is timed as in the
+wake bench (row pd_pulse_wake), and a run that stops fails every row of the bench. rhoca_measure
+finds the steps from the band pins and refuses a run whose first step comes less than 600 ns
+after the last fall of pd or whose code before it is not 7. The swing and the tail
 headroom (the tail node less the vdsat of a replica of the tail, as in osc) are taken over the
 last 40 ns before the first step. A restart is a pulse on the restart net or done falling after
 its first rise, counted over both phases. At each step, vtail averaged over 1 ns is compared
