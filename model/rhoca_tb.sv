@@ -6,7 +6,8 @@ module rhoca_tb;
   localparam real PI = 3.14159265358979;
   localparam real TIME_LIMIT = 10000.0 * NS;
   localparam integer PERIODS = 100;
-  localparam real BAND_STEP = 0.01;
+  // one band step of the 5.3 um bank unit, about 1.3 % of frequency
+  localparam real BAND_STEP = 0.013;
 
   real vdd = 1.8;
   real vss = 0.0;

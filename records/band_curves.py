@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rhoca_measure.measures import tank_frequency  # noqa: E402
-from rhoca_measure.tune import choose_band  # noqa: E402
+from rhoca_measure.tune import MID_TUNE, choose_band, covers  # noqa: E402
 from rhoca_measure.waveform import MeasureError, read_wrdata  # noqa: E402
 
 CODES = 8
@@ -116,24 +116,25 @@ def band_curves(path):
 def tune_choice(listing, path):
     """the tune bench's band choice read from its windows, with the chosen band's ends and the
     number of windows that did not settle"""
-    tops, bottoms = {}, {}
+    middles, tops, bottoms = {}, {}, {}
     for _, _, code, level, driven, frequency, _, status in listing:
         if driven and status != "stopped":
-            if level == TUNE_TOP:
-                tops.setdefault(code, frequency)
-            elif level == 0:
-                bottoms.setdefault(code, frequency)
-    missing = [f"{code} at {level:g} V" for level, ends in ((TUNE_TOP, tops), (0, bottoms))
-               for code in range(CODES) if code not in ends]
+            for at, found in ((MID_TUNE, middles), (TUNE_TOP, tops), (0, bottoms)):
+                if level == at:
+                    found.setdefault(code, frequency)
+    missing = [f"{code} at {level:g} V"
+               for level, found in ((MID_TUNE, middles), (TUNE_TOP, tops), (0, bottoms))
+               for code in range(CODES) if code not in found]
     if missing:
         raise MeasureError(f"{path}: no running window for code {', '.join(missing)}")
 
-    chosen, covers = choose_band(bottoms, tops)
+    chosen = choose_band(middles)
     curve = [frequency for _, _, code, _, driven, frequency, _, status in listing
              if driven and code == chosen and status != "stopped"]
     unsettled = sum(status != "settled" for *_, status in listing)
-    return {"band": chosen, "band_covers": int(covers), "f_low_ghz": min(curve) * 1e-9,
-            "f_high_ghz": max(curve) * 1e-9, "unsettled_windows": unsettled}
+    return {"band": chosen, "band_covers": int(covers(bottoms[chosen], tops[chosen])),
+            "f_low_ghz": min(curve) * 1e-9, "f_high_ghz": max(curve) * 1e-9,
+            "unsettled_windows": unsettled}
 
 
 def figures(frequency, drift):

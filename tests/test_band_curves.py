@@ -160,14 +160,16 @@ def test_window_listing_keeps_repeats_and_the_stand_in(tmp_path):
 
 
 def test_tune_choice_from_the_windows(tmp_path):
-    # codes 3, 4 and 5 cover 2.413 to 2.588 GHz, code 3 the most evenly
+    # code 3 lies nearest 2.50 GHz at 0.9 V and covers 2.413 to 2.588 GHz
     bottoms = [2.52, 2.48, 2.44, 2.39, 2.37, 2.34, 2.31, 2.28]
+    middles = [2.66, 2.62, 2.57, 2.505, 2.48, 2.45, 2.42, 2.39]
     tops = [2.85, 2.80, 2.76, 2.62, 2.60, 2.59, 2.58, 2.55]
-    rows = [(code, 1.8, tops[code] * 1e9) for code in range(8)]
+    rows = [(code, 0.9, middles[code] * 1e9) for code in range(8)]
     rows += [(code, 0.0, bottoms[code] * 1e9) for code in reversed(range(8))]
-    rows += [(3, level, (2.40 + 0.1 * level) * 1e9) for level in (0.0, 0.3, 0.6, 0.9, 1.2, 1.5)]
+    rows += [(code, 1.8, tops[code] * 1e9) for code in range(8)]
+    rows += [(3, level, (2.39 + 0.1 * level) * 1e9) for level in (1.5, 1.2, 0.6, 0.3)]
     path = tmp_path / "tune.dat"
-    write_run(path, rows, rest=(19, 4, 11))
+    write_run(path, rows, rest=(27, 4, 11))
 
     result = run(path, "--choose")
     assert result.returncode == 0, result.stderr
