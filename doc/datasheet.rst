@@ -33,10 +33,13 @@ Every transistor figure below is from ngspice on the extracted core (Magic, capa
 fingers regrouped into the schematic's devices) with every other block from its schematic, and
 says which run made it. The CI run is ``signoff run signoff/rhoca.toml`` made by .ci/run on a
 clean clone of commit 7464a52 (nominal runs at tt, ss and ff, mismatch samples where a row asks
-for them), which ended SIGNOFF OPEN with the frequency-plan rows at ss pending. The circuits have
-not changed since. The clean-clone CI run on commit f97067d gave the same figures for every row
-shown here, with the drawn core's run shortened to 200 ns and the model row running the committed
-parameters (the README gives its times). Records outside CI
+for them), which ended SIGNOFF OPEN with the frequency-plan rows at ss pending. That run is on
+the core before the tank's repairs (varactor groups on staggered levels, the tail that follows
+the band code, the redrawn core with the smaller return), and the Performance table and the
+sections after Weakest state still give its figures; they have not been redone on the repaired
+core. The README's results table gives the figures of the clean-clone CI run on commit 72b4d64
+for the repaired core, and the Ports, Frequency plan and Weakest state sections are from runs of
+the repaired core named there. Records outside CI
 are make targets, named where they are used. Model figures come from model/rhoca.sv with the
 parameters committed under model/corners.
 
@@ -65,16 +68,17 @@ Ports
    * - vtune
      - input
      - 0 to 1.8 V from the loop filter. The frequency rises with vtune. The pin feeds the
-       varactor wells through about 117 ohm, and 40.5 pF of MIM on the wells returns their
-       current at twice the oscillation frequency locally (0.8 ohm at 4.9 GHz, about 0.3 ohm of
-       estimated strap resistance per side, which the capacitance-only extraction does not
-       carry). The return adds a pole near 34 MHz to the loop and 40.5 pF behind 117 ohm to the
-       loop filter. The frequency with an ideal source on the pin and with the bench's stand-in
-       (1 kohm, 5 pF) agree within the vtune_standin row (tune bench).
+       varactor wells through 117 ohm in series, and 10.2 pF of MIM on the wells returns their
+       current at twice the oscillation frequency locally (3.2 ohm at 4.9 GHz). The pin loads
+       the loop filter with 10.2 pF behind 117 ohm (a pole near 133 MHz, about 11 ns behind the
+       stand-in's 1 kohm) and the varactor wells' junctions. The frequency with an ideal source
+       on the pin and with the bench's stand-in (1 kohm, 5 pF) agree within the vtune_standin
+       row (tune bench). A 0.3 V step through the stand-in settles to 1 MHz in 101 ns at tt
+       (vstep bench, pending against its 100 ns row).
    * - band[2:0]
      - input
      - Band select, CMOS levels, static while the loop is locked. A higher code adds capacitance,
-       which lowers the frequency by about 1.1 % per step, and about 1.1 % of tail current per
+       which lowers the frequency by 1.1 to 1.6 % per step, and about 1.1 % of tail current per
        step. The pins drive MOS gates only.
    * - vref
      - input
@@ -334,108 +338,134 @@ on every cycle at 0.6 V and 2.55 GHz) are met at every corner they name.
 Frequency plan
 --------------
 
-The tune bench runs every band code at vtune 1.8 V and 0 V and chooses the band with the most
-balanced margins among those with f(0) at most 2.413 GHz and f(1.8 V) at least 2.588 GHz (CI run,
-drawn core, GHz):
+The varactors are 68 pfet_01v8 units a side with source and drain on vss and the well on the
+return's inner net, in two groups of 34 on staggered gate levels: the upper group from vvar
+(1.3 V) through 6 kohm, the lower one from a follower on vvar in the bias block (0.64 V at ss,
+0.70 V at tt, 0.75 V at ff) through 6 kohm, coupled to the drains by 335 fF and 575 fF. With the
+sources on vss the channel cannot invert, so each group's capacitance falls monotonically as
+vtune depletes the well, and the two transitions lie about 0.6 V apart. The tune bench chooses the
+band as a coarse calibration would, the code nearest 2.50 GHz at vtune 0.9 V, then measures every
+band's ends (tune runs of the circuit as merged at f692397, GHz):
 
 .. list-table::
    :header-rows: 1
 
    * - Code
      - tt, 0 V
+     - tt, 0.9 V
      - tt, 1.8 V
+     - ss, 0 V
+     - ss, 0.9 V
+     - ss, 1.8 V
      - ff, 0 V
+     - ff, 0.9 V
      - ff, 1.8 V
    * - 0
-     - 2.477
-     - 2.795
-     - 2.536
-     - 2.848
+     - 2.4819
+     - 2.5969
+     - 2.7370
+     - 2.4097
+     - 2.5185
+     - 2.6687
+     - 2.5605
+     - 2.6811
+     - 2.8023
    * - 1
-     - 2.451
-     - 2.760
-     - 2.514
-     - 2.817
+     - 2.4481
+     - 2.5592
+     - 2.6953
+     - 2.3725
+     - 2.4779
+     - 2.6265
+     - 2.5298
+     - 2.6461
+     - 2.7657
    * - 2
-     - 2.424
-     - 2.724
-     - 2.490
-     - 2.784
+     - 2.4131
+     - 2.5201
+     - 2.6500
+     - 2.3347
+     - 2.4365
+     - 2.5779
+     - 2.4973
+     - 2.6094
+     - 2.7253
    * - 3
-     - 2.400
-     - 2.693
-     - 2.469
-     - 2.755
+     - 2.3819
+     - 2.4853
+     - 2.6099
+     - 2.3011
+     - 2.3996
+     - 2.5344
+     - 2.4687
+     - 2.5770
+     - 2.6881
    * - 4
-     - 2.373
-     - 2.656
-     - 2.443
-     - 2.720
+     - 2.3469
+     - 2.4458
+     - 2.5642
+     - 2.2642
+     - 2.3584
+     - 2.4857
+     - 2.4349
+     - 2.5388
+     - 2.6452
    * - 5
-     - 2.351
-     - 2.627
-     - 2.423
-     - 2.694
+     - 2.3177
+     - 2.4135
+     - 2.5270
+     - 2.2328
+     - 2.3244
+     - 2.4455
+     - 2.4077
+     - 2.5085
+     - 2.6108
    * - 6
-     - 2.327
-     - 2.597
-     - 2.402
-     - 2.666
+     - 2.2876
+     - 2.3801
+     - 2.4885
+     - 2.2010
+     - 2.2893
+     - 2.4044
+     - 2.3794
+     - 2.4766
+     - 2.5748
    * - 7
-     - 2.307
-     - 2.570
-     - 2.384
-     - 2.641
+     - 2.2608
+     - 2.3503
+     - 2.4543
+     - 2.1726
+     - 2.2581
+     - 2.3679
+     - 2.3544
+     - 2.4486
+     - 2.5431
 
-The chosen band at tt is code 4 (2.373 to 2.656 GHz, 1.7 % and 2.6 % of margin) and at ff code 7
-(2.384 to 2.641 GHz, 1.2 % and 2.1 %). In the chosen band the loop locks at 2.50 GHz at 1.37 V
-(tt) and 1.27 V (ff), where the large-signal tuning gain is 358 and 343 MHz/V; over the band it
-varies by a factor of 35 (tt) and 28 (ff), because the varactors sit in accumulation below about
-0.9 V. The stand-in and an ideal source on the vtune pin agree within 0.007 %. The whole-circuit
-benches run in code 0, where mid tune sits at 2.506 GHz at tt, because mid tune in the chosen band
-lies under the osc_typ window. The curves of every band on the transistors are in the figure
-below (``make band-curves``, ``make band-plot``, doc/crossings.rst), and the inductor crossings in
-doc/crossings.rst.
+The chosen band is code 3 at tt (2.383 to 2.610 GHz), code 0 at ss (2.410 to 2.669 GHz) and
+code 5 at ff (2.409 to 2.611 GHz). The bands clear 2.413 GHz by 30 MHz at tt but only 3 MHz at
+ss and 4 MHz at ff. The loop locks at 2.50 GHz at 0.98 V (tt), 0.79 V (ss) and 0.84 V (ff) with
+177, 175 and 141 MHz/V, and the largest over the smallest tuning gain over 0.2 to 1.6 V is 1.56,
+1.82 and 1.56 (row kvco_ratio, at most 3). The stand-in and an ideal source on the vtune pin agree
+within 0.035 % (tt). Adjacent bands overlap by 6.9 % or more, and code 7's range less one step
+is 7.37 % (tt), 7.68 % (ss) and 6.96 % (ff), under the row's 7 % at ff (pending). The
+whole-circuit benches run in code 3, where mid tune sits at 2.485 GHz at tt. The band curves in
+the figure below were drawn on the core before the varactor groups and have not been redrawn.
 
 .. figure:: bands.png
 
-   Tuning curves of every band at tt, ss and ff, drawn core
+   Tuning curves of every band at tt, ss and ff, core before the varactor groups (not redrawn)
 
 Weakest state
 -------------
 
 The weakest state is code 7 at vtune 0, where the frequency and the tank's resistance are
-lowest. The tail current rises with the band code: the mirror diode is a 31.4/0.6 base with
-seven 0.42/0.6 units in groups of 1, 2 and 4, and a group leaves the diode while its band bit is
-high. The units' gates stay on vtail, so a band step puts no gate charge onto the tail gate.
-Tail current at tt with 110 uA into ibias and the tail node at 0.3 V:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Code
-     - 0
-     - 1
-     - 2
-     - 3
-     - 4
-     - 5
-     - 6
-     - 7
-   * - Tail current (mA)
-     - 3.564
-     - 3.603
-     - 3.643
-     - 3.684
-     - 3.725
-     - 3.768
-     - 3.812
-     - 3.856
-
-At mid tune at tt the swing is 0.953 V in code 0, 0.952 V in code 3 and 0.950 V in code 7, and
-the power in code 0 is 7.05 mW (osc). The weak bench holds code 7 at vtune 0 for 600 ns after
-pd falls, then steps each band bit down and back for 30 ns each in class C. Nominal pins,
-extracted core:
+lowest (528 ohm differential at ss, tank bench). The tail current rises with the band code: the
+mirror diode is a 31.4/0.6 base with seven 0.42/0.6 units in groups of 1, 2 and 4, and a group
+leaves the diode while its band bit is high, so the tail carries 3.56 mA in code 0 and 3.86 mA in
+code 7 at tt. The units' gates stay on vtail, so a band step puts no gate charge onto the tail
+gate. The weak bench raises pd for 10 ns as done first rises, then holds code 7 at vtune 0 for
+605 ns and steps each band bit down and back for 30 ns each in class C (weak runs on commit
+384579f, nominal pins, extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -444,37 +474,42 @@ extracted core:
      - Swing (V)
      - Tail headroom (mV)
      - Restarts
+     - Wake-up after the pd pulse (ns)
      - Largest vtail dip at a step (mV)
      - Lowest swing during the steps (V)
    * - tt
-     - 0.924
-     - 146
+     - 0.911
+     - 144
      - 0
-     - 2.8
-     - 0.831
+     - 65.4
+     - 3.5
+     - 0.811
    * - ss, -40 C
-     - 0.809
-     - 67
+     - 0.777
+     - 55
      - 0
-     - 5.3
-     - 0.690
+     - 82.7
+     - 18.2
+     - 0 (class C lost)
    * - ss, 85 C
-     - 0.819
-     - 63
+     - 0.789
+     - 52
      - 0
-     - 5.0
-     - 0.717
+     - 79.8
+     - 8.2
+     - 0.652
    * - ff
-     - 1.004
-     - 218
+     - 1.001
+     - 221
      - 0
-     - 2.0
-     - 0.887
+     - 54.2
+     - 2.2
+     - 0.908
 
-The rows are weak_swing (at least 0.6 V), weak_headroom (at least 50 mV), both also at ss, 85 C,
-band_step_dip (at most 10 mV) and weak_restarts (none over either phase). The swing during the
-steps falls mostly through the band bank's own switching, because the tail current changes by
-only about 1 % a step.
+At ss, -40 C class C is lost when bit 2 switches back on, as the bank's off nodes fall from vvar
+to vss and kick the common mode while the headroom is 55 mV (design failures), so band_step_dip
+and band_step_swing are pending there. In the chosen band's window at vtune 0 the tune bench
+reads a tail headroom of 170 mV (tt), 120 mV (ss) and 228 mV (ff).
 
 Adaptive bias
 -------------

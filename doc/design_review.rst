@@ -273,8 +273,8 @@ signoff runs named in the README (extracted core from finding 12 on) unless anot
      - At ss, -40 C in code 7 at vtune 0 class C has no stable point with nominal pins: the tail headroom falls to -21 mV as vbias settles on vref, and the restart re-arms it again and again.
      - serious
      - The tail current follows the band code, switched on the mirror's diode side (3.56 mA in code 0 to 3.86 mA in code 7 at tt); the class-C bias stays vref.
-     - weak bench at tt, ss (-40 and 85 C) and ff, 600 ns in code 7 at vtune 0; rows weak_swing, weak_headroom, weak_restarts and their hot rows at ss.
-     - Met with nominal pins in signoff sim runs on the extracted core: headroom 63 mV (ss, 85 C) to 218 mV (ff), swing 0.809 to 1.004 V, no restart. The pin-tolerance corners are not run yet.
+     - weak bench at tt, ss (-40 and 85 C) and ff, 605 ns in code 7 at vtune 0 after a pd pulse at the hand-over; rows weak_swing, weak_headroom, weak_restarts and their hot rows at ss; rows band_low_headroom and band_low_swing from the tune bench.
+     - Met with nominal pins (CI run on 72b4d64, weak bench): the tail headroom in code 7 at vtune 0 is 55 mV (ss, -40 C), 52 mV (ss, 85 C), 144 mV (tt) and 221 mV (ff), the swing 0.777 to 1.001 V, no restart; in the chosen band's window at vtune 0 (tune bench) 120 mV (ss) to 228 mV (ff). The margin at ss is thin, and the pin-tolerance corners come with the calibration and issue 12.
    * - 40
      - No row sees the weakest state, and the tune bench counted a window once done had been high for 100 ns, so it could read a state about to collapse; its 240 ns extensions cost about 1,300 s at ss.
      - serious
@@ -286,25 +286,25 @@ signoff runs named in the README (extracted core from finding 12 on) unless anot
      - moderate
      - Best figures restated from a run of the built design, with the run named.
      - signoff/pending, from the tune run at ss named there.
-     - Met: the seven frequency-plan rows at ss give the built core's best figure from that run.
+     - Met: the pending rows name the runs of the built design that gave their best figures. The frequency-plan rows at ss are met since the tank's repairs.
    * - 42
      - The chosen band's tuning gain varies 20 to 35 times and its mid tune sits near its bottom, because with source, drain and well tied the varactor unit's C-V forces vvar to 1.52 V and puts the transition above vtune 0.9 V; the whole-circuit benches run in code 0.
      - serious
      - Varactors with source and drain on vss and the well on vtune, in groups on staggered gate levels; band chosen at a fixed vtune.
      - varactor bench per group at every corner; kvco_ratio as an own row; osc_typ in the band chosen at tt.
-     - Open. It belongs to the tank's repairs, which come next; listed in signoff/pending (kvco_ratio_target, nominal_band).
+     - Met (CI run on 72b4d64): 68 units a side in two groups on vvar (1.3 V) and a follower level 0.64 to 0.75 V; band chosen at vtune 0.9 V, code 3 at tt, 0 at ss, 5 at ff; kvco_ratio 1.56 (tt), 1.82 (ss), 1.56 (ff); the whole-circuit benches run in code 3, mid tune 2.485 GHz at tt. The chosen bands clear 2.413 GHz by only 3 MHz (ss) and 4 MHz (ff), and band_range at ff is 6.96 % against 7 % (pending).
    * - 43
      - The 40.5 pF return takes about 10,100 um2, and behind the stand-in's 1 kohm it is a time constant near 51 ns that the port table doesn't state.
      - moderate
      - Size the return by the vtune_standin row; state the pin's capacitance and series resistance.
      - vtune_standin with the smaller return; a vtune-step row at tt.
-     - Open. It belongs to the tank's repairs, which come next.
+     - Partly met: the return is one stacked pair of 10.2 pF (2,530 um2), the core 26,324 um2, vtune_standin at most 0.035 %. The port table states 10.2 pF behind 117 ohm (pole near 133 MHz, about 11 ns behind the stand-in's 1 kohm). The vtune step settles to 1 MHz in 101 ns at tt against the vstep row's 100 ns (pending), its tail set by the kick into vvar's fixture source.
    * - 44
      - A tail segment's gate switched from vss onto the tail gate node dumps up to 1.2 pC there and stops class C.
      - serious
      - The band segments sit on the diode side with their gates on vtail and a switch in each drain, so a band step moves only the diode's width.
      - weak bench steps each band bit both ways in class C; rows band_step_dip and weak_restarts.
-     - Met for the band bits: the largest vtail dip is 5.3 mV (ss, -40 C) against 10 mV, with no restart. The amplitude code's steps come with the calibration.
+     - Met at tt, ss at 85 C and ff (vtail dips 2.2 to 8.2 mV, no restart). At ss, -40 C class C dies when bit 2 switches back on (code 3 to 7): the bank's off nodes fall from vvar to vss and kick the drains' and gates' common mode while the headroom is 55 mV; band_step_dip and band_step_swing are pending there. The amplitude code's steps come with the calibration.
    * - 45
      - A single-ended peak detector reads the centre tap plus the swing, and the 2f0 common mode moves it by up to 23 %.
      - serious
@@ -328,4 +328,4 @@ signoff runs named in the README (extracted core from finding 12 on) unless anot
      - serious
      - Upper gate level at or below about 1.4 V; the reset code bounded at ff.
      - varactor bench at vtune 0 and 1.8 V at each corner's largest swing printing gate-to-source; osc at ff with the pins high printing the pair's drain-to-gate.
-     - Open. It belongs to the tank's repairs (the varactors) and to the amplitude calibration (the reset code).
+     - Met for the varactors (CI run on 72b4d64): the varactor bench's largest gate peak against vss or the well, at each corner's largest swing with a 1.1 overshoot, is 1.916 V (ss, 85 C), the lower group's gate-to-well at vtune 1.8 V; in the whole circuit 1.51 V (wake bench, ff). The reset code belongs to the amplitude calibration.

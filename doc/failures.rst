@@ -249,3 +249,31 @@ its corner against the whole circuit, and the block runs moved to a bench of the
 and symmetry at ss, -40 C moved from 0.811 to 0.814 V and from 0.0088 to 0.0096 %). The tune bench holds an unsettled
 window at most three times instead of five. A wake run shortened from 500 to 430 or 470 ns
 left the tail not settled at ss before the end of a wake-up, so it stays at 500 ns.
+
+Class C lost when bit 2 switches back on at ss
+----------------------------------------------
+In the weak bench at ss, -40 C the steps 7 to 6 to 7 and 7 to 5 to 7 pass, but about 5 ns after
+band2 rises again (code 3 back to code 7) the tail node falls from 0.18 V to zero and the swing
+collapses. The bank's off nodes of bit 2 sit at vvar (1.3 V) and are pulled to vss as the bit
+switches on, which steps the drains' common mode down through the bank's capacitors and the gates'
+through the gate feed, while the tail's headroom in code 7 is only 55 mV there. vtail's 18 mV dip
+follows the tail node through the tail device's gate-drain capacitance. The same step passes at
+ss, 85 C, at tt and at ff. It stays pending: more headroom in the weakest state belongs to the
+amplitude calibration's code, and an off level nearer the on level must still keep the off nodes
+above vss at ff with the pins high. The first version of the weak bench ended 30 ns after the last
+step, before a restart could fire, so the row band_step_swing was added beside weak_restarts.
+
+Model amplitude grid too small
+------------------------------
+With the tail that follows the band code the class-C swing at tt and ff in the nominal band rose
+above the model bench's largest drive of 1.0 V, and the parameter runs stopped with 'net
+conductance still negative at 1.000 V'. The drive grid now reaches 1.15 V.
+
+vtune step one nanosecond over its row
+--------------------------------------
+With the return cut from 40.5 to 10.2 pF the pin's own time constant behind the stand-in fell
+from about 51 ns to about 11 ns, yet a 0.3 V step of the stand-in's source at tt still took
+101 ns to settle within 1 MHz (vstep bench, row at most 100 ns). The 51 MHz step settles with a
+time constant near 26 ns: each vtune step pushes charge through the varactor gates into vvar's
+1 kohm and 20 pF fixture source, and vvar's recovery sets the tail. It stays pending after this
+first attempt.

@@ -52,52 +52,48 @@ real-number SystemVerilog model, and doc/datasheet.rst is the datasheet.
 ## Results
 
 The figures are from `signoff run signoff/rhoca.toml` made by .ci/run on a clean clone of
-commit 7464a52 (SIGNOFF OPEN, with the frequency-plan rows at ss pending), repeated on f97067d
-with the same figures for the unchanged circuit, on the
-extracted core with every other block from its schematic, nominal runs of each corner.
-Worst is over the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V,
-85 C, res and cap low). The mismatch rows (amplitude on 4 samples at ss, -40 and 85 C, wake-up
-and start-up margin on 6 samples at tt) are in the datasheet, which gives every row with its
-minimum, typical and maximum. The whole-circuit benches run in band code 3, the band chosen at tt, and the tune bench
-in the band that it chooses itself.
+commit 72b4d64 (SIGNOFF OPEN, with the rows in signoff/pending open), on the extracted core with
+every other block from its schematic, nominal runs of each corner. The varactor and tank rows
+are from `signoff sim` runs of the same circuit on commit 8463dc7. Worst is over the corners tt
+(1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 85 C, res and cap low). The
+mismatch rows (amplitude on 4 samples at ss, -40 and 85 C, wake-up and start-up margin on 6
+samples at tt) are in the datasheet. The whole-circuit benches run in band code 3, the band
+chosen at tt, and the tune bench in the band that it chooses itself.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| frequency at mid tune, code 0 (GHz) | 2.45 to 2.55 at tt | 2.506 |  |  |
+| frequency at mid tune, code 3 (GHz) | 2.45 to 2.55 at tt | 2.485 |  |  |
 | divider ratio | 0.995 to 1.005 | 1.000 | 1.000 | 1.000 |
-| lowest frequency, chosen band (GHz) | at most 2.45; own row at most 2.413 | 2.373 | no value (pending) | 2.384 |
-| highest frequency, chosen band (GHz) | at least 2.55; own row at least 2.588 | 2.656 | no value (pending) | 2.641 |
-| smallest overlap of adjacent bands (%), own row | at least 0 | 10.4 | no value (pending) | 9.9 |
-| range less one step in code 7 (%), own row | at least 7 | 10.5 | no value (pending) | 10.0 |
-| stand-in against an ideal vtune source (%), own row | at most 0.2 | 0.007 | no value (pending) | 0.005 |
-| amplitude (V), row at ss, -40 and 85 C | at least 0.6 |  | 0.692 worst sample |  |
-| wake-up (ns) | at most 150 | 60.1 | 26.3 | 49.5 |
-| wake-up after a 20 ns power-down (ns) | at most 150 | 60.0 | 24.7 | 49.5 |
-| start-up margin before the hand-over (ns) | at least 0 | 29.1 | 54.2 | 17.4 |
-| hand-over time (ns) | 10 to 120 | 52.5 | 79.6 | 38.4 |
-| static supply pushing (MHz/V) | at most 40 | 16.6 | 14.5 | 19.4 |
-| power at tt (mW) | at most 12 | 6.16 |  |  |
-| power-down current at ff, every pin (uA) | at most 2 |  |  | 0.028 |
-| restart after a stopped oscillation (ns), own row | at most 150 | 61.3 | 39.4 | 44.7 |
-| model frequency error (%) | at most 1 | 0.111 | 0.278 | 0.086 |
-| tank resistance in code 7 (ohm), own row | at least 500 | 591 | 555 | 629 |
-| varactor gate at the largest swing (V), own row | at most 1.98 | 1.927 to 1.929 | 1.931 to 1.933 | 1.912 to 1.914 |
-| phase noise at 1 MHz, estimate, code 0 (dBc/Hz) | -112, stretch | -120.5 |  |  |
-| tuning gain ratio over the chosen band | 3, stretch | 35.2 | no value (pending) | 28.0 |
+| chosen band (code) | | 3 | 0 | 5 |
+| lowest frequency, chosen band (GHz) | at most 2.45; own row at most 2.413 | 2.383 | 2.410 | 2.409 |
+| highest frequency, chosen band (GHz) | at least 2.55; own row at least 2.588 | 2.610 | 2.669 | 2.611 |
+| smallest overlap of adjacent bands (%), own row | at least 0 | 7.29 | 7.58 | 6.88 |
+| range less one step in code 7 (%), own row | at least 7 | 7.37 | 7.68 | 6.96 (pending) |
+| stand-in against an ideal vtune source (%), own row | at most 0.2 | 0.035 | 0.0005 | 0.023 |
+| tuning gain ratio over 0.2 to 1.6 V, own row | at most 3 | 1.56 | 1.82 | 1.56 |
+| tail headroom, chosen band at vtune 0 (mV), own row | at least 50 | 170 | 120 | 228 |
+| amplitude (V), row at ss, -40 and 85 C | at least 0.6 |  | 0.922 worst sample |  |
+| wake-up (ns) | at most 150 | 71.1 | 93.6 | 57.0 |
+| wake-up after a 20 ns power-down (ns) | at most 150 | 71.1 | 93.6 | 57.0 |
+| start-up margin before the hand-over (ns) | at least 0 | 29.6 | 54.6 | 17.8 |
+| hand-over time (ns) | 10 to 120 | 52.6 | 79.6 | 38.5 |
+| static supply pushing (MHz/V) | at most 40 | 16.6 | 12.8 | 25.9 |
+| power at tt (mW) | at most 12 | 7.38 |  |  |
+| power-down current at ff, every pin (uA) | at most 2 |  |  | 0.030 |
+| restart after a stopped oscillation (ns), own row | at most 150 | 72.9 | 111.1 | 52.1 |
+| model frequency error (%) | at most 1 | 0.066 | 0.050 | 0.041 |
+| tank resistance in code 7 at vtune 0 (ohm), own row | at least 500 | 570 | 528 | 608 |
+| varactor gate at the largest swing (V), own row | at most 1.98 | 1.858 to 1.869 | 1.906 to 1.916 | 1.798 to 1.812 |
+| varactor gate in the whole circuit (V) | at most 1.98 | 1.497 | 1.493 | 1.509 |
+| vtune step through the stand-in, to 1 MHz (ns), own row | at most 100 | 101.0 (pending) |  |  |
+| phase noise at 1 MHz, estimate (dBc/Hz) | -112, stretch | -117.3 |  |  |
 
-The calibration chooses code 4 at tt and code 7 at ff (tune bench), and gives no value at ss.
-In the chosen band the loop locks at 2.50 GHz near vtune 1.3 to 1.4 V, where the tuning gain is
-about 350 MHz/V, and the tuning gain over the band varies by a factor of 20 to 35 against a
-target of 3, because the varactors sit in accumulation below about 0.9 V. The locked row
-osc_typ asks for 2.45 to 2.55 GHz at mid tune (0.9 V) at tt, and in the chosen band mid tune runs
-near 2.40 GHz, so the whole-circuit benches run in code 0, where it is about 2.51 GHz. Both are
-listed in signoff/pending.
-
-At ss, -40 C the class-C point has little margin at the low end of the tune range: after the
-calibration's fall of vtune to 0 V the oscillation in the upper codes stops, and once the
-restart path re-arms it, it collapses again after each hand-over. The tune bench holds such a
-window on for 240 ns past a restart, twice at most, and then gives no value, so the frequency-plan
-rows at ss stand in signoff/pending with the operating point's margin, which comes next.
+The tune bench chooses code 3 at tt, code 0 at ss and code 5 at ff, each the code nearest
+2.50 GHz at vtune 0.9 V, and each covers 2.413 to 2.588 GHz, at ss and ff by only 3 and 4 MHz at
+the low end. The loop locks at 2.50 GHz between 0.79 and 0.98 V with 141 to 177 MHz/V, and the
+tuning gain varies by at most a factor of 1.82 over 0.2 to 1.6 V. Code 7's range less one band
+step is 6.96 % at ff against the 7 % row, pending with the band step at ss, -40 C and the vtune
+step (signoff/pending).
 
 Under supply ripple the deviation rose from 17 MHz/V at 1 MHz to 272 MHz/V at 200 MHz on the
 design before the band bank (`make ripple`), so the supply must be filtered above about 10 MHz
@@ -117,23 +113,22 @@ ibias and the tail node at 0.3 V, the tail current at tt is:
 |---|---|---|---|---|---|---|---|---|
 | Tail current (mA) | 3.564 | 3.603 | 3.643 | 3.684 | 3.725 | 3.768 | 3.812 | 3.856 |
 
-At mid tune at tt the class-C swing is 0.953 V in code 0, 0.952 V in code 3 and 0.950 V in
-code 7. The power at tt in code 0 is 7.05 mW (osc), and code 7 draws about 0.3 mA more.
+The power at tt in the nominal band (code 3) is 7.38 mW (osc), and code 7 draws about 0.2 mA more.
 
-The weak bench holds the weakest state for 600 ns after pd falls and then steps each band bit
-down and back in class C. Its figures below are from `signoff sim` runs of this circuit on the
-extracted core with nominal pins, later than the CI run of the table above.
+The weak bench raises pd for 10 ns as done first rises, holds the weakest state for 605 ns after
+pd falls again and then steps each band bit down and back in class C (CI run named above):
 
-| Corner | Swing (V) | Tail headroom (mV) | Restarts | Largest vtail dip at a step (mV) | Lowest swing during the steps (V) |
-|---|---|---|---|---|---|
-| tt | 0.924 | 146 | 0 | 2.8 | 0.831 |
-| ss, -40 C | 0.809 | 67 | 0 | 5.3 | 0.690 |
-| ss, 85 C | 0.819 | 63 | 0 | 5.0 | 0.717 |
-| ff | 1.004 | 218 | 0 | 2.0 | 0.887 |
+| Corner | Swing (V) | Tail headroom (mV) | Restarts | Wake-up after the pulse (ns) | Largest vtail dip at a step (mV) | Lowest swing during the steps (V) |
+|---|---|---|---|---|---|---|
+| tt | 0.911 | 144 | 0 | 65.4 | 3.5 | 0.811 |
+| ss, -40 C | 0.777 | 55 | 0 | 82.7 | 18.2 | 0, class C lost |
+| ss, 85 C | 0.789 | 52 | 0 | 79.8 | 8.2 | 0.652 |
+| ff | 1.001 | 221 | 0 | 54.2 | 2.2 | 0.908 |
 
-The swing during the steps falls mostly because the band bank's own switching moves the tank's
-energy, while the tail current changes by about 1 % a step. The larger current raises the
-swing at ff as well (1.00 V in code 7 at vtune 0 with nominal pins), which the amplitude
+At ss, -40 C class C is lost when bit 2 switches back on (code 3 to code 7): the bank's off nodes
+fall from vvar to vss and kick the drains' and gates' common mode while the tail's headroom is
+55 mV. The rows band_step_dip and band_step_swing are pending there. The larger tail current
+raises the swing at ff (1.00 V in code 7 at vtune 0 with nominal pins), which the amplitude
 calibration is to bound.
 
 ### Adaptive bias
@@ -193,7 +188,7 @@ circuit change that the parameters do not follow shows as a frequency error. Fed
 small-signal capacitance instead, the model would miss by up to 1.7 % (design review, finding 9). model/rhoca_tb.sv is the self-checking testbench that
 `make check` runs in Icarus. It fails on any unknown output or NaN after the power-down reset,
 and checks power-down, the wake-up sequence, a short pd pulse, supply and tune steps and the
-restart after a drain short, and steps through every band code (each step 0.7 to 2.1 %, no
+restart after a drain short, and steps through every band code (each step 0.65 to 1.95 %, no
 restart, a band input with an unknown bit). The model-wiring fault
 (tests/faults/top_tune_vvar_swapped.patch) swaps vtune and vvar on the core in the top level; it
 moves the mid-tune frequency that the model is compared on, and it is aimed at the short osc_typ
@@ -298,30 +293,33 @@ command installed on the machine. Only the
 verdict SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that
 every failing item stands in signoff/pending, which lists what is not met or not built yet.
 
-The whole `.ci/run` took 1614 s of wall time and 8037 CPU seconds on 8 cores on a clean clone of
-commit f97067d with an empty HOME. There `signoff run signoff/rhoca.toml` took 1152 s for its
-rows and 116 s for its two faults and ended SIGNOFF OPEN (the frequency-plan rows at ss and the
-calibration logic's rows, all in signoff/pending), and `signoff run signoff/rhoca_core.toml`
-ended SIGNOFF PASS (171 s of rows, 9 s for its fault). Each bench's time in that run, summed over
-its runs, is in the table. It is wall time from each run folder's file times with eight runs
-sharing the cores, so it is an upper bound of the bench's CPU time.
+The whole `.ci/run` took 2013 s of wall time and 12,557 CPU seconds on 8 cores on a clean clone
+of commit 72b4d64 with an empty HOME, over the 10,000 CPU-second budget (listed in
+signoff/pending). There `signoff run signoff/rhoca.toml` took 1535 s for its rows and 128 s for
+its two faults and ended SIGNOFF OPEN (every open row in signoff/pending), and `signoff run
+signoff/rhoca_core.toml` ended SIGNOFF PASS (187 s of rows, 6 s for its fault). The run before
+the tank's repairs, on commit f97067d, took 1614 s and 8037 CPU seconds. Each bench's time in the
+72b4d64 run, summed over its runs, is in the table. It is wall time from each run folder's file
+times with eight runs sharing the cores, so it is an upper bound of the bench's CPU time.
 
 | Bench | Runs | Time (s) |
 |---|---|---|
-| tune | 3 | 2242 |
-| wake | 9 | 2177 |
-| osc | 11 | 1655 |
-| core (rhoca_core.toml) | 5 | 799 |
-| push | 3 | 627 |
-| restart | 3 | 550 |
-| varactor | 6 | 376 |
-| model | 3 | 323 |
-| pd | 1 | 110 |
-| pn | 1 | 88 |
-| handover | 3 | 69 |
-| buf | 3 | 34 |
-| core_ac (rhoca_core.toml) | 3 | 6 |
-| tank | 3 | 2 |
+| tune | 3 | 3126 |
+| wake | 9 | 2232 |
+| weak | 4 | 1743 |
+| osc | 11 | 1330 |
+| core (rhoca_core.toml) | 5 | 892 |
+| push | 3 | 711 |
+| restart | 3 | 669 |
+| varactor | 6 | 552 |
+| model | 3 | 388 |
+| vstep | 1 | 204 |
+| pd | 1 | 121 |
+| pn | 1 | 111 |
+| handover | 3 | 77 |
+| buf | 3 | 27 |
+| core_ac (rhoca_core.toml) | 3 | 3 |
+| tank | 3 | 1 |
 
 The faults rerun osc at tt (model-wiring fault), handover at every corner (delay-generator fault)
 and the drawn core's 2.5 GHz AC run (layout fault).
