@@ -2,14 +2,12 @@ from pathlib import Path
 
 import numpy as np
 
-from .benches import _wake_segment
+from .benches import STEADY_WINDOW, TANK_PERIODS, _wake_segment
 from .measures import check_window, edges, envelope, envelope_mean, window_minimum
 from .waveform import MeasureError, read_wrdata
 
 # the weakest state must hold this long after pd falls before the band steps begin
 WEAK_SPAN = 600e-9
-STEADY_WINDOW = 40e-9
-TANK_PERIODS = (0.2e-9, 1e-9)
 BAND_BITS = ("band0", "band1", "band2")
 
 # the first step's own edge is left out of the check that the code is 7 before it
