@@ -12,7 +12,6 @@ LOW_TARGET = 2.413e9
 HIGH_TARGET = 2.588e9
 TUNE_TOP = 1.8
 MID_TUNE = 0.9
-TARGET = 2.5e9
 
 # the tuning gain's spread is judged where the loop may lock, away from the curve's ends
 RATIO_LOW = 0.2
@@ -93,7 +92,7 @@ def weakest_state(record, start, stop):
     return headroom, swing
 
 
-def choose_band(middles, target=TARGET):
+def choose_band(middles, target=LOCK_FREQUENCY):
     """The code whose frequency at the fixed mid-tune level lies nearest the target."""
     if not middles:
         raise MeasureError("no code held class c at mid tune")
