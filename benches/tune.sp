@@ -110,13 +110,13 @@ while k lt 32
 
     * the frequency over eight periods in each of the last two 5 ns stretches, held to half the
     * measurement's bound, so that a window counted here passes its settle check there
+    * each span is one trig/targ measure: meas keeps seven digits, so two absolute crossing times
+    * near 1.4 us differ only to 1 ps, which alone moved the creep by 0.8 MHz and held settled windows
     if settled eq 1
       let previous = until - 10n
-      meas tran start_previous when differential=0 rise=1 from=$&previous
-      meas tran end_previous when differential=0 rise=9 from=$&previous
-      meas tran start_last when differential=0 rise=1 from=$&from
-      meas tran end_last when differential=0 rise=9 from=$&from
-      let creep = abs(8/(end_last - start_last) - 8/(end_previous - start_previous))
+      meas tran span_previous trig differential val=0 rise=1 td=$&previous targ differential val=0 rise=9 td=$&previous
+      meas tran span_last trig differential val=0 rise=1 td=$&from targ differential val=0 rise=9 td=$&from
+      let creep = abs(8/span_last - 8/span_previous)
       if creep lt bound/2
         let valid = 1
         break
@@ -137,20 +137,19 @@ while k lt 32
     if k lt 24
       let from = until - 12n
       let differential = v(xdut.dp) - v(xdut.dn)
-      meas tran first when differential=0 rise=1 from=$&from
-      meas tran last when differential=0 rise=25 from=$&from
+      meas tran span trig differential val=0 rise=1 td=$&from targ differential val=0 rise=25 td=$&from
       if k lt 8
         let code = gray[k]
-        let f_mid[code] = 24/(last - first)
+        let f_mid[code] = 24/span
         let held_mid[code] = 1
       else
         if k lt 16
           let code = gray[15 - k]
-          let f_bottom[code] = 24/(last - first)
+          let f_bottom[code] = 24/span
           let held_bottom[code] = 1
         else
           let code = gray[k - 16]
-          let f_top[code] = 24/(last - first)
+          let f_top[code] = 24/span
           let held_top[code] = 1
         end
       end

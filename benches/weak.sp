@@ -1,4 +1,4 @@
-weak: a pd pulse at the hand-over, then the weakest state (code 7, vtune 0) for 600 ns, then band steps
+weak: a pd pulse at the hand-over, then the weakest state (code 7, vtune 0) for 350 ns, then band steps
 .include ../spice/rhoca.spice
 .include lib/rhoca_div2.spice
 .include lib/fixture.spice
@@ -17,7 +17,7 @@ erep_g rep_g 0 xdut.vtail 0 1
 erep_d rep_d 0 xdut.xcore.tail 0 1
 xrep rep_d rep_g 0 0 sky130_fd_pr__nfet_01v8 w=1170 l=0.6 nf=90 ad=169.7 as=171.6 pd=1205.9 ps=1219.5
 
-* code 7 throughout; 600 ns after the second wake-up each bit falls for 30 ns and rises again, one
+* code 7 throughout; 355 ns after the second wake-up each bit falls for 30 ns and rises again, one
 * bit at a time, through the fixture's 1 kohm drivers
 .control
 set num_threads=1
@@ -44,7 +44,7 @@ alter vpulse dc = 0
 compose bits values 0 0 1 1 2 2
 compose levels values 0 1 0 1 0 1
 let k = 0
-let until = until + 605n
+let until = until + 355n
 while k lt 6
   delete all
   stop when time > $&until

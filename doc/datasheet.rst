@@ -463,8 +463,8 @@ lowest (528 ohm differential at ss, tank bench). The tail current rises with the
 mirror diode is a 31.4/0.6 base with seven 0.42/0.6 units in groups of 1, 2 and 4, and a group
 leaves the diode while its band bit is high, so the tail carries 3.56 mA in code 0 and 3.86 mA in
 code 7 at tt. The units' gates stay on vtail, so a band step puts no gate charge onto the tail
-gate. The weak bench raises pd for 10 ns as done first rises, then holds code 7 at vtune 0 for
-605 ns and steps each band bit down and back for 30 ns each in class C (weak runs on commit
+gate. The weak bench raises pd for 10 ns as done first rises, then held code 7 at vtune 0 for
+605 ns (the bench now holds it 350 ns) and stepped each band bit down and back for 30 ns each in class C (weak runs on commit
 384579f, nominal pins, extracted core):
 
 .. list-table::

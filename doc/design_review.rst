@@ -273,7 +273,7 @@ signoff runs named in the README (extracted core from finding 12 on) unless anot
      - At ss, -40 C in code 7 at vtune 0 class C has no stable point with nominal pins: the tail headroom falls to -21 mV as vbias settles on vref, and the restart re-arms it again and again.
      - serious
      - The tail current follows the band code, switched on the mirror's diode side (3.56 mA in code 0 to 3.86 mA in code 7 at tt); the class-C bias stays vref.
-     - weak bench at tt, ss (-40 and 85 C) and ff, 605 ns in code 7 at vtune 0 after a pd pulse at the hand-over; rows weak_swing, weak_headroom, weak_restarts and their hot rows at ss; rows band_low_headroom and band_low_swing from the tune bench.
+     - weak bench at tt, ss (-40 and 85 C) and ff, 605 ns (now 350 ns) in code 7 at vtune 0 after a pd pulse at the hand-over; rows weak_swing, weak_headroom, weak_restarts and their hot rows at ss; rows band_low_headroom and band_low_swing from the tune bench.
      - Met with nominal pins (CI run on 72b4d64, weak bench): the tail headroom in code 7 at vtune 0 is 55 mV (ss, -40 C), 52 mV (ss, 85 C), 144 mV (tt) and 221 mV (ff), the swing 0.777 to 1.001 V, no restart; in the chosen band's window at vtune 0 (tune bench) 120 mV (ss) to 228 mV (ff). The margin at ss is thin, and the pin-tolerance corners come with the calibration and the work on the operating point's margin.
    * - 40
      - No row sees the weakest state, and the tune bench counted a window once done had been high for 100 ns, so it could read a state about to collapse; its 240 ns extensions cost about 1,300 s at ss.

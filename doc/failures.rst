@@ -277,3 +277,12 @@ from about 51 ns to about 11 ns, yet a 0.3 V step of the stand-in's source at tt
 time constant near 26 ns: each vtune step pushes charge through the varactor gates into vvar's
 1 kohm and 20 pF fixture source, and vvar's recovery sets the tail. It stays pending after this
 first attempt.
+
+Held tune windows from seven-digit crossing times
+-------------------------------------------------
+The tune bench held settled windows for 40 to 120 ns: at tt 880 of its 2094 ns were holds
+(tune run at tt on commit c0d6324). ngspice's meas keeps seven significant digits, so two
+absolute zero-crossing times near 1.4 us differ only to 1 ps, and eight periods' frequency from
+them moved by up to 0.8 MHz against the 0.5 MHz creep bound while the waveform written at fifteen
+digits crept by 0.003 MHz. Each span is now one trig/targ measure, whose difference keeps its
+own seven digits.

@@ -6,8 +6,10 @@ from .benches import STEADY_WINDOW, TANK_PERIODS, _wake_segment
 from .measures import check_window, edges, envelope, envelope_mean, window_minimum
 from .waveform import MeasureError, read_wrdata
 
-# the weakest state must hold this long after pd falls before the band steps begin
-WEAK_SPAN = 600e-9
+# the weakest state must hold this long after pd falls before the band steps begin; at ss, -40 C
+# the tail's headroom settles as vbias reaches vref, to within 0.5 mV of its final value 300 ns after
+# pd falls (weak run at ss on commit c0d6324), so the steady window before 350 ns sees the settled state
+WEAK_SPAN = 350e-9
 BAND_BITS = ("band0", "band1", "band2")
 
 # the first step's own edge is left out of the check that the code is 7 before it

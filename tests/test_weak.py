@@ -202,8 +202,8 @@ def test_garbled_line(tmp_path):
 
 
 def test_steps_too_early(tmp_path):
-    with pytest.raises(MeasureError, match="600 ns"):
-        run(tmp_path, steps=(505 * NS, 565 * NS, 625 * NS))
+    with pytest.raises(MeasureError, match="350 ns"):
+        run(tmp_path, steps=(305 * NS, 365 * NS, 425 * NS))
 
 
 def test_bit_stepping_one_way(tmp_path):

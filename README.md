@@ -115,7 +115,7 @@ ibias and the tail node at 0.3 V, the tail current at tt is:
 
 The power at tt in the nominal band (code 3) is 7.38 mW (osc), and code 7 draws about 0.2 mA more.
 
-The weak bench raises pd for 10 ns as done first rises, holds the weakest state for 605 ns after
+The weak bench raises pd for 10 ns as done first rises, holds the weakest state for 350 ns after
 pd falls again and then steps each band bit down and back in class C (CI run named above):
 
 | Corner | Swing (V) | Tail headroom (mV) | Restarts | Wake-up after the pulse (ns) | Largest vtail dip at a step (mV) | Lowest swing during the steps (V) |
@@ -248,11 +248,11 @@ nominal band at tt with vvar from its 1 kohm fixture source, and times the frequ
 stays within 1 MHz of its final value (eight-period averages).
 
 The weak bench raises pd for 10 ns as done first rises (the control script waits for done, so the
-pulse meets the hand-over at every corner), then runs code 7 at vtune 0 for 605 ns after pd falls
+pulse meets the hand-over at every corner), then runs code 7 at vtune 0 for 350 ns after pd falls
 again, and then steps band0, band1 and band2 low and back in turn (codes 7, 6, 7, 5, 7, 3, 7,
 30 ns each) through the fixture's band drivers. The wake-up after the pulse is timed as in the
 wake bench (row pd_pulse_wake), and a run that stops fails every row of the bench. rhoca_measure
-finds the steps from the band pins and refuses a run whose first step comes less than 600 ns
+finds the steps from the band pins and refuses a run whose first step comes less than 350 ns
 after the last fall of pd or whose code before it is not 7. The swing and the tail
 headroom (the tail node less the vdsat of a replica of the tail, as in osc) are taken over the
 last 40 ns before the first step. A restart is a pulse on the restart net or done falling after
