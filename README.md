@@ -293,33 +293,33 @@ command installed on the machine. Only the
 verdict SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that
 every failing item stands in signoff/pending, which lists what is not met or not built yet.
 
-The whole `.ci/run` took 2013 s of wall time and 12,557 CPU seconds on 8 cores on a clean clone
-of commit 72b4d64 with an empty HOME, over the 10,000 CPU-second budget (listed in
-signoff/pending). There `signoff run signoff/rhoca.toml` took 1535 s for its rows and 128 s for
-its two faults and ended SIGNOFF OPEN (every open row in signoff/pending), and `signoff run
-signoff/rhoca_core.toml` ended SIGNOFF PASS (187 s of rows, 6 s for its fault). The run before
-the tank's repairs, on commit f97067d, took 1614 s and 8037 CPU seconds. Each bench's time in the
-72b4d64 run, summed over its runs, is in the table. It is wall time from each run folder's file
-times with eight runs sharing the cores, so it is an upper bound of the bench's CPU time.
+The whole `.ci/run` took 1924 s of wall time and 11,923 CPU seconds on 8 cores on a clean clone
+of commit 9393e1b with an empty HOME, beside three other simulations at the lowest priority, over
+the 10,000 CPU-second budget (listed in signoff/pending). There `signoff run signoff/rhoca.toml`
+ended SIGNOFF OPEN (every open row in signoff/pending, 128 s for its two faults), and `signoff run
+signoff/rhoca_core.toml` ended SIGNOFF PASS (6 s for its fault). The run before, on commit
+72b4d64, took 2013 s and 12,557 CPU seconds. Each bench's time in the 9393e1b run, summed over
+its runs, is in the table. It is wall time from each run folder's file times with eight runs
+sharing the cores, so it is an upper bound of the bench's CPU time.
 
 | Bench | Runs | Time (s) |
 |---|---|---|
-| tune | 3 | 3126 |
-| wake | 9 | 2232 |
-| weak | 4 | 1743 |
-| osc | 11 | 1330 |
-| core (rhoca_core.toml) | 5 | 892 |
-| push | 3 | 711 |
-| restart | 3 | 669 |
-| varactor | 6 | 552 |
-| model | 3 | 388 |
-| vstep | 1 | 204 |
-| pd | 1 | 121 |
-| pn | 1 | 111 |
-| handover | 3 | 77 |
-| buf | 3 | 27 |
-| core_ac (rhoca_core.toml) | 3 | 3 |
-| tank | 3 | 1 |
+| tune | 3 | 2778 |
+| wake | 9 | 2174 |
+| osc | 11 | 1336 |
+| weak | 4 | 1291 |
+| core (rhoca_core.toml) | 5 | 993 |
+| restart | 3 | 763 |
+| push | 3 | 709 |
+| varactor | 6 | 613 |
+| model | 3 | 396 |
+| vstep | 1 | 225 |
+| pd | 1 | 123 |
+| pn | 1 | 106 |
+| handover | 3 | 72 |
+| buf | 3 | 29 |
+| core_ac (rhoca_core.toml) | 3 | 5 |
+| tank | 3 | 3 |
 
 The faults rerun osc at tt (model-wiring fault), handover at every corner (delay-generator fault)
 and the drawn core's 2.5 GHz AC run (layout fault).
