@@ -276,7 +276,10 @@ from about 51 ns to about 11 ns, yet a 0.3 V step of the stand-in's source at tt
 101 ns to settle within 1 MHz (vstep bench, row at most 100 ns). The 51 MHz step settles with a
 time constant near 26 ns: each vtune step pushes charge through the varactor gates into vvar's
 1 kohm and 20 pF fixture source, and vvar's recovery sets the tail. It stays pending after this
-first attempt.
+first attempt. A later vstep run at tt with the node voltages saved (commit c0d6324) showed that
+cause wrong: vvar moves by 8 mV at most, and vtune itself settles with a time constant near 22 ns,
+the stand-in's 1 kohm against its 5 pF, the 10.2 pF return and the varactor wells, so the return's
+size sets the tail.
 
 Held tune windows from seven-digit crossing times
 -------------------------------------------------

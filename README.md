@@ -116,7 +116,8 @@ ibias and the tail node at 0.3 V, the tail current at tt is:
 The power at tt in the nominal band (code 3) is 7.38 mW (osc), and code 7 draws about 0.2 mA more.
 
 The weak bench raises pd for 10 ns as done first rises, holds the weakest state for 350 ns after
-pd falls again and then steps each band bit down and back in class C (CI run named above):
+pd falls again and then steps each band bit down and back in class C (figures from the CI run on
+72b4d64, whose weak bench held the weakest state 605 ns):
 
 | Corner | Swing (V) | Tail headroom (mV) | Restarts | Wake-up after the pulse (ns) | Largest vtail dip at a step (mV) | Lowest swing during the steps (V) |
 |---|---|---|---|---|---|---|
