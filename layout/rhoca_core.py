@@ -21,10 +21,10 @@ FEED_RES_L = 3.4
 VAR_W = 10.0
 VAR_L = 0.5
 VAR_NF = 2
-UPPER_UNITS = 34
-LOWER_UNITS = 34
-UPPER_CAP = 12.8
-LOWER_CAP = 16.8
+UPPER_UNITS = 36
+LOWER_UNITS = 36
+UPPER_CAP = 13.2
+LOWER_CAP = 17.3
 VAR_RES_W = 0.5
 VAR_RES_L = 8.0
 BANK_BITS = 3
@@ -36,9 +36,9 @@ PULL_UP_W = {0: 0.42, 1: 0.84, 2: 1.68}
 PULL_UP_L = 0.3
 PULL_DOWN_W = {0: 2.0, 1: 4.0, 2: 8.0}
 PULL_DOWN_L = 0.15
-FIXED_CAP = 3.8
+FIXED_CAP = 3.1
 RETURN_W = 38.0
-RETURN_L = 66.6
+RETURN_L = 44.4
 RETURN_STACKS = 1
 RETURN_RES_W = 2.85
 RETURN_RES_L = 0.8
@@ -52,7 +52,7 @@ SPINE_X = 16.4
 SPINE_WIDTH = 5.6
 
 # varactor array beside the coupling capacitors, lower group nearest the pair
-VAR_COLUMNS = 17
+VAR_COLUMNS = 18
 VAR_PITCH_X = 2.4
 VAR_PITCH_Y = 8.0
 ARRAY_Y = 27.0
@@ -79,7 +79,7 @@ FIXED_GAP = 4.0
 # with the varactors' vss strap under it on met1 and met2
 TAIL_CAP_X = 35.5
 RETURN_TOP = -28.6
-STRAP_X = 85.6
+STRAP_X = 88.5
 STRAP_W = 4.0
 RETURN_RES_X = 80.0
 
@@ -678,7 +678,8 @@ def draw_varactors(d, x0, rows, lower_units, upper_units):
         tap_y = y + finger_w + 0.95
         d.box("tap", x0, tap_y, full_end, tap_y + 0.4)
         d.box("nsdm", x0 - 0.125, tap_y - 0.125, full_end + 0.125, tap_y + 0.525)
-        d.cuts("licon", x0 + 0.06, tap_y + 0.06, full_end - 0.06, tap_y + 0.34)
+        # 0.12 um of tap beyond the end contacts (licon.7), whatever the column count
+        d.cuts("licon", x0 + 0.12, tap_y + 0.06, full_end - 0.12, tap_y + 0.34)
         d.box("li", x0, tap_y, full_end, tap_y + 0.4)
         d.cuts("mcon", x0 + 0.06, tap_y + 0.06, full_end - 0.06, tap_y + 0.34)
         d.box("met1", x0, tap_y - 0.1, join_x + 1.0, tap_y + 0.5)

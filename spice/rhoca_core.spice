@@ -69,6 +69,8 @@ xvup31 vss varup vss vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.
 xvup32 vss varup vss vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xvup33 vss varup vss vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xvup34 vss varup vss vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvup35 vss varup vss vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvup36 vss varup vss vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xvun1 vss varun vss vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xvun2 vss varun vss vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xvun3 vss varun vss vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
@@ -103,6 +105,8 @@ xvun31 vss varun vss vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.
 xvun32 vss varun vss vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xvun33 vss varun vss vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xvun34 vss varun vss vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvun35 vss varun vss vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvun36 vss varun vss vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * lower group, gates from vlow
 * a larger coupling share than the upper group, which the lower level leaves room for; the
 * gate-to-well peak at vtune 1.8 V is the one that limits it
@@ -140,6 +144,8 @@ xvlp31 vss varlp vss vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.
 xvlp32 vss varlp vss vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xvlp33 vss varlp vss vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xvlp34 vss varlp vss vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvlp35 vss varlp vss vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvlp36 vss varlp vss vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xvln1 vss varln vss vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xvln2 vss varln vss vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xvln3 vss varln vss vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
@@ -174,13 +180,15 @@ xvln31 vss varln vss vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.
 xvln32 vss varln vss vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xvln33 vss varln vss vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xvln34 vss varln vss vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvln35 vss varln vss vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvln36 vss varln vss vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * coupling, one mim per group and side
 * 335 fF on the upper group and 575 fF on the lower set about 10 % of continuous range in every band
-xccup dp varup sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8
-xccun dn varun sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8
-xcclp dp varlp sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8
-xccln dn varln sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8
+xccup dp varup sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
+xccun dn varun sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
+xcclp dp varlp sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
+xccln dn varln sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
 
 * gate bias, 6 kohm per group
 * each group's loss and its vtune settling stay near those of the single 3 kohm group they replace
@@ -235,16 +243,16 @@ xpd2b bkb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=1
 * fixed capacitance across the drains, centres the band chosen at tt on 2.50 GHz at mid tune
 * sized with about 290 fF a drain for the buffers, the wiring and the parasitics of the previous
 * layout, so it is trimmed again once the core is redrawn
-xcfp dp dn sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
-xcfn dn dp sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+xcfp dp dn sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+xcfn dn dp sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 
 * 2f0 return for the varactor wells
 * the tail's pulses drive the tank's common mode at twice the tank frequency into the wells; 10 pF
 * (3.2 ohm at 4.9 GHz) leaves about 0.7 mV of it to the loop filter, about 0.03 % of frequency
 * mim, because a mos capacitor on the wells depletes at low tune
 * the m3_2 is stacked over an m3_1 of the same size
-xcr1 vwell vss sky130_fd_pr__cap_mim_m3_1 w=38 l=66.6
-xcs1 vss vwell sky130_fd_pr__cap_mim_m3_2 w=38 l=66.6
+xcr1 vwell vss sky130_fd_pr__cap_mim_m3_1 w=38 l=44.4
+xcs1 vss vwell sky130_fd_pr__cap_mim_m3_2 w=38 l=44.4
 * two 234 ohm resistors, about 117 ohm, keep the return local and put its pole near 130 MHz,
 * far above the loop bandwidth
 xrr1 vtune vwell vss sky130_fd_pr__res_high_po w=2.85 l=0.8
