@@ -184,7 +184,8 @@ xvln35 vss varln vss vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.
 xvln36 vss varln vss vwell sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * coupling, one mim per group and side
-* 335 fF on the upper group and 575 fF on the lower set about 10 % of continuous range in every band
+* about 350 fF on the upper group and 600 fF on the lower, each scaled with its 36 units so the gate
+* swing stays, set about 8 % of continuous range in code 7 with one band step left over at ff
 xccup dp varup sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
 xccun dn varun sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
 xcclp dp varlp sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
@@ -240,20 +241,20 @@ xpu2b bkb2 band2 vvar vvar sky130_fd_pr__pfet_01v8 w=1.68 l=0.3 ad=0.4872 as=0.4
 xpd2a bka2 band2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpd2b bkb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* fixed capacitance across the drains, centres the band chosen at tt on 2.50 GHz at mid tune
-* sized with about 290 fF a drain for the buffers, the wiring and the parasitics of the previous
-* layout, so it is trimmed again once the core is redrawn
+* fixed capacitance across the drains, 3.1 um so that code 7 at vtune 0 stays where the 34-unit
+* groups put it while the larger groups add range above it (tank bench at tt, ss and ff)
 xcfp dp dn sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 xcfn dn dp sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 
 * 2f0 return for the varactor wells
-* the tail's pulses drive the tank's common mode at twice the tank frequency into the wells; 10 pF
-* (3.2 ohm at 4.9 GHz) leaves about 0.7 mV of it to the loop filter, about 0.03 % of frequency
+* the tail's pulses drive the tank's common mode at twice the tank frequency into the wells; 6.8 pF
+* (4.8 ohm at 4.9 GHz) leaves the stand-in's shift at 0.025 % of frequency or less, and the pin's
+* time constant behind the loop filter's 1 kohm lets a 0.3 V vtune step settle within 100 ns
 * mim, because a mos capacitor on the wells depletes at low tune
 * the m3_2 is stacked over an m3_1 of the same size
 xcr1 vwell vss sky130_fd_pr__cap_mim_m3_1 w=38 l=44.4
 xcs1 vss vwell sky130_fd_pr__cap_mim_m3_2 w=38 l=44.4
-* two 234 ohm resistors, about 117 ohm, keep the return local and put its pole near 130 MHz,
+* two 234 ohm resistors, about 117 ohm, keep the return local and put its pole near 200 MHz,
 * far above the loop bandwidth
 xrr1 vtune vwell vss sky130_fd_pr__res_high_po w=2.85 l=0.8
 xrr2 vtune vwell vss sky130_fd_pr__res_high_po w=2.85 l=0.8
