@@ -29,12 +29,13 @@ erep_d rep_d 0 xdut.xcore.tail 0 1
 xrep rep_d rep_g 0 0 sky130_fd_pr__nfet_01v8 w=1170 l=0.6 nf=90 ad=169.7 as=171.6 pd=1205.9 ps=1219.5
 
 * the band is chosen as a coarse calibration would choose it: every code at vtune 0.9 V, the code
-* nearest 2.50 GHz there; then every code at 0 V and at 1.8 V for the band table, and the chosen
-* band's curve downwards from 1.6 V with the stand-in checks at 0.9 V and 0 V
-* codes follow a gray sequence, so a change flips one bit, and vtune crosses its range once each way
+* nearest 2.50 GHz there; then every code at 1.8 V for the band table, the chosen band's curve
+* downwards from 1.6 V with the stand-in checks at 0.9 V and 0 V, and every other code at 0 V
+* codes follow a gray sequence, so a change flips one bit, and vtune moves down its range once after
+* one step of 0.9 V: a step across the whole range costs about 120 ns of settling
 * a window counts only with class c settled over its last 20 ns (done high, vbias within 10 mV of
 * vref, the swing within 1 % of its value 15 ns earlier, the frequency settled) and no restart
-* since it opened; an unsettled one is held on in 40 ns steps, three at most, as a calibration waits
+* since it opened; an unsettled one is held on in 10 ns steps, twelve at most, as a calibration waits
 * for its count, and one with a restart is given up at once
 * the swing's drift catches a class-c point that is dying: at ss in the weakest codes the swing
 * sinks for 50 ns or more after vbias has settled, until the oscillation stops
@@ -57,26 +58,23 @@ compose curve_driven values 1 1 1 0 1 1 1 0
 compose curve_lengths values 45n 45n 45n 20n 45n 45n 45n 20n
 let codes = 8
 let f_mid = 0*vector(codes)
-let f_top = 0*vector(codes)
-let f_bottom = 0*vector(codes)
 let held_mid = 0*vector(codes)
-let held_top = 0*vector(codes)
-let held_bottom = 0*vector(codes)
 let half = vsupply/2
 let chosen = -1
+let place = 0
 
-* windows 0 to 7 search at 0.9 V in gray order, 8 to 15 the bottom ends back, 16 to 23 the top
-* ends, 24 to 31 the chosen band's curve
+* windows 0 to 7 search at 0.9 V in gray order, 8 to 15 the top ends back, 16 to 23 the chosen
+* band's curve, 24 to 30 the bottom ends of the other codes in gray order from the chosen one
 let opened = 0
 let until = 130n
 let bound = 1e6
 stop when time > 130n
 tran 5p 5000n 0 4p
 let k = 0
-while k lt 32
+while k lt 31
   let holds = 0
   let valid = 0
-  while holds le 3
+  while holds le 12
     let checked = until - 20n
     if checked lt opened
       let checked = opened
@@ -122,37 +120,25 @@ while k lt 32
         break
       end
     end
-    if holds eq 3
+    if holds eq 12
       break
     end
-    let until = until + 40n
+    let until = until + 10n
     delete all
     stop when time > $&until
     resume
     let holds = holds + 1
   end
 
-  * frequency over the window's last 12 ns, from whole periods of dp - dn
+  * frequency over the search window's last 12 ns, from whole periods of dp - dn
   if valid eq 1
-    if k lt 24
+    if k lt 8
       let from = until - 12n
       let differential = v(xdut.dp) - v(xdut.dn)
       meas tran span trig differential val=0 rise=1 td=$&from targ differential val=0 rise=25 td=$&from
-      if k lt 8
-        let code = gray[k]
-        let f_mid[code] = 24/span
-        let held_mid[code] = 1
-      else
-        if k lt 16
-          let code = gray[15 - k]
-          let f_bottom[code] = 24/span
-          let held_bottom[code] = 1
-        else
-          let code = gray[k - 16]
-          let f_top[code] = 24/span
-          let held_top[code] = 1
-        end
-      end
+      let code = gray[k]
+      let f_mid[code] = 24/span
+      let held_mid[code] = 1
     end
   end
 
@@ -173,10 +159,17 @@ while k lt 32
     if chosen lt 0
       break
     end
+    let code = 0
+    while code lt codes
+      if gray[code] eq chosen
+        let place = code
+      end
+      let code = code + 1
+    end
   end
 
   * the next window's code and vtune
-  if k lt 31
+  if k lt 30
     let on = 1
     let length = 24n
     if k lt 7
@@ -185,22 +178,20 @@ while k lt 32
     else
       if k lt 15
         let next_code = gray[14 - k]
-        let level = 0
+        let level = 1.8
         if k eq 7
-          let length = 90n
+          let length = 45n
         end
       else
         if k lt 23
-          let next_code = gray[k - 15]
-          let level = 1.8
-          if k eq 15
-            let length = 60n
-          end
-        else
           let next_code = chosen
-          let level = curve_levels[k - 23]
-          let on = curve_driven[k - 23]
-          let length = curve_lengths[k - 23]
+          let level = curve_levels[k - 15]
+          let on = curve_driven[k - 15]
+          let length = curve_lengths[k - 15]
+        else
+          let step = place + k - 22
+          let next_code = gray[step - codes*floor(step/codes)]
+          let level = 0
         end
       end
     end
