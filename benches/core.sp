@@ -4,7 +4,7 @@ core: drawn core and its inductor at mid tune, class-c bias after a start-up at 
 vsup vdd 0 {vdd}
 * rhoca_ind is not drawn and comes from the configuration's spice.include
 xind dp dn vdd rhoca_ind
-xcore dp dn vbias vtail vtune vvar band0 band1 band2 0 vlow rhoca_core
+xcore dp dn vbias vtail vtune vvar band0 band1 band2 band2 0 vlow rhoca_core
 .include lib/vlow.spice
 * nominal band
 .include lib/band.spice

@@ -4,7 +4,7 @@ core_ac: capacitance of each drain of the drawn core at the tank frequency, clas
 * one drain driven, the other held at the supply, then the other way round
 vdp dp 0 dc {vdd} ac 1
 vdn dn 0 dc {vdd} ac 0
-xcore dp dn vbias vtail vtune vvar band0 band1 band2 0 vlow rhoca_core
+xcore dp dn vbias vtail vtune vvar band0 band1 band2 band2 0 vlow rhoca_core
 .include lib/vlow.spice
 .include lib/band.spice
 vband0 band0 0 {band0*vdd}

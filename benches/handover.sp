@@ -14,8 +14,8 @@ rpd pd_src pd 1k
 
 * the blocks as the top level wires them, drains held at vdd
 xdelay pd 0 done done_b vdd_delay 0 rhoca_delaygen
-xbias ibias vtail vbias vref pd done vdd 0 vvar vlow band0 band1 band2 rhoca_bias
-xcore vdd vdd vbias vtail vtune vvar band0 band1 band2 0 vlow rhoca_core
+xbias ibias vtail vbias vref pd done vdd 0 vvar vlow band0 band1 band2 band2d rhoca_bias
+xcore vdd vdd vbias vtail vtune vvar band0 band1 band2 band2d 0 vlow rhoca_core
 * nominal band
 .include lib/band.spice
 vband0 band0 0 {band0*vdd}

@@ -5,7 +5,7 @@ pn: phase-noise estimate of the core, .noise at the class-c bias with the tank's
 * core with its tank, class-c bias from the bench: start-up level for 40 ns, then vref
 vsup vdd 0 {vdd}
 xind dp dn vdd rhoca_ind
-xcore dp dn vbias vtail vtune vvar band0 band1 band2 0 vlow rhoca_core
+xcore dp dn vbias vtail vtune vvar band0 band1 band2 band2 0 vlow rhoca_core
 .include lib/vlow.spice
 * nominal band
 .include lib/band.spice

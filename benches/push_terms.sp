@@ -11,14 +11,14 @@ push_terms: static pushing split into its drain, buffer and amplitude terms, mid
 vcore vcore 0 {vcore_set}
 vbuf vbuf 0 {vbuf_set}
 xind dp dn vcore rhoca_ind
-xcore dp dn vbias vtail vtune vvar band0 band1 band2 0 vlow rhoca_core
+xcore dp dn vbias vtail vtune vvar band0 band1 band2 band2d 0 vlow rhoca_core
 * nominal band
 .include lib/band.spice
 vband0 band0 0 {band0*vdd}
 vband1 band1 0 {band1*vdd}
 vband2 band2 0 {band2*vdd}
 xdelay pd 0 done done_b vcore 0 rhoca_delaygen
-xbias ibias vtail vbias vref pd done vcore 0 vvar vlow band0 band1 band2 rhoca_bias
+xbias ibias vtail vbias vref pd done vcore 0 vvar vlow band0 band1 band2 band2d rhoca_bias
 xbufp dp outp pd 0 vbuf 0 rhoca_buf
 xbufn dn outn pd pd vbuf 0 rhoca_buf
 xdiv outp outn div_rst div vbuf 0 rhoca_div2

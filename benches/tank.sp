@@ -4,7 +4,7 @@ tank: differential resistance of the passive tank at resonance, code 7 at vtune 
 
 vsup vdd 0 {vdd}
 xind dp dn vdd rhoca_ind
-xcore dp dn vbias vtail vtune vvar band0 band1 band2 0 vlow rhoca_core
+xcore dp dn vbias vtail vtune vvar band0 band1 band2 band2 0 vlow rhoca_core
 .include lib/vlow.spice
 * the weakest state: the band with the most capacitance, where the bank's switches load the tank
 * most, at vtune 0, the lowest frequency

@@ -14,7 +14,7 @@ vbias vbias 0 0
 vtail vtail 0 0
 vvar vvar 0 1.3
 vtune vtune 0 0
-xcore dp dn vbias vtail vtune vvar band0 band1 band2 0 vlow rhoca_core
+xcore dp dn vbias vtail vtune vvar band0 band1 band2 band2 0 vlow rhoca_core
 .include lib/vlow.spice
 * nominal band
 .include lib/band.spice

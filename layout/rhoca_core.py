@@ -27,14 +27,17 @@ UPPER_CAP = 13.2
 LOWER_CAP = 17.3
 VAR_RES_W = 0.5
 VAR_RES_L = 8.0
-BANK_BITS = 3
+# bank rows: bit 2 is drawn as two rows of two units, the late one on band2d from the bias block
+BANK_ROWS = 4
+ROW_UNITS = {0: 1, 1: 2, 2: 2, 3: 2}
+ROW_BAND = {0: "band0", 1: "band1", 2: "band2", 3: "band2d"}
 BANK_CAP = 5.3
 SWITCH_W = 10.0
 SWITCH_L = 0.15
 SWITCH_NF = 2
-PULL_UP_W = {0: 0.42, 1: 0.84, 2: 1.68}
+PULL_UP_W = {0: 0.42, 1: 0.84, 2: 0.84, 3: 0.84}
 PULL_UP_L = 0.3
-PULL_DOWN_W = {0: 2.0, 1: 4.0, 2: 8.0}
+PULL_DOWN_W = {0: 2.0, 1: 4.0, 2: 4.0, 3: 4.0}
 PULL_DOWN_L = 0.15
 FIXED_CAP = 3.1
 RETURN_W = 38.0
@@ -70,8 +73,8 @@ BANK_Y = 11.5
 SWITCH_X = 1.0
 PULL_DOWN_X = 3.6
 PULL_UP_X = 5.45
-VVAR_X = 9.3
-BAND_X = {2: 10.1, 1: 10.9, 0: 11.7}
+VVAR_X = 8.5
+BAND_X = {3: 9.3, 2: 10.1, 1: 10.9, 0: 11.7}
 PLATE_X = 12.75
 FIXED_GAP = 4.0
 
@@ -86,7 +89,7 @@ RETURN_RES_X = 80.0
 # half width of the vss strap on the axis
 AXIS_STRAP = 2.0
 
-PORTS = "dp dn vbias vtail vtune vvar band0 band1 band2 vss vlow".split()
+PORTS = "dp dn vbias vtail vtune vvar band0 band1 band2 band2d vss vlow".split()
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -505,10 +508,10 @@ def draw_fixed(d, y, above):
 
 
 def bank_rows():
-    """per bit, from the pair up: the capacitor plate's capm span and the device row's base"""
+    """per row, from the pair up: the capacitor plate's capm span and the device row's base"""
     rows, y = {}, BANK_Y
-    for bit in reversed(range(BANK_BITS)):
-        units = 2 ** bit
+    for bit in reversed(range(BANK_ROWS)):
+        units = ROW_UNITS[bit]
         top = y + units * BANK_CAP + (units - 1) * 1.0
         rows[bit] = (y, top, (y + top) / 2 - 5.6)
         y = top + 2.0
@@ -526,7 +529,7 @@ def draw_bank(d):
     rows = bank_rows()
     finger_w = SWITCH_W / SWITCH_NF
     for bit, (plate_bottom, plate_top, y0) in rows.items():
-        units = 2 ** bit
+        units = ROW_UNITS[bit]
         supply, own, other = row_bars(y0)
 
         # capacitors under the drain spine, one plate for the bit
@@ -583,7 +586,7 @@ def draw_bank(d):
         d.box("met2", 0.0, top[0], band + 0.5, top[1])
 
     # pull-up well, vvar line up to the vvar bar
-    low, high = rows[BANK_BITS - 1][2], rows[0][2]
+    low, high = rows[BANK_ROWS - 1][2], rows[0][2]
     d.box("nwell", PULL_UP_X - 0.35, low - 0.3, PULL_UP_X + 2 * SD + PULL_UP_L + 0.29 + 0.42 + 0.18, high + 0.72)
     d.box("met3", VVAR_X, row_bars(low)[0][0], VVAR_X + 0.5, LINES["vvar"] + 0.8)
     d.cuts("via2", VVAR_X, LINES["vvar"], VVAR_X + 0.5, LINES["vvar"] + 0.8)
@@ -616,7 +619,7 @@ def draw_bank_axis(d):
     top = row_bars(rows[0][2])[0][1]
     base = PAIR_W / PAIR_NF + 0.95
     d.box("met1", -0.35, base, 0.35, top)
-    below_bank = rows[BANK_BITS - 1][2] - 1.1
+    below_bank = rows[BANK_ROWS - 1][2] - 1.1
     d.box("met1", -AXIS_STRAP, base, AXIS_STRAP, below_bank)
     d.stack("met1", "met4", -AXIS_STRAP, 10.0, AXIS_STRAP, below_bank)
     d.box("met4", -AXIS_STRAP, 10.0, AXIS_STRAP, top)
@@ -754,11 +757,11 @@ def check_schematic(path):
 
     # band bank
     bank = [name for name in devices if re.fullmatch(r"x(cb|sw|pu|pd)\d.*", name)]
-    expected = 5 * BANK_BITS + 2 * (2 ** BANK_BITS - 1)
+    expected = 5 * BANK_ROWS + 2 * sum(ROW_UNITS.values())
     if len(bank) != expected:
         sys.exit(f"{len(bank)} band bank devices in {path}, {expected} here")
-    for bit in range(BANK_BITS):
-        units = 2 ** bit
+    for bit in range(BANK_ROWS):
+        units = ROW_UNITS[bit]
         for half in ("p", "n"):
             count(f"xcb{bit}{half}", units, model="cap_mim_m3_1", w=BANK_CAP, l=BANK_CAP)
         size(f"xsw{bit}", model="nfet_01v8", w=SWITCH_W * units, l=SWITCH_L, nf=SWITCH_NF * units)
@@ -799,8 +802,8 @@ def main(path):
     d.label("met1", 20.0, vbias_y + 0.4, "vbias")
     for name, line in LINES.items():
         d.label("met2", 0.0, line + 0.4, name)
-    for bit in range(BANK_BITS):
-        d.label("met2", 0.0, sum(band_bar(bit)) / 2, f"band{bit}")
+    for bit in range(BANK_ROWS):
+        d.label("met2", 0.0, sum(band_bar(bit)) / 2, ROW_BAND[bit])
 
     # inner nets that the benches probe
     d.label("met1", 0.0, -6.45, "tail")

@@ -4,11 +4,11 @@
 
 * tank and core
 xind dp dn vdd rhoca_ind
-xcore dp dn vbias vtail vtune vvar band0 band1 band2 vss vlow rhoca_core
+xcore dp dn vbias vtail vtune vvar band0 band1 band2 band2d vss vlow rhoca_core
 
 * adaptive bias
 xdelay pd restart done done_b vdd vss rhoca_delaygen
-xbias ibias vtail vbias vref pd done vdd vss vvar vlow band0 band1 band2 rhoca_bias
+xbias ibias vtail vbias vref pd done vdd vss vvar vlow band0 band1 band2 band2d rhoca_bias
 
 * one buffer per drain
 xbufp dp outp pd vss vdd vss rhoca_buf

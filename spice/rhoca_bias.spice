@@ -1,6 +1,6 @@
 * tail mirror, start-up pull-up and hand-over switch
 
-.subckt rhoca_bias ibias vtail vbias vref pd done vdd vss vvar vlow band0 band1 band2
+.subckt rhoca_bias ibias vtail vbias vref pd done vdd vss vvar vlow band0 band1 band2 band2d
 
 * control: startup = !(pd | done)
 * small gates, they drive only the switches below; pfets off in power-down use l=0.18 for leakage
@@ -68,8 +68,28 @@ xib1n band1_b band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xib2p band2_b band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xib2n band2_b band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* late half of band bit 2: band2d = band2 and band2 delayed, so it rises 10 to 18 ns after band2
+* (bandlate bench at ff, tt, ss) and falls with it; switching in four bank units at once takes a
+* fifth of the class-c swing, which the weakest state at ss, -40 C can't ride out, while after two
+* units it recovers within about 5 ns
+* 77 squares of high_po against 0.45 pF of mim set the delay
+xrd2 band2_b band2_r vss sky130_fd_pr__res_high_po w=0.35 l=27
+xcd2 band2_r vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* the inverter squares the slow ramp, so the late switch's gate still rises in well under a period
+xid2p band2_late band2_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xid2n band2_late band2_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* nand of band2 and its late copy, then a driver for the late half's switch and pull gates, about
+* 60 fF with the wire; 4/2 um gives a rising edge of 0.3 to 0.5 ns (bandlate bench)
+xnd2pa band2_n band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnd2pb band2_n band2_late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnd2na band2_n band2 nd2_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnd2nb nd2_mid band2_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdd2p band2d band2_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xdd2n band2d band2_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * wire load estimates
 cwvb vbias vss 10f
+cwd2 band2d vss 20f
 cwvt vtail vss 20f
 
 * lower varactor level, a source follower from vvar, so the pin sees a gate only

@@ -1,7 +1,7 @@
 * class-c core: cross-coupled pair, tail, gate feed, varactors, band bank, 2f0 return
 * flat leaf of kit devices, the block that is drawn
 
-.subckt rhoca_core dp dn vbias vtail vtune vvar band0 band1 band2 vss vlow
+.subckt rhoca_core dp dn vbias vtail vtune vvar band0 band1 band2 band2d vss vlow
 
 * cross-coupled pair
 * 256/0.15 keeps the overdrive small at the class-c current peaks at ss, -40 C; a wider pair
@@ -226,20 +226,27 @@ xpu1a bka1 band1 vvar vvar sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2
 xpu1b bkb1 band1 vvar vvar sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpd1a bka1 band1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpd1b bkb1 band1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* bit 2
+* bit 2, in two halves of two units: the early half on band2, the late half on band2d, which rises
+* about 8 ns after band2 and falls with it (rhoca_bias); four units switched in at once take a
+* fifth of the class-c swing, more than the weakest state at ss, -40 C rides out
 xcb2p1 dp bka2 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 xcb2p2 dp bka2 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
-xcb2p3 dp bka2 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
-xcb2p4 dp bka2 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 xcb2n1 dn bkb2 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 xcb2n2 dn bkb2 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
-xcb2n3 dn bkb2 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
-xcb2n4 dn bkb2 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
-xsw2 bka2 band2 bkb2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=44.64 ps=55.8
-xpu2a bka2 band2 vvar vvar sky130_fd_pr__pfet_01v8 w=1.68 l=0.3 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xpu2b bkb2 band2 vvar vvar sky130_fd_pr__pfet_01v8 w=1.68 l=0.3 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xpd2a bka2 band2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpd2b bkb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsw2 bka2 band2 bkb2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48
+xpu2a bka2 band2 vvar vvar sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpu2b bkb2 band2 vvar vvar sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpd2a bka2 band2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpd2b bkb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcb3p1 dp bka3 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xcb3p2 dp bka3 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xcb3n1 dn bkb3 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xcb3n2 dn bkb3 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xsw3 bka3 band2d bkb3 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48
+xpu3a bka3 band2d vvar vvar sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpu3b bkb3 band2d vvar vvar sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpd3a bka3 band2d vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpd3b bkb3 band2d vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * fixed capacitance across the drains, 3.1 um so that code 7 at vtune 0 stays where the 34-unit
 * groups put it while the larger groups add range above it (tank bench at tt, ss and ff)

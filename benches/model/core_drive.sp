@@ -6,7 +6,7 @@ vsup vdd 0 {vdd+@SUPPLY_STEP@}
 xind dp dn vdd rhoca_ind
 vmeter_p dp dp_core 0
 vmeter_n dn dn_core 0
-xcore dp_core dn_core vbias vtail vtune vvar band0 band1 band2 0 vlow rhoca_core
+xcore dp_core dn_core vbias vtail vtune vvar band0 band1 band2 band2d 0 vlow rhoca_core
 
 * band pins at logic levels, the bits set from each code in the control loop
 vbit0 bit0 0 0
@@ -24,7 +24,7 @@ bdrive_n cm dn v = v(amp)*sin(2*pi*@FDRIVE@*time)
 * bias block after the hand-over (done high), in start-up (done low) or in power-down (pd high)
 vpd pd 0 {@PD@*(vdd+@SUPPLY_STEP@)}
 vdone done 0 {@DONE@*(vdd+@SUPPLY_STEP@)}
-xbias ibias vtail vbias vref pd done vdd 0 vvar vlow band0 band1 band2 rhoca_bias
+xbias ibias vtail vbias vref pd done vdd 0 vvar vlow band0 band1 band2 band2d rhoca_bias
 
 * pins as the fixture feeds them
 vref_src vref_ideal 0 0.55

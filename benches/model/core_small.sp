@@ -5,7 +5,7 @@ core_small: small-signal capacitance of the core at its class-c operating point,
 vsup vdd 0 {vdd}
 vdrive_p dp_core 0 dc {vdd} ac 0.5
 vdrive_n dn_core 0 dc {vdd} ac 0.5 180
-xcore dp_core dn_core vbias vtail vtune vvar band0 band1 band2 0 vlow rhoca_core
+xcore dp_core dn_core vbias vtail vtune vvar band0 band1 band2 band2d 0 vlow rhoca_core
 
 * nominal band
 .include @ROOT@/benches/lib/band.spice
@@ -15,7 +15,7 @@ vband2 band2 0 {band2*vdd}
 
 vpd pd 0 0
 vdone done 0 {vdd}
-xbias ibias vtail vbias vref pd done vdd 0 vvar vlow band0 band1 band2 rhoca_bias
+xbias ibias vtail vbias vref pd done vdd 0 vvar vlow band0 band1 band2 band2d rhoca_bias
 
 vref_src vref_ideal 0 0.55
 rref vref_ideal vref 2k

@@ -10,8 +10,8 @@ rpd pd_src pd 1k
 
 * the blocks as the top level wires them, drains held at vdd
 xdelay pd restart done done_b vdd 0 rhoca_delaygen
-xbias ibias vtail vbias vref pd done vdd 0 vvar vlow band0 band1 band2 rhoca_bias
-xcore vdd vdd vbias vtail vtune vvar band0 band1 band2 0 vlow rhoca_core
+xbias ibias vtail vbias vref pd done vdd 0 vvar vlow band0 band1 band2 band2d rhoca_bias
+xcore vdd vdd vbias vtail vtune vvar band0 band1 band2 band2d 0 vlow rhoca_core
 xrestart clock done_b restart vdd 0 rhoca_restart
 
 * stand-in for outp: a 2.5 ghz clock through 500 ohm, held low from @T_STOP@ by a bench switch
