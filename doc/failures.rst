@@ -258,10 +258,21 @@ collapses. The bank's off nodes of bit 2 sit at vvar (1.3 V) and are pulled to v
 switches on, which steps the drains' common mode down through the bank's capacitors and the gates'
 through the gate feed, while the tail's headroom in code 7 is only 55 mV there. vtail's 18 mV dip
 follows the tail node through the tail device's gate-drain capacitance. The same step passes at
-ss, 85 C, at tt and at ff. It stays pending: more headroom in the weakest state belongs to the
-amplitude calibration's code, and an off level nearer the on level must still keep the off nodes
-above vss at ff with the pins high. The first version of the weak bench ended 30 ns after the last
+ss, 85 C, at tt and at ff. The first version of the weak bench ended 30 ns after the last
 step, before a restart could fire, so the row band_step_swing was added beside weak_restarts.
+
+Correction, from a second look at the runs: the common-mode kick is not the cause. In weak runs
+at ss, -40 C on the schematic core (commit ba04068) the drains' mean moves by under 10 mV at the
+step, yet the differential swing falls from 1.96 to 1.51 V within a nanosecond as the four units
+of bit 2 switch in together: the charge that their off nodes carried is shared away and about
+12 % of capacitance arrives at once. The schematic core has 121 mV of headroom there and recovers
+in about 5 ns; the extracted core has 55 mV, and the tail node runs to zero. Pulling the off nodes
+to vlow instead of vvar, which halves their level shift, moved vtail's dip on the schematic from
+5.6 to 6.9 mV, so it was dropped. Fix (second attempt): bit 2 is two halves of two units, the late
+half on band2d, which rhoca_bias raises 10 to 18 ns after band2 (bandlate bench) and drops with it.
+Each half takes about as much swing as bit 1, whose step passed. On the extracted core the weak run
+at ss, -40 C then gave a 3.8 mV dip, a lowest swing of 0.70 V and no restart (weak run on branch
+bank-split, commit 456afa0).
 
 Model amplitude grid too small
 ------------------------------
