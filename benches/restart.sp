@@ -19,7 +19,34 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save xdut.dp xdut.dn xdut.done kill
-tran 5p 450n 0 4p
+
+* the run ends once the restarted swing and frequency have settled as the restart measure judges
+* them, at half its bounds, over the last two 10 ns stretches, checked every 10 ns from 280 ns up
+* to 400 ns; the restart takes 50 to 110 ns after the short
+let until = 280n
+stop when time > $&until
+tran 5p 400n 0 4p
+let checks = 0
+while checks lt 12
+  let middle = until - 10n
+  let early = until - 20n
+  let differential = v(xdut.dp) - v(xdut.dn)
+  meas tran swing_last pp differential from=$&middle to=$&until
+  meas tran swing_before pp differential from=$&early to=$&middle
+  meas tran span_last trig differential val=0 rise=1 td=$&middle targ differential val=0 rise=21 td=$&middle
+  meas tran span_before trig differential val=0 rise=1 td=$&early targ differential val=0 rise=21 td=$&early
+  let creep = abs(20/span_last - 20/span_before)
+  if abs(swing_last - swing_before) lt 0.01*swing_last
+    if creep lt 0.25e6
+      break
+    end
+  end
+  let until = until + 10n
+  delete all
+  stop when time > $&until
+  resume
+  let checks = checks + 1
+end
 let dp = v(xdut.dp)
 let dn = v(xdut.dn)
 let done = v(xdut.done)

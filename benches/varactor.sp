@@ -38,12 +38,14 @@ while index lt points
   let vt = index*0.1
   alter vtune dc = $&vt
   save vdp#branch xcore.varup xcore.varun xcore.varlp xcore.varln xcore.vwell
-  tran 2p 10n 0 2p
+  * 4 ps steps over 7 ns read the gate peaks 4 mV higher and the capacitance 0.4 % higher than
+  * 2 ps over 10 ns, at about 40 % of the cost (runs at ss and ff)
+  tran 4p 7n 0 4p
 
   * fundamental of the drain current over the last five periods
   let phase = 2*pi*2.5e9*time
   let icos = -i(vdp)*cos(phase)
-  meas tran quadrature integ icos from=8n to=10n
+  meas tran quadrature integ icos from=5n to=7n
   let cap[index] = quadrature/2n*2/(2*pi*2.5e9*swing)*1e15
 
   * peaks of each group, both sides
@@ -55,18 +57,18 @@ while index lt points
   let upper_n_well = abs(v(xcore.varun) - v(xcore.vwell))
   let lower_p_well = abs(v(xcore.varlp) - v(xcore.vwell))
   let lower_n_well = abs(v(xcore.varln) - v(xcore.vwell))
-  meas tran upper_p_top max upper_p from=6n to=10n
-  meas tran upper_n_top max upper_n from=6n to=10n
-  meas tran upper_p_bottom min upper_p from=6n to=10n
-  meas tran upper_n_bottom min upper_n from=6n to=10n
-  meas tran lower_p_top max lower_p from=6n to=10n
-  meas tran lower_n_top max lower_n from=6n to=10n
-  meas tran lower_p_bottom min lower_p from=6n to=10n
-  meas tran lower_n_bottom min lower_n from=6n to=10n
-  meas tran upper_p_wellpeak max upper_p_well from=6n to=10n
-  meas tran upper_n_wellpeak max upper_n_well from=6n to=10n
-  meas tran lower_p_wellpeak max lower_p_well from=6n to=10n
-  meas tran lower_n_wellpeak max lower_n_well from=6n to=10n
+  meas tran upper_p_top max upper_p from=3n to=7n
+  meas tran upper_n_top max upper_n from=3n to=7n
+  meas tran upper_p_bottom min upper_p from=3n to=7n
+  meas tran upper_n_bottom min upper_n from=3n to=7n
+  meas tran lower_p_top max lower_p from=3n to=7n
+  meas tran lower_n_top max lower_n from=3n to=7n
+  meas tran lower_p_bottom min lower_p from=3n to=7n
+  meas tran lower_n_bottom min lower_n from=3n to=7n
+  meas tran upper_p_wellpeak max upper_p_well from=3n to=7n
+  meas tran upper_n_wellpeak max upper_n_well from=3n to=7n
+  meas tran lower_p_wellpeak max lower_p_well from=3n to=7n
+  meas tran lower_n_wellpeak max lower_n_well from=3n to=7n
   let source_upper[index] = max(max(upper_p_top, upper_n_top), -min(upper_p_bottom, upper_n_bottom))
   let source_lower[index] = max(max(lower_p_top, lower_n_top), -min(lower_p_bottom, lower_n_bottom))
   let well_upper[index] = max(upper_p_wellpeak, upper_n_wellpeak)
