@@ -12,7 +12,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vsup#branch vib_meter#branch vref_meter#branch vvar_meter#branch vdiv_sup#branch outp outn
-* the state is static from the operating point on, and 50 ns reads the same currents as 100 and 200 ns
+* the state is static from the operating point on, and 50 ns reads the same currents as 100 ns
 tran 20p 50n
 let ivdd = -i(vsup)
 let iibias = i(vib_meter)
