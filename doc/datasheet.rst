@@ -800,10 +800,11 @@ tuning-gain terms by about 23 dB to roughly -117 and -120 dBc/Hz and the total t
 Layout
 ------
 
-The core is drawn by layout/rhoca_core.py and measures 179.2 by 146.9 um (26,324 um2). The
+The core is drawn by layout/rhoca_core.py and measures 185.0 by 146.9 um (27,176 um2). The
 2f0 return is one stack on the axis under the tail (cap_mim_m3_1 under cap_mim_m3_2), between the
 two tail capacitors. The band bank's capacitors sit under the drain spines and its switches and
-pull devices in three rows beside the axis, drawn on one side and mirrored. The pair is
+pull devices in four rows beside the axis (bit 2 in two rows of two units, the late one on
+band2d), drawn on one side and mirrored. The pair is
 interdigitated in common centroid with dummies, the gate and drain wiring is mirrored about the
 core's axis, and the tail sits under the pair.
 
