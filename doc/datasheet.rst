@@ -32,16 +32,12 @@ Where each figure comes from
 Every transistor figure below is from ngspice on the extracted core (Magic, capacitance only,
 fingers regrouped into the schematic's devices) with every other block from its schematic, and
 says which run made it. The CI run is ``signoff run signoff/rhoca.toml`` made by .ci/run on a
-clean clone of commit 7464a52 (nominal runs at tt, ss and ff, mismatch samples where a row asks
-for them), which ended SIGNOFF OPEN with the frequency-plan rows at ss pending. That run is on
-the core before the tank's repairs (varactor groups on staggered levels, the tail that follows
-the band code, the redrawn core with the smaller return), and the Performance table and the
-sections after Weakest state still give its figures; they have not been redone on the repaired
-core. The README's results table gives the figures of the clean-clone CI run on commit 72b4d64
-for the repaired core, and the Ports, Frequency plan and Weakest state sections are from runs of
-the repaired core named there. Records outside CI
-are make targets, named where they are used. Model figures come from model/rhoca.sv with the
-parameters committed under model/corners.
+clean clone of commit 3b03690 (nominal runs at tt, ss and ff, mismatch samples where a row asks
+for them). Every row was met there; the run ended SIGNOFF FAIL only because four pending rows had
+become met and had to leave signoff/pending. The drawn core's own rows are from ``signoff run
+signoff/rhoca_core.toml``. Sections that still give figures of an earlier run name it. Records
+outside CI are make targets, named where they are used. Model figures come from model/rhoca.sv
+with the parameters committed under model/corners.
 
 Ports
 -----
@@ -55,8 +51,8 @@ Ports
      - Levels, impedance and rules
    * - vdd
      - supply
-     - 1.62 to 1.98 V, also the inductor's centre tap. In class C the macro draws 3.1 mA (ss),
-       3.4 mA (tt) and 3.7 mA (ff), the ibias current included (osc, CI run).
+     - 1.62 to 1.98 V, also the inductor's centre tap. In class C in code 3 the macro draws
+       3.85 mA (ss), 4.10 mA (tt) and 4.29 mA (ff), the ibias current included (osc, CI run).
    * - vss
      - ground
      -
@@ -68,23 +64,25 @@ Ports
    * - vtune
      - input
      - 0 to 1.8 V from the loop filter. The frequency rises with vtune. The pin feeds the
-       varactor wells through 117 ohm in series, and 10.2 pF of MIM on the wells returns their
-       current at twice the oscillation frequency locally (3.2 ohm at 4.9 GHz). The pin loads
-       the loop filter with 10.2 pF behind 117 ohm (a pole near 133 MHz, about 11 ns behind the
+       varactor wells through 117 ohm in series, and 6.8 pF of MIM on the wells returns their
+       current at twice the oscillation frequency locally (4.8 ohm at 4.9 GHz). The pin loads
+       the loop filter with 6.8 pF behind 117 ohm (a pole near 200 MHz, about 7.6 ns behind the
        stand-in's 1 kohm) and the varactor wells' junctions. The frequency with an ideal source
-       on the pin and with the bench's stand-in (1 kohm, 5 pF) agree within the vtune_standin
-       row (tune bench). A 0.3 V step through the stand-in settles to 1 MHz in 101 ns at tt
-       (vstep bench, pending against its 100 ns row).
+       on the pin and with the bench's stand-in (1 kohm, 5 pF) agree within 0.032 % (tune bench,
+       CI run). A 0.3 V step through the stand-in settles to 1 MHz in 94.0 ns at tt (vstep
+       bench, CI run).
    * - band[2:0]
      - input
      - Band select, CMOS levels, static while the loop is locked. A higher code adds capacitance,
-       which lowers the frequency by 1.1 to 1.6 % per step, and about 1.1 % of tail current per
-       step. The pins drive MOS gates only.
+       which lowers the frequency by 1.1 to 1.7 % per step at mid tune (tune bench, CI run), and
+       about 1.1 % of tail current per step. A step in class C takes at most 3.8 mV from vtail
+       and never fires the restart (weak bench). When band2 rises, half of bit 2 joins 10 to 18 ns
+       later. The pins drive MOS gates only.
    * - vref
      - input
      - Class-C gate bias, 0.55 V, source impedance 2 kohm or less, no DC current in any state.
        At the hand-over the gate-feed capacitors discharge into the pin, which is kicked up by
-       0.87 V (ss) to 1.17 V (ff) and settles again before the wake-up ends (wake bench), so vref must be a
+       0.87 V (ss) to 1.16 V (ff) and settles again before the wake-up ends (wake bench), so vref must be a
        private reference.
    * - vvar
      - input
@@ -140,212 +138,35 @@ valid.
 Performance
 -----------
 
-Rows of signoff/rhoca.toml from the run named above, transistors. The whole-circuit benches run in
-band code 0, the tune bench in the band it chooses. Min and max are over tt (1.8 V, 27 C),
-ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 85 C, res and cap low) and over the
-mismatch samples where the row has them. Typ is the nominal run at tt.
+Rows of signoff/rhoca.toml from the CI run named above, transistors. The whole-circuit benches
+run in band code 3, the band that the tune bench chooses at tt, and the tune bench in the band it
+chooses at each corner. The columns are tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high)
+and ff (1.98 V, 85 C, res and cap low); a range spans the mismatch samples or both temperature
+ends where the row has them. The table is generated by doc/results.py from the run's
+spec/values.csv.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 16 10 10 10 14
+.. include:: results.rst
 
-   * - Row
-     - Limit
-     - Min
-     - Typ
-     - Max
-     - Unit
-   * - Frequency at mid tune in code 0, tt (osc_typ)
-     - 2.45 to 2.55
-     -
-     - 2.506
-     -
-     - GHz
-   * - Divider ratio (osc_all)
-     - 0.995 to 1.005
-     - 1.000 (tt)
-     - 1.000
-     - 1.000 (ss)
-     -
-   * - Lowest frequency of the chosen band (tune_low)
-     - at most 2.45
-     - 2.373 (tt)
-     - 2.373
-     - 2.384 (ff)
-     - GHz
-   * - Highest frequency of the chosen band (tune_high)
-     - at least 2.55
-     - 2.641 (ff)
-     - 2.656
-     - 2.656 (tt)
-     - GHz
-   * - Lowest frequency of the chosen band, own margin row (tune_low_margin)
-     - at most 2.413
-     - 2.373 (tt)
-     - 2.373
-     - 2.384 (ff)
-     - GHz
-   * - Highest frequency of the chosen band, own margin row (tune_high_margin)
-     - at least 2.588
-     - 2.641 (ff)
-     - 2.656
-     - 2.656 (tt)
-     - GHz
-   * - Smallest overlap of adjacent bands, own row (band_overlap)
-     - at least 0
-     - 9.9 (ff)
-     - 10.4
-     - 10.4 (tt)
-     - %
-   * - Range less one step in code 7, own row (band_range)
-     - at least 7
-     - 10.0 (ff)
-     - 10.5
-     - 10.5 (tt)
-     - %
-   * - Stand-in against an ideal vtune source, own row (vtune_standin)
-     - at most 0.2
-     - 0.005 (ff)
-     - 0.007
-     - 0.007 (tt)
-     - %
-   * - Tuning gain ratio over the chosen band, stretch (kvco_ratio)
-     - at most 3
-     - 28.0 (ff)
-     - 35.2
-     - 35.2 (tt)
-     -
-   * - Amplitude at ss, -40 and 85 C, 4 samples each (amplitude)
-     - at least 0.6
-     - 0.692 (ss, -40 s4)
-     -
-     - 0.764 (ss, 85 s2)
-     - V
-   * - Wake-up (wake)
-     - at most 150
-     - 26.3 (ss)
-     - 60.1
-     - 60.1 (tt)
-     - ns
-   * - Wake-up, 6 samples at tt (wake_mismatch)
-     - at most 150
-     - 58.0 (tt s2)
-     -
-     - 61.4 (tt s5)
-     - ns
-   * - Wake-up after a 20 ns power-down (rewake)
-     - at most 150
-     - 24.7 (ss)
-     - 60.0
-     - 60.0 (tt)
-     - ns
-   * - Start-up margin before the hand-over (startup)
-     - at least 0
-     - 17.4 (ff)
-     - 29.1
-     - 54.2 (ss)
-     - ns
-   * - Start-up margin, 6 samples at tt (startup_mismatch)
-     - at least 0
-     - 28.0 (tt s2)
-     -
-     - 30.9 (tt s5)
-     - ns
-   * - Hand-over time (handover)
-     - 10 to 120
-     - 38.4 (ff)
-     - 52.5
-     - 79.6 (ss)
-     - ns
-   * - Static supply pushing, 1.62 to 1.98 V (pushing)
-     - at most 40
-     - 14.5 (ss)
-     - 16.6
-     - 19.4 (ff)
-     - MHz/V
-   * - Power at tt (power)
-     - at most 12
-     -
-     - 6.16
-     -
-     - mW
-   * - Power-down current at ff, every pin (pd_current)
-     - at most 2
-     - 0.028
-     -
-     -
-     - uA
-   * - Model frequency error at mid tune (model)
-     - at most 1
-     - 0.086 (ff)
-     - 0.111
-     - 0.278 (ss)
-     - %
-   * - Phase noise at 1 MHz, estimate in code 0, stretch (phase_noise)
-     - -112
-     -
-     - -120.5
-     -
-     - dBc/Hz
-   * - Amplitude gain of the hand-over, stretch (technique_gain)
-     - at least 1.15
-     - 1.055 (ss)
-     - 1.146
-     - 1.201 (ff)
-     -
-   * - Restart after a 15 ns drain short, own row (restart)
-     - at most 150
-     - 39.4 (ss)
-     - 61.3
-     - 61.3 (tt)
-     - ns
-   * - Varactor gate peak in the whole circuit (varactor_gate_wake)
-     - at most 1.98
-     - 0.925 (ff)
-     - 0.932
-     - 0.934 (ss)
-     - V
-   * - Varactor gate peak at the largest swing, -40 and 85 C (varactor_gate)
-     - at most 1.98
-     - 1.912 (ff, -40)
-     -
-     - 1.933 (ss, 85 C)
-     - V
-   * - Tank resistance at resonance in code 7 (tank_resistance)
-     - at least 500
-     - 555 (ss)
-     - 591
-     - 629 (ff)
-     - ohm
-   * - Buffer input capacitance (buffer_load)
-     - at most 30
-     - 5.25 (ss)
-     - 5.36
-     - 5.36 (tt)
-     - fF
-
-
-Every row is met at tt and ff. At ss the tune bench gives no value, because the class-C
-oscillation at vtune 0 V in the upper codes does not survive the calibration's fall of vtune, so
-the frequency-plan rows stand in signoff/pending for ss. The calibration chooses code 4 at tt and
-code 7 at ff. The technique gain misses its stretch row at ss (1.055 against 1.15), because
-there the tail node sits near 0.17 V and the tail leaves saturation at the class-C current peaks,
-and the tuning gain ratio misses its stretch target of 3 everywhere. The rows varactor_fold (no
-slope sign change of the varactor C-V at either temperature end), restart_rearmed, pd_outputs
-(outp 0 V and outn 1.98 V in power-down at ff) and buffer_cycles (the buffer clocks its divider
-on every cycle at 0.6 V and 2.55 GHz) are met at every corner they name.
+Every row is met. The thinnest margins are the tail's headroom in the weakest state at ss
+(54.9 mV at -40 C and 50.9 mV at 85 C against 50 mV) and the chosen band's top at ff (2.591 GHz
+against 2.588 GHz). The rows varactor_fold (no slope sign change of the varactor C-V at either
+temperature end), restart_rearmed, pd_outputs (outp 0 V and outn 1.98 V in power-down at ff) and
+buffer_cycles (the buffer clocks its divider on every cycle at 0.6 V and 2.55 GHz) are met at
+every corner they name.
 
 Frequency plan
 --------------
 
-The varactors are 68 pfet_01v8 units a side with source and drain on vss and the well on the
-return's inner net, in two groups of 34 on staggered gate levels: the upper group from vvar
-(1.3 V) through 6 kohm, the lower one from a follower on vvar in the bias block (0.64 V at ss,
-0.70 V at tt, 0.75 V at ff) through 6 kohm, coupled to the drains by 335 fF and 575 fF. With the
-sources on vss the channel cannot invert, so each group's capacitance falls monotonically as
-vtune depletes the well, and the two transitions lie about 0.6 V apart. The tune bench chooses the
-band as a coarse calibration would, the code nearest 2.50 GHz at vtune 0.9 V, then measures every
-band's ends (tune runs of the circuit as merged at f692397, GHz):
+The varactors are 72 pfet_01v8 units a side with source and drain on vss and the well on the
+return's inner net, in two groups of 36 on staggered gate levels: the upper group from vvar
+(1.3 V) through 6 kohm, the lower one from a follower on vvar in the bias block through 6 kohm,
+coupled to the drains by about 350 fF and 600 fF. With the sources on vss the channel cannot
+invert, so each group's capacitance falls monotonically as vtune depletes the well, and the two
+transitions lie about 0.6 V apart. The band bank is binary, one unit a 5.3 um MIM on each drain;
+bit 2 is two halves of two units, and its late half joins 10 to 18 ns after band2 rises
+(bandlate bench), because four units switched in at once take about a fifth of the class-C swing.
+The tune bench chooses the band as a coarse calibration would, the code nearest 2.50 GHz at vtune
+0.9 V, then measures every band's ends (CI run, GHz):
 
 .. list-table::
    :header-rows: 1
@@ -361,99 +182,101 @@ band's ends (tune runs of the circuit as merged at f692397, GHz):
      - ff, 0.9 V
      - ff, 1.8 V
    * - 0
-     - 2.4819
-     - 2.5969
-     - 2.7370
-     - 2.4097
-     - 2.5185
-     - 2.6687
-     - 2.5605
-     - 2.6811
-     - 2.8023
+     - 2.482
+     - 2.605
+     - 2.759
+     - 2.412
+     - 2.528
+     - 2.697
+     - 2.559
+     - 2.688
+     - 2.824
    * - 1
-     - 2.4481
-     - 2.5592
-     - 2.6953
-     - 2.3725
-     - 2.4779
-     - 2.6265
-     - 2.5298
-     - 2.6461
-     - 2.7657
+     - 2.448
+     - 2.567
+     - 2.714
+     - 2.375
+     - 2.487
+     - 2.648
+     - 2.528
+     - 2.652
+     - 2.783
    * - 2
-     - 2.4131
-     - 2.5201
-     - 2.6500
-     - 2.3347
-     - 2.4365
-     - 2.5779
-     - 2.4973
-     - 2.6094
-     - 2.7253
+     - 2.413
+     - 2.527
+     - 2.667
+     - 2.336
+     - 2.445
+     - 2.597
+     - 2.496
+     - 2.615
+     - 2.740
    * - 3
-     - 2.3819
-     - 2.4853
-     - 2.6099
-     - 2.3011
-     - 2.3996
-     - 2.5344
-     - 2.4687
-     - 2.5770
-     - 2.6881
+     - 2.383
+     - 2.492
+     - 2.626
+     - 2.302
+     - 2.407
+     - 2.552
+     - 2.467
+     - 2.583
+     - 2.703
    * - 4
-     - 2.3469
-     - 2.4458
-     - 2.5642
-     - 2.2642
-     - 2.3584
-     - 2.4857
-     - 2.4349
-     - 2.5388
-     - 2.6452
+     - 2.348
+     - 2.455
+     - 2.582
+     - 2.267
+     - 2.368
+     - 2.505
+     - 2.436
+     - 2.548
+     - 2.661
    * - 5
-     - 2.3177
-     - 2.4135
-     - 2.5270
-     - 2.2328
-     - 2.3244
-     - 2.4455
-     - 2.4077
-     - 2.5085
-     - 2.6108
+     - 2.319
+     - 2.422
+     - 2.544
+     - 2.236
+     - 2.334
+     - 2.464
+     - 2.409
+     - 2.517
+     - 2.627
    * - 6
-     - 2.2876
-     - 2.3801
-     - 2.4885
-     - 2.2010
-     - 2.2893
-     - 2.4044
-     - 2.3794
-     - 2.4766
-     - 2.5748
+     - 2.289
+     - 2.388
+     - 2.505
+     - 2.204
+     - 2.298
+     - 2.423
+     - 2.382
+     - 2.485
+     - 2.591
    * - 7
-     - 2.2608
-     - 2.3503
-     - 2.4543
-     - 2.1726
-     - 2.2581
-     - 2.3679
-     - 2.3544
-     - 2.4486
-     - 2.5431
+     - 2.262
+     - 2.358
+     - 2.470
+     - 2.175
+     - 2.267
+     - 2.385
+     - 2.356
+     - 2.456
+     - 2.558
 
-The chosen band is code 3 at tt (2.383 to 2.610 GHz), code 0 at ss (2.410 to 2.669 GHz) and
-code 5 at ff (2.409 to 2.611 GHz). The bands clear 2.413 GHz by 30 MHz at tt but only 3 MHz at
-ss and 4 MHz at ff. The loop locks at 2.50 GHz at 0.98 V (tt), 0.79 V (ss) and 0.84 V (ff) with
-177, 175 and 141 MHz/V, and the largest over the smallest tuning gain over 0.2 to 1.6 V is 1.56,
-1.82 and 1.56 (row kvco_ratio, at most 3). The stand-in and an ideal source on the vtune pin agree
-within 0.035 % (tt). Adjacent bands overlap by 6.9 % or more, and code 7's range less one step
-is 7.37 % (tt), 7.68 % (ss) and 6.96 % (ff), under the row's 7 % at ff (pending). The
-whole-circuit benches run in code 3, where mid tune sits at 2.485 GHz at tt. The band curves in
-the figure below were drawn on the core before the varactor groups and have not been redrawn.
+The chosen band is code 3 at tt (2.383 to 2.626 GHz), code 1 at ss (2.375 to 2.648 GHz) and
+code 6 at ff (2.382 to 2.591 GHz). The bands clear 2.413 GHz by 30 MHz or more, and 2.588 GHz by
+38 MHz at tt, 60 MHz at ss and 3 MHz at ff. The loop locks at 2.50 GHz at 0.94 V (tt), 0.96 V
+(ss) and 0.99 V (ff) with 187, 202 and 158 MHz/V, and the largest over the smallest tuning gain
+over 0.2 to 1.6 V is 1.54, 1.75 and 1.54 (row kvco_ratio, at most 3). The stand-in and an ideal
+source on the vtune pin agree within 0.032 %. Adjacent bands overlap by 7.4 % or more, and code
+7's range less one step is 8.01 % (tt), 8.35 % (ss) and 7.50 % (ff). The whole-circuit benches
+run in code 3, where mid tune sits at 2.492 GHz at tt (osc). The figure gives every band's curve
+on the transistors (``make band-curves`` and ``make band-plot`` on commit 4551573, with the core
+of 3b03690); a point whose frequency still moved by more than 1 MHz in its last 5 ns is left out,
+which leaves gaps in the odd codes between 0.3 and 1.2 V, stepped up from 0 V.
 
 .. figure:: bands.png
 
-   Tuning curves of every band at tt, ss and ff, core before the varactor groups (not redrawn)
+   Tuning curves of every band at tt, ss and ff on the transistors
 
 Weakest state
 -------------
@@ -463,9 +286,9 @@ lowest (528 ohm differential at ss, tank bench). The tail current rises with the
 mirror diode is a 31.4/0.6 base with seven 0.42/0.6 units in groups of 1, 2 and 4, and a group
 leaves the diode while its band bit is high, so the tail carries 3.56 mA in code 0 and 3.86 mA in
 code 7 at tt. The units' gates stay on vtail, so a band step puts no gate charge onto the tail
-gate. The weak bench raises pd for 10 ns as done first rises, then held code 7 at vtune 0 for
-605 ns (the bench now holds it 350 ns) and stepped each band bit down and back for 30 ns each in class C (weak runs on commit
-384579f, nominal pins, extracted core):
+gate. The weak bench raises pd for 10 ns as done first rises, holds code 7 at vtune 0 for 350 ns
+after pd falls again, and steps each band bit down and back for 30 ns each in class C (CI run,
+nominal pins, extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -478,44 +301,45 @@ gate. The weak bench raises pd for 10 ns as done first rises, then held code 7 a
      - Largest vtail dip at a step (mV)
      - Lowest swing during the steps (V)
    * - tt
-     - 0.911
-     - 144
+     - 0.910
+     - 143
      - 0
      - 65.4
-     - 3.5
-     - 0.811
+     - 1.8
+     - 0.863
    * - ss, -40 C
      - 0.777
      - 55
      - 0
      - 82.7
-     - 18.2
-     - 0 (class C lost)
+     - 3.8
+     - 0.704
    * - ss, 85 C
-     - 0.789
-     - 52
+     - 0.788
+     - 51
      - 0
-     - 79.8
-     - 8.2
-     - 0.652
+     - 79.7
+     - 3.8
+     - 0.728
    * - ff
-     - 1.001
-     - 221
+     - 0.999
+     - 219
      - 0
      - 54.2
-     - 2.2
-     - 0.908
+     - 1.2
+     - 0.952
 
-At ss, -40 C class C is lost when bit 2 switches back on, as the bank's off nodes fall from vvar
-to vss and kick the common mode while the headroom is 55 mV (design failures), so band_step_dip
-and band_step_swing are pending there. In the chosen band's window at vtune 0 the tune bench
-reads a tail headroom of 170 mV (tt), 120 mV (ss) and 228 mV (ff).
+Bit 2's late half keeps the step from code 3 back to code 7 within the swing that the weakest
+state rides out at ss, -40 C, where the four units switched in together had stopped class C
+(design failures). In the chosen band's window at vtune 0 the tune bench reads a tail headroom of
+168 mV (tt), 111 mV (ss) and 223 mV (ff). The headroom at ss is thin, and the amplitude
+calibration is to widen it.
 
 Adaptive bias
 -------------
 
-The wake bench (CI run) measures the drain amplitude just before the hand-over, where the
-start-up swing is limited by the supply, and after it, where the class-C swing is set by the
+The wake bench (CI run, band code 3) measures the drain amplitude just before the hand-over, where
+the start-up swing is limited by the supply, and after it, where the class-C swing is set by the
 tail current.
 
 .. list-table::
@@ -528,34 +352,34 @@ tail current.
      - vbias settling after the hand-over (ns)
      - vref kick (mV)
    * - tt
-     - 0.702
-     - 0.805
-     - 1.15
-     - 78
+     - 0.783
+     - 1.022
+     - 1.31
+     - 77
      - 1022
    * - ss
-     - 0.677
-     - 0.714
-     - 1.05
+     - 0.753
+     - 0.917
+     - 1.22
      - 91
-     - 871
+     - 872
    * - ff
-     - 0.719
-     - 0.864
-     - 1.20
-     - 68
-     - 1167
+     - 0.799
+     - 1.083
+     - 1.36
+     - 67
+     - 1165
 
-The class-C swing is 5 to 20 % larger than the start-up swing at the same tail current, which is
-what the technique buys (band code 0). The start-up overshoot is at most 1.10 times the final
-swing (ss).
+The class-C swing is 22 to 36 % larger than the start-up swing, which is what the technique buys.
+The start-up overshoot is at most 1.005 times the final swing (ss). The vref kick at the hand-over
+is removed by the local discharge that the work on the pins' margins brings.
 
 Device voltages
 ---------------
 
 The centre tap at vdd puts the pair's drains far above their gates. Peak magnitudes in the
-steady window of osc (band code 0, run named above), and the share of the period in which any voltage of a pair device
-is above 1.98 V:
+steady window of osc (CI run, band code 3), and the share of the period in which any voltage of a
+pair device is above 1.98 V:
 
 .. list-table::
    :header-rows: 1
@@ -566,38 +390,42 @@ is above 1.98 V:
      - Pair Vgs
      - Tail Vds
      - Tail Vgs
-     - Varactor gate to body
+     - Varactor gate to source
+     - Varactor gate to well
      - Pair above 1.98 V
    * - tt
-     - 2.75
-     - 2.18
-     - 0.86
-     - 0.26
-     - 0.71
+     - 3.13
+     - 2.30
+     - 0.95
+     - 0.39
+     - 0.72
+     - 1.49
      - 0.88
      - 38 %
    * - ss
-     - 2.41
-     - 2.03
-     - 0.91
-     - 0.17
-     - 0.75
-     - 0.86
-     - 26 %
-   * - ff
-     - 3.01
-     - 2.33
-     - 0.81
-     - 0.35
-     - 0.67
+     - 2.77
+     - 2.13
+     - 0.99
+     - 0.29
+     - 0.77
+     - 1.48
      - 0.89
-     - 44 %
+     - 33 %
+   * - ff
+     - 3.41
+     - 2.45
+     - 0.97
+     - 0.48
+     - 0.68
+     - 1.51
+     - 0.84
+     - 42 %
 
 The pair is thin-oxide and is stressed above the kit's 1.8 V rating for a third of the period
-(design review, finding 13). In the wake-up the pair's Vgs reaches 1.29 V (start-up bias) and
-the tail's Vds 1.33 V (ff) before the core swings. Over the whole tune range, at each corner's
-largest swing with ibias and vref at the top of their ranges, the varactor's gate reaches 1.93 V
-against its body (varactor bench).
+(design review, finding 13). In the wake-up the pair's Vgs reaches 1.45 V (start-up bias) and the
+tail's Vds 1.29 V (ff) before the core swings. Over the whole tune range, at each corner's largest
+swing with ibias and vref at the top of their ranges and a 1.1 start-up overshoot, the varactor's
+gate reaches 1.921 V against its source or well (varactor bench, ss, 85 C).
 
 Model
 -----
@@ -634,92 +462,90 @@ of its corner in Icarus and the whole circuit at mid tune.
      - Model amplitude (V)
      - Transistor amplitude (V)
    * - tt, 27 C (CI run)
-     - 2.5032
-     - 2.5060
-     - 0.11
-     - 2.4662
-     - 0.799
-     - 0.805
+     - 2.4933
+     - 2.4922
+     - 0.044
+     - 2.4942
+     - 1.030
+     - 1.022
    * - ss, -40 C (CI run)
-     - 2.4550
-     - 2.4482
-     - 0.28
-     - 2.4244
-     - 0.713
-     - 0.716
+     - 2.4080
+     - 2.4075
+     - 0.019
+     - 2.4322
+     - 0.927
+     - 0.918
    * - ff, 85 C (CI run)
-     - 2.5744
-     - 2.5722
-     - 0.09
-     - 2.5276
-     - 0.847
-     - 0.864
+     - 2.5835
+     - 2.5828
+     - 0.026
+     - 2.5763
+     - 1.096
+     - 1.084
    * - tt, -40 C
-     - 2.5007
-     - 2.5030
-     - 0.09
-     - 2.4723
-     - 0.786
-     - 0.788
+     - 2.4837
+     - 2.4813
+     - 0.098
+     - 2.4985
+     - 1.016
+     - 1.010
    * - tt, 85 C
-     - 2.5091
-     - 2.5128
-     - 0.15
-     - 2.4684
-     - 0.806
-     - 0.818
+     - 2.5038
+     - 2.5035
+     - 0.009
+     - 2.5003
+     - 1.039
+     - 1.029
    * - ss, 85 C
-     - 2.4642
-     - 2.4591
-     - 0.21
-     - 2.4173
-     - 0.751
-     - 0.763
+     - 2.4283
+     - 2.4287
+     - 0.014
+     - 2.4308
+     - 0.959
+     - 0.944
    * - ff, -40 C
-     - 2.5688
-     - 2.5647
-     - 0.16
-     - 2.5259
-     - 0.839
-     - 0.843
+     - 2.5640
+     - 2.5609
+     - 0.119
+     - 2.5686
+     - 1.083
+     - 1.075
 
-The temperature ends are from ``make model-params``, the same bench with ``--at temp``. The
-transistor amplitude is the peak of the drain waveform, which carries a second-harmonic common
-mode, and the model's is the fundamental. Fed with the small-signal capacitance, the model would
-miss by up to 1.7 % (ff), over the 1 % row.
+Every set is from ``make model-params`` on commit 4551573, whose core is that of the CI run; the
+temperature ends are the same bench with ``--at temp``, and the CI run's model row gives the
+same errors at tt, ss and ff. The transistor amplitude is the peak of the drain waveform, which
+carries a second-harmonic common mode, and the model's is the fundamental. Fed with the
+small-signal capacitance, the model would miss by up to 1.0 % (ss).
 
-On the model, over vtune 0 to 1.8 V in 20 mV steps (``make model-records``), the lowest and
-highest frequencies are 2.404 and 2.803 GHz at tt, 2.351 and 2.768 GHz at ss and 2.451 and
-2.840 GHz at ff, within 0.5 % of the tune bench's transistor figures. The steepest slope is 450
-to 573 MHz/V, near the top of the range, and the slope at mid tune 152 to 310 MHz/V over the
-seven parameter sets. The model interpolates the core's capacitance linearly between the 0.3 V
-steps of the block runs, so its slope is piecewise constant, and the AC estimate of the pn bench
-(109 MHz/V at tt) is the better small-signal figure at mid tune. The model's amplitude is held at
-the block runs' largest drive, 1.0 V, where the tune curve's upper end asks for more. Over pd
-pulse widths of 1 to 200 ns the model's wake-up stays at 29.3 to 29.4 ns at tt, because every
-pulse resets the delay generator and the tail mirror's gate, and the tail delay dominates.
+On the model, over vtune 0 to 1.8 V in 20 mV steps in code 3 (``make model-records`` on commit
+4551573), the frequency spans 2.393 to 2.622 GHz at tt, 2.310 to 2.548 GHz at ss and 2.478 to
+2.699 GHz at ff. The slope at mid tune is 151 to 184 MHz/V over the seven parameter sets and the
+steepest 164 to 194 MHz/V. Over every band the model's curves rise monotonically, from code 7 at
+0 V (2.181 GHz, ss, 85 C) to code 0 at 1.8 V (2.817 GHz, ff). The model interpolates the core's
+capacitance linearly between the 0.3 V steps of the block runs, so its slope is piecewise
+constant. Over pd pulse widths of 1 to 200 ns the model's wake-up stays within 0.2 ns of 62.2 ns
+at tt (83.7 ns at ss, 49.6 ns at ff), because every pulse resets the delay generator and the tail
+mirror's gate.
 
 The small-signal column feeds the model the core's capacitance from an AC run at its class-C
-operating point instead of the driven one (design review, finding 9). The start-up swing of the
-model is 0.75 V at tt against 0.70 V measured before the hand-over in the transistors, because
-in start-up the pair reaches triode at the drain trough and flattens it, which a sinusoidal drive
-doesn't reproduce. The model's swing is then within 10 % of its class-C swing, so its wake-up
-(29 ns at tt) ends before the hand-over, while the transistors' (60 ns) ends after it.
+operating point instead of the driven one (design review, finding 9). The model's wake-up
+(62 ns at tt) is 9 ns shorter than the transistors' (71 ns, wake bench). Its amplitude is held at
+the block runs' largest drive, 1.15 V, which the ff curve reaches above 1.3 V.
 
 Curves
 ------
 
-The four curves below were drawn on the design before the band bank (single band, 3 kohm varactor
-bias, 44 varactor units) and have not been redrawn; the band curves of the drawn core are in the
-frequency plan above.
+The model's curves and the wake-up are from the current design. The pushing and ripple curves
+were drawn on the design before the band bank (single band, 3 kohm varactor bias, 44 varactor
+units) and have not been redrawn; the band curves of the drawn core are in the frequency plan above.
 
 .. figure:: tuning.png
 
-   Tuning curves of the model at tt, ss and ff (``make model-records`` and ``make plots``), dotted at the other temperature end of each corner.
+   Tuning curves of the model in code 3 at tt, ss and ff (``make model-records`` on commit 4551573, drawn by doc/plots/tuning.py), dotted at the other temperature end of each corner.
 
 .. figure:: wake.png
 
-   Wake-up, a 20 ns power-down and a second wake-up at tt, mid tune, transistors (wake bench of records/records.toml), with the hand-over marked.
+   Wake-up, a 20 ns power-down and a second wake-up at tt, mid tune, transistors (wake run of the CI run, drawn by doc/plots/wake.py), with the hand-over marked.
 
 .. figure:: pushing.png
 
@@ -732,13 +558,13 @@ frequency plan above.
 Static pushing and supply ripple
 --------------------------------
 
-The row pushing (push bench) moves vdd alone, with the ibias source and the divider on a supply
-held at the corner's level, and reads 15.6, 12.4 and 19.8 MHz/V at tt, ss and ff. The curve of
-``make pushing`` moves every supply together, so the ibias source's current follows vdd (105.4 to
-108.1 uA at tt), and its end-to-end slopes are 19.0, 15.8 and 21.8 MHz/V. The frequency rises with
-vdd at every corner.
+The row pushing (push bench, CI run) moves vdd alone, with the ibias source and the divider on a
+supply held at the corner's level, and reads 16.8, 12.8 and 26.1 MHz/V at tt, ss and ff. The
+curve of ``make pushing``, drawn on the design before the band bank, moves every supply together,
+so the ibias source's current follows vdd, and its end-to-end slopes were 19.0, 15.8 and
+21.8 MHz/V. The frequency rises with vdd at every corner.
 
-Under a 20 mV sine on vdd at tt (``make ripple``) the frequency deviation is:
+Under a 20 mV sine on vdd at tt (``make ripple``, on the design before the band bank) the frequency deviation was:
 
 .. list-table::
    :header-rows: 1
@@ -769,33 +595,28 @@ and sidebands near -43 dBc, so the supply must be filtered above about 10 MHz.
 Phase noise
 -----------
 
-The phase noise at 1 MHz offset is an estimate, -120.5 dBc/Hz at tt in band code 0 (pn bench, CI
-run), because
-ngspice has no periodic noise analysis and its devices are silent in transient. It adds three
-terms in Leeson's form with the tank's Q (8.08 at tt from an AC run), and states a fourth:
+The phase noise at 1 MHz offset is an estimate, -117.0 dBc/Hz at tt in band code 3 (pn bench, CI
+run), because ngspice has no periodic noise analysis and its devices are silent in transient. It
+adds four terms in Leeson's form with the tank's Q (8.31 at tt from an AC run):
 
-- Tank, -127.4 dBc/Hz: the differential noise density at resonance from a .noise run at the
+- Tank, -127.7 dBc/Hz: the differential noise density at resonance from a .noise run at the
   class-C operating point, over the measured swing, multiplied by a device noise factor of 2
   (1 plus gamma, gamma taken as 1 for the 0.15 um pair). The pair is off at the class-C DC
   point, so its channel noise is absent from the .noise run and is carried by that factor.
-- Varactor bias, -140.1 dBc/Hz: the noise of the varactor bias resistors and the return's
+- Varactor bias, -120.6 dBc/Hz: the noise of the varactor bias resistors and the return's
   117 ohm at 1 MHz, converted through the large-signal tuning gain where the band runs at
-  2.50 GHz, found in the bench's own transient (24.1 MHz/V at vtune 0.35 V in code 0; the
-  small-signal gain there is 75 MHz/V).
+  2.50 GHz, found in the bench's own transient (182.7 MHz/V at vtune 0.85 V in code 3; the
+  small-signal gain there is 150.5 MHz/V).
 - Tail, -121.6 dBc/Hz: the tail node's noise current at twice the resonance, from a .noise run
-  with the tail current on and the gates at the start-up level, where the tail node sits at
-  0.264 V against its class-C average of 0.260 V. The pair's switching folds each sideband into
-  the tank as a differential current of density S/pi^2. The share of that current taken by the
-  3.6 pF tail capacitor is not credited, so the term is an upper bound.
+  with the tail current on and the gates at the start-up level. The pair's switching folds each
+  sideband into the tank as a differential current of density S/pi^2. The share of that current
+  taken by the 3.6 pF tail capacitor is not credited, so the term is an upper bound.
+- Loop filter, -125.6 dBc/Hz: the thermal noise of the stand-in's 1 kohm through the same tuning
+  gain. A user's loop filter has its own resistor, so the 1 kohm is an assumption.
 
-- Loop filter, -143.7 dBc/Hz and included: the thermal noise of the stand-in's 1 kohm through
-  the same tuning gain. A user's loop filter has its own resistor, so the 1 kohm is an
-  assumption.
-
-In code 0 the loop locks on the flat part of the tuning curve. In the band that the calibration
-chooses at tt (code 4) it locks at 1.37 V with 358 MHz/V (tune bench), which raises the two
-tuning-gain terms by about 23 dB to roughly -117 and -120 dBc/Hz and the total to about
--115 dBc/Hz. That figure is scaled from the two runs, not simulated.
+The varactor bias and the tail set the total. The bias term follows the tuning gain at the lock,
+so the uniform curve of the varactor groups costs about 19 dB there against the flat part of the
+single-band curve where code 0 used to lock.
 
 Layout
 ------

@@ -250,6 +250,20 @@ and symmetry at ss, -40 C moved from 0.811 to 0.814 V and from 0.0088 to 0.0096 
 window at most three times instead of five. A wake run shortened from 500 to 430 or 470 ns
 left the tail not settled at ss before the end of a wake-up, so it stays at 500 ns.
 
+The tank's repairs brought the budget back over (12,557 CPU seconds on 72b4d64, 11,923 on
+9393e1b). In the tune bench most of the time went into held windows and the two vtune steps
+across the whole range, so it now goes to the top ends after the search, down the chosen band's
+curve and then along the other codes' bottom ends, and holds a window in 10 ns steps instead of
+40 (1814 to 1209 ns at tt). The wake, push and restart runs end once their waveforms have settled
+as their measures judge them, at half the bounds; a fixed shorter wake run had failed at ss, and
+the settle-driven one still runs its full length there. Ending the push run at 1.62 V with a
+ramp to 1.98 V, in place of a second wake-up, read 10.1 MHz/V at ss against 12.7 from two wake-ups,
+because 110 ns after the ramp the frequency was still 1 MHz short, so the push bench keeps its
+two runs. The ngspice options klu and bypass were tried on a 40 ns osc run: klu was within the
+runs' noise, and bypass took 30 % off but moved the frequency from 2.496 to 2.384 GHz. The clean-clone
+CI on 3b03690 then printed 12,538 CPU seconds, on a machine that ran the unchanged osc runs 42 %
+slower than the 9393e1b run did, so ci_budget stays pending.
+
 Class C lost when bit 2 switches back on at ss
 ----------------------------------------------
 In the weak bench at ss, -40 C the steps 7 to 6 to 7 and 7 to 5 to 7 pass, but about 5 ns after

@@ -29,7 +29,7 @@ loss-of-oscillation detector re-arms it when the oscillation stops in class C.
  pd ------------> rhoca_delaygen  gated 3-stage ring, RC rectifier, Schmitt trigger <-- rhoca_restart
 ```
 
-The core is drawn by layout/rhoca_core.py (179.2 by 146.9 um, 26,324 um2) and every
+The core is drawn by layout/rhoca_core.py (185.0 by 146.9 um, 27,176 um2) and every
 whole-circuit bench simulates its extracted netlist. model/rhoca.sv is the chip-level timed
 real-number SystemVerilog model, and doc/datasheet.rst is the datasheet.
 
@@ -42,9 +42,9 @@ real-number SystemVerilog model, and doc/datasheet.rst is the datasheet.
 | vdd | supply | 1.62 to 1.98 V, also the inductor's centre tap |
 | vss | ground | |
 | pd | input | power-down, active high; hold it high while vdd ramps and until ibias, vref and vvar are valid |
-| vtune | input | 0 to 1.8 V from the loop filter, frequency rises with vtune. The pin feeds the varactor wells through about 117 ohm with 10 pF on the wells, a pole near 130 MHz in the loop; the frequency with an ideal source and with the bench's 1 kohm, 5 pF stand-in agree within the vtune_standin row |
-| band[2:0] | input | band select, CMOS levels, static while locked; a higher code adds capacitance, which lowers the frequency by about 1.6 % per step, and about 1.1 % of tail current per step |
-| vref | input | class-C gate bias, 0.55 V, source impedance 2 kohm or less, no DC current in any state. At the hand-over vbias is discharged into the pin, which is kicked up by 0.87 to 1.17 V and settles in 70 to 90 ns (wake bench), so vref must be a private reference |
+| vtune | input | 0 to 1.8 V from the loop filter, frequency rises with vtune. The pin feeds the varactor wells through about 117 ohm with 6.8 pF on the wells, a pole near 200 MHz in the loop; the frequency with an ideal source and with the bench's 1 kohm, 5 pF stand-in agree within the vtune_standin row |
+| band[2:0] | input | band select, CMOS levels, static while locked; a higher code adds capacitance, which lowers the frequency by 1.1 to 1.7 % per step, and about 1.1 % of tail current per step; half of bit 2 joins 10 to 18 ns after band2 rises |
+| vref | input | class-C gate bias, 0.55 V, source impedance 2 kohm or less, no DC current in any state. At the hand-over vbias is discharged into the pin, which is kicked up by 0.87 to 1.16 V and settles in 70 to 90 ns (wake bench), so vref must be a private reference |
 | vvar | input | varactor gate reference, 1.3 V, fixed and not derived from vdd, no DC current. It sets the upper varactor level, and the bias block derives the lower level from it through a follower (0.64 V at ss, 0.70 V at tt, 0.75 V at ff) |
 | ibias | input | 110 uA into the pin, open in power-down. The pin sits at 0.89 V (ff), 0.99 V (tt) and 1.11 V (ss, -40 C, 1.62 V), so the source needs at least 0.5 V of compliance below a 1.62 V supply |
 | outp, outn | output | CMOS clocks at the tank frequency, each loaded by a divider input; in power-down outp is low and outn high |
@@ -52,48 +52,51 @@ real-number SystemVerilog model, and doc/datasheet.rst is the datasheet.
 ## Results
 
 The figures are from `signoff run signoff/rhoca.toml` made by .ci/run on a clean clone of
-commit 72b4d64 (SIGNOFF OPEN, with the rows in signoff/pending open), on the extracted core with
-every other block from its schematic, nominal runs of each corner. The varactor and tank rows
-are from `signoff sim` runs of the same circuit on commit 8463dc7. Worst is over the corners tt
-(1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 85 C, res and cap low). The
-mismatch rows (amplitude on 4 samples at ss, -40 and 85 C, wake-up and start-up margin on 6
-samples at tt) are in the datasheet. The whole-circuit benches run in band code 3, the band
-chosen at tt, and the tune bench in the band that it chooses itself.
+commit 3b03690, on the extracted core with every other block from its schematic, nominal runs of
+each corner. Every row was met; the run ended SIGNOFF FAIL only because four rows in
+signoff/pending had become met and had to leave it. The columns are tt (1.8 V, 27 C), ss (1.62 V,
+-40 C, res and cap high) and ff (1.98 V, 85 C, res and cap low). The mismatch rows (amplitude on
+4 samples at ss, -40 and 85 C, wake-up and start-up margin on 6 samples at tt) and every other
+row are in the datasheet's table, which doc/results.py generates from the run. The
+whole-circuit benches run in band code 3, the band chosen at tt, and the tune bench in the band
+that it chooses itself.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| frequency at mid tune, code 3 (GHz) | 2.45 to 2.55 at tt | 2.485 |  |  |
+| frequency at mid tune, code 3 (GHz) | 2.45 to 2.55 at tt | 2.492 |  |  |
 | divider ratio | 0.995 to 1.005 | 1.000 | 1.000 | 1.000 |
-| chosen band (code) | | 3 | 0 | 5 |
-| lowest frequency, chosen band (GHz) | at most 2.45; own row at most 2.413 | 2.383 | 2.410 | 2.409 |
-| highest frequency, chosen band (GHz) | at least 2.55; own row at least 2.588 | 2.610 | 2.669 | 2.611 |
-| smallest overlap of adjacent bands (%), own row | at least 0 | 7.29 | 7.58 | 6.88 |
-| range less one step in code 7 (%), own row | at least 7 | 7.37 | 7.68 | 6.96 (pending) |
-| stand-in against an ideal vtune source (%), own row | at most 0.2 | 0.035 | 0.0005 | 0.023 |
-| tuning gain ratio over 0.2 to 1.6 V, own row | at most 3 | 1.56 | 1.82 | 1.56 |
-| tail headroom, chosen band at vtune 0 (mV), own row | at least 50 | 170 | 120 | 228 |
-| amplitude (V), row at ss, -40 and 85 C | at least 0.6 |  | 0.922 worst sample |  |
-| wake-up (ns) | at most 150 | 71.1 | 93.6 | 57.0 |
-| wake-up after a 20 ns power-down (ns) | at most 150 | 71.1 | 93.6 | 57.0 |
-| start-up margin before the hand-over (ns) | at least 0 | 29.6 | 54.6 | 17.8 |
-| hand-over time (ns) | 10 to 120 | 52.6 | 79.6 | 38.5 |
-| static supply pushing (MHz/V) | at most 40 | 16.6 | 12.8 | 25.9 |
+| chosen band (code) | | 3 | 1 | 6 |
+| lowest frequency, chosen band (GHz) | at most 2.45; own row at most 2.413 | 2.383 | 2.375 | 2.382 |
+| highest frequency, chosen band (GHz) | at least 2.55; own row at least 2.588 | 2.626 | 2.648 | 2.591 |
+| smallest overlap of adjacent bands (%), own row | at least 0 | 7.92 | 8.24 | 7.41 |
+| range less one step in code 7 (%), own row | at least 7 | 8.01 | 8.35 | 7.50 |
+| stand-in against an ideal vtune source (%), own row | at most 0.2 | 0.031 | 0.027 | 0.025 |
+| tuning gain ratio over 0.2 to 1.6 V, own row | at most 3 | 1.54 | 1.75 | 1.54 |
+| tail headroom, chosen band at vtune 0 (mV), own row | at least 50 | 168 | 111 | 223 |
+| amplitude (V), row at ss, -40 and 85 C | at least 0.6 |  | 0.912 worst sample |  |
+| wake-up (ns) | at most 150 | 71.4 | 93.9 | 57.1 |
+| wake-up after a 20 ns power-down (ns) | at most 150 | 71.4 | 94.0 | 57.1 |
+| start-up margin before the hand-over (ns) | at least 0 | 29.7 | 54.6 | 18.0 |
+| hand-over time (ns) | 10 to 120 | 52.5 | 79.6 | 38.4 |
+| static supply pushing (MHz/V) | at most 40 | 16.8 | 12.8 | 26.1 |
 | power at tt (mW) | at most 12 | 7.38 |  |  |
-| power-down current at ff, every pin (uA) | at most 2 |  |  | 0.030 |
-| restart after a stopped oscillation (ns), own row | at most 150 | 72.9 | 111.1 | 52.1 |
-| model frequency error (%) | at most 1 | 0.066 | 0.050 | 0.041 |
-| tank resistance in code 7 at vtune 0 (ohm), own row | at least 500 | 570 | 528 | 608 |
-| varactor gate at the largest swing (V), own row | at most 1.98 | 1.858 to 1.869 | 1.906 to 1.916 | 1.798 to 1.812 |
-| varactor gate in the whole circuit (V) | at most 1.98 | 1.497 | 1.493 | 1.509 |
-| vtune step through the stand-in, to 1 MHz (ns), own row | at most 100 | 101.0 (pending) |  |  |
-| phase noise at 1 MHz, estimate (dBc/Hz) | -112, stretch | -117.3 |  |  |
+| power-down current at ff, every pin (uA) | at most 2 |  |  | 0.034 |
+| restart after a stopped oscillation (ns), own row | at most 150 | 72.1 | 112.1 | 51.7 |
+| model frequency error (%) | at most 1 | 0.044 | 0.019 | 0.026 |
+| tank resistance in code 7 at vtune 0 (ohm), own row | at least 500 | 570 | 528 | 607 |
+| varactor gate at the largest swing (V), own row | at most 1.98 | 1.865 to 1.875 | 1.913 to 1.921 | 1.807 to 1.818 |
+| varactor gate in the whole circuit (V) | at most 1.98 | 1.500 | 1.495 | 1.508 |
+| weakest state: swing (V), own row, ss at -40 and 85 C | at least 0.6 | 0.910 | 0.777, 0.788 | 0.999 |
+| weakest state: tail headroom (mV), own row, ss at -40 and 85 C | at least 50 | 143 | 55, 51 | 219 |
+| band step: vtail dip (mV), own row | at most 10 | 1.8 | 3.8 | 1.2 |
+| late half of bit 2 after band2 (ns), own row | 8 to 30 | 12.3 | 18.1 | 10.0 |
+| vtune step through the stand-in, to 1 MHz (ns), own row | at most 100 | 94.0 |  |  |
+| phase noise at 1 MHz, estimate (dBc/Hz) | -112, stretch | -117.0 |  |  |
 
-The tune bench chooses code 3 at tt, code 0 at ss and code 5 at ff, each the code nearest
-2.50 GHz at vtune 0.9 V, and each covers 2.413 to 2.588 GHz, at ss and ff by only 3 and 4 MHz at
-the low end. The loop locks at 2.50 GHz between 0.79 and 0.98 V with 141 to 177 MHz/V, and the
-tuning gain varies by at most a factor of 1.82 over 0.2 to 1.6 V. Code 7's range less one band
-step is 6.96 % at ff against the 7 % row, pending with the band step at ss, -40 C and the vtune
-step (signoff/pending).
+The tune bench chooses code 3 at tt, code 1 at ss and code 6 at ff, each the code nearest
+2.50 GHz at vtune 0.9 V, and each covers 2.413 to 2.588 GHz, at ff by 3 MHz at the top. The loop
+locks at 2.50 GHz between 0.94 and 0.99 V with 158 to 202 MHz/V, and the tuning gain varies by at
+most a factor of 1.75 over 0.2 to 1.6 V.
 
 Under supply ripple the deviation rose from 17 MHz/V at 1 MHz to 272 MHz/V at 200 MHz on the
 design before the band bank (`make ripple`), so the supply must be filtered above about 10 MHz
@@ -116,33 +119,31 @@ ibias and the tail node at 0.3 V, the tail current at tt is:
 The power at tt in the nominal band (code 3) is 7.38 mW (osc), and code 7 draws about 0.2 mA more.
 
 The weak bench raises pd for 10 ns as done first rises, holds the weakest state for 350 ns after
-pd falls again and then steps each band bit down and back in class C (figures from the CI run on
-72b4d64, whose weak bench held the weakest state 605 ns):
+pd falls again and then steps each band bit down and back in class C (CI run on 3b03690):
 
 | Corner | Swing (V) | Tail headroom (mV) | Restarts | Wake-up after the pulse (ns) | Largest vtail dip at a step (mV) | Lowest swing during the steps (V) |
 |---|---|---|---|---|---|---|
-| tt | 0.911 | 144 | 0 | 65.4 | 3.5 | 0.811 |
-| ss, -40 C | 0.777 | 55 | 0 | 82.7 | 18.2 | 0, class C lost |
-| ss, 85 C | 0.789 | 52 | 0 | 79.8 | 8.2 | 0.652 |
-| ff | 1.001 | 221 | 0 | 54.2 | 2.2 | 0.908 |
+| tt | 0.910 | 143 | 0 | 65.4 | 1.8 | 0.863 |
+| ss, -40 C | 0.777 | 55 | 0 | 82.7 | 3.8 | 0.704 |
+| ss, 85 C | 0.788 | 51 | 0 | 79.7 | 3.8 | 0.728 |
+| ff | 0.999 | 219 | 0 | 54.2 | 1.2 | 0.952 |
 
-At ss, -40 C class C is lost when bit 2 switches back on (code 3 to code 7): the bank's off nodes
-fall from vvar to vss and kick the drains' and gates' common mode while the tail's headroom is
-55 mV. The rows band_step_dip and band_step_swing are pending there. The larger tail current
-raises the swing at ff (1.00 V in code 7 at vtune 0 with nominal pins), which the amplitude
-calibration is to bound.
+Four bank units switched in at once took about a fifth of the class-C swing, which the weakest
+state at ss, -40 C could not ride out, so bit 2 is two halves of two units and the late half joins
+10 to 18 ns after band2 rises (rhoca_bias, bandlate bench). The headroom at ss is thin, and the
+larger tail current raises the swing at ff (1.00 V in code 7 at vtune 0 with nominal pins); the
+amplitude calibration is to widen the one and bound the other.
 
 ### Adaptive bias
 
 | Corner | Amplitude before the hand-over (V) | After (V) | Gain | vbias settling (ns) | vref kick (mV) |
 |---|---|---|---|---|---|
-| tt | 0.702 | 0.805 | 1.15 | 78 | 1022 |
-| ss | 0.677 | 0.714 | 1.05 | 91 | 871 |
-| ff | 0.719 | 0.864 | 1.20 | 68 | 1167 |
+| tt | 0.783 | 1.022 | 1.31 | 77 | 1022 |
+| ss | 0.753 | 0.917 | 1.22 | 91 | 872 |
+| ff | 0.799 | 1.083 | 1.36 | 67 | 1165 |
 
-The start-up swing is limited by the supply and the class-C swing by the current. At ss the
-class-C swing is the smallest, because the tail node sits near 0.17 V and the tail leaves
-saturation at the current peaks, so the gain misses the 1.15 stretch row there.
+The start-up swing is limited by the supply and the class-C swing by the current (wake bench, CI
+run on 3b03690, code 3).
 
 ### Pushing terms
 
@@ -157,18 +158,18 @@ It was not rerun on the extracted core.
 ### Device voltages
 
 The centre tap at vdd puts the pair's drain far above its gate. Peak magnitudes in the steady
-window of osc (V), and the share of the period in which any voltage of a pair device is above
-1.98 V:
+window of osc (V, CI run on 3b03690, code 3), and the share of the period in which any voltage of
+a pair device is above 1.98 V:
 
-| Corner | Pair Vdg | Pair Vds | Pair Vgs | Tail Vds | Varactor gate to body | Pair above 1.98 V |
-|---|---|---|---|---|---|---|
-| tt | 2.75 | 2.18 | 0.86 | 0.26 | 0.88 | 38 % |
-| ss | 2.41 | 2.03 | 0.91 | 0.17 | 0.86 | 26 % |
-| ff | 3.01 | 2.33 | 0.81 | 0.35 | 0.89 | 44 % |
+| Corner | Pair Vdg | Pair Vds | Pair Vgs | Tail Vds | Varactor gate to source | Varactor gate to well | Pair above 1.98 V |
+|---|---|---|---|---|---|---|---|
+| tt | 3.13 | 2.30 | 0.95 | 0.39 | 1.49 | 0.88 | 38 % |
+| ss | 2.77 | 2.13 | 0.99 | 0.29 | 1.48 | 0.89 | 33 % |
+| ff | 3.41 | 2.45 | 0.97 | 0.48 | 1.51 | 0.84 | 42 % |
 
-These are in band code 0. The start-up overshoot is 1.00 to 1.10 times the final swing (wake).
-Over the whole tune range, at each corner's largest swing with ibias and vref at the top of
-their ranges, the varactor's gate reaches 1.93 V against its body (varactor bench, row
+The start-up overshoot is at most 1.005 times the final swing (wake). Over the whole tune range,
+at each corner's largest swing with ibias and vref at the top of their ranges and a 1.1 start-up
+overshoot, the varactor's gate reaches 1.921 V against its source or well (varactor bench, row
 varactor_gate).
 
 ### Model
@@ -186,7 +187,7 @@ model/corners are committed copies made at tt, ss, ff and the other temperature 
 The row model (`python3 -m rhoca_measure.model_check`) runs the committed parameter set of the
 corner's process, supply and temperature in Icarus and then the whole circuit at mid tune, so a
 circuit change that the parameters do not follow shows as a frequency error. Fed with the
-small-signal capacitance instead, the model would miss by up to 1.7 % (design review, finding 9). model/rhoca_tb.sv is the self-checking testbench that
+small-signal capacitance instead, the model would miss by up to 1.0 % (ss, design review, finding 9). model/rhoca_tb.sv is the self-checking testbench that
 `make check` runs in Icarus. It fails on any unknown output or NaN after the power-down reset,
 and checks power-down, the wake-up sequence, a short pd pulse, supply and tune steps and the
 restart after a drain short, and steps through every band code (each step 0.65 to 1.95 %, no
@@ -198,17 +199,15 @@ row, because a fault reruns its row and the model row costs three model benches.
 ### Phase noise
 
 The phase noise is an estimate from .noise and the tank's Q (pn bench), because ngspice has no
-periodic noise analysis. It sums four terms at 1 MHz in Leeson's form, in band code 0 at tt: the
+periodic noise analysis. It sums four terms at 1 MHz in Leeson's form, in band code 3 at tt: the
 tank's noise at resonance from a .noise run at the class-C DC point, times a device noise factor
 of 2 (1 plus gamma, gamma taken as 1 for the 0.15 um pair, whose channel noise is absent at that
-DC point because the pair is off there), -127.4 dBc/Hz; the tail node's noise at twice the
+DC point because the pair is off there), -127.7 dBc/Hz; the tail node's noise at twice the
 resonance folded by the pair's switching, -121.6 dBc/Hz, an upper bound that gives the tail
-capacitor no credit; and the varactor bias resistors with the return's 117 ohm (-140.1 dBc/Hz)
-and the stand-in's 1 kohm loop-filter resistor (-143.7 dBc/Hz), both through the large-signal
-tuning gain where the band runs at 2.50 GHz, found in the bench's own run (24.1 MHz/V at
-0.35 V; 75 MHz/V small-signal). The total is -120.5 dBc/Hz. In the band that the calibration
-chooses at tt the loop locks at 1.37 V with 358 MHz/V, which raises the last two terms by about
-23 dB and the total to about -115 dBc/Hz, a figure scaled from the two runs, not simulated.
+capacitor no credit; and the varactor bias resistors with the return's 117 ohm (-120.6 dBc/Hz)
+and the stand-in's 1 kohm loop-filter resistor (-125.6 dBc/Hz), both through the large-signal
+tuning gain where the band runs at 2.50 GHz, found in the bench's own run (182.7 MHz/V at
+0.85 V; 150.5 MHz/V small-signal). The total is -117.0 dBc/Hz (CI run on 3b03690).
 
 ## Testbenches
 
