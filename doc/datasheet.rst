@@ -32,10 +32,10 @@ Where each figure comes from
 Every transistor figure below is from ngspice on the extracted core (Magic, capacitance only,
 fingers regrouped into the schematic's devices) with every other block from its schematic, and
 says which run made it. The CI run is ``signoff run signoff/rhoca.toml`` made by .ci/run on a
-clean clone of commit 3b03690 (nominal runs at tt, ss and ff, mismatch samples where a row asks
-for them). Every row was met there; the run ended SIGNOFF FAIL only because four pending rows had
-become met and had to leave signoff/pending. The drawn core's own rows are from ``signoff run
-signoff/rhoca_core.toml``. Sections that still give figures of an earlier run name it. Records
+clean clone of commit 7b457f4 (nominal runs at tt, ss and ff, mismatch samples where a row asks
+for them), which ended SIGNOFF OPEN with only the calibration logic's rows open, not built yet.
+The drawn core's own rows are from ``signoff run signoff/rhoca_core.toml`` in the same run, which
+ended SIGNOFF PASS. Sections that still give figures of an earlier run name it. Records
 outside CI are make targets, named where they are used. Model figures come from model/rhoca.sv
 with the parameters committed under model/corners.
 
@@ -271,7 +271,7 @@ source on the vtune pin agree within 0.032 %. Adjacent bands overlap by 7.4 % or
 7's range less one step is 8.01 % (tt), 8.35 % (ss) and 7.50 % (ff). The whole-circuit benches
 run in code 3, where mid tune sits at 2.492 GHz at tt (osc). The figure gives every band's curve
 on the transistors (``make band-curves`` and ``make band-plot`` on commit 4551573, with the core
-of 3b03690); a point whose frequency still moved by more than 1 MHz in its last 5 ns is left out,
+of 7b457f4); a point whose frequency still moved by more than 1 MHz in its last 5 ns is left out,
 which leaves gaps in the odd codes between 0.3 and 1.2 V, stepped up from 0 V.
 
 .. figure:: bands.png

@@ -262,7 +262,8 @@ because 110 ns after the ramp the frequency was still 1 MHz short, so the push b
 two runs. The ngspice options klu and bypass were tried on a 40 ns osc run: klu was within the
 runs' noise, and bypass took 30 % off but moved the frequency from 2.496 to 2.384 GHz. The clean-clone
 CI on 3b03690 then printed 12,538 CPU seconds, on a machine that ran the unchanged osc runs 42 %
-slower than the 9393e1b run did, so ci_budget stays pending.
+slower than the 9393e1b run did, and the rerun on 7b457f4 printed 12,242 (osc runs 31 % slower),
+so ci_budget stays pending.
 
 Class C lost when bit 2 switches back on at ss
 ----------------------------------------------

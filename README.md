@@ -52,9 +52,8 @@ real-number SystemVerilog model, and doc/datasheet.rst is the datasheet.
 ## Results
 
 The figures are from `signoff run signoff/rhoca.toml` made by .ci/run on a clean clone of
-commit 3b03690, on the extracted core with every other block from its schematic, nominal runs of
-each corner. Every row was met; the run ended SIGNOFF FAIL only because four rows in
-signoff/pending had become met and had to leave it. The columns are tt (1.8 V, 27 C), ss (1.62 V,
+commit 7b457f4, on the extracted core with every other block from its schematic, nominal runs of
+each corner. It ended SIGNOFF OPEN with only the calibration logic's rows open, not built yet. The columns are tt (1.8 V, 27 C), ss (1.62 V,
 -40 C, res and cap high) and ff (1.98 V, 85 C, res and cap low). The mismatch rows (amplitude on
 4 samples at ss, -40 and 85 C, wake-up and start-up margin on 6 samples at tt) and every other
 row are in the datasheet's table, which doc/results.py generates from the run. The
@@ -119,7 +118,7 @@ ibias and the tail node at 0.3 V, the tail current at tt is:
 The power at tt in the nominal band (code 3) is 7.38 mW (osc), and code 7 draws about 0.2 mA more.
 
 The weak bench raises pd for 10 ns as done first rises, holds the weakest state for 350 ns after
-pd falls again and then steps each band bit down and back in class C (CI run on 3b03690):
+pd falls again and then steps each band bit down and back in class C (CI run on 7b457f4):
 
 | Corner | Swing (V) | Tail headroom (mV) | Restarts | Wake-up after the pulse (ns) | Largest vtail dip at a step (mV) | Lowest swing during the steps (V) |
 |---|---|---|---|---|---|---|
@@ -143,7 +142,7 @@ amplitude calibration is to widen the one and bound the other.
 | ff | 0.799 | 1.083 | 1.36 | 67 | 1165 |
 
 The start-up swing is limited by the supply and the class-C swing by the current (wake bench, CI
-run on 3b03690, code 3).
+run on 7b457f4, code 3).
 
 ### Pushing terms
 
@@ -158,7 +157,7 @@ It was not rerun on the extracted core.
 ### Device voltages
 
 The centre tap at vdd puts the pair's drain far above its gate. Peak magnitudes in the steady
-window of osc (V, CI run on 3b03690, code 3), and the share of the period in which any voltage of
+window of osc (V, CI run on 7b457f4, code 3), and the share of the period in which any voltage of
 a pair device is above 1.98 V:
 
 | Corner | Pair Vdg | Pair Vds | Pair Vgs | Tail Vds | Varactor gate to source | Varactor gate to well | Pair above 1.98 V |
@@ -207,7 +206,7 @@ resonance folded by the pair's switching, -121.6 dBc/Hz, an upper bound that giv
 capacitor no credit; and the varactor bias resistors with the return's 117 ohm (-120.6 dBc/Hz)
 and the stand-in's 1 kohm loop-filter resistor (-125.6 dBc/Hz), both through the large-signal
 tuning gain where the band runs at 2.50 GHz, found in the bench's own run (182.7 MHz/V at
-0.85 V; 150.5 MHz/V small-signal). The total is -117.0 dBc/Hz (CI run on 3b03690).
+0.85 V; 150.5 MHz/V small-signal). The total is -117.0 dBc/Hz (CI run on 7b457f4).
 
 ## Testbenches
 
@@ -293,33 +292,35 @@ command installed on the machine. Only the
 verdict SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that
 every failing item stands in signoff/pending, which lists what is not met or not built yet.
 
-The whole `.ci/run` took 1924 s of wall time and 11,923 CPU seconds on 8 cores on a clean clone
-of commit 9393e1b with an empty HOME, beside three other simulations at the lowest priority, over
-the 10,000 CPU-second budget (listed in signoff/pending). There `signoff run signoff/rhoca.toml`
-ended SIGNOFF OPEN (every open row in signoff/pending, 128 s for its two faults), and `signoff run
-signoff/rhoca_core.toml` ended SIGNOFF PASS (6 s for its fault). The run before, on commit
-72b4d64, took 2013 s and 12,557 CPU seconds. Each bench's time in the 9393e1b run, summed over
-its runs, is in the table. It is wall time from each run folder's file times with eight runs
-sharing the cores, so it is an upper bound of the bench's CPU time.
+The whole `.ci/run` took 2073 s of wall time and 12,242 CPU seconds on 8 cores on a clean clone
+of commit 7b457f4 with an empty HOME, on an otherwise idle machine, over the 10,000 CPU-second
+budget (listed in signoff/pending). There `signoff run signoff/rhoca.toml` ended SIGNOFF OPEN (only
+the calibration logic's rows open, not built yet) and `signoff run signoff/rhoca_core.toml` ended
+SIGNOFF PASS. The eleven osc runs, whose deck has not changed since the run on 9393e1b (1924 s,
+11,923 CPU seconds), took 1753 s against 1336 s there, so the machine ran about 31 % slower; at
+that run's speed this run would be about 9,300 CPU seconds. Each bench's time in the 7b457f4
+run, summed over its runs, is in the table. It is wall time from each run folder's file times with
+eight runs sharing the cores, so it is an upper bound of the bench's CPU time.
 
 | Bench | Runs | Time (s) |
 |---|---|---|
-| tune | 3 | 2778 |
-| wake | 9 | 2174 |
-| osc | 11 | 1336 |
-| weak | 4 | 1291 |
-| core (rhoca_core.toml) | 5 | 993 |
-| restart | 3 | 763 |
-| push | 3 | 709 |
-| varactor | 6 | 613 |
-| model | 3 | 396 |
-| vstep | 1 | 225 |
-| pd | 1 | 123 |
-| pn | 1 | 106 |
-| handover | 3 | 72 |
+| tune | 3 | 2482 |
+| wake | 9 | 2468 |
+| osc | 11 | 1753 |
+| weak | 4 | 1565 |
+| core (rhoca_core.toml) | 4 | 889 |
+| push | 3 | 766 |
+| restart | 3 | 537 |
+| model | 3 | 501 |
+| varactor | 6 | 248 |
+| vstep | 1 | 245 |
+| pn | 1 | 150 |
+| handover | 3 | 96 |
+| pd | 1 | 39 |
 | buf | 3 | 29 |
-| core_ac (rhoca_core.toml) | 3 | 5 |
-| tank | 3 | 3 |
+| core_ac (rhoca_core.toml) | 3 | 7 |
+| bandlate | 3 | 6 |
+| tank | 3 | 2 |
 
 The faults rerun osc at tt (model-wiring fault), handover at every corner (delay-generator fault)
 and the drawn core's 2.5 GHz AC run (layout fault).
@@ -336,4 +337,4 @@ and the drawn core's 2.5 GHz AC run (layout fault).
 | records/ | the configuration of the records run outside CI |
 | model/ | the SystemVerilog model, its testbenches and the generated parameter files of each corner |
 | tests/ | unit tests, test cases and planted faults |
-| doc/ | datasheet, design review, design failures, crossings, the plots and their scripts (doc/plots) |
+| doc/ | datasheet, design review, design failures, crossings, the plots and their scripts (doc/plots), and doc/results.py, which generates the datasheet's results table |
