@@ -21,7 +21,7 @@ save xdut.xcore.gp xdut.xcore.gn xdut.xcore.tail xdut.vtail xdut.xcore.varup xdu
 * each wake-up runs until it has settled as the wake measure judges it, at half its bounds: the tail
 * node's mean, the swing across the drains and the frequency over the last two 10 ns stretches,
 * checked every 10 ns from 160 ns after pd falls, and no sooner than 105 ns after the first hand-over,
-* whose kick on vref is watched for 100 ns, up to 250 ns; at ss, -40 C the tail settles last
+* whose kick on vref is watched for 100 ns, for at most 90 ns more; at ss, -40 C the tail settles last
 let fall = 2.2n
 let segment = 0
 let until = fall + 160n
