@@ -69,8 +69,10 @@ Ports
        the loop filter with 6.8 pF behind 117 ohm (a pole near 200 MHz, about 7.6 ns behind the
        stand-in's 1 kohm) and the varactor wells' junctions. The frequency with an ideal source
        on the pin and with the bench's stand-in (1 kohm, 5 pF) agree within 0.032 % (tune bench,
-       CI run). A 0.3 V step through the stand-in settles to 1 MHz in 94.0 ns at tt (vstep
-       bench, CI run).
+       CI run). A step from 0.9 to 1.2 V through the stand-in settles to 1 MHz in 94.0 ns at
+       tt (vstep bench, CI run). Steps of 0.3 V lower in the range, up from 0.75 V and down from
+       1.05 V, settle more slowly and fail the 100 ns row (whole-circuit runs at tt outside the
+       project).
    * - band[2:0]
      - input
      - Band select, CMOS levels, static while the loop is locked. A higher code adds capacitance,
@@ -127,13 +129,12 @@ Operating range
 Supply ramps
 ~~~~~~~~~~~~
 
-Both ramps of vdd from 0 over 1 us were run with ``make ramps`` (the ramp_pd_high and
-ramp_pd_low benches of signoff/rhoca.toml, extracted core, nominal runs). With pd following the
-supply and held high for 0.1 us after it, and with pd low from the start, the macro woke normally
-at tt and at ss, -40 C. At the end of the 1.4 us run done was high and the drain amplitude was
-0.824 V at tt and 0.711 to 0.712 V at ss in both cases. The rule stays that pd is held high while
-vdd ramps, because a ramp with pd low starts the delay generator before the references are
-valid.
+Both ramps of vdd from 0 over 1 us were run with ``make ramps`` (the ramp_pd_high and ramp_pd_low
+benches of signoff/rhoca.toml, extracted core, nominal runs) on the design before the band bank,
+and have not been rerun since. With pd following the supply and held high for 0.1 us after it, and
+with pd low from the start, the macro woke normally at tt and at ss, -40 C, and done was high at
+the end of the 1.4 us run. The rule stays that pd is held high while vdd ramps, because a ramp with
+pd low starts the delay generator before the references are valid.
 
 Performance
 -----------
@@ -596,8 +597,11 @@ Phase noise
 -----------
 
 The phase noise at 1 MHz offset is an estimate, -117.0 dBc/Hz at tt in band code 3 (pn bench, CI
-run), because ngspice has no periodic noise analysis and its devices are silent in transient. It
-adds four terms in Leeson's form with the tank's Q (8.31 at tt from an AC run):
+run), because ngspice has no periodic noise analysis and its devices are silent in transient. The
+estimate leaves out the noise of the lower varactor level (vlow), which the pn bench drives from an
+ideal source, and the low-frequency noise of the tail current, which moves the frequency through
+the swing, so it is optimistic. It adds four terms in Leeson's form with the tank's Q (8.31 at tt
+from an AC run):
 
 - Tank, -127.7 dBc/Hz: the differential noise density at resonance from a .noise run at the
   class-C operating point, over the measured swing, multiplied by a device noise factor of 2
@@ -614,9 +618,9 @@ adds four terms in Leeson's form with the tank's Q (8.31 at tt from an AC run):
 - Loop filter, -125.6 dBc/Hz: the thermal noise of the stand-in's 1 kohm through the same tuning
   gain. A user's loop filter has its own resistor, so the 1 kohm is an assumption.
 
-The varactor bias and the tail set the total. The bias term follows the tuning gain at the lock,
-so the uniform curve of the varactor groups costs about 19 dB there against the flat part of the
-single-band curve where code 0 used to lock.
+Of the four terms, the varactor bias and the tail set the total. The bias term follows the tuning
+gain at the lock, so the uniform curve of the varactor groups costs about 19 dB there against the
+flat part of the single-band curve where code 0 used to lock.
 
 Layout
 ------

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any circuit work, a second review of the plan added one case, a
 review of the first landed circuit added findings 13 to 24, a review of the signed-off circuit
 added 25 to 33, a review of the plan's next steps added 34 to 38, a review of the banked core
-added 39 to 43, and a review of the plan for the tank's repairs and the amplitude calibration
-added 44 to 48.
+added 39 to 43, a review of the plan for the tank's repairs and the amplitude calibration
+added 44 to 48, and a review of the repaired tank added 49 and 50.
 Each finding below gives the failing case as found, its severity, the fix or the reason for none,
 the test or run that covers it, and its outcome so far. Figures are from the schematic, from the
 signoff runs named in the README (extracted core from finding 12 on) unless another run is named.
@@ -298,7 +298,7 @@ signoff runs named in the README (extracted core from finding 12 on) unless anot
      - moderate
      - Size the return by the vtune_standin row; state the pin's capacitance and series resistance.
      - vtune_standin with the smaller return; a vtune-step row at tt.
-     - Met (CI run on 7b457f4): the return is one stacked pair of 6.8 pF, the core 27,176 um2, vtune_standin at most 0.032 %. The port table states 6.8 pF behind 117 ohm (pole near 200 MHz, about 7.6 ns behind the stand-in's 1 kohm). The vtune step settles to 1 MHz in 94.0 ns at tt (101 ns with the 10.2 pF return of the first attempt).
+     - Met (CI run on 7b457f4): the return is one stacked pair of 6.8 pF, the core 27,176 um2, vtune_standin at most 0.032 %. The port table states 6.8 pF behind 117 ohm (pole near 200 MHz, about 7.6 ns behind the stand-in's 1 kohm). The vtune step from 0.9 to 1.2 V settles to 1 MHz in 94.0 ns at tt (101 ns with the 10.2 pF return of the first attempt).
    * - 44
      - A tail segment's gate switched from vss onto the tail gate node dumps up to 1.2 pC there and stops class C.
      - serious
@@ -329,3 +329,9 @@ signoff runs named in the README (extracted core from finding 12 on) unless anot
      - Upper gate level at or below about 1.4 V; the reset code bounded at ff.
      - varactor bench at vtune 0 and 1.8 V at each corner's largest swing printing gate-to-source; osc at ff with the pins high printing the pair's drain-to-gate.
      - Met for the varactors (CI run on 7b457f4): the varactor bench's largest gate peak against vss or the well, at each corner's largest swing with a 1.1 overshoot, is 1.921 V (ss, 85 C); in the whole circuit 1.51 V (wake bench, ff). The reset code belongs to the amplitude calibration.
+   * - 49, 50
+     - The phase-noise estimate omits vlow's and the tail's low-frequency noise, and vstep runs one step at tt.
+     - serious
+     - Quiet, stiff vlow, filtered tail gate.
+     - pn with every term, vstep at every corner both ways.
+     - Open. The datasheet says so.

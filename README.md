@@ -89,8 +89,8 @@ that it chooses itself.
 | weakest state: tail headroom (mV), own row, ss at -40 and 85 C | at least 50 | 143 | 55, 51 | 219 |
 | band step: vtail dip (mV), own row | at most 10 | 1.8 | 3.8 | 1.2 |
 | late half of bit 2 after band2 (ns), own row | 8 to 30 | 12.3 | 18.1 | 10.0 |
-| vtune step through the stand-in, to 1 MHz (ns), own row | at most 100 | 94.0 |  |  |
-| phase noise at 1 MHz, estimate (dBc/Hz) | -112, stretch | -117.0 |  |  |
+| vtune step from 0.9 to 1.2 V through the stand-in, to 1 MHz (ns), own row | at most 100 | 94.0 |  |  |
+| phase noise at 1 MHz, optimistic estimate (dBc/Hz) | -112, stretch | -117.0 |  |  |
 
 The tune bench chooses code 3 at tt, code 1 at ss and code 6 at ff, each the code nearest
 2.50 GHz at vtune 0.9 V, and each covers 2.413 to 2.588 GHz, at ff by 3 MHz at the top. The loop
@@ -206,7 +206,10 @@ resonance folded by the pair's switching, -121.6 dBc/Hz, an upper bound that giv
 capacitor no credit; and the varactor bias resistors with the return's 117 ohm (-120.6 dBc/Hz)
 and the stand-in's 1 kohm loop-filter resistor (-125.6 dBc/Hz), both through the large-signal
 tuning gain where the band runs at 2.50 GHz, found in the bench's own run (182.7 MHz/V at
-0.85 V; 150.5 MHz/V small-signal). The total is -117.0 dBc/Hz (CI run on 7b457f4).
+0.85 V; 150.5 MHz/V small-signal). The total is -117.0 dBc/Hz (CI run on 7b457f4). The estimate
+leaves out the noise of the lower varactor level (vlow), which the pn bench drives from an ideal
+source, and the low-frequency noise of the tail current, which moves the frequency through the
+swing, so it is optimistic.
 
 ## Testbenches
 
